@@ -20,4 +20,4 @@ The command line is `python -m saaslewpadsizer`, as listed in the following tabl
 | Verb | Does |
 |---|---|
 | netlist SIZING | writes `slewpad.spice` (and with `--cells refpad`, `refpad.spice`) beside the sizing |
-| layout SIZING --out GDS | writes the layout of one cell (under construction) |
+| layout SIZING --out GDS | the layout generator is not in the repository yet, so this verb fails |
