@@ -1,13 +1,16 @@
 # ==========================================================================
-# Makefile  netlists, tests and sign-off of saaslewpadsizer
+# Makefile  netlists, layouts, tests and sign-off of saaslewpadsizer
 # ==========================================================================
 
 PYTHON ?= .venv/bin/python
 KIT    ?= sky130
 
-.PHONY: all setup netlists test signoff clean
+SOURCES = $(wildcard saaslewpadsizer/*.py)
+LAYOUT  = $(wildcard saaslewpadsizer/layout/*.py)
 
-all: netlists
+.PHONY: all setup netlists layouts test signoff clean
+
+all: netlists layouts
 
 # --------------------------------------------------------------------------
 # Environment
@@ -21,22 +24,27 @@ all: netlists
 setup: .venv/done
 
 # --------------------------------------------------------------------------
-# Netlists, one target a cell and a kit
+# Netlists and layouts, one target a cell and a kit
 # --------------------------------------------------------------------------
 
-designs/%/slewpad.spice: designs/%/sizing.json .venv/done
+designs/%/slewpad.spice: designs/%/sizing.json $(SOURCES) .venv/done
 	$(PYTHON) -m saaslewpadsizer netlist $< --cells slewpad
 
+build/%/gds/slewpad.gds: designs/%/sizing.json $(LAYOUT) .venv/done
+	$(PYTHON) -m saaslewpadsizer layout $< --cell slewpad --out $@
+
 netlists: designs/$(KIT)/slewpad.spice
+
+layouts: build/$(KIT)/gds/slewpad.gds
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
-test: .venv/done netlists
+test: .venv/done all
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: all
 	signoff run signoff/clkout_$(KIT).toml
 
 clean:

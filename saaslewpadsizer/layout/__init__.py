@@ -1,0 +1,17 @@
+# ==========================================================================
+# __init__.py  layout generators of the cells
+# ==========================================================================
+
+from . import export, slewpad
+
+CELLS = {"slewpad": slewpad.design}
+
+
+def build(sizing: dict, cell: str, gds_path: str):
+    """Draw one cell from a sizing and write it to gds_path; returns its size in um."""
+    if cell not in CELLS:
+        known = ", ".join(sorted(CELLS))
+        raise ValueError(f"no layout generator for cell '{cell}': this tool draws {known}")
+    drawn = CELLS[cell](sizing)
+    box = export.write(drawn, gds_path, cell)
+    return box.width(), box.height()

@@ -1,0 +1,688 @@
+# ==========================================================================
+# slewpad.py  placement and routing of the slew-limited pad driver
+# ==========================================================================
+#
+# Floorplan, bottom to top: n ladder resistors, the nfet band (one row under
+# its gate channel) in a p tap ring, the pfet band (row B, two gate channels,
+# row A) in an n tap ring and nwell, then the p ladder resistors. Slice 0 on
+# the left holds the predriver; slice k holds output segment k split over
+# rows A and B, its nfet segment in row N and, at its right end, the pull-up
+# and pull-down column whose met3 trunks pg<k> and ng<k> reach the ladders.
+#
+# Layers: met1 columns and gate stubs, met2 tracks and straps, met3 trunks
+# and stripes, met4 supply and PAD buses.
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
+from laygo2.object.grid import PlacementGrid, RoutingGrid
+from laygo2.object.physical import Pin
+
+from . import sky130
+from .sky130 import snap
+
+# --------------------------------------------------------------------------
+# Floorplan constants, nm
+# --------------------------------------------------------------------------
+
+TRACK_PITCH   = 600     # met2 tracks
+TRACK_WIDTH   = 370     # as wide as a via2 pad, so no notches
+TRACK_EDGE    = 300     # first track center from a row's edge
+TRUNK_PITCH   = 700     # met3 trunks
+TRUNK_WIDTH   = 380     # as wide as a via3 pad
+WIRE_END      = 200     # met2 and met3 past the last via center
+ISLAND_GAP    = 400     # diffusion to diffusion inside a row
+SLICE_GAP     = 400
+PREDRIVER_GAP = 800    # slice 0 to slice 1
+STRIPE_GAP    = 400
+STRIPE_WIDTH  = 1200
+BAND_GAP      = 800     # p tap ring to n tap ring
+RESISTOR_GAP  = 700     # rpm box to the nearest ring or nwell
+RESISTOR_PAIR = 600     # poly end to poly end of neighbouring resistors
+HVI_MARGIN    = 600
+RES_ROW_PITCH = 1300    # rows of one ladder
+BAR_CENTER    = sky130.GATE_CONTACT + sky130.CONTACT // 2   # gate met1 bar past the row
+
+PREDRIVER_ROWS = {
+    "A": ["in1p", "in2p", "nandpa", "nandpb", "penp", "ybp"],
+    "B": ["norpa", "norpb", "pdrvp", "ndrvp"],
+    "N": ["in1n", "in2n", "nandna", "nandnb", "norna", "nornb", "penn", "pdrvn", "ybn", "ndrvn"],
+}
+
+
+# ==========================================================================
+# Devices from the sizing
+# ==========================================================================
+
+@dataclass
+class Device:
+    name:    str
+    kind:    str        # "n" or "p"
+    row:     str        # "A", "B" or "N"
+    drain:   str
+    gate:    str
+    source:  str
+    finger:  int        # nm
+    fingers: int
+    length:  int
+    x:       int = 0    # left diffusion edge
+
+    @property
+    def params(self):
+        return {"w": self.finger, "l": self.length, "nf": self.fingers}
+
+    def column_net(self, index):
+        return self.source if index % 2 == 0 else self.drain
+
+
+def _nm(value_um):
+    return snap(value_um * 1000)
+
+
+def _split(width, largest):
+    """Fingers of at most `largest` whose width stays on the 5 nm grid."""
+    count = max(1, math.ceil(width / largest))
+    for trial in range(count, count + 8):
+        if (width // sky130.GRID) % trial == 0:
+            return width // trial, trial
+    return snap(width / count), count
+
+
+def _devices(sizing):
+    length = _nm(sizing["length_um"])
+    segments = int(sizing["segments"])
+    pre = sizing["predriver"]
+    pfinger = _nm(sizing["pfet_segment"]["finger_um"])
+    nfinger = _nm(sizing["nfet_segment"]["finger_um"])
+    largest = {"p": pfinger, "n": nfinger}
+    devices = {}
+
+    def add(name, kind, row, drain, gate, source, width, fingers=None):
+        if fingers is None:
+            finger, fingers = _split(_nm(width), largest[kind])
+        else:
+            finger = _nm(width)
+        devices[name] = Device(name, kind, row, drain, gate, source, finger, fingers, length)
+
+    rows = {name: row for row, names in PREDRIVER_ROWS.items() for name in names}
+
+    def inverter(name, gate, out, size):
+        add(name + "p", "p", rows[name + "p"], out, gate, "VDD", size["p_um"])
+        add(name + "n", "n", rows[name + "n"], out, gate, "VSS", size["n_um"])
+
+    # predriver, as netlist.py writes it
+    inverter("in1", "IN", "inb", pre["in1"])
+    inverter("in2", "inb", "ina", pre["in2"])
+    add("nandpa", "p", rows["nandpa"], "x", "ina", "VDD", pre["nand"]["p_um"])
+    add("nandpb", "p", rows["nandpb"], "x", "yb", "VDD", pre["nand"]["p_um"])
+    add("nandna", "n", rows["nandna"], "x", "ina", "nandm", pre["nand"]["n_um"])
+    add("nandnb", "n", rows["nandnb"], "nandm", "yb", "VSS", pre["nand"]["n_um"])
+    add("norpa", "p", rows["norpa"], "norm", "ina", "VDD", pre["nor"]["p_um"])
+    add("norpb", "p", rows["norpb"], "y", "pen", "norm", pre["nor"]["p_um"])
+    add("norna", "n", rows["norna"], "y", "ina", "VSS", pre["nor"]["n_um"])
+    add("nornb", "n", rows["nornb"], "y", "pen", "VSS", pre["nor"]["n_um"])
+    inverter("pen", "x", "pen", pre["pen"])
+    inverter("pdrv", "pen", "pdrv", pre["pdrv"])
+    inverter("yb", "y", "yb", pre["yb"])
+    inverter("ndrv", "yb", "ndrv", pre["ndrv"])
+
+    # output slices; a pfet segment is split over rows A and B
+    pcount = int(sizing["pfet_segment"]["fingers"])
+    ncount = int(sizing["nfet_segment"]["fingers"])
+    upper = (pcount + 1) // 2
+    for index in range(1, segments + 1):
+        gate_p, gate_n = f"pg{index}", f"ng{index}"
+        add(f"mpa{index}", "p", "A", "PAD", gate_p, "VDD", pfinger / 1000, upper)
+        if pcount > upper:
+            add(f"mpb{index}", "p", "B", "PAD", gate_p, "VDD", pfinger / 1000, pcount - upper)
+        add(f"mn{index}", "n", "N", "PAD", gate_n, "VSS", nfinger / 1000, ncount)
+        add(f"mpu{index}", "p", "B", gate_p, "pen", "VDD", sizing["pull_up_um"])
+        add(f"mpd{index}", "n", "N", gate_n, "yb", "VSS", sizing["pull_down_um"])
+    return devices, segments
+
+
+# ==========================================================================
+# Track allocation
+# ==========================================================================
+
+@dataclass
+class Segment:
+    net:    str
+    region: str
+    low:    int
+    high:   int
+    track:  int = 0
+
+
+def _allocate(segments, blocked=()):
+    """Left-edge packing: each segment gets the lowest free track index."""
+    ends = {}
+    for start, stop, track in blocked:
+        ends.setdefault(track, []).append((start, stop))
+    for segment in sorted(segments, key=lambda item: (item.low, item.high)):
+        track = 0
+        while True:
+            taken = ends.get(track, [])
+            if all(segment.low - stop >= 2 * WIRE_END + TRACK_WIDTH or start - segment.high >= 2 * WIRE_END + TRACK_WIDTH
+                   for start, stop in taken):
+                break
+            track += 1
+        segment.track = track
+        ends.setdefault(track, []).append((segment.low, segment.high))
+    return 1 + max([segment.track for segment in segments] + [track for *_, track in blocked] + [-1])
+
+
+def _spread(wanted, low, pitch):
+    """Order-keeping positions at `pitch` from `low`, each near its wish."""
+    positions, last = [], None
+    for index, target in enumerate(wanted):
+        slot = max(0, round((target - low) / pitch))
+        if last is not None:
+            slot = max(slot, last + 1)
+        positions.append(slot)
+        last = slot
+    return [low + slot * pitch for slot in positions]
+
+
+# ==========================================================================
+# Drawing helpers on laygo2 objects
+# ==========================================================================
+
+class Canvas:
+    """The laygo2 Design, a 5 nm placement grid and the planned wires."""
+
+    def __init__(self, name):
+        self.design = Design(name=name, libname=sky130.LIBRARY)
+        step = OneDimGrid(name="step", scope=[0, sky130.GRID], elements=[0])
+        self.placement = PlacementGrid(name="placement", vgrid=step, hgrid=step)
+        self.count = 0
+        self.stubs = []       # met1 (x, y0, y1)
+        self.via1 = []        # (x, y)
+        self.wires = []       # met2 (y, x0, x1)
+        self.trunks = []      # met3 (x, y0, y1)
+        self.via2 = []        # (x, y)
+
+    def place(self, template, params, x, y):
+        self.count += 1
+        instance = template.generate(name=f"I{self.count}", params=params)
+        self.design.place(inst=instance, grid=self.placement, mn=[x // sky130.GRID, y // sky130.GRID])
+        return instance
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.design.append(sky130.rect(layer, x0, y0, x1, y1))
+
+    def vias(self, kind, x0, y0, x1, y1, pad=None):
+        """A cut array whose metals cover the box (x0, y0, x1, y1)."""
+        enclosure = max(sky130.VIAS[kind]["bottom"][1], sky130.VIAS[kind]["top"][1])
+        width = (x1 - x0 - 2 * enclosure) // 10 * 10
+        height = (y1 - y0 - 2 * enclosure) // 10 * 10
+        params = {"kind": kind, "width": width, "height": height}
+        if pad:
+            params["pad"] = pad
+        self.place(sky130.via, params, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+
+    def label(self, layer, x0, y0, x1, y1, net):
+        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=net))
+
+    def route(self):
+        """Draw the planned wires on two laygo2 routing grids."""
+        grid12 = self._grid("g12", "met1", "met2", [x for x, *_ in self.stubs] + [x for x, _ in self.via1],
+                            [y for _, *ys in self.stubs for y in ys] + [y for _, y in self.via1],
+                            sky130.COLUMN, TRACK_WIDTH, 0, 0)
+        grid23 = self._grid("g23", "met3", "met2", [x for x, *_ in self.trunks] + [x for *_, x0, x1 in self.wires for x in (x0, x1)] + [x for x, _ in self.via2],
+                            [y for _, *ys in self.trunks for y in ys] + [y for y, *_ in self.wires] + [y for _, y in self.via2],
+                            TRUNK_WIDTH, TRACK_WIDTH, WIRE_END, WIRE_END)
+        for x, y0, y1 in self.stubs:
+            if y0 != y1:
+                self.design.route(grid=grid12, mn=[grid12.index(x, y0), grid12.index(x, y1)], direction="vertical")
+        for x, y in self.via1:
+            self.design.via(grid=grid12, mn=grid12.index(x, y))
+        for y, x0, x1 in self.wires:
+            self.design.route(grid=grid23, mn=[grid23.index(x0, y), grid23.index(x1, y)], direction="horizontal")
+        for x, y0, y1 in self.trunks:
+            self.design.route(grid=grid23, mn=[grid23.index(x, y0), grid23.index(x, y1)], direction="vertical")
+        for x, y in self.via2:
+            self.design.via(grid=grid23, mn=grid23.index(x, y))
+
+    def _grid(self, name, vertical, horizontal, xs, ys, vwidth, hwidth, vend, hend):
+        xs, ys = sorted(set(xs)) or [0], sorted(set(ys)) or [0]
+        low, high = min(xs + ys), max(xs + ys) + 1
+        kind = {"met1": "via1", "met3": "via2"}[vertical]
+        count_x, count_y = len(xs), len(ys)
+
+        def many(value, count):
+            return CircularMapping([value] * count, dtype=object if isinstance(value, list) else int)
+
+        via_template = sky130.via
+        generated = _ViaOf(via_template, kind)
+        grid = RoutingGrid(
+            name=name,
+            vgrid=OneDimGrid(name=name + "x", scope=[low, high], elements=xs),
+            hgrid=OneDimGrid(name=name + "y", scope=[low, high], elements=ys),
+            vwidth=many(vwidth, count_x), hwidth=many(hwidth, count_y),
+            vextension=many(vend, count_x), hextension=many(hend, count_y),
+            vlayer=many([vertical, "drawing"], count_x), hlayer=many([horizontal, "drawing"], count_y),
+            pin_vlayer=many([vertical, "pin"], count_x), pin_hlayer=many([horizontal, "pin"], count_y),
+            viamap=CircularMappingArray(elements=np.array([[generated] * count_y] * count_x, dtype=object), dtype=object),
+            primary_grid="horizontal")
+        column = {x: index for index, x in enumerate(xs)}
+        row = {y: index for index, y in enumerate(ys)}
+        grid.index = lambda x, y: [column[x], row[y]]
+        return grid
+
+
+class _ViaOf:
+    """A via template bound to one kind, as a laygo2 via map entry."""
+
+    def __init__(self, template, kind):
+        self.template, self.kind = template, kind
+
+    def generate(self, params=None):
+        return self.template.generate(params={"kind": self.kind})
+
+
+# ==========================================================================
+# The cell
+# ==========================================================================
+
+def design(sizing):
+    devices, segments = _devices(sizing)
+    canvas = Canvas("slewpad")
+    p_length = _nm(sizing["p_ladder"]["resistor_um"])
+    n_length = _nm(sizing["n_ladder"]["resistor_um"])
+
+    # ----------------------------------------------------------------------
+    # X placement
+    # ----------------------------------------------------------------------
+
+    def width_of(device):
+        return sky130.mos_geometry(device.params)["width"]
+
+    ring_left = sky130.TAP + sky130.NWELL_TAP + HVI_MARGIN
+    slice0 = ring_left + sky130.TAP + sky130.RING_SPACE
+    rows_x = {}
+    for row, names in PREDRIVER_ROWS.items():
+        x = slice0
+        for name in names:
+            devices[name].x = x
+            x += width_of(devices[name]) + ISLAND_GAP
+        rows_x[row] = x - ISLAND_GAP
+
+    # nets that leave their region need a met3 trunk in slice 0
+    predriver = [devices[name] for names in PREDRIVER_ROWS.values() for name in names]
+    trunk_nets = ["IN", "inb", "ina", "x", "yb", "y", "pen", "pdrv", "ndrv", "VDD", "VSS", "nandm", "norm"]
+    slice0_end = max(rows_x.values())
+
+    main = max(width_of(devices[f"mpa1"]), width_of(devices.get("mpb1", devices["mpa1"])), width_of(devices["mn1"]))
+    pull = max(width_of(devices["mpu1"]), width_of(devices["mpd1"]))
+    pitch = main + ISLAND_GAP + pull + SLICE_GAP
+
+    # a ladder whose resistors outgrow the slice pitch goes to two rows
+    ladder_rows = {}
+    for prefix, length in (("pg", p_length), ("ng", n_length)):
+        need = length + 2 * sky130.resistor_span(0) + RESISTOR_PAIR
+        ladder_rows[prefix] = 1 if need <= pitch else 2
+        pitch = max(pitch, math.ceil(need / ladder_rows[prefix]))
+    pitch = math.ceil(pitch / sky130.GRID) * sky130.GRID
+
+    # ----------------------------------------------------------------------
+    # Pins of every device, by region
+    # ----------------------------------------------------------------------
+
+    channel = {"A": "CA", "B": "CB", "N": "CN"}
+    pins = {}          # net -> region -> list of (x, kind, device, index)
+
+    def collect(device):
+        geometry = sky130.mos_geometry(device.params)
+        for index, x in enumerate(geometry["columns"]):
+            pins.setdefault(device.column_net(index), {}).setdefault(device.row, []).append(
+                (device.x + x, "column", device, index))
+        gates = geometry["gates"]
+        pins.setdefault(device.gate, {}).setdefault(channel[device.row], []).append(
+            ((device.x + gates[0], device.x + gates[-1]), "gate", device, None))
+
+    # ----------------------------------------------------------------------
+    # Output slices
+    # ----------------------------------------------------------------------
+
+    def regions(net):
+        found = set()
+        for device in devices.values():
+            if net in (device.drain, device.source):
+                found.add(device.row)
+            if net == device.gate:
+                found.add("C" + device.row)
+        return found
+
+    external = ("IN", "pdrv", "ndrv", "VDD", "VSS", "pen", "yb")
+    needed = [net for net in trunk_nets if net in external or len(regions(net)) > 1]
+    first = snap(max(slice0_end, slice0 + len(needed) * TRUNK_PITCH) + PREDRIVER_GAP)
+    trunk_x = {}
+    slices = []
+    for index in range(1, segments + 1):
+        origin = first + (index - 1) * pitch
+        for name in (f"mpa{index}", f"mpb{index}", f"mn{index}"):
+            if name in devices:
+                devices[name].x = origin
+        pull_left = origin + main + ISLAND_GAP
+        for name in (f"mpu{index}", f"mpd{index}"):
+            devices[name].x = pull_left + (pull - width_of(devices[name])) // 2
+        center = snap(pull_left + pull / 2)
+        trunk_x[f"pg{index}"] = center
+        trunk_x[f"ng{index}"] = center
+        slices.append({"origin": origin, "main": main, "pull": (pull_left, pull_left + pull), "trunk": center})
+    last_end = slices[-1]["pull"][1]
+    ring_right = last_end + sky130.RING_SPACE + sky130.TAP
+
+    for device in devices.values():
+        collect(device)
+
+    # slice 0 trunks, ordered by where their pins are
+    def mean_x(net):
+        xs = []
+        for region, entries in pins[net].items():
+            for position, kind, device, _ in entries:
+                if device.name in {d.name for d in predriver}:
+                    xs.append(sum(position) / 2 if kind == "gate" else position)
+        return sum(xs) / len(xs) if xs else slice0
+
+    needed.sort(key=mean_x)
+    for net, x in zip(needed, _spread([mean_x(net) for net in needed], slice0 + TRUNK_PITCH // 2, TRUNK_PITCH)):
+        trunk_x[net] = x
+    if max(trunk_x[net] for net in needed) + TRUNK_PITCH > first:
+        raise ValueError("slice 0 trunks overflow into slice 1")
+
+    # ----------------------------------------------------------------------
+    # Track segments per region
+    # ----------------------------------------------------------------------
+
+    outputs = {"VDD", "VSS", "PAD"}
+    pull_names = {f"mpu{index}" for index in range(1, segments + 1)} | {f"mpd{index}" for index in range(1, segments + 1)}
+    output_names = {name for name in devices if name[:3] in ("mpa", "mpb") or (name.startswith("mn") and name[2:].isdigit())}
+
+    def in_slice0(device):
+        return device.name not in pull_names and device.name not in output_names
+
+    plans = []          # Segment objects
+    gate_x = {}         # (device name) -> stub x
+    for net, regions in pins.items():
+        for region, entries in regions.items():
+            points = []
+            for position, kind, device, _ in entries:
+                if region in ("A", "B", "N") and not in_slice0(device):
+                    continue          # straps and pads
+                if kind == "gate":
+                    low, high = position
+                    target = trunk_x.get(net, (low + high) / 2)
+                    x = snap(min(max(target, low), high))
+                    gate_x[device.name] = x
+                    points.append(x)
+                else:
+                    points.append(position)
+            if not points:
+                continue
+            if net in trunk_x:
+                points.append(trunk_x[net])
+            plans.append(Segment(net, region, min(points), max(points)))
+
+    by_region = {}
+    for segment in plans:
+        by_region.setdefault(segment.region, []).append(segment)
+    tracks = {}
+    for region in ("A", "B", "N", "CA", "CB", "CN"):
+        tracks[region] = _allocate(by_region.get(region, []))
+
+    # rows keep at least the tracks that their height offers
+    finger_height = {row: max(d.finger for d in devices.values() if d.row == row) for row in ("A", "B", "N")}
+    height = {}
+    for row in ("A", "B", "N"):
+        fit = (finger_height[row] - 2 * TRACK_EDGE + 140) // TRACK_PITCH + 1
+        tracks[row] = max(tracks[row], fit, 2)
+        height[row] = max(finger_height[row], 2 * TRACK_EDGE + TRACK_PITCH * (tracks[row] - 1) - 140)
+        height[row] = snap(height[row])
+    tracks["CA"] = max(tracks["CA"], 1)
+    tracks["CB"] = max(tracks["CB"], 1, 3 - tracks["CA"])
+    tracks["CN"] = max(tracks["CN"], 1)
+
+    # ----------------------------------------------------------------------
+    # Y stack
+    # ----------------------------------------------------------------------
+
+    rn_y = sky130.RES_RPM + HVI_MARGIN + RES_ROW_PITCH * (ladder_rows["ng"] - 1)
+    n_ring_inner_bottom = rn_y + sky130.RES_RPM + RESISTOR_GAP + sky130.TAP
+    base_n = n_ring_inner_bottom + sky130.RING_SPACE
+    top_cn = base_n + height["N"] + BAR_CENTER + TRACK_PITCH * (tracks["CN"] - 1)
+    n_ring_inner_top = snap(max(top_cn + 400, base_n + height["N"] + sky130.GATE_REACH + 400))
+    p_ring_inner_bottom = n_ring_inner_top + sky130.TAP + BAND_GAP + sky130.TAP
+    base_b = p_ring_inner_bottom + sky130.RING_SPACE
+    base_a = base_b + height["B"] + 2 * BAR_CENTER + TRACK_PITCH * (tracks["CB"] + tracks["CA"] - 1)
+    p_ring_inner_top = base_a + height["A"] + sky130.RING_SPACE
+    nwell_top = p_ring_inner_top + sky130.TAP + sky130.NWELL_TAP
+    rp_y = nwell_top + RESISTOR_GAP + sky130.RES_RPM
+
+    def track_y(region, index):
+        if region == "A":
+            return base_a + TRACK_EDGE + TRACK_PITCH * index
+        if region == "B":
+            return base_b + height["B"] - TRACK_EDGE - TRACK_PITCH * index
+        if region == "N":
+            return base_n + height["N"] - TRACK_EDGE - TRACK_PITCH * index
+        if region == "CB":
+            return base_b + height["B"] + BAR_CENTER + TRACK_PITCH * index
+        if region == "CA":
+            return base_a - BAR_CENTER - TRACK_PITCH * index
+        return base_n + height["N"] + BAR_CENTER + TRACK_PITCH * index
+
+    base = {"A": base_a, "B": base_b, "N": base_n}
+    facing = {"A": "down", "B": "up", "N": "up"}
+    bar_y = {"A": base_a - BAR_CENTER, "B": base_b + height["B"] + BAR_CENTER, "N": base_n + height["N"] + BAR_CENTER}
+
+    # ----------------------------------------------------------------------
+    # Devices, rings, wells and implants
+    # ----------------------------------------------------------------------
+
+    diff_boxes = {"A": [], "B": [], "N": []}
+    for device in devices.values():
+        params = dict(device.params, height=height[device.row], facing=facing[device.row])
+        canvas.place(sky130.mos, params, device.x, base[device.row])
+        width = width_of(device)
+        if facing[device.row] == "up":
+            low = base[device.row] + height[device.row] - device.finger
+        else:
+            low = base[device.row]
+        diff_boxes[device.row].append((device.x, low, device.x + width, low + device.finger))
+
+    def bounds(boxes):
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    for row in ("A", "B"):
+        x0, y0, x1, y1 = bounds(diff_boxes[row])
+        canvas.box("psdm", x0 - sky130.IMPLANT, y0 - sky130.IMPLANT, x1 + sky130.IMPLANT, y1 + sky130.IMPLANT)
+    x0, y0, x1, y1 = bounds(diff_boxes["N"])
+    canvas.box("nsdm", x0 - sky130.IMPLANT, y0 - sky130.IMPLANT, x1 + sky130.IMPLANT, y1 + sky130.IMPLANT)
+    canvas.box("hvntm", x0 - sky130.HVNTM, y0 - sky130.HVNTM, x1 + sky130.HVNTM, y1 + sky130.HVNTM)
+
+    inner_left, inner_right = ring_left + sky130.TAP, ring_right - sky130.TAP
+    n_inner = (inner_left, n_ring_inner_bottom, inner_right, n_ring_inner_top)
+    p_inner = (inner_left, p_ring_inner_bottom, inner_right, p_ring_inner_top)
+    canvas.place(sky130.ring, {"kind": "p", "inner": n_inner, "net": "VSS"}, 0, 0)
+    canvas.place(sky130.ring, {"kind": "n", "inner": p_inner, "net": "VDD"}, 0, 0)
+    nwell = sky130.TAP + sky130.NWELL_TAP
+    canvas.box("nwell", inner_left - nwell, p_ring_inner_bottom - nwell, inner_right + nwell, p_ring_inner_top + nwell)
+
+    # ----------------------------------------------------------------------
+    # Predriver and channel wiring
+    # ----------------------------------------------------------------------
+
+    regions_of = {}
+    for segment in plans:
+        y = track_y(segment.region, segment.track)
+        regions_of.setdefault(segment.net, []).append(y)
+        canvas.wires.append((y, segment.low, segment.high))
+        for position, kind, device, index in pins[segment.net][segment.region]:
+            if kind == "gate":
+                x = gate_x[device.name]
+                canvas.stubs.append((x, bar_y[device.row], y))
+                canvas.via1.append((x, y))
+            elif in_slice0(device):
+                canvas.via1.append((position, y))
+        if segment.net in trunk_x and segment.net not in ("PAD",):
+            canvas.via2.append((trunk_x[segment.net], y))
+
+    # ----------------------------------------------------------------------
+    # Output straps, pads and stripes
+    # ----------------------------------------------------------------------
+
+    def half(row, outer):
+        count = tracks[row]
+        inner_count = count // 2
+        chosen = range(inner_count, count) if outer else range(0, inner_count)
+        ys = [track_y(row, index) for index in chosen]
+        return min(ys) - 150, max(ys) + 150
+
+    strap_left, strap_right = first - 200, last_end + 200
+    straps = {}
+    for row, source in (("A", "VDD"), ("B", "VDD"), ("N", "VSS")):
+        y0, y1 = half(row, outer=True)
+        straps[(row, source)] = [(strap_left, y0, strap_right, y1)]
+        y0, y1 = half(row, outer=False)
+        if row == "A":
+            straps[(row, "PAD")] = [(strap_left, y0, strap_right, y1)]
+            continue
+        pieces, start = [], strap_left
+        for index, piece in enumerate(slices, start=1):
+            pull_left, pull_right = piece["pull"]
+            pieces.append((start, y0, pull_left - 300, y1))
+            gate = f"pg{index}" if row == "B" else f"ng{index}"
+            straps[(row, gate)] = [(pull_left - 100, y0, pull_right + 100, y1)]
+            start = pull_right + 400
+        straps[(row, "PAD")] = pieces
+
+    for (row, net), boxes in straps.items():
+        for x0, y0, x1, y1 in boxes:
+            canvas.box("met2", x0, y0, x1, y1)
+            for device in devices.values():
+                if device.row != row or in_slice0(device):
+                    continue
+                geometry = sky130.mos_geometry(device.params)
+                for index, x in enumerate(geometry["columns"]):
+                    column = device.x + x
+                    if device.column_net(index) == net and x0 <= column <= x1:
+                        canvas.vias("via1", column - 160, y0, column + 160, y1)
+        if net.startswith(("pg", "ng")):
+            canvas.via2.append((trunk_x[net], (boxes[0][1] + boxes[0][3]) // 2))
+
+    # met4 buses
+    buses = {
+        "VDD": (ring_left, base_a, ring_right, base_a + height["A"]),
+        "PAD": (first - 200, base_b, last_end + 200, base_b + height["B"]),
+        "VSS": (ring_left, base_n, ring_right, base_n + height["N"]),
+    }
+    for x0, y0, x1, y1 in buses.values():
+        canvas.box("met4", x0, y0, x1, y1)
+
+    p_ring_centers = (p_ring_inner_bottom - sky130.TAP // 2, p_ring_inner_top + sky130.TAP // 2)
+    n_ring_centers = (n_ring_inner_bottom - sky130.TAP // 2, n_ring_inner_top + sky130.TAP // 2)
+    for piece in slices:
+        origin, span = piece["origin"], piece["main"]
+        pairs = max(1, (span + STRIPE_GAP) // (2 * (STRIPE_WIDTH + STRIPE_GAP)))
+        count = 2 * pairs
+        width = snap((span - (count - 1) * STRIPE_GAP) / count)
+        for index in range(count):
+            x0 = origin + index * (width + STRIPE_GAP)
+            x1 = x0 + width
+            if index % 2 == 0:
+                stripes = [("VDD", p_ring_centers, ("A", "B")), ("VSS", n_ring_centers, ("N",))]
+            else:
+                pad_low, pad_high = half("N", outer=False)[0], half("A", outer=False)[1]
+                stripes = [("PAD", (pad_low, pad_high), ("A", "B", "N"))]
+            for net, (y0, y1), rows in stripes:
+                if net != "PAD":
+                    y0, y1 = y0 - 185, y1 + 185
+                    for ring_y in (y0 + 185, y1 - 185):
+                        canvas.vias("via1", x0, ring_y - 160, x1, ring_y + 160)
+                        canvas.vias("via2", x0, ring_y - 185, x1, ring_y + 185)
+                canvas.box("met3", x0, y0, x1, y1)
+                for row in rows:
+                    for sx0, sy0, sx1, sy1 in straps[(row, net)]:
+                        if sx0 <= x0 and x1 <= sx1:
+                            canvas.vias("via2", x0, sy0, x1, sy1)
+                bx0, by0, bx1, by1 = buses[net]
+                canvas.vias("via3", x0, max(y0, by0), x1, min(y1, by1))
+
+    # ----------------------------------------------------------------------
+    # Ladders
+    # ----------------------------------------------------------------------
+
+    landings, trunk_ends, extent = {}, {}, [ring_left - nwell, ring_right + nwell]
+    for prefix, length, y, step, start in (("pg", p_length, rp_y, RES_ROW_PITCH, "pdrv"),
+                                           ("ng", n_length, rn_y, -RES_ROW_PITCH, "ndrv")):
+        params = {"length": length}
+        probe = sky130.resistor.generate(params=params)
+        left_pin, right_pin = probe.pins["A"].xy, probe.pins["B"].xy
+        band = []
+        for index in range(1, segments + 1):
+            row_y = y + step * ((index - 1) % ladder_rows[prefix])
+            x = trunk_x[f"{prefix}{index}"] + 300 - right_pin[1][0]
+            instance = canvas.place(sky130.resistor, params, x, row_y)
+            band.append(instance.bbox)
+            before = start if index == 1 else f"{prefix}{index - 1}"
+            landings.setdefault(before, []).append((row_y, x + left_pin[0][0], x + left_pin[1][0]))
+            landings.setdefault(f"{prefix}{index}", []).append((row_y, x + right_pin[0][0], x + right_pin[1][0]))
+
+        # one rpm and psdm box per ladder, since rpm.2 asks 0.84 um between boxes
+        far = y + step * (ladder_rows[prefix] - 1)
+        extent.append(band[0][0][0])
+        extent.append(max(box[1][0] for box in band))
+        for layer in ("rpm", "psdm"):
+            canvas.box(layer, band[0][0][0], min(y, far) - sky130.RES_RPM,
+                       max(box[1][0] for box in band), max(y, far) + sky130.RES_RPM)
+
+    # each head takes a via1 on its met1, a met2 run and a via2 onto the trunk
+    for net, heads in landings.items():
+        trunk = trunk_x[net]
+        for row_y, low, high in heads:
+            center = (low + high) // 2
+            if abs(center - trunk) < 400:
+                center = center - 500 if trunk >= center else center + 500
+            canvas.wires.append((row_y, min(trunk, center), max(trunk, center)))
+            canvas.vias("via1", center - 160, row_y - 160, center + 160, row_y + 160)
+            canvas.via2.append((trunk, row_y))
+            trunk_ends.setdefault(net, []).append(row_y)
+
+    # ----------------------------------------------------------------------
+    # Trunks
+    # ----------------------------------------------------------------------
+
+    for net, x in trunk_x.items():
+        ys = list(regions_of.get(net, [])) + trunk_ends.get(net, [])
+        if net.startswith(("pg", "ng")):
+            boxes = [box for (row, name), found in straps.items() if name == net for box in found]
+            ys += [(box[1] + box[3]) // 2 for box in boxes]
+        elif net in ("VDD", "VSS"):
+            bus = buses[net]
+            ys += [bus[1] + 400, bus[3] - 400]
+            canvas.vias("via3", x - 190, bus[1] + 400, x + 190, bus[3] - 400)
+        canvas.trunks.append((x, min(ys), max(ys)))
+        if net == "IN":
+            y = (min(ys) + max(ys)) // 2
+            canvas.label("met3", x - TRUNK_WIDTH // 2, y - 300, x + TRUNK_WIDTH // 2, y + 300, "IN")
+
+    # ----------------------------------------------------------------------
+    # Wires, ports, HVI and boundary
+    # ----------------------------------------------------------------------
+
+    canvas.route()
+    for net, (x0, y0, x1, y1) in buses.items():
+        middle = (x0 + x1) // 2 if net != "PAD" else x1 - 1500
+        canvas.label("met4", middle - 500, y0 + 500, middle + 500, y1 - 500, net)
+
+    low_y = rn_y - RES_ROW_PITCH * (ladder_rows["ng"] - 1) - sky130.RES_RPM - HVI_MARGIN
+    high_y = rp_y + RES_ROW_PITCH * (ladder_rows["pg"] - 1) + sky130.RES_RPM + HVI_MARGIN
+    left, right = min(extent) - HVI_MARGIN, max(extent) + HVI_MARGIN
+    canvas.box("hvi", left, low_y, right, high_y)
+    canvas.box("boundary", left, low_y, right, high_y)
+    return canvas.design
