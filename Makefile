@@ -30,10 +30,13 @@ setup: .venv/done
 designs/%/slewpad.spice: designs/%/sizing.json $(SOURCES) .venv/done
 	$(PYTHON) -m saaslewpadsizer netlist $< --cells slewpad
 
+designs/%/refpad.spice: designs/%/sizing.json $(SOURCES) .venv/done
+	$(PYTHON) -m saaslewpadsizer netlist $< --cells refpad
+
 build/%/gds/slewpad.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 	$(PYTHON) -m saaslewpadsizer layout $< --cell slewpad --out $@
 
-netlists: designs/$(KIT)/slewpad.spice
+netlists: designs/$(KIT)/slewpad.spice designs/$(KIT)/refpad.spice
 
 layouts: build/$(KIT)/gds/slewpad.gds
 

@@ -9,17 +9,14 @@ import sys
 from . import netlist
 from .kits import KitError
 
-CELLS = ("slewpad", "refpad")
+CELLS = netlist.CELLS
 
 
 def _netlist(args):
     sizing = netlist.load_sizing(args.sizing)
-    folder = args.out or os.path.dirname(args.sizing)
+    folder = args.out or os.path.dirname(args.sizing) or "."
     for cell in args.cells:
-        path = os.path.join(folder, f"{cell}.spice")
-        lines = netlist.slewpad_lines(sizing, reference=(cell == "refpad"))
-        with open(path, "w") as handle:
-            handle.write("\n".join(lines))
+        path = netlist.write(sizing, cell, folder)
         print(f"wrote {path}")
 
 
@@ -49,7 +46,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (KitError, netlist.SizingError) as error:
+    except (KitError, netlist.SizingError, netlist.OutputError) as error:
         print(f"saaslewpadsizer: {error}", file=sys.stderr)
         return 2
     return 0

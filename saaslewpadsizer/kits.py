@@ -19,6 +19,7 @@ class Kit:
     resistor: str
     subcircuit_prefix: str
     resistor_width_um: float
+    least_width_um: float
 
 
 KITS = {
@@ -30,6 +31,7 @@ KITS = {
         resistor="sky130_fd_pr__res_high_po_0p35",
         subcircuit_prefix="X",
         resistor_width_um=0.35,
+        least_width_um=0.42,
     ),
 }
 

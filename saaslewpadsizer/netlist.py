@@ -3,13 +3,25 @@
 # ==========================================================================
 
 import json
+import os
 
 from .kits import kit as find_kit
 
 GENERATOR = "saaslewpadsizer netlist"
+CELLS = ("slewpad", "refpad")
+
+# reference chains
+STAGE_RATIO = 4                           # gate width, stage over stage before it
+P_SHARE     = 2 / 3                       # p:n = 2:1, as the predriver
+GRID_NM     = 10                          # width grid
+FEEDBACK    = {"p_um": 2.0, "n_um": 1.0}  # inverters sensing the output gates
 
 
 class SizingError(ValueError):
+    pass
+
+
+class OutputError(ValueError):
     pass
 
 
@@ -61,82 +73,213 @@ class Writer:
             f"X{name} {first} {second} VSS {self.kit.resistor} l={_um(length)}")
 
 
-def slewpad_lines(sizing, reference=False):
-    kit = find_kit(sizing.get("kit", ""))
-    length = _value(sizing, "length_um")
-    segments = int(_value(sizing, "segments"))
+# ==========================================================================
+# Common parts
+# ==========================================================================
+
+def _predriver(sizing, stages):
     pre = sizing.get("predriver")
     if not isinstance(pre, dict):
         raise SizingError("sizing has no predriver")
-    for stage in ("in1", "in2", "nand", "nor", "pen", "pdrv", "yb", "ndrv"):
+    for stage in stages:
         _value(sizing, "predriver", stage, "n_um")
         _value(sizing, "predriver", stage, "p_um")
-    writer = Writer(kit, length)
-    cell = "refpad" if reference else "slewpad"
+    return pre
 
+
+def _outputs(sizing):
+    return {
+        "pfinger": _value(sizing, "pfet_segment", "finger_um"),
+        "pcount": int(_value(sizing, "pfet_segment", "fingers")),
+        "nfinger": _value(sizing, "nfet_segment", "finger_um"),
+        "ncount": int(_value(sizing, "nfet_segment", "fingers")),
+    }
+
+
+def _logic(writer, pre, nand_hold, nor_hold):
     # input stage
     writer.inverter("in1", "IN", "inb", pre["in1"])
     writer.inverter("in2", "inb", "ina", pre["in2"])
 
     # break-before-make gates
     writer.mos("nandpa", "p", "x", "ina", "VDD", "VDD", pre["nand"]["p_um"])
-    writer.mos("nandpb", "p", "x", "yb", "VDD", "VDD", pre["nand"]["p_um"])
+    writer.mos("nandpb", "p", "x", nand_hold, "VDD", "VDD", pre["nand"]["p_um"])
     writer.mos("nandna", "n", "x", "ina", "nandm", "VSS", pre["nand"]["n_um"])
-    writer.mos("nandnb", "n", "nandm", "yb", "VSS", "VSS", pre["nand"]["n_um"])
+    writer.mos("nandnb", "n", "nandm", nand_hold, "VSS", "VSS", pre["nand"]["n_um"])
     writer.mos("norpa", "p", "norm", "ina", "VDD", "VDD", pre["nor"]["p_um"])
-    writer.mos("norpb", "p", "y", "pen", "norm", "VDD", pre["nor"]["p_um"])
+    writer.mos("norpb", "p", "y", nor_hold, "norm", "VDD", pre["nor"]["p_um"])
     writer.mos("norna", "n", "y", "ina", "VSS", "VSS", pre["nor"]["n_um"])
-    writer.mos("nornb", "n", "y", "pen", "VSS", "VSS", pre["nor"]["n_um"])
+    writer.mos("nornb", "n", "y", nor_hold, "VSS", "VSS", pre["nor"]["n_um"])
 
-    # last predriver stages
-    widen = segments if reference else 1
-    writer.inverter("pen", "x", "pen", pre["pen"])
-    writer.inverter("pdrv", "pen", "pdrv",
-                    {k: v * widen for k, v in pre["pdrv"].items()})
-    writer.inverter("yb", "y", "yb", pre["yb"])
-    writer.inverter("ndrv", "yb", "ndrv",
-                    {k: v * widen for k, v in pre["ndrv"].items()})
 
-    pfinger = _value(sizing, "pfet_segment", "finger_um")
-    pcount = int(_value(sizing, "pfet_segment", "fingers"))
-    nfinger = _value(sizing, "nfet_segment", "finger_um")
-    ncount = int(_value(sizing, "nfet_segment", "fingers"))
-
-    if reference:
-        writer.mos("mp", "p", "PAD", "pdrv", "VDD", "VDD", pfinger, pcount * segments)
-        writer.mos("mn", "n", "PAD", "ndrv", "VSS", "VSS", nfinger, ncount * segments)
-    else:
-        prg = _value(sizing, "p_ladder", "resistor_um")
-        nrg = _value(sizing, "n_ladder", "resistor_um")
-        pull_up = _value(sizing, "pull_up_um")
-        pull_down = _value(sizing, "pull_down_um")
-
-        # gate ladders with common turn-off
-        for index in range(1, segments + 1):
-            before = "pdrv" if index == 1 else f"pg{index - 1}"
-            writer.resistor(f"rp{index}", before, f"pg{index}", prg)
-            writer.mos(f"mpu{index}", "p", f"pg{index}", "pen", "VDD", "VDD", pull_up)
-        for index in range(1, segments + 1):
-            before = "ndrv" if index == 1 else f"ng{index - 1}"
-            writer.resistor(f"rn{index}", before, f"ng{index}", nrg)
-            writer.mos(f"mpd{index}", "n", f"ng{index}", "yb", "VSS", "VSS", pull_down)
-
-        # output segments
-        for index in range(1, segments + 1):
-            writer.mos(f"mp{index}", "p", "PAD", f"pg{index}", "VDD", "VDD", pfinger, pcount)
-            writer.mos(f"mn{index}", "n", "PAD", f"ng{index}", "VSS", "VSS", nfinger, ncount)
-
-    head = [
+def _head(cell, text):
+    return [
         f"* {cell}.spice  generated by {GENERATOR} from the sizing, do not edit",
-        f"* kit {kit.name}, {segments} segments" + (", reference driver" if reference else ""),
+        f"* {text}",
         "",
         f".subckt {cell} IN PAD VDD VSS",
     ]
+
+
+# ==========================================================================
+# slewpad
+# ==========================================================================
+
+def slewpad_lines(sizing):
+    kit = find_kit(sizing.get("kit", ""))
+    length = _value(sizing, "length_um")
+    segments = int(_value(sizing, "segments"))
+    pre = _predriver(sizing, ("in1", "in2", "nand", "nor", "pen", "pdrv", "yb", "ndrv"))
+    writer = Writer(kit, length)
+
+    _logic(writer, pre, "yb", "pen")
+
+    # last predriver stages
+    writer.inverter("pen", "x", "pen", pre["pen"])
+    writer.inverter("pdrv", "pen", "pdrv", pre["pdrv"])
+    writer.inverter("yb", "y", "yb", pre["yb"])
+    writer.inverter("ndrv", "yb", "ndrv", pre["ndrv"])
+
+    outputs = _outputs(sizing)
+    prg = _value(sizing, "p_ladder", "resistor_um")
+    nrg = _value(sizing, "n_ladder", "resistor_um")
+    pull_up = _value(sizing, "pull_up_um")
+    pull_down = _value(sizing, "pull_down_um")
+
+    # gate ladders with common turn-off
+    for index in range(1, segments + 1):
+        before = "pdrv" if index == 1 else f"pg{index - 1}"
+        writer.resistor(f"rp{index}", before, f"pg{index}", prg)
+        writer.mos(f"mpu{index}", "p", f"pg{index}", "pen", "VDD", "VDD", pull_up)
+    for index in range(1, segments + 1):
+        before = "ndrv" if index == 1 else f"ng{index - 1}"
+        writer.resistor(f"rn{index}", before, f"ng{index}", nrg)
+        writer.mos(f"mpd{index}", "n", f"ng{index}", "yb", "VSS", "VSS", pull_down)
+
+    # output segments
+    for index in range(1, segments + 1):
+        writer.mos(f"mp{index}", "p", "PAD", f"pg{index}", "VDD", "VDD",
+                   outputs["pfinger"], outputs["pcount"])
+        writer.mos(f"mn{index}", "n", "PAD", f"ng{index}", "VSS", "VSS",
+                   outputs["nfinger"], outputs["ncount"])
+
+    head = _head("slewpad", f"kit {kit.name}, {segments} segments")
     return head + writer.lines + [".ends", ""]
 
 
-def write(sizing_path, cell, out_path):
-    sizing = load_sizing(sizing_path)
-    lines = slewpad_lines(sizing, reference=(cell == "refpad"))
-    with open(out_path, "w") as handle:
-        handle.write("\n".join(lines))
+# ==========================================================================
+# refpad
+# ==========================================================================
+
+def chain_count(output_um, logic_um):
+    count = 0
+    stage = output_um
+    while stage > logic_um:
+        stage /= STAGE_RATIO
+        count += 1
+    return count
+
+
+def _snap(width_um, least_um):
+    nanometres = round(width_um * 1000)
+    snapped = (nanometres + GRID_NM // 2) // GRID_NM * GRID_NM / 1000
+    return max(snapped, least_um)
+
+
+def chain_stages(output_um, count, least_um):
+    stages = []
+    for power in range(count, 0, -1):
+        gate = output_um / STAGE_RATIO ** power
+        stages.append({
+            "p_um": _snap(gate * P_SHARE, least_um),
+            "n_um": _snap(gate * (1 - P_SHARE), least_um),
+        })
+    return stages
+
+
+def refpad_chains(sizing, least_um):
+    segments = int(_value(sizing, "segments"))
+    pre = _predriver(sizing, ("in1", "in2", "nand", "nor"))
+    outputs = _outputs(sizing)
+    pwidth = outputs["pfinger"] * outputs["pcount"] * segments
+    nwidth = outputs["nfinger"] * outputs["ncount"] * segments
+
+    # logic gate size is its p plus n width seen from one input
+    nand = pre["nand"]["p_um"] + pre["nand"]["n_um"]
+    nor = pre["nor"]["p_um"] + pre["nor"]["n_um"]
+
+    # The shorter chain is padded at its start with quarter stages, which fall to the least
+    # width, so both output gates switch after the same, even number of stages.
+    longest = max(chain_count(pwidth, nand), chain_count(nwidth, nor))
+    count = longest + longest % 2
+    return {
+        "p": chain_stages(pwidth, count, least_um),
+        "n": chain_stages(nwidth, count, least_um),
+        "p_um": pwidth,
+        "n_um": nwidth,
+    }
+
+
+def _chain(writer, side, start, stages):
+    node = start
+    for index, size in enumerate(stages, start=1):
+        out = f"{side}gate" if index == len(stages) else f"{side}chain{index}"
+        writer.inverter(f"{side}chain{index}", node, out, size)
+        node = out
+    return node
+
+
+def refpad_lines(sizing):
+    kit = find_kit(sizing.get("kit", ""))
+    length = _value(sizing, "length_um")
+    segments = int(_value(sizing, "segments"))
+    pre = _predriver(sizing, ("in1", "in2", "nand", "nor"))
+    chains = refpad_chains(sizing, kit.least_width_um)
+    outputs = _outputs(sizing)
+    writer = Writer(kit, length)
+
+    # The NAND waits for the nfet gate and the NOR for the pfet gate, so neither output
+    # device turns on before the other is off, whatever the chain lengths.
+    _logic(writer, pre, "nfeed", "pfeed")
+
+    # tapered chains
+    pgate = _chain(writer, "p", "x", chains["p"])
+    ngate = _chain(writer, "n", "y", chains["n"])
+    writer.inverter("pfeed", pgate, "pfeed", FEEDBACK)
+    writer.inverter("nfeed", ngate, "nfeed", FEEDBACK)
+
+    # output devices
+    writer.mos("mp", "p", "PAD", pgate, "VDD", "VDD",
+               outputs["pfinger"], outputs["pcount"] * segments)
+    writer.mos("mn", "n", "PAD", ngate, "VSS", "VSS",
+               outputs["nfinger"], outputs["ncount"] * segments)
+
+    text = (f"kit {kit.name}, reference driver, Wp {_um(chains['p_um'])} um, "
+            f"Wn {_um(chains['n_um'])} um, {len(chains['p'])} stages a chain")
+    return _head("refpad", text) + writer.lines + [".ends", ""]
+
+
+# ==========================================================================
+# Files
+# ==========================================================================
+
+def cell_lines(sizing, cell):
+    if cell == "slewpad":
+        return slewpad_lines(sizing)
+    if cell == "refpad":
+        return refpad_lines(sizing)
+    raise SizingError(f"unknown cell '{cell}': the netlister writes {', '.join(CELLS)}")
+
+
+def write(sizing, cell, folder):
+    lines = cell_lines(sizing, cell)
+    if not os.path.isdir(folder):
+        reason = "is not a folder" if os.path.exists(folder) else "does not exist"
+        raise OutputError(f"output folder {folder} {reason}")
+    path = os.path.join(folder, f"{cell}.spice")
+    try:
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines))
+    except OSError as error:
+        raise OutputError(f"cannot write {path}: {error.strerror or error}")
+    return path

@@ -2,8 +2,11 @@
 # test_netlist.py  netlister and kit tests
 # ==========================================================================
 
+import copy
 import json
 import os
+import subprocess
+import sys
 
 import pytest
 
@@ -40,13 +43,144 @@ def test_segment_count_follows_sizing():
                for line in lines) == 3
 
 
-def test_reference_widens_last_stage():
+# ==========================================================================
+# Reference driver
+# ==========================================================================
+
+# Wp = 5 x 12 x 5 = 300 um behind a NAND of 4 + 4 um gives 75, 18.75 and 4.69 um (3 stages),
+# Wn = 5 x 4 x 5 = 100 um behind a NOR of 8 + 2 um gives 25 and 6.25 um (2 stages), so both
+# chains have 4 stages, split p:n = 2:1 on a 0.01 um grid and never below 0.42 um
+P_CHAIN = [(0.78, 0.42), (3.13, 1.56), (12.5, 6.25), (50.0, 25.0)]
+N_CHAIN = [(0.42, 0.42), (1.04, 0.52), (4.17, 2.08), (16.67, 8.33)]
+
+
+def devices(lines):
+    found = {}
+    for line in lines:
+        if line.startswith("X"):
+            words = line.split()
+            fields = dict(word.split("=") for word in words[6:])
+            found[words[0][1:]] = {"nodes": words[1:5], "w": float(fields["w"]),
+                                   "m": int(fields.get("m", 1))}
+    return found
+
+
+def chain(found, side):
+    count = sum(name.startswith(f"{side}chain") and name.endswith("p") for name in found)
+    return [(found[f"{side}chain{index}p"]["w"], found[f"{side}chain{index}n"]["w"])
+            for index in range(1, count + 1)]
+
+
+def test_committed_refpad_is_current():
+    with open(os.path.join(ROOT, "designs", "sky130", "refpad.spice")) as handle:
+        committed = handle.read()
+    assert committed == "\n".join(netlist.refpad_lines(sizing()))
+
+
+def test_refpad_stage_widths_of_committed_sizing():
+    found = devices(netlist.refpad_lines(sizing()))
+    assert chain(found, "p") == P_CHAIN
+    assert chain(found, "n") == N_CHAIN
+    assert (found["mp"]["w"], found["mp"]["m"]) == (5.0, 60)
+    assert (found["mn"]["w"], found["mn"]["m"]) == (5.0, 20)
+
+
+def test_refpad_is_wired_as_chains_with_output_feedback():
+    found = devices(netlist.refpad_lines(sizing()))
+    assert found["pchain1p"]["nodes"][1] == "x"
+    assert found["nchain1p"]["nodes"][1] == "y"
+    assert found["pchain4p"]["nodes"][0] == "pgate" == found["mp"]["nodes"][1]
+    assert found["nchain4n"]["nodes"][0] == "ngate" == found["mn"]["nodes"][1]
+    assert found["pfeedp"]["nodes"][:2] == ["pfeed", "pgate"]
+    assert found["nfeedn"]["nodes"][:2] == ["nfeed", "ngate"]
+    assert found["nandpb"]["nodes"][1] == found["nandnb"]["nodes"][1] == "nfeed"
+    assert found["norpb"]["nodes"][1] == found["nornb"]["nodes"][1] == "pfeed"
+    assert not any(name.startswith(("rp", "rn", "mpu", "mpd", "pen", "pdrv", "yb", "ndrv"))
+                   for name in found)
+
+
+def test_refpad_ignores_slewpad_predriver_and_segments():
     data = sizing()
-    lines = netlist.slewpad_lines(data, reference=True)
-    pdrv = [line for line in lines if line.startswith("Xpdrvp ")][0]
-    width = data["predriver"]["pdrv"]["p_um"] * data["segments"]
-    assert f"w={width:g}" in pdrv
-    assert not any(line.startswith("Xrp") for line in lines)
+    changed = copy.deepcopy(data)
+    for stage in ("pdrv", "ndrv"):
+        changed["predriver"][stage] = {k: 2 * v for k, v in data["predriver"][stage].items()}
+    for stage in ("pen", "yb"):
+        changed["predriver"][stage] = {k: 3 * v for k, v in data["predriver"][stage].items()}
+    changed["segments"] = 10
+    changed["pfet_segment"]["fingers"] = 6
+    changed["nfet_segment"]["fingers"] = 2
+    assert netlist.slewpad_lines(changed) != netlist.slewpad_lines(data)
+    assert netlist.refpad_lines(changed) == netlist.refpad_lines(data)
+
+
+@pytest.mark.parametrize("pfingers, nfingers, stages", [
+    (100, 4, 6),
+    (12, 120, 6),
+    (40, 4, 4),
+])
+def test_refpad_chains_share_an_even_count(pfingers, nfingers, stages):
+    data = sizing()
+    data["pfet_segment"]["fingers"] = pfingers
+    data["nfet_segment"]["fingers"] = nfingers
+    found = devices(netlist.refpad_lines(data))
+    pchain = chain(found, "p")
+    nchain = chain(found, "n")
+    assert len(pchain) == len(nchain) == stages
+    assert sum(pchain[-1]) == pytest.approx(data["segments"] * pfingers * 5 / 4, abs=0.01)
+    assert sum(nchain[-1]) == pytest.approx(data["segments"] * nfingers * 5 / 4, abs=0.01)
+    for stages_of_side in (pchain, nchain):
+        for before, after in zip(stages_of_side, stages_of_side[1:]):
+            assert sum(before) <= sum(after)
+
+
+@pytest.mark.parametrize("output, logic, count", [
+    (128, 8, 2), (128.01, 8, 3), (8, 8, 0), (8.01, 8, 1), (300, 8, 3), (100, 10, 2),
+])
+def test_chain_count_stops_at_the_logic_gate(output, logic, count):
+    assert netlist.chain_count(output, logic) == count
+
+
+def test_chain_never_below_least_width():
+    # gate widths of 1.23 and 1.29 um put the n device just below and above 0.42 um
+    assert netlist.chain_stages(1.23 * 4, 1, 0.42) == [{"p_um": 0.82, "n_um": 0.42}]
+    assert netlist.chain_stages(1.29 * 4, 1, 0.42) == [{"p_um": 0.86, "n_um": 0.43}]
+    assert netlist.chain_stages(0.3 * 4, 1, 0.42) == [{"p_um": 0.42, "n_um": 0.42}]
+
+    # Wn = 80 um padded to four stages asks for a first stage of 0.31 um
+    data = sizing()
+    data["nfet_segment"]["fingers"] = 16
+    data["nfet_segment"]["finger_um"] = 1.0
+    widths = [width for stage in chain(devices(netlist.refpad_lines(data)), "n") for width in stage]
+    assert min(widths) == 0.42
+    assert chain(devices(netlist.refpad_lines(data)), "n")[0] == (0.42, 0.42)
+
+
+@pytest.mark.parametrize("keys, value", [
+    (("nfet_segment", "finger_um"), 0),
+    (("nfet_segment", "finger_um"), "5"),
+    (("pfet_segment", "fingers"), None),
+    (("predriver", "nand", "p_um"), -4),
+    (("predriver", "nor", "n_um"), True),
+])
+def test_refpad_refuses_garbled_width(keys, value):
+    data = sizing()
+    node = data
+    for key in keys[:-1]:
+        node = node[key]
+    node[keys[-1]] = value
+    with pytest.raises(netlist.SizingError, match=keys[-1]):
+        netlist.refpad_lines(data)
+
+
+@pytest.mark.parametrize("keys", [("nfet_segment",), ("predriver", "nor"), ("segments",)])
+def test_refpad_refuses_missing_width(keys):
+    data = sizing()
+    node = data
+    for key in keys[:-1]:
+        node = node[key]
+    del node[keys[-1]]
+    with pytest.raises(netlist.SizingError, match=keys[-1]):
+        netlist.refpad_lines(data)
 
 
 def test_unknown_kit_is_refused():
@@ -86,3 +220,57 @@ def test_cli_refuses_nokit(tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(data))
     assert cli.main(["netlist", str(path), "--out", str(tmp_path)]) == 2
+
+
+# ==========================================================================
+# Command line
+# ==========================================================================
+
+def test_cli_writes_both_cells(tmp_path, capsys):
+    assert cli.main(["netlist", SIZING, "--cells", "slewpad", "refpad", "--out", str(tmp_path)]) == 0
+    for cell in ("slewpad", "refpad"):
+        assert (tmp_path / f"{cell}.spice").read_text() == "\n".join(netlist.cell_lines(sizing(), cell))
+
+
+def test_cli_defaults_to_the_sizing_folder(tmp_path, monkeypatch):
+    (tmp_path / "sizing.json").write_text(json.dumps(sizing()))
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["netlist", "sizing.json"]) == 0
+    assert (tmp_path / "slewpad.spice").exists()
+
+
+def unwritable(tmp_path, case):
+    plain = tmp_path / "plain"
+    plain.write_text("")
+    if case == "missing":
+        return tmp_path / "none", "does not exist"
+    if case == "file":
+        return plain, "is not a folder"
+    if case == "under_file":
+        return plain / "sub", "does not exist"
+    (tmp_path / "slewpad.spice").mkdir()
+    return tmp_path, "cannot write"
+
+
+@pytest.mark.parametrize("case", ["missing", "file", "under_file", "target_is_folder"])
+def test_cli_refuses_unwritable_folder(tmp_path, capsys, case):
+    folder, reason = unwritable(tmp_path, case)
+    assert cli.main(["netlist", SIZING, "--out", str(folder)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("saaslewpadsizer: ") and reason in error
+    assert error.count("\n") == 1 and "Traceback" not in error
+
+
+def test_cli_process_exits_2_on_missing_folder(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "saaslewpadsizer", "netlist", SIZING,
+                          "--out", str(tmp_path / "none")], capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 2
+    assert run.stderr.startswith("saaslewpadsizer: ") and run.stderr.count("\n") == 1
+
+
+def test_multipliers_only_on_kit_devices():
+    kit_devices = ("sky130_fd_pr__",)
+    for cell in netlist.CELLS:
+        for line in netlist.cell_lines(sizing(), cell):
+            if " m=" in line:
+                assert line.split()[5].startswith(kit_devices), line
