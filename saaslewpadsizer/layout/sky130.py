@@ -54,6 +54,8 @@ LAYERS = {
 # --------------------------------------------------------------------------
 
 GRID          = 5
+LEAST_WIDTH   = 420     # thick-oxide device width
+GATE_LENGTH   = 500     # poly.13
 CONTACT       = 170     # licon and mcon
 CONTACT_PITCH = 360     # licon and mcon along a column or a ring
 COLUMN        = 290     # source or drain column between gates
@@ -72,6 +74,7 @@ RES_SLOT      = 190     # res_high_po contact slot width
 RES_WIDTH     = 350     # res_high_po_0p35 body width
 RES_RPM       = 635     # half height of the rpm and psdm box
 RES_RPM_END   = 200     # rpm past the poly ends
+RES_LEAST     = 550     # body length; Magic's P+ poly.1a fails a 0.505 um body
 
 # cut, spacing, bottom enclosure, top enclosure (both taken on every side)
 VIAS = {
@@ -325,36 +328,44 @@ ring = template("ring", _draw_ring)
 # --------------------------------------------------------------------------
 # res_high_po_0p35: horizontal body with slot contacts at both heads
 # --------------------------------------------------------------------------
-# The body [-L/2, L/2] carries the polyres marker; each head holds one
-# 0.19 x 2.0 um licon, as Magic's xhrpoly contact expects.
+# The body [-left, right] carries the polyres marker, split so that both
+# ends stay on the grid; each head holds one 0.19 x 2.0 um licon, as Magic's
+# xhrpoly contact expects.
+
+def resistor_halves(length):
+    """Body left and right of the origin, both on the grid."""
+    length = snap(length)
+    left = length // (2 * GRID) * GRID
+    return left, length - left
+
 
 def resistor_span(length):
-    """Half length of the poly, body plus one head."""
-    return length // 2 + RES_HEAD + 80
+    """Longer half of the poly, body plus one head."""
+    return resistor_halves(length)[1] + RES_HEAD + 80
 
 
 def _draw_resistor(params):
-    length = params["length"]
+    left, right = resistor_halves(params["length"])
     shapes = Shapes()
-    half_body, end = length // 2, resistor_span(length)
+    low, high = -left - RES_HEAD - 80, right + RES_HEAD + 80
     half_width = RES_WIDTH // 2
-    shapes.box("poly", -end, -half_width, end, half_width)
-    shapes.box("polyres", -half_body, -half_width, half_body, half_width)
-    shapes.box("npc", -end - 95, -half_width - 95, end + 95, half_width + 95)
-    shapes.box("rpm", -end - RES_RPM_END, -RES_RPM, end + RES_RPM_END, RES_RPM)
-    shapes.box("psdm", -end - RES_RPM_END, -RES_RPM, end + RES_RPM_END, RES_RPM)
+    shapes.box("poly", low, -half_width, high, half_width)
+    shapes.box("polyres", -left, -half_width, right, half_width)
+    shapes.box("npc", low - 95, -half_width - 95, high + 95, half_width + 95)
+    shapes.box("rpm", low - RES_RPM_END, -RES_RPM, high + RES_RPM_END, RES_RPM)
+    shapes.box("psdm", low - RES_RPM_END, -RES_RPM, high + RES_RPM_END, RES_RPM)
     half = CONTACT // 2
-    for sign, name in ((-1, "A"), (1, "B")):
-        inner, outer = sign * half_body, sign * (half_body + RES_HEAD)
+    for sign, body, name in ((-1, left, "A"), (1, right, "B")):
+        inner, outer = sign * body, sign * (body + RES_HEAD)
         shapes.box("licon", inner, -RES_SLOT // 2, outer, RES_SLOT // 2)
         shapes.box("li", inner - sign * LI_END, -half_width, outer + sign * LI_END, half_width)
         xs = cut_centers(min(inner, outer), max(inner, outer), CONTACT, CONTACT_PITCH)
         for x in xs:
             shapes.box("mcon", x - half, -half, x + half, half)
-        left, right = xs[0] - half - M1_END, xs[-1] + half + M1_END
-        shapes.box("met1", left, -145, right, 145)
-        shapes.pin(name, "met1", left, -145, right, 145)
-    return shapes, [[-end - RES_RPM_END, -RES_RPM], [end + RES_RPM_END, RES_RPM]]
+        first, last = xs[0] - half - M1_END, xs[-1] + half + M1_END
+        shapes.box("met1", first, -145, last, 145)
+        shapes.pin(name, "met1", first, -145, last, 145)
+    return shapes, [[low - RES_RPM_END, -RES_RPM], [high + RES_RPM_END, RES_RPM]]
 
 
 resistor = template("res_high_po_0p35", _draw_resistor)

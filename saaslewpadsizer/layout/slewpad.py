@@ -21,6 +21,7 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 from laygo2.object.grid import PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin
 
+from ..netlist import SizingError
 from . import sky130
 from .sky130 import snap
 
@@ -34,6 +35,8 @@ TRACK_EDGE    = 300     # first track center from a row's edge
 TRUNK_PITCH   = 700     # met3 trunks
 TRUNK_WIDTH   = 380     # as wide as a via3 pad
 WIRE_END      = 200     # met2 and met3 past the last via center
+STRAP_OVER    = 100     # gate strap past the pull column
+STRAP_GAP     = 300     # met2.3b, a strap may be over 3 um wide
 ISLAND_GAP    = 400     # diffusion to diffusion inside a row
 SLICE_GAP     = 400
 PREDRIVER_GAP = 800    # slice 0 to slice 1
@@ -83,20 +86,61 @@ def _nm(value_um):
 
 
 def _split(width, largest):
-    """Fingers of at most `largest` whose width stays on the 5 nm grid."""
+    """Fingers of at most `largest`, never under the least width, on the 5 nm grid."""
     count = max(1, math.ceil(width / largest))
     for trial in range(count, count + 8):
+        if width // trial < sky130.LEAST_WIDTH:
+            break
         if (width // sky130.GRID) % trial == 0:
             return width // trial, trial
+
+    # no even split: each finger is off by at most half a grid step
     return snap(width / count), count
 
 
+def _number(sizing, *keys, least=0.0, whole=False):
+    """One positive sizing value; raises SizingError naming the key."""
+    node = sizing
+    for key in keys:
+        if not isinstance(node, dict) or key not in node:
+            raise SizingError("sizing has no " + ".".join(keys))
+        node = node[key]
+    name = ".".join(keys)
+    if isinstance(node, bool) or not isinstance(node, (int, float)) or not math.isfinite(node) or node <= 0:
+        raise SizingError(f"sizing {name} must be a positive number, not {node!r}")
+    if whole and node != int(node):
+        raise SizingError(f"sizing {name} must be a whole number, not {node!r}")
+    if node < least:
+        raise SizingError(f"sizing {name} is {node:g} um, below the least {least:g} um that the layout draws")
+    return int(node) if whole else node
+
+
+def _check(sizing):
+    """Kit, cell and resistor type that this generator draws."""
+    if not isinstance(sizing, dict):
+        raise SizingError(f"a sizing must be a JSON object, not {type(sizing).__name__}")
+    kit = sizing.get("kit")
+    if kit != "sky130":
+        raise SizingError(f"sizing kit {kit!r} has no layout generator: this tool draws 'sky130'")
+    cell = sizing.get("cell", "slewpad")
+    if cell != "slewpad":
+        raise SizingError(f"sizing is for cell {cell!r}, not 'slewpad'")
+    for ladder in ("p_ladder", "n_ladder"):
+        width = _number(sizing, ladder, "width_um")
+        if abs(width * 1000 - sky130.RES_WIDTH) > 0.5:
+            raise SizingError(f"sizing {ladder}.width_um is {width:g} um, but only the 0.35 um "
+                              "res_high_po is drawn")
+
+
 def _devices(sizing):
-    length = _nm(sizing["length_um"])
-    segments = int(sizing["segments"])
-    pre = sizing["predriver"]
-    pfinger = _nm(sizing["pfet_segment"]["finger_um"])
-    nfinger = _nm(sizing["nfet_segment"]["finger_um"])
+    _check(sizing)
+    least = sky130.LEAST_WIDTH / 1000
+    length = _nm(_number(sizing, "length_um", least=sky130.GATE_LENGTH / 1000))
+    segments = _number(sizing, "segments", least=1, whole=True)
+    pfinger = _nm(_number(sizing, "pfet_segment", "finger_um", least=least))
+    nfinger = _nm(_number(sizing, "nfet_segment", "finger_um", least=least))
+    pcount = _number(sizing, "pfet_segment", "fingers", least=1, whole=True)
+    ncount = _number(sizing, "nfet_segment", "fingers", least=1, whole=True)
     largest = {"p": pfinger, "n": nfinger}
     devices = {}
 
@@ -108,6 +152,10 @@ def _devices(sizing):
         devices[name] = Device(name, kind, row, drain, gate, source, finger, fingers, length)
 
     rows = {name: row for row, names in PREDRIVER_ROWS.items() for name in names}
+    pre = {stage: {side: _number(sizing, "predriver", stage, side, least=least) for side in ("p_um", "n_um")}
+           for stage in ("in1", "in2", "nand", "nor", "pen", "pdrv", "yb", "ndrv")}
+    pull_up = _number(sizing, "pull_up_um", least=least)
+    pull_down = _number(sizing, "pull_down_um", least=least)
 
     def inverter(name, gate, out, size):
         add(name + "p", "p", rows[name + "p"], out, gate, "VDD", size["p_um"])
@@ -130,8 +178,6 @@ def _devices(sizing):
     inverter("ndrv", "yb", "ndrv", pre["ndrv"])
 
     # output slices; a pfet segment is split over rows A and B
-    pcount = int(sizing["pfet_segment"]["fingers"])
-    ncount = int(sizing["nfet_segment"]["fingers"])
     upper = (pcount + 1) // 2
     for index in range(1, segments + 1):
         gate_p, gate_n = f"pg{index}", f"ng{index}"
@@ -139,8 +185,8 @@ def _devices(sizing):
         if pcount > upper:
             add(f"mpb{index}", "p", "B", "PAD", gate_p, "VDD", pfinger / 1000, pcount - upper)
         add(f"mn{index}", "n", "N", "PAD", gate_n, "VSS", nfinger / 1000, ncount)
-        add(f"mpu{index}", "p", "B", gate_p, "pen", "VDD", sizing["pull_up_um"])
-        add(f"mpd{index}", "n", "N", gate_n, "yb", "VSS", sizing["pull_down_um"])
+        add(f"mpu{index}", "p", "B", gate_p, "pen", "VDD", pull_up)
+        add(f"mpd{index}", "n", "N", gate_n, "yb", "VSS", pull_down)
     return devices, segments
 
 
@@ -291,8 +337,8 @@ class _ViaOf:
 def design(sizing):
     devices, segments = _devices(sizing)
     canvas = Canvas("slewpad")
-    p_length = _nm(sizing["p_ladder"]["resistor_um"])
-    n_length = _nm(sizing["n_ladder"]["resistor_um"])
+    p_length = _nm(_number(sizing, "p_ladder", "resistor_um", least=sky130.RES_LEAST / 1000))
+    n_length = _nm(_number(sizing, "n_ladder", "resistor_um", least=sky130.RES_LEAST / 1000))
 
     # ----------------------------------------------------------------------
     # X placement
@@ -369,7 +415,7 @@ def design(sizing):
                 devices[name].x = origin
         pull_left = origin + main + ISLAND_GAP
         for name in (f"mpu{index}", f"mpd{index}"):
-            devices[name].x = pull_left + (pull - width_of(devices[name])) // 2
+            devices[name].x = pull_left + (pull - width_of(devices[name])) // (2 * sky130.GRID) * sky130.GRID
         center = snap(pull_left + pull / 2)
         trunk_x[f"pg{index}"] = center
         trunk_x[f"ng{index}"] = center
@@ -541,7 +587,10 @@ def design(sizing):
         inner_count = count // 2
         chosen = range(inner_count, count) if outer else range(0, inner_count)
         ys = [track_y(row, index) for index in chosen]
-        return min(ys) - 150, max(ys) + 150
+
+        # a strap of one track must still hold a whole via2 pad
+        reach = 150 if len(ys) > 1 else TRACK_WIDTH // 2
+        return min(ys) - reach, max(ys) + reach
 
     strap_left, strap_right = first - 200, last_end + 200
     straps = {}
@@ -555,10 +604,10 @@ def design(sizing):
         pieces, start = [], strap_left
         for index, piece in enumerate(slices, start=1):
             pull_left, pull_right = piece["pull"]
-            pieces.append((start, y0, pull_left - 300, y1))
+            pieces.append((start, y0, pull_left - STRAP_OVER - STRAP_GAP, y1))
             gate = f"pg{index}" if row == "B" else f"ng{index}"
-            straps[(row, gate)] = [(pull_left - 100, y0, pull_right + 100, y1)]
-            start = pull_right + 400
+            straps[(row, gate)] = [(pull_left - STRAP_OVER, y0, pull_right + STRAP_OVER, y1)]
+            start = pull_right + STRAP_OVER + STRAP_GAP
         straps[(row, "PAD")] = pieces
 
     for (row, net), boxes in straps.items():
@@ -645,7 +694,7 @@ def design(sizing):
     for net, heads in landings.items():
         trunk = trunk_x[net]
         for row_y, low, high in heads:
-            center = (low + high) // 2
+            center = snap((low + high) / 2)
             if abs(center - trunk) < 400:
                 center = center - 500 if trunk >= center else center + 500
             canvas.wires.append((row_y, min(trunk, center), max(trunk, center)))
@@ -668,7 +717,7 @@ def design(sizing):
             canvas.vias("via3", x - 190, bus[1] + 400, x + 190, bus[3] - 400)
         canvas.trunks.append((x, min(ys), max(ys)))
         if net == "IN":
-            y = (min(ys) + max(ys)) // 2
+            y = snap((min(ys) + max(ys)) / 2)
             canvas.label("met3", x - TRUNK_WIDTH // 2, y - 300, x + TRUNK_WIDTH // 2, y + 300, "IN")
 
     # ----------------------------------------------------------------------
@@ -677,7 +726,7 @@ def design(sizing):
 
     canvas.route()
     for net, (x0, y0, x1, y1) in buses.items():
-        middle = (x0 + x1) // 2 if net != "PAD" else x1 - 1500
+        middle = snap((x0 + x1) / 2) if net != "PAD" else x1 - 1500
         canvas.label("met4", middle - 500, y0 + 500, middle + 500, y1 - 500, net)
 
     low_y = rn_y - RES_ROW_PITCH * (ladder_rows["ng"] - 1) - sky130.RES_RPM - HVI_MARGIN
