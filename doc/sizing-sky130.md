@@ -19,3 +19,8 @@ The edge figures of the present sizing are listed in the following table, on the
 | tt | schematic | 2.56 | 2.38 | 3.27 | 3.23 |
 | ss | schematic | 3.24 | 3.13 | 4.17 | 4.18 |
 | ff | schematic | 2.06 | 1.94 | 2.60 | 2.62 |
+| tt | extracted | 3.10 | 2.88 | 4.19 | 4.15 |
+| ss | extracted | 3.84 | 3.75 | 5.36 | 5.41 |
+| ff | extracted | 2.49 | 2.34 | 3.34 | 3.35 |
+
+The extracted layout is 1736 µm² with 425 fF of wiring capacitance. The edge bench steps at most 20 ps, because its 5 ps print step otherwise also sets the largest time step. On the first sizing's extracted netlist at ss this cut one run from 246 s to 64 s of CPU time and moved no figure by more than 0.03 %.
