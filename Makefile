@@ -8,7 +8,7 @@ KIT    ?= sky130
 SOURCES = $(wildcard saaslewpadsizer/*.py)
 LAYOUT  = $(wildcard saaslewpadsizer/layout/*.py)
 
-.PHONY: all setup netlists layouts test signoff clean
+.PHONY: all setup netlists layouts guardring test signoff clean
 
 all: netlists layouts
 
@@ -39,6 +39,14 @@ build/%/gds/slewpad.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 netlists: designs/$(KIT)/slewpad.spice designs/$(KIT)/refpad.spice
 
 layouts: build/$(KIT)/gds/slewpad.gds
+
+# --------------------------------------------------------------------------
+# Own rule script on every built cell of the kit
+# --------------------------------------------------------------------------
+
+guardring: layouts
+	status=0; for gds in build/$(KIT)/gds/*.gds; do \
+	    $(PYTHON) rules/guardring.py $$gds || status=1; done; exit $$status
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
