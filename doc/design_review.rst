@@ -112,8 +112,10 @@ overrun its budget, and low where only a report would be wrong.
      - medium
      - One make target a cell and a kit (``designs/<kit>/slewpad.spice``,
        ``build/<kit>/gds/slewpad.gds``), so a fault remakes one cell.
-     - ``Makefile``. The faults themselves are not built yet (the
-       ``unbuilt:fault:sky130_*`` rows).
+     - ``Makefile``, and the faults guard_ring_deleted, pad_vss_short and
+       metal_spacing_cut of ``signoff/clkout_sky130.toml``, each of which
+       rebuilds only ``build/sky130/gds/slewpad.gds``. The code faults of
+       architecture section 7 are not built yet.
    * - LR-1 (issue 6, case 1)
      - No row sees the falling edge's current, so a fast n ladder ships
        without slew control.
