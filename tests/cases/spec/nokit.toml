@@ -1,0 +1,19 @@
+# ==========================================================================
+# nokit.toml  a kit that is not on the machine
+# ==========================================================================
+
+kind = "analog"
+kit  = "nokit"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 27
+[corner.params]
+cload = 10e-12
+
+[[spec]]
+name   = "rise_ns"
+figure = "edge.rise_ns"
+max    = 5

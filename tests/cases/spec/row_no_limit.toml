@@ -1,0 +1,19 @@
+# ==========================================================================
+# row_no_limit.toml  a row with neither min nor max
+# ==========================================================================
+
+kind = "analog"
+kit  = "sky130"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3
+temp    = 27
+[corner.params]
+cload = 10e-12
+
+[[spec]]
+name   = "rise_ns"
+figure = "edge.rise_ns"
+unit   = "ns"

@@ -1,0 +1,420 @@
+# ==========================================================================
+# test_model.py  equation model against worked numbers
+# ==========================================================================
+
+import dataclasses
+import importlib.util
+import json
+import math
+import os
+
+import pytest
+
+from saaslewpadsizer import model, ngspice, spec
+from saaslewpadsizer.model import ModelError
+from saaslewpadsizer.netlist import SizingError
+from saaslewpadsizer.ngspice import RunError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIT = {"form": "elmore", "k": {"sky130": 0.75}}
+
+
+@pytest.fixture(autouse=True)
+def fresh_cache(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    model.clear_cache()
+    yield
+    model.clear_cache()
+
+
+def limits(kit="sky130"):
+    return spec.load(os.path.join(ROOT, "signoff", f"clkout_{kit}.limits.toml"))
+
+
+def two_corners(first, second):
+    """A specification of two corners in the given order, each (name, vdd, lvdd)."""
+    base = limits().corner("tt")
+    corners = tuple(dataclasses.replace(base, name=name, vdd=vdd, params=dict(base.params, lvdd=lvdd))
+                    for name, vdd, lvdd in (first, second))
+    return spec.Spec("sky130", corners, (), (), "two corners")
+
+
+# --------------------------------------------------------------------------
+# Eq. 3 and eq. 2
+# --------------------------------------------------------------------------
+
+def test_segment_resistance_worked():
+    # 5 segments of a 300 um device of 22.9 ohm: 114.5 ohm each
+    assert model.segment_resistance(22.9, 5) == pytest.approx(114.5)
+    assert model.segment_resistance(22.9, 1) == pytest.approx(22.9)
+    # eq. 2: half the width, twice the resistance
+    assert model.scaled_resistance(22.9, 300, 150) == pytest.approx(45.8)
+
+
+@pytest.mark.parametrize("rp, segments", [(22.9, 0), (0.0, 5), (-1.0, 5), (22.9, 2.5), (float("nan"), 5),
+                                          ("22.9", 5), (22.9, True)])
+def test_segment_resistance_refuses(rp, segments):
+    with pytest.raises(ModelError):
+        model.segment_resistance(rp, segments)
+
+
+# --------------------------------------------------------------------------
+# Eq. 4 and the fitted form
+# --------------------------------------------------------------------------
+
+def test_eq4_at_four_segments():
+    # Rg = 3 kohm, Cf = 75 fF: Rg*Cf = 225 ps, Td4 = 225 + 9 * 225 = 2250 ps
+    assert model.ladder_delay_eq4(4, 3e3, 75e-15) == pytest.approx(2250e-12)
+    assert model.ladder_delay_eq4(4, 3e3, 75e-15, td1_s=100e-12) == pytest.approx(2125e-12)
+    assert model.ladder_delay_eq4(1, 3e3, 75e-15) == pytest.approx(225e-12)
+
+
+def test_fitted_forms_at_four_segments():
+    # Elmore: 0.75 * 225 ps * 4 * 5 / 2 = 1687.5 ps; gate 2 of 4: 0.75 * 225 * (8 - 1)
+    assert model.ladder_delay(4, 3e3, 75e-15, "sky130", FIT) == pytest.approx(1687.5e-12)
+    assert model.ladder_delay(4, 3e3, 75e-15, "sky130", FIT, node=2) == pytest.approx(1181.25e-12)
+    # eq. 4 form: 225 + 0.5 * 9 * 225 = 1237.5 ps
+    fit = {"form": "eq4", "k": {"sky130": 0.5}}
+    assert model.ladder_delay(4, 3e3, 75e-15, "sky130", fit) == pytest.approx(1237.5e-12)
+    # inverse: the Rg*Cf that gives 1687.5 ps at N = 4
+    assert model.ladder_unit(4, 1687.5e-12, "sky130", FIT) == pytest.approx(225e-12)
+
+
+def test_fitted_form_refuses():
+    with pytest.raises(ModelError, match="past the last"):
+        model.ladder_delay(4, 3e3, 75e-15, "sky130", FIT, node=5)
+    with pytest.raises(ModelError, match="no coefficient for kit 'nokit'"):
+        model.ladder_delay(4, 3e3, 75e-15, "nokit", FIT)
+    with pytest.raises(ModelError, match="segments"):
+        model.ladder_delay(0, 3e3, 75e-15, "sky130", FIT)
+
+
+def test_committed_fit_loads():
+    fit = model.load_fit()
+    assert fit["form"] in model.FORMS
+    assert set(fit["k"]) == {"sky130", "sg13g2"}
+    assert all(0.5 < k < 1.0 for k in fit["k"].values())
+
+
+def test_missing_fit_fails(tmp_path):
+    with pytest.raises(ModelError, match="no ladder fit"):
+        model.load_fit(tmp_path / "fit.json")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "unreadable"),
+    ('{"form": "cubic", "k": {"sky130": 0.75}}', "'form'"),
+    ('{"form": "elmore"}', "'k'"),
+    ('{"form": "elmore", "k": {}}', "'k'"),
+    ('{"form": "elmore", "k": {"sky130": -0.75}}', "positive"),
+    ('{"form": "elmore", "k": {"sky130": "0.75"}}', "positive"),
+    ('[1, 2]', "'form'"),
+])
+def test_garbled_fit_fails(tmp_path, text, message):
+    path = tmp_path / "fit.json"
+    path.write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model.load_fit(path)
+
+
+# --------------------------------------------------------------------------
+# Decap starting value, section III.1
+# --------------------------------------------------------------------------
+
+def test_decap_start_worked():
+    # 11.5 pF * 3.3 V = 38 pC over one edge, dV = 0.33 V: 115 pF
+    assert model.decap_starting_value(38e-12, 3.3) == pytest.approx(115.15e-12, rel=1e-3)
+
+
+def test_decap_start_is_where_droop_is_ten_percent():
+    start = model.decap_starting_value(38e-12, 3.3)
+    assert 38e-12 / start == pytest.approx(0.33)
+    assert 38e-12 / (start * 0.99) > 0.33
+
+
+def test_decap_start_of_a_large_load_passes_the_ceiling():
+    # a 25 pF load draws (25 + 1.5) pF * 3.3 V, which asks for more than the resonance allows
+    start = model.decap_starting_value(26.5e-12 * 3.3, 3.3)
+    assert start == pytest.approx(265e-12)
+    assert start > model.decap_ceiling(limits().corner("tt"))
+
+
+@pytest.mark.parametrize("charge, vdd", [(0.0, 3.3), (-1e-12, 3.3), (38e-12, 0.0), (float("inf"), 3.3)])
+def test_decap_start_refuses(charge, vdd):
+    with pytest.raises(ModelError):
+        model.decap_starting_value(charge, vdd)
+
+
+def test_edge_charge_worked():
+    # 10 mA for 1 ns, then a ramp to zero over 1 ns: 10 pC + 5 pC
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    currents = [10e-3, 10e-3, 0.0, 0.0]
+    assert model.edge_charge(times, currents, 0.0, 3e-9) == pytest.approx(15e-12)
+    assert model.edge_charge(times, currents, 0.5e-9, 1.5e-9) == pytest.approx(5e-12 + 3.75e-12)
+
+
+@pytest.mark.parametrize("times, currents, start, stop, message", [
+    ([0.0, 1e-9], [1e-3, float("nan")], 0.0, 1e-9, "not finite"),
+    ([0.0, 1e-9], [1e-3, 1e-3], 0.0, 2e-9, "outside"),
+    ([0.0, 1e-9], [1e-3, 1e-3], 1e-9, 0.0, "empty"),
+    ([0.0], [1e-3], 0.0, 1e-9, "two samples"),
+    ([0.0, 1e-9, 1e-9], [1e-3, 1e-3, 1e-3], 0.0, 1e-9, "do not rise"),
+])
+def test_edge_charge_refuses(times, currents, start, stop, message):
+    with pytest.raises(ModelError, match=message):
+        model.edge_charge(times, currents, start, stop)
+
+
+# --------------------------------------------------------------------------
+# Resonance bound, section III.2
+# --------------------------------------------------------------------------
+
+def test_resonance_ceiling_worked():
+    # 1 / ((2 pi 100 MHz)^2 * 10 nH) = 253.3 pF, less 10 pF of die
+    corner = limits().corner("tt")
+    assert model.decap_ceiling(corner) == pytest.approx(243.30e-12, abs=0.01e-12)
+
+
+def test_resonance_just_past_the_ceiling():
+    corner = limits().corner("tt")
+    ceiling = model.decap_ceiling(corner)
+    inductance = corner.params["lvdd"] + corner.params["lvss"]
+    die = corner.params["cdie"]
+    assert model.resonance_hz(inductance, die + ceiling) == pytest.approx(100e6)
+    assert model.resonance_hz(inductance, die + ceiling + 1e-12) < 100e6
+    assert model.resonance_hz(inductance, die + ceiling - 1e-12) > 100e6
+
+
+@pytest.mark.parametrize("missing", ["fband", "lvdd", "lvss", "cdie"])
+def test_resonance_needs_each_parameter(missing):
+    corner = limits().corner("tt")
+    params = {name: value for name, value in corner.params.items() if name != missing}
+    with pytest.raises(ModelError, match=f"no parameter '{missing}'"):
+        model.decap_ceiling(dataclasses.replace(corner, params=params))
+
+
+# --------------------------------------------------------------------------
+# Worst corner
+# --------------------------------------------------------------------------
+
+def test_worst_corner_both_orders():
+    assert model.worst_corner({"tt": 1.0, "ss": 2.0}) == "ss"
+    assert model.worst_corner({"ss": 2.0, "tt": 1.0}) == "ss"
+    assert model.worst_corner({"tt": 1.0, "ss": 2.0}, greatest=False) == "tt"
+    assert model.worst_corner({"ss": 2.0, "tt": 1.0}, greatest=False) == "tt"
+
+
+@pytest.mark.parametrize("values", [{}, {"tt": 1.0, "ss": float("nan")}, {"ss": float("nan"), "tt": 1.0},
+                                    {"tt": None}, {"tt": True}])
+def test_worst_corner_refuses(values):
+    with pytest.raises(ModelError):
+        model.worst_corner(values)
+
+
+def test_decap_ceiling_worst_both_orders():
+    # more inductance, lower ceiling
+    for order in ((("a", 3.3, 5e-9), ("b", 3.3, 6e-9)), (("b", 3.3, 6e-9), ("a", 3.3, 5e-9))):
+        name, ceiling = model.decap_ceiling_worst(two_corners(*order))
+        assert name == "b"
+        assert ceiling == pytest.approx(1 / ((2 * math.pi * 100e6) ** 2 * 11e-9) - 10e-12)
+
+
+def test_decap_start_worst_both_orders():
+    # the same charge at a lower VDD needs more capacitance
+    for order in ((("a", 3.3, 5e-9), ("b", 3.0, 5e-9)), (("b", 3.0, 5e-9), ("a", 3.3, 5e-9))):
+        found = two_corners(*order)
+        name, start = model.decap_start_worst({"a": 38e-12, "b": 38e-12}, found)
+        assert (name, start) == ("b", pytest.approx(38e-12 / 0.3))
+        name, start = model.decap_start_worst({"a": 50e-12, "b": 38e-12}, found)
+        assert (name, start) == ("a", pytest.approx(50e-12 / 0.33))
+
+
+# --------------------------------------------------------------------------
+# Predriver and prediction, on canned run figures
+# --------------------------------------------------------------------------
+
+CANNED = {
+    "p device": {"rp_ohm": 20.0, "isat_a": 0.05, "cg_f_per_um": 1.5e-15},
+    "n device": {"rp_ohm": 20.0, "isat_a": 0.04, "cg_f_per_um": 2e-15},
+    "unit inverter chains": {"rise1_s": 60e-12, "rise4_s": 210e-12, "fall1_s": 60e-12, "fall4_s": 210e-12},
+    "ladder resistors": {"rg0_ohm": 3e3, "rg1_ohm": 6e3},
+}
+
+SIZING = {
+    "kit": "sky130", "length_um": 0.5, "segments": 5,
+    "pfet_segment": {"finger_um": 5.0, "fingers": 12},
+    "nfet_segment": {"finger_um": 5.0, "fingers": 4},
+    "p_ladder": {"resistor_um": 2.0, "width_um": 0.35, "cf_fF": 0},
+    "n_ladder": {"resistor_um": 5.0, "width_um": 0.35, "cf_fF": 0},
+    "pull_up_um": 2.0, "pull_down_um": 1.0,
+    "predriver": {name: {"n_um": n, "p_um": p} for name, n, p in (
+        ("in1", 1, 2), ("in2", 2, 4), ("nand", 4, 4), ("nor", 2, 8),
+        ("pen", 4, 8), ("pdrv", 10, 20), ("yb", 4, 8), ("ndrv", 6, 12))},
+}
+
+
+class CannedRunner:
+    def __init__(self, canned=CANNED, failing=()):
+        self.canned = canned
+        self.failing = failing
+        self.decks = []
+
+    def run(self, jobs):
+        results = []
+        for key, deck, figures in jobs:
+            self.decks.append(deck)
+            title = deck.split("\n")[0]
+            found = next(values for name, values in self.canned.items() if name in title)
+            if any(name in title for name in self.failing):
+                found = RunError("ngspice: Timestep too small")
+            results.append((key, found))
+        return results
+
+
+def test_predriver_stage_worked():
+    # pen (8 um p) is 4 units and drives pdrv: 20 * 1.5 + 10 * 2 = 50 fF against
+    # 4 * 5 fF, a fan-out of 2.5: 10 ps + 50 ps * 2.5
+    devices = {"p": CANNED["p device"], "n": CANNED["n device"]}
+    path = (("pen", "p", 1, ("pdrv",)),)
+    delay = model.predriver_delay(SIZING, path, 5, devices, CANNED["unit inverter chains"])
+    assert delay == pytest.approx(135e-12)
+    # the NAND's two nfets in series count as one of half the width
+    path = (("nand", "n", 2, ("pen",)),)
+    delay = model.predriver_delay(SIZING, path, 5, devices, CANNED["unit inverter chains"])
+    assert delay == pytest.approx(10e-12 + 50e-12 * 20e-15 / (2 * 5e-15))
+
+
+def test_predict_worked():
+    runner = CannedRunner()
+    found = model.predict(SIZING, limits(), "tt", runner, FIT)
+
+    # p ladder: Cf = 60 um * 1.5 fF, Rg*Cf = 270 ps; first 0.75 * 270, last 0.75 * 270 * 15
+    assert found["cf_p_ff"] == pytest.approx(90)
+    assert found["stagger_p_ns"] == pytest.approx(0.75 * 0.270 * 14)
+    assert found["rise_ns"] == pytest.approx(math.hypot(0.75 * 0.270 * 14, 2.2 * 20 * 11.5e-3))
+
+    # gate 3 of 5 turns on half the current: 0.75 * 270 ps * 12, then ln 2 * (5 * 20 / 3) * 11.5 pF
+    middle = 0.75 * 0.270 * 12 + math.log(2) * 100 / 3 * 11.5e-3
+    assert found["tplh_ns"] - found["predriver_rise_ns"] == pytest.approx(middle)
+
+    # segment step min(3.3 V / 100 ohm, 50 mA / 5) = 10 mA over 2.2 * 270 ps
+    assert found["didt_vdd_ma_per_ns"] == pytest.approx(10 / (2.2 * 0.270))
+    assert found["segment_rp_ohm"] == pytest.approx(100)
+    assert found["didt_vss_ma_per_ns"] == pytest.approx(8 / (2.2 * 6 * 0.040))
+
+    # every figure finite, and a second call runs nothing new
+    assert all(math.isfinite(value) for value in found.values())
+    count = len(runner.decks)
+    assert count == 4
+    model.predict(SIZING, limits(), "tt", runner, FIT)
+    assert len(runner.decks) == count
+
+
+def test_predict_follows_the_corner():
+    runner = CannedRunner()
+    found = limits()
+    decks = []
+    for name in ("ss", "ff"):
+        model.predict(SIZING, found, name, runner, FIT)
+        decks.append("\n".join(runner.decks[-4:]))
+    assert "parameters_res_high.spice" in decks[0] and ".temp 125" in decks[0]
+    assert "parameters_res_low.spice" in decks[1] and ".temp -40" in decks[1]
+
+
+@pytest.mark.parametrize("failing", ["p device", "unit inverter chains", "ladder resistors"])
+def test_predict_failed_run_fails(failing):
+    with pytest.raises(RunError, match="model run failed"):
+        model.predict(SIZING, limits(), "tt", CannedRunner(failing=(failing,)), FIT)
+
+
+def test_predict_missing_figure_fails():
+    canned = dict(CANNED, **{"n device": {"rp_ohm": 20.0, "isat_a": 0.04}})
+    with pytest.raises(RunError, match="printed no cg_f_per_um"):
+        model.predict(SIZING, limits(), "tt", CannedRunner(canned), FIT)
+
+
+def garbled(path, value):
+    sizing = json.loads(json.dumps(SIZING))
+    node = sizing
+    for key in path[:-1]:
+        node = node[key]
+    if value is None:
+        del node[path[-1]]
+    else:
+        node[path[-1]] = value
+    return sizing
+
+
+@pytest.mark.parametrize("path, value, message", [
+    (("segments",), "five", "segments must be a number"),
+    (("segments",), 2.5, "must be whole"),
+    (("segments",), 0, "at least 1"),
+    (("nfet_segment",), None, "no nfet_segment.finger_um"),
+    (("p_ladder", "resistor_um"), -2.0, "resistor_um"),
+    (("predriver", "pen", "p_um"), None, "predriver.pen.p_um"),
+    (("kit",), "nokit", "kit 'nokit'"),
+])
+def test_predict_garbled_sizing_fails(path, value, message):
+    with pytest.raises(SizingError, match=message):
+        model.predict(garbled(path, value), limits(), "tt", CannedRunner(), FIT)
+
+
+def test_predict_corner_missing_a_parameter_fails():
+    found = limits()
+    corner = found.corner("tt")
+    params = {name: value for name, value in corner.params.items() if name != "csig"}
+    with pytest.raises(ModelError, match="no parameter 'csig'"):
+        model.predict(SIZING, found, dataclasses.replace(corner, params=params), CannedRunner(), FIT)
+    with pytest.raises(spec.SpecError, match="no corner 'hot'"):
+        model.predict(SIZING, found, "hot", CannedRunner(), FIT)
+
+
+def test_predict_without_fit_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "FIT_PATH", tmp_path / "fit.json")
+    with pytest.raises(ModelError, match="no ladder fit"):
+        model.predict(SIZING, limits(), "tt", CannedRunner())
+
+
+def test_unknown_kit_has_no_devices():
+    found = dataclasses.replace(limits(), kit="nokit")
+    with pytest.raises(ModelError, match="kit 'nokit'"):
+        model.device_deck(found, found.corner("tt"), "p", 300, 0.5)
+
+
+# --------------------------------------------------------------------------
+# One real device run
+# --------------------------------------------------------------------------
+
+def test_device_run_sky130(tmp_path):
+    batch = ngspice.Batch(tmp_path, 1, 1, kit="sky130")
+    found = model.device(limits(), "tt", "p", 300, 0.5, batch)
+
+    # thick-oxide pfet, 300 um: tens of ohms and tens of mA
+    assert 10 < found["rp_ohm"] < 50
+    assert 0.02 < found["isat_a"] < 0.1
+    assert 1e-15 < found["cg_f_per_um"] < 3e-15
+    assert model.on_resistance(limits(), "tt", "p", 300, 0.5, batch) == found["rp_ohm"]
+    assert batch.runs == 1
+
+
+# --------------------------------------------------------------------------
+# Ladder study fit
+# --------------------------------------------------------------------------
+
+def study():
+    path = os.path.join(ROOT, "studies", "ladder_delay", "run.py")
+    loaded = importlib.util.spec_from_file_location("ladder_delay_run", path)
+    module = importlib.util.module_from_spec(loaded)
+    loaded.loader.exec_module(module)
+    return module
+
+
+def test_study_fit_recovers_coefficients():
+    run = study()
+    points = [(n, 2e-10, 0.76 * 2e-10 * n * (n + 1) / 2) for n in range(2, 17)]
+    assert run.relative_fit(points, "elmore") == pytest.approx(0.76)
+    assert max(abs(value) for value in run.residuals(points, "elmore", 0.76)) < 1e-12
+    points = [(n, 2e-10, 2e-10 + 0.5 * 2e-10 * (n - 1) ** 2) for n in range(2, 17)]
+    assert run.relative_fit(points, "eq4") == pytest.approx(0.5)
+    assert run.worst([0.01, -0.03, 0.02]) == -0.03
+    assert run.worst([-0.03, 0.04]) == 0.04
