@@ -28,8 +28,11 @@ overrun its budget, and low where only a report would be wrong.
      - high
      - Amended by LR-3. The charge rule is the search's starting value, and the
        simulated droop row sets the unit count with at least one unit.
-     - Not built yet: ``unbuilt:model:equation_model`` and
-       ``unbuilt:optimiser:least_area``.
+     - ``tests/test_model.py::test_decap_start_worked`` and
+       ``test_decap_start_of_a_large_load_passes_the_ceiling``, where the
+       rule gives 115 pF for 38 pC and exceeds the 243 pF ceiling for a
+       25 pF load without refusing it. The optimiser that takes the count
+       from the droop row is not built yet (``unbuilt:optimiser:least_area``).
    * - DR-2
      - Segment 1 driven straight from the predriver sets the peak dI/dt, and
        bypassing a later resistor changes nothing.
@@ -60,7 +63,11 @@ overrun its budget, and low where only a report would be wrong.
      - The runner builds its headers from each corner's process, res and cap
        keys as sign-off does, and a test compares one candidate with
        ``signoff sim --schematic`` at every corner.
-     - Not built yet: ``unbuilt:model:equation_model``.
+     - ``tests/test_ngspice.py::test_header_is_signoffs``, which compares the
+       runner's header of each corner of both kits with the lines of
+       sign-off's own run decks (``tests/fixtures/signoff_header_*``). The
+       comparison of one candidate's figures with ``signoff sim
+       --schematic`` is in ``studies/prediction_check``.
    * - DR-6
      - The worst dI/dt corner (ss transistors, low passives) lies only in the
        crossings.
@@ -75,8 +82,12 @@ overrun its budget, and low where only a report would be wrong.
      - high
      - Any error, failed measure or missing figure is infeasible with a finite
        penalty and counted, and the chosen point is re-run at every corner.
-     - Not built yet: ``unbuilt:optimiser:least_area``. The refpad test of
-       LR-8 already fails on any ngspice error or missing figure.
+     - ``tests/test_ngspice.py`` (``test_parse_error_lines``,
+       ``test_parse_refused``, ``test_run_failed_measure``,
+       ``test_batch_keeps_failures``) for the runner, and
+       ``tests/test_model.py::test_worst_corner_refuses`` for a NaN among the
+       corners. The optimiser's penalty and re-run are not built yet
+       (``unbuilt:optimiser:least_area``).
    * - DR-8
      - A planted fault trips another row than the one it is meant for.
      - medium
