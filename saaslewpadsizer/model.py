@@ -9,7 +9,8 @@ import json
 import math
 from pathlib import Path
 
-from .netlist import SizingError
+from .kits import kit as find_kit
+from .netlist import FEEDBACK, SizingError, refpad_chains
 from .ngspice import ROOT, RunError, header, parameters
 from .spec import Corner
 
@@ -21,7 +22,7 @@ SMALL_VDS      = 0.1       # V, on-resistance
 UNIT_P_UM      = 2.0       # unit inverter of the delay fit
 UNIT_N_UM      = 1.0
 FANOUTS        = (1, 4)    # chains of the delay fit
-RAMP_RC        = 2.2       # 10-90 % of one ladder section, in Rg*Cf
+TRANSFER_STEPS = 24        # gate steps of the transfer table, over vdd
 
 # device lines, widths and lengths in um
 DEVICES = {
@@ -168,6 +169,21 @@ def device_deck(spec, corner, kind, width_um, length_um):
         "op",
         "let isat_a = abs(i(vdrain))",
         "print isat_a",
+        f"alter vdrain dc={vdd / 2:g}",
+        "op",
+        "let ihalf_a = abs(i(vdrain))",
+        "print ihalf_a",
+        f"alter vdrain dc={saturated}",
+    ]
+
+    # transfer table, swept one step past each rail so every point is inside the sweep
+    step_v = vdd / TRANSFER_STEPS
+    control.append(f"dc vgate {-step_v:g} {vdd + step_v:g} {step_v:g}")
+    for step in range(TRANSFER_STEPS + 1):
+        volts = vdd * step / TRANSFER_STEPS
+        control += [f"meas dc id{step:02d} find i(vdrain) at={volts if kind == 'n' else vdd - volts:g}",
+                    f"let id{step:02d}_a = abs(id{step:02d})", f"print id{step:02d}_a"]
+    control += [
         "tran 5p 4n",
         "meas tran gate_c integ i(vsweep) from=0.5n to=3.5n",
         f"let cg_f_per_um = abs(gate_c)/({vdd:g}*{width_um:g})",
@@ -177,11 +193,17 @@ def device_deck(spec, corner, kind, width_um, length_um):
     return _deck(title, spec, corner, body, control)
 
 
+DEVICE_FIGURES = ("rp_ohm", "isat_a", "ihalf_a", "cg_f_per_um",
+                  *(f"id{step:02d}_a" for step in range(TRANSFER_STEPS + 1)))
+
+
 def device(spec, corner, kind, width_um, length_um, runner):
-    """Rp (VGS = vdd, VDS = 0.1 V), saturation current and gate charge per um of the whole device."""
+    """Rp (VGS = vdd, VDS = 0.1 V), drain current at VGS = vdd with VDS = vdd and vdd/2, the
+    transfer table at VDS = vdd (idNN_a at VGS = NN/24 of vdd), all of the whole device, and
+    gate charge per um."""
     corner = _corner(spec, corner)
     deck = device_deck(spec, corner, kind, width_um, length_um)
-    return _measure(runner, [(kind, deck, ("rp_ohm", "isat_a", "cg_f_per_um"))])[kind]
+    return _measure(runner, [(kind, deck, DEVICE_FIGURES)])[kind]
 
 
 def on_resistance(spec, corner, kind, width_um, length_um, runner):
@@ -437,14 +459,81 @@ def predriver_delay(sizing, path, segments, device_data, chain):
 
 
 # ==========================================================================
+# Supply dI/dt
+# ==========================================================================
+# A device whose gate node is moved by a current I into a capacitance C draws a
+# current that rises at gm*I/C while it stays in saturation. Both are taken where
+# the node crosses vdd/2, gm from the transfer table at VDS = vdd and I as the
+# driving device's current at full gate drive with vdd/2 across it.
+
+# Edges of the input that turn the opposite output off: the node that switches
+# the last predriver stage and the pull devices, its pulling device, that stage
+# and the device that turns on in it. The pull devices' current is mostly the
+# output gates' charge, which returns through the output devices' own sources
+# and so is left out.
+TURN_OFF = (
+    ("rise", "yb",  "p", "ndrv", "n", RISE_PATH),
+    ("fall", "pen", "n", "pdrv", "p", FALL_PATH),
+)
+
+
+def transfer(data, width_um):
+    """Drain current per um at VGS = k/24 of vdd, k = 0 to 24, from a device run."""
+    width_um = _positive(width_um, "device width")
+    currents = []
+    for step in range(TRANSFER_STEPS + 1):
+        value = data.get(f"id{step:02d}_a")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ModelError(f"transfer table id{step:02d}_a must be a current of at least 0, not {value!r}")
+        currents.append(value / width_um)
+    if currents[-1] <= currents[0]:
+        raise ModelError("transfer table does not rise from VGS = 0 to vdd")
+    return currents
+
+
+def transconductance(currents, vdd, index):
+    """Central difference of the transfer table at one of its inner steps."""
+    if not 0 < index < len(currents) - 1:
+        raise ModelError(f"transconductance needs an inner step of the table, not {index}")
+    step_v = _positive(vdd, "VDD") / (len(currents) - 1)
+    return (currents[index + 1] - currents[index - 1]) / (2 * step_v)
+
+
+def driven_didt(transconductance_a_per_v, drive_a, capacitance_f):
+    """gm*I/C, in A/s."""
+    return (_positive(transconductance_a_per_v, "transconductance") * _positive(drive_a, "drive current")
+            / _positive(capacitance_f, "gate node capacitance"))
+
+
+def first_gate_didt(currents, vdd, width_um, rg_ohm, cf_f, segments):
+    """Largest slope of the first segment's current, in A/s. Its gate sees the
+    predriver through Rg and, behind it, a ladder still at the rail through the
+    next Rg, so the overdrive heads for vdd/2 with Rg*C/2 (vdd with Rg*C for one
+    segment). At overdrive V the current rises at gm(V)*(target - V)/tau, which
+    is largest a little above threshold."""
+    vdd = _positive(vdd, "VDD")
+    unit = _positive(rg_ohm, "Rg") * _positive(cf_f, "gate capacitance")
+    target, tau = (vdd / 2, unit / 2) if _count(segments, "segments") > 1 else (vdd, unit)
+    step_v = vdd / (len(currents) - 1)
+
+    slopes = [transconductance(currents, vdd, index) * (target - index * step_v) / tau
+              for index in range(1, len(currents) - 1) if index * step_v < target]
+    if not slopes or max(slopes) <= 0:
+        raise ModelError("transfer table has no rising current below the first gate's target")
+    return max(slopes) * _positive(width_um, "segment width")
+
+
+# ==========================================================================
 # Prediction
 # ==========================================================================
-# Closed forms, each stated where it is used. The package inductance, supply
-# droop and crowbar current are left out, and each gate is taken to move as in
-# a linear RC ladder whose capacitance includes the gate's Miller charge.
+# Closed forms, each stated where it is used. The package inductance and supply
+# droop are left out, and each gate is taken to move as in a linear RC ladder
+# whose capacitance includes the gate's Miller charge.
 
 def predict(sizing, spec, corner, runner, fit=None):
-    """Edge and dI/dt figures of a slewpad at one corner, from its sizing."""
+    """Edge figures of a slewpad at one corner, from its sizing, and the peak |dI/dt|
+    at the VDD and VSS ports of slewpad and of its refpad over a rising and a
+    falling edge, with their ratios."""
     corner = _corner(spec, corner)
     if not isinstance(sizing, dict):
         raise SizingError(f"sizing must be a table, not {type(sizing).__name__}")
@@ -466,8 +555,8 @@ def predict(sizing, spec, corner, runner, fit=None):
     added_c = {kind: _sizing(sizing, f"{kind}_ladder", "cf_fF", least=0) * 1e-15 for kind in ("p", "n")}
 
     # one batch of small runs a corner, cached
-    jobs = [(kind, device_deck(spec, corner, kind, widths[kind] * segments, length),
-             ("rp_ohm", "isat_a", "cg_f_per_um")) for kind in ("p", "n")]
+    jobs = [(kind, device_deck(spec, corner, kind, widths[kind] * segments, length), DEVICE_FIGURES)
+            for kind in ("p", "n")]
     jobs.append(("chain", chain_deck(spec, corner, length),
                  tuple(f"{edge}{fanout}_s" for edge in ("rise", "fall") for fanout in FANOUTS)))
     jobs.append(("ladder", resistor_deck(spec, corner, resistor_um, width_um), ("rg0_ohm", "rg1_ohm")))
@@ -478,8 +567,10 @@ def predict(sizing, spec, corner, runner, fit=None):
     # half the output current is on once this many segments are
     half = (segments + 1) // 2
     figures = {}
+    gate_c = {}
     for kind, path, edge, delay in (("p", RISE_PATH, "rise", "tplh"), ("n", FALL_PATH, "fall", "tphl")):
         cf = widths[kind] * device_data[kind]["cg_f_per_um"] + added_c[kind]
+        gate_c[kind] = cf
         rp = device_data[kind]["rp_ohm"]
         start = predriver_delay(sizing, path, segments, device_data, runs["chain"])
 
@@ -495,15 +586,9 @@ def predict(sizing, spec, corner, runner, fit=None):
         # 10-90 % of the stagger and of the output RC with every segment on, in quadrature
         transition = math.hypot(stagger, 2.2 * rp * load_f)
 
-        # one segment's current step over its gate's switching time
-        step = min(corner.vdd / segment_resistance(rp, segments), device_data[kind]["isat_a"] / segments)
-        switching = RAMP_RC * rg[kind] * cf
-
-        supply = "vdd" if kind == "p" else "vss"
         figures.update({
             f"{delay}_ns": (start + middle + output) * 1e9,
             f"{edge}_ns": transition * 1e9,
-            f"didt_{supply}_ma_per_ns": step / switching * 1e-6,
             f"predriver_{edge}_ns": start * 1e9,
             f"stagger_{kind}_ns": stagger * 1e9,
             f"r{kind}_ohm": rp,
@@ -511,4 +596,47 @@ def predict(sizing, spec, corner, runner, fit=None):
             f"rg_{kind}_ohm": rg[kind],
             f"cf_{kind}_ff": cf * 1e15,
         })
+    figures.update(predict_didt(sizing, spec, corner, segments, widths, device_data, rg, gate_c))
     return figures
+
+
+def predict_didt(sizing, spec, corner, segments, widths, device_data, rg, gate_c):
+    """Peak |dI/dt| in mA/ns. At slewpad's ports it is the largest of the turn-off
+    events of both input edges, whose current flows from VDD to VSS through the
+    last predriver stage, and the first segment's turn-on at its own rail. At
+    refpad's it is the output device's turn-on, its gate driven by the last
+    stage of its chain. The die rails sag under refpad's edge, which is left
+    out, so its own figure reads high."""
+    total_um = {kind: widths[kind] * segments for kind in ("p", "n")}
+    tables = {kind: transfer(device_data[kind], total_um[kind]) for kind in ("p", "n")}
+    middle = TRANSFER_STEPS // 2
+    gm = {kind: transconductance(tables[kind], corner.vdd, middle) for kind in ("p", "n")}
+    drive = {kind: _positive(device_data[kind]["ihalf_a"], f"{kind} device ihalf_a") / total_um[kind]
+             for kind in ("p", "n")}
+    cg = {kind: device_data[kind]["cg_f_per_um"] for kind in ("p", "n")}
+
+    found = {}
+    for edge, node, pulling, stage, turning, path in TURN_OFF:
+        stack, targets = next((stack, targets) for name, kind, stack, targets in path if name == node)
+        driver_um = _sizing(sizing, "predriver", node, f"{pulling}_um", least=1e-3) / stack
+        turning_um = _sizing(sizing, "predriver", stage, f"{turning}_um", least=1e-3)
+        load = _stage_load(sizing, targets, segments, device_data)
+        found[f"turnoff_{edge}_didt_ma_per_ns"] = driven_didt(gm[turning] * turning_um, drive[pulling] * driver_um,
+                                                              load) * 1e-6
+    for kind in ("p", "n"):
+        found[f"segment_{kind}_didt_ma_per_ns"] = first_gate_didt(tables[kind], corner.vdd, widths[kind], rg[kind],
+                                                                  gate_c[kind], segments) * 1e-6
+    turnoff = max(found["turnoff_rise_didt_ma_per_ns"], found["turnoff_fall_didt_ma_per_ns"])
+    found["vdd_didt_ma_per_ns"] = max(turnoff, found["segment_p_didt_ma_per_ns"])
+    found["vss_didt_ma_per_ns"] = max(turnoff, found["segment_n_didt_ma_per_ns"])
+
+    # refpad, each output gate with the feedback inverter that senses it
+    chains = refpad_chains(sizing, find_kit(spec.kit).least_width_um)
+    feedback_c = FEEDBACK["p_um"] * cg["p"] + FEEDBACK["n_um"] * cg["n"]
+    for supply, kind, driver in (("vdd", "p", "n"), ("vss", "n", "p")):
+        width = chains[f"{kind}_um"]
+        found[f"ref_{supply}_didt_ma_per_ns"] = driven_didt(
+            gm[kind] * width, drive[driver] * chains[kind][-1][f"{driver}_um"], width * cg[kind] + feedback_c) * 1e-6
+    found["ratio"] = found["vdd_didt_ma_per_ns"] / found["ref_vdd_didt_ma_per_ns"]
+    found["vss_ratio"] = found["vss_didt_ma_per_ns"] / found["ref_vss_didt_ma_per_ns"]
+    return found

@@ -21,7 +21,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE  = re.compile(r"^\s*(?:[a-z]+\d*\.)?([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR  = re.compile(r"\bError\b|\bERROR\b|error:|\bFatal\b|\bmeas\w*\s.*\bfailed\b|^\s*\w+\s*=\s*failed\s*$|"
                     r"no such vector|is not available or has zero length|doAnalyses|Timestep too small|"
-                    r"simulation\(s\) aborted|Unable to open|Undefined parameter|no such command")
+                    r"simulation\(s\) aborted|Unable to open|Undefined parameter|no such command|"
+                    r"instance line, ignored|unknown subckt|Unknown device type")
 THREADS = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.M)
 CONTROL = re.compile(r"^\s*\.control\b(.*?)^\s*\.endc\b", re.S | re.M | re.I)
 

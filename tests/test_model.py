@@ -233,9 +233,15 @@ def test_decap_start_worst_both_orders():
 # Predriver and prediction, on canned run figures
 # --------------------------------------------------------------------------
 
+def table(siemens, threshold_step=6):
+    """Transfer table of a device that conducts siemens*(VGS - Vt) above Vt = 6/24 of 3.3 V."""
+    return {f"id{step:02d}_a": siemens * 3.3 / 24 * max(0, step - threshold_step) for step in range(25)}
+
+
+# 300 um of pfet and 100 um of nfet: 100 and 150 uS/um above threshold, 0.15 and 0.3 mA/um at VDS = vdd/2
 CANNED = {
-    "p device": {"rp_ohm": 20.0, "isat_a": 0.05, "cg_f_per_um": 1.5e-15},
-    "n device": {"rp_ohm": 20.0, "isat_a": 0.04, "cg_f_per_um": 2e-15},
+    "p device": {"rp_ohm": 20.0, "isat_a": 0.05, "ihalf_a": 0.045, "cg_f_per_um": 1.5e-15, **table(0.03)},
+    "n device": {"rp_ohm": 20.0, "isat_a": 0.04, "ihalf_a": 0.03, "cg_f_per_um": 2e-15, **table(0.015)},
     "unit inverter chains": {"rise1_s": 60e-12, "rise4_s": 210e-12, "fall1_s": 60e-12, "fall4_s": 210e-12},
     "ladder resistors": {"rg0_ohm": 3e3, "rg1_ohm": 6e3},
 }
@@ -297,10 +303,31 @@ def test_predict_worked():
     middle = 0.75 * 0.270 * 12 + math.log(2) * 100 / 3 * 11.5e-3
     assert found["tplh_ns"] - found["predriver_rise_ns"] == pytest.approx(middle)
 
-    # segment step min(3.3 V / 100 ohm, 50 mA / 5) = 10 mA over 2.2 * 270 ps
-    assert found["didt_vdd_ma_per_ns"] == pytest.approx(10 / (2.2 * 0.270))
     assert found["segment_rp_ohm"] == pytest.approx(100)
-    assert found["didt_vss_ma_per_ns"] == pytest.approx(8 / (2.2 * 6 * 0.040))
+
+    # falling input: pen's 4 um nfet (0.3 mA/um) drives 81 fF (pdrv 20/10, nor 8/2, five 2 um
+    # pull-ups), and pdrv's 20 um pfet turns on at 0.1 mS/um: 2 mS * 1.2 mA / 81 fF
+    assert found["turnoff_fall_didt_ma_per_ns"] == pytest.approx(2e-3 * 1.2e-3 / 81e-15 * 1e-6)
+    # rising input: yb's 8 um pfet (0.15 mA/um) into 54 fF (ndrv 12/6, nand 4/4, five 1 um
+    # pull-downs), ndrv's 6 um nfet at 0.15 mS/um: 0.9 mS * 1.2 mA / 54 fF = 20 mA/ns
+    assert found["turnoff_rise_didt_ma_per_ns"] == pytest.approx(20.0)
+
+    # first p gate heads for 1.65 V with 3 kohm * 90 fF / 2 = 135 ps; largest at step 7
+    # (0.9625 V), where 6 mS * (1.65 - 0.9625) V / 135 ps = 30.56 mA/ns
+    assert found["segment_p_didt_ma_per_ns"] == pytest.approx(6e-3 * 0.6875 / 135e-12 * 1e-6)
+    # first n gate: 6 kohm * 40 fF / 2 = 120 ps, 3 mS * 0.6875 V / 120 ps = 17.19 mA/ns
+    assert found["segment_n_didt_ma_per_ns"] == pytest.approx(3e-3 * 0.6875 / 120e-12 * 1e-6)
+
+    # VDD takes the p segment, VSS the falling input's turn-off
+    assert found["vdd_didt_ma_per_ns"] == pytest.approx(found["segment_p_didt_ma_per_ns"])
+    assert found["vss_didt_ma_per_ns"] == pytest.approx(found["turnoff_fall_didt_ma_per_ns"])
+
+    # refpad: 300 um pfet (30 mS) whose gate, 455 fF with the feedback inverter, is pulled by
+    # the last p-chain nfet of 25 um (7.5 mA); 100 um nfet (15 mS), 205 fF, 16.67 um pfet
+    assert found["ref_vdd_didt_ma_per_ns"] == pytest.approx(0.03 * 7.5e-3 / 455e-15 * 1e-6)
+    assert found["ref_vss_didt_ma_per_ns"] == pytest.approx(0.015 * 16.67 * 1.5e-4 / 205e-15 * 1e-6)
+    assert found["ratio"] == pytest.approx(found["vdd_didt_ma_per_ns"] / found["ref_vdd_didt_ma_per_ns"])
+    assert found["vss_ratio"] == pytest.approx(found["vss_didt_ma_per_ns"] / found["ref_vss_didt_ma_per_ns"])
 
     # every figure finite, and a second call runs nothing new
     assert all(math.isfinite(value) for value in found.values())
@@ -327,10 +354,24 @@ def test_predict_failed_run_fails(failing):
         model.predict(SIZING, limits(), "tt", CannedRunner(failing=(failing,)), FIT)
 
 
-def test_predict_missing_figure_fails():
-    canned = dict(CANNED, **{"n device": {"rp_ohm": 20.0, "isat_a": 0.04}})
-    with pytest.raises(RunError, match="printed no cg_f_per_um"):
-        model.predict(SIZING, limits(), "tt", CannedRunner(canned), FIT)
+@pytest.mark.parametrize("missing", ["cg_f_per_um", "ihalf_a", "id05_a"])
+def test_predict_missing_figure_fails(missing):
+    device = {name: value for name, value in CANNED["n device"].items() if name != missing}
+    with pytest.raises(RunError, match=f"printed no {missing}"):
+        model.predict(SIZING, limits(), "tt", CannedRunner(dict(CANNED, **{"n device": device})), FIT)
+
+
+@pytest.mark.parametrize("figure, value, message", [
+    ("id24_a", 0.0, "does not rise"),
+    ("id07_a", -1e-3, "at least 0"),
+    ("id07_a", float("nan"), "at least 0"),
+    ("id07_a", "1e-3", "at least 0"),
+    ("ihalf_a", 0.0, "ihalf_a"),
+])
+def test_predict_garbled_device_figure_fails(figure, value, message):
+    device = dict(CANNED["p device"], **{figure: value})
+    with pytest.raises(ModelError, match=message):
+        model.predict(SIZING, limits(), "tt", CannedRunner(dict(CANNED, **{"p device": device})), FIT)
 
 
 def garbled(path, value):
@@ -375,6 +416,50 @@ def test_predict_without_fit_file_fails(monkeypatch, tmp_path):
         model.predict(SIZING, limits(), "tt", CannedRunner())
 
 
+# --------------------------------------------------------------------------
+# Supply dI/dt terms
+# --------------------------------------------------------------------------
+
+def test_driven_didt_worked():
+    # 2 mS * 1.2 mA / 81 fF = 29.63 mA/ns
+    assert model.driven_didt(2e-3, 1.2e-3, 81e-15) == pytest.approx(29.63e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("gm, drive, capacitance", [(0.0, 1e-3, 1e-13), (1e-3, -1e-3, 1e-13),
+                                                    (1e-3, 1e-3, 0.0), (float("nan"), 1e-3, 1e-13)])
+def test_driven_didt_refuses(gm, drive, capacitance):
+    with pytest.raises(ModelError):
+        model.driven_didt(gm, drive, capacitance)
+
+
+def test_first_gate_worked():
+    # 1 mS/um above Vt = 0.825 V on a 0.1375 V table. With a ladder behind it the gate heads for
+    # 1.65 V with 1 kohm * 100 fF / 2 = 50 ps: at step 6 half the gm, 0.5 mS * 0.825 V, at step 7
+    # 1 mS * 0.6875 V, the largest, so 10 um give 10 mS * 0.6875 V / 50 ps = 137.5 mA/ns.
+    currents = model.transfer(table(1e-3), 1.0)
+    assert model.first_gate_didt(currents, 3.3, 10, 1e3, 100e-15, 5) == pytest.approx(137.5e6)
+    # one segment alone heads for 3.3 V with 100 ps: 10 mS * 2.3375 V / 100 ps
+    assert model.first_gate_didt(currents, 3.3, 10, 1e3, 100e-15, 1) == pytest.approx(233.75e6)
+    # mid-rail transconductance of the same table
+    assert model.transconductance(currents, 3.3, 12) == pytest.approx(1e-3)
+
+
+def test_first_gate_threshold_at_the_target():
+    # conduction from step 11 still counts below 1.65 V, from step 12 nothing is left
+    assert model.first_gate_didt(model.transfer(table(1e-3, 11), 1.0), 3.3, 10, 1e3, 100e-15, 5) > 0
+    with pytest.raises(ModelError, match="no rising current below"):
+        model.first_gate_didt(model.transfer(table(1e-3, 12), 1.0), 3.3, 10, 1e3, 100e-15, 5)
+
+
+def test_transfer_refuses():
+    with pytest.raises(ModelError, match="id24_a"):
+        model.transfer({name: value for name, value in table(1e-3).items() if name != "id24_a"}, 1.0)
+    with pytest.raises(ModelError, match="does not rise"):
+        model.transfer(dict(table(1e-3), id24_a=0.0), 1.0)
+    with pytest.raises(ModelError, match="inner step"):
+        model.transconductance(model.transfer(table(1e-3), 1.0), 3.3, 24)
+
+
 def test_unknown_kit_has_no_devices():
     found = dataclasses.replace(limits(), kit="nokit")
     with pytest.raises(ModelError, match="kit 'nokit'"):
@@ -393,6 +478,11 @@ def test_device_run_sky130(tmp_path):
     assert 10 < found["rp_ohm"] < 50
     assert 0.02 < found["isat_a"] < 0.1
     assert 1e-15 < found["cg_f_per_um"] < 3e-15
+
+    # the table's last point is the saturation bias, and half the drain voltage gives less
+    assert found["id24_a"] == pytest.approx(found["isat_a"], rel=1e-4)
+    assert found["id00_a"] < 1e-6 < found["ihalf_a"] < found["isat_a"]
+    assert model.transfer(found, 300) == sorted(model.transfer(found, 300))
     assert model.on_resistance(limits(), "tt", "p", 300, 0.5, batch) == found["rp_ohm"]
     assert batch.runs == 1
 

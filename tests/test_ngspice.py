@@ -101,6 +101,7 @@ def test_parse_good():
      "doAnalyses"),
     ("Timestep too small", "Timestep too small"),
     ("simulation(s) aborted", "aborted"),
+    ("Warning: 'r1 a b' is not a valid resistor instance line, ignored!", "ignored"),
 ])
 def test_parse_error_lines(line, message):
     with pytest.raises(RunError, match=message):
@@ -160,6 +161,12 @@ def test_run_failed_measure(tmp_path):
 def test_run_bad_line(tmp_path):
     with pytest.raises(RunError, match="exit code 1"):
         ngspice.run(GOOD_DECK.replace("c1 out 0 1p", "c1 out 0 1p\nq9 nowhere"), tmp_path, ["rise_ns"])
+
+
+def test_run_dropped_line(tmp_path):
+    # ngspice drops an element line it cannot read with a warning and simulates without it
+    with pytest.raises(RunError, match="ignored"):
+        ngspice.run(GOOD_DECK.replace("c1 out 0 1p", "c1 out 0 1p\nr9 out"), tmp_path, ["rise_ns"])
 
 
 def test_run_needs_one_thread(tmp_path):

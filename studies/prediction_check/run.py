@@ -1,0 +1,469 @@
+# ==========================================================================
+# run.py  equation model against ngspice runs of the slewpad
+# ==========================================================================
+
+import argparse
+import copy
+import csv
+import importlib.util
+import json
+import math
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from saaslewpadsizer import model, netlist, ngspice
+from saaslewpadsizer import spec as limits
+
+ROOT    = Path(__file__).resolve().parents[2]
+HERE    = Path(__file__).resolve().parent
+LIMITS  = ROOT / "signoff" / "clkout_sky130.limits.toml"
+CONFIG  = "signoff/clkout_sky130.toml"
+SIZING  = ROOT / "designs" / "sky130" / "sizing.json"
+DESIGNS = ROOT / "designs" / "sky130"
+EDGE    = ROOT / "benches" / "edge.sp"
+PACKAGE = ROOT / "benches" / "package.spice"
+PLOT    = HERE / "prediction_check.png"
+
+CORNERS       = ("tt", "ss", "ff")
+BOUND         = 0.35     # model against simulation, of the simulated figure
+SIGNOFF_BOUND = 0.005    # project runner against sign-off
+FINE_STEP     = 1e-12    # s, once at tt against the 5 ps step
+TURN_ON       = 2.5e-9   # s after an input edge, the output devices' turn-on window
+MAX_RUNS      = 14       # bench runs, sign-off's three not counted
+MODEL_RUNS    = 13       # small model runs, four a corner and one for the variant
+WORKERS       = 3
+
+# The nominal sizing has nearly equal rise and fall, so a swap is shown on a
+# variant with a short n ladder, whose fall and VSS figure differ from the rise
+# and VDD figure by more than the bound.
+VARIANT = ("n_ladder", "resistor_um", 0.5)
+
+EDGES = ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")
+DIDT  = ("vdd_didt", "vss_didt", "ref_vdd_didt", "ref_vss_didt", "ratio", "vss_ratio")
+
+# figures under the bound, and each one's counterpart for the swap
+JUDGED = {"rise_ns": "fall_ns", "fall_ns": "rise_ns", "tplh_ns": "tphl_ns", "tphl_ns": "tplh_ns",
+          "vdd_didt": "vss_didt", "vss_didt": "vdd_didt", "ratio": "vss_ratio", "vss_ratio": "ratio"}
+SHOWN  = {"ref_vdd_didt": "ref_vss_didt", "ref_vss_didt": "ref_vdd_didt"}
+
+# model figure names
+PREDICTED = {"rise_ns": "rise_ns", "fall_ns": "fall_ns", "tplh_ns": "tplh_ns", "tphl_ns": "tphl_ns",
+             "vdd_didt": "vdd_didt_ma_per_ns", "vss_didt": "vss_didt_ma_per_ns",
+             "ref_vdd_didt": "ref_vdd_didt_ma_per_ns", "ref_vss_didt": "ref_vss_didt_ma_per_ns",
+             "ratio": "ratio", "vss_ratio": "vss_ratio"}
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def _saturation():
+    path = ROOT / "studies" / "segment_saturation" / "run.py"
+    found = importlib.util.spec_from_file_location("segment_saturation_run", path)
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    return module
+
+
+saturation = _saturation()
+
+
+# ==========================================================================
+# Comparing
+# ==========================================================================
+
+def _finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CheckError(f"{what} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def error(predicted, simulated):
+    """Relative error of a predicted figure, of the simulated one."""
+    return _finite(predicted, "predicted figure") / _finite(simulated, "simulated figure") - 1
+
+
+def trials(predicted, simulated, figure, counterpart):
+    """Errors of the prediction, of it doubled and halved, and of its counterpart in its place."""
+    value = predicted[figure]
+    return {"error": error(value, simulated[figure]),
+            "doubled": error(2 * value, simulated[figure]),
+            "halved": error(value / 2, simulated[figure]),
+            "swapped": error(predicted[counterpart], simulated[figure])}
+
+
+def caught(found, bound=BOUND):
+    """Whether the prediction holds and each wrong one would not."""
+    return {"holds": abs(found["error"]) <= bound,
+            **{name: abs(found[name]) > bound for name in ("doubled", "halved", "swapped")}}
+
+
+def signoff_gap(runner, signoff):
+    """Largest relative difference of the runner's edge figures from sign-off's."""
+    gaps = {}
+    for figure in EDGES:
+        if figure not in runner or figure not in signoff:
+            raise CheckError(f"no {figure} to compare with sign-off")
+        gaps[figure] = abs(error(runner[figure], signoff[figure]))
+    return gaps
+
+
+def read_values(path, corner):
+    """Edge figures of one corner from sign-off's values.csv."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as failure:
+        raise CheckError(f"{path}: cannot read ({failure.strerror})") from None
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise CheckError(f"{path}: no row, where and value columns")
+
+    found = {}
+    for row in rows:
+        if row["where"] != corner or row["row"] not in EDGES:
+            continue
+        if row["row"] in found:
+            raise CheckError(f"{path}: {row['row']} twice at {corner}")
+        try:
+            found[row["row"]] = _finite(float(row["value"]), f"{path}: {row['row']}")
+        except (TypeError, ValueError):
+            raise CheckError(f"{path}: {row['row']} = {row['value']!r} is not a number") from None
+    missing = [figure for figure in EDGES if figure not in found]
+    if missing:
+        raise CheckError(f"{path}: no {', '.join(missing)} at {corner}")
+    return found
+
+
+# ==========================================================================
+# Decks
+# ==========================================================================
+
+def schematic(sizing, cell):
+    """The design's netlist of a cell, which must be the one the sizing gives."""
+    path = DESIGNS / f"{cell}.spice"
+    try:
+        lines = path.read_text().rstrip("\n").split("\n")
+    except OSError as failure:
+        raise CheckError(f"{path}: cannot read ({failure.strerror})") from None
+    if lines != "\n".join(netlist.cell_lines(sizing, cell)).rstrip("\n").split("\n"):
+        raise CheckError(f"{path} is not the netlist of {SIZING.name} (remake it with make netlists)")
+    return lines
+
+
+def edge_deck(spec, corner, cell_lines, title):
+    """benches/edge.sp behind the corner's header, as sign-off assembles it."""
+    lines = EDGE.read_text().split("\n")
+    body = "\n".join(lines[1:])
+    if body.count(".include package.spice") != 1:
+        raise CheckError(f"{EDGE} no longer includes package.spice once")
+    body = body.replace(".include package.spice", f".include {PACKAGE}")
+    head = f"* {title}\n" + ngspice.header(spec, corner) + ngspice.parameters(spec.corner(corner))
+    return head + "\n".join(cell_lines) + "\n" + body
+
+
+def didt_deck(spec, corner, cell_lines, cell, title, step=None, gear=False):
+    """segment_saturation's dI/dt deck, on a finer largest step if given. Gear
+    integration shows which 1 ps peaks are the trapezoidal rule's own ringing."""
+    deck = saturation.didt_deck(spec, corner, cell_lines, cell, title)
+    if step is None:
+        return deck
+    line = re.compile(r"^\.tran 5p (\S+) 0 5p$", re.M)
+    if len(line.findall(deck)) != 1:
+        raise CheckError("the dI/dt deck has no single .tran 5p line to refine")
+    method = ".option method=gear\n" if gear else ""
+    return line.sub(lambda found: f"{method}.tran {step:g} {found[1]} 0 {step:g}", deck)
+
+
+def variant(sizing):
+    side, key, value = VARIANT
+    changed = copy.deepcopy(sizing)
+    changed[side][key] = value
+    return changed
+
+
+# ==========================================================================
+# Runs
+# ==========================================================================
+
+def fail(message):
+    print(f"prediction_check: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def simulate(batch, spec, sizing):
+    cells = {cell: schematic(sizing, cell) for cell in ("slewpad", "refpad")}
+    changed = netlist.cell_lines(variant(sizing), "slewpad")
+    jobs = []
+    for corner in CORNERS:
+        jobs.append(((corner, "edge"), edge_deck(spec, corner, cells["slewpad"], f"prediction_check edge, {corner}"),
+                     EDGES, None))
+        for cell in cells:
+            jobs.append(((corner, cell), didt_deck(spec, corner, cells[cell], cell, f"prediction_check {cell}, {corner}"),
+                         ("tplh_ns", "tphl_ns"), saturation.STEP))
+    for cell in cells:
+        jobs.append((("tt", f"{cell} fine"), didt_deck(spec, "tt", cells[cell], cell,
+                                                       f"prediction_check {cell} on 1 ps, tt", FINE_STEP),
+                     ("tplh_ns", "tphl_ns"), FINE_STEP))
+    jobs.append((("tt", "slewpad gear"), didt_deck(spec, "tt", cells["slewpad"], "slewpad",
+                                                   "prediction_check slewpad on 1 ps with gear, tt", FINE_STEP, True),
+                 ("tplh_ns", "tphl_ns"), FINE_STEP))
+    jobs.append((("variant", "edge"), edge_deck(spec, "tt", changed, "prediction_check variant edge, tt"), EDGES, None))
+    jobs.append((("variant", "slewpad"), didt_deck(spec, "tt", changed, "slewpad", "prediction_check variant, tt"),
+                 ("tplh_ns", "tphl_ns"), saturation.STEP))
+
+    first = batch.runs + 1
+    results = batch.run((key, deck, figures) for key, deck, figures, step in jobs)
+    rows = {}
+    for index, ((key, found), (_, _, _, step)) in enumerate(zip(results, jobs)):
+        if isinstance(found, Exception):
+            fail(f"{key}: {found}")
+        folder = batch.root / f"run_{first + index:04d}"
+        row = {"run": folder.name, **found}
+        if step is not None:
+            corner = "tt" if key[0] == "variant" else key[0]
+            windows = saturation.windows(spec.corner(corner))[0]
+            try:
+                row["probes"] = saturation.measure(folder / saturation.DATA_FILE, windows, step)
+                if step != saturation.STEP:
+                    row["probes_5ps"] = saturation.measure(folder / saturation.DATA_FILE, windows, saturation.STEP)
+                else:
+                    row["sources"] = sources(folder / saturation.DATA_FILE, windows)
+            except saturation.MeasureError as failure:
+                fail(f"{key}: {failure}")
+        rows[key] = row
+    return rows
+
+
+def sources(path, windows):
+    """The rest of the cell (port less output devices) over both edges, and the output
+    devices over their own turn-on, each peak with its time after the input edge."""
+    edges = [start + saturation.LEAD for start, end in windows]
+    found = {}
+    parts = (("rest_vdd", "rvdd", windows), ("rest_vss", "rvss", windows),
+             ("p_turn_on", "ovdd", [(edges[0], edges[0] + TURN_ON)]),
+             ("n_turn_on", "ovss", [(edges[1], edges[1] + TURN_ON)]))
+    for name, probe, spans in parts:
+        measured = saturation.measure(path, spans, names=(probe,))[probe]
+        index = measured["didt"].index(measured["peak_didt"])
+        edge = index if len(spans) == 2 else (0 if probe == "ovdd" else 1)
+        found[name] = (measured["peak_didt"] * 1e-6, ("rise", "fall")[edge], measured["didt_time"][index] - edges[edge])
+    return found
+
+
+def simulated_figures(rows, corner, edge_key, slewpad_key, refpad_key):
+    slew = rows[slewpad_key]["probes"]
+    ref = rows[refpad_key]["probes"]
+    found = {figure: rows[edge_key][figure] for figure in EDGES}
+    found.update({
+        "vdd_didt": slew["ivdd"]["peak_didt"] * 1e-6,
+        "vss_didt": slew["ivss"]["peak_didt"] * 1e-6,
+        "ref_vdd_didt": ref["ivdd"]["peak_didt"] * 1e-6,
+        "ref_vss_didt": ref["ivss"]["peak_didt"] * 1e-6,
+    })
+    found["ratio"] = found["vdd_didt"] / found["ref_vdd_didt"]
+    found["vss_ratio"] = found["vss_didt"] / found["ref_vss_didt"]
+    return found
+
+
+def signoff_edges(corner):
+    out = Path(f"/tmp/pc_{corner}")
+    command = ["signoff", "sim", CONFIG, "edge", "--corner", corner, "--schematic", "--out", str(out)]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CheckError("signoff is not installed") from None
+    if done.returncode != 0:
+        raise CheckError(f"{' '.join(command)} ended with {done.returncode}: {done.stderr.strip()[-300:]}")
+    return " ".join(command), read_values(out / "spec" / "values.csv", corner)
+
+
+# ==========================================================================
+# Tables
+# ==========================================================================
+
+def markdown(head, body):
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    return "\n".join(lines + ["| " + " | ".join(cells) + " |" for cells in body])
+
+
+def percent(value):
+    return f"{round(value * 100):+d}"
+
+
+def number(value):
+    return f"{value:.4f}" if value < 1 else f"{value:.3g}" if value >= 100 else f"{value:.2f}"
+
+
+def comparison_table(predicted, simulated):
+    body = []
+    for figure in (*JUDGED, *SHOWN):
+        counterpart = JUDGED.get(figure) or SHOWN[figure]
+        found = trials(predicted, simulated, figure, counterpart)
+        verdict = caught(found)
+        marks = " ".join(name for name in ("doubled", "halved", "swapped") if not verdict[name])
+        status = ("within" if verdict["holds"] else "outside") if figure in JUDGED else "shown"
+        body.append([figure, number(predicted[figure]), number(simulated[figure]), percent(found["error"]),
+                     percent(found["doubled"]), percent(found["halved"]), percent(found["swapped"]),
+                     status + (f", not caught: {marks}" if marks else "")])
+    head = ["Figure", "Model", "ngspice", "Error %", "x2 %", "x1/2 %", "Swapped %", "Verdict"]
+    return markdown(head, body)
+
+
+def plot(checks, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figures = list(JUDGED)
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=100)
+    width = 0.8 / len(checks)
+    for offset, (name, (predicted, simulated)) in enumerate(checks.items()):
+        values = [error(predicted[item], simulated[item]) * 100 for item in figures]
+        axes.bar([index + offset * width for index in range(len(figures))], values, width,
+                 label="variant at tt" if name == "variant" else name)
+    for level in (-BOUND, BOUND):
+        axes.axhline(level * 100, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xticks([index + 0.4 - width / 2 for index in range(len(figures))])
+    axes.set_xticklabels(figures, rotation=30, fontsize=7)
+    axes.set_ylabel(f"model error, % (bound {BOUND * 100:.0f} %)")
+    axes.grid(axis="y", alpha=0.3)
+    axes.legend(fontsize=7, ncol=len(checks))
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# ==========================================================================
+# Study
+# ==========================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="equation model against ngspice runs of the SKY130 slewpad")
+    parser.add_argument("--out", help="run folder, default a fresh one under /tmp")
+    parser.add_argument("--plot", default=str(PLOT))
+    args = parser.parse_args(argv)
+
+    spec = limits.load(LIMITS)
+    sizing = netlist.load_sizing(SIZING)
+    root = Path(args.out) if args.out else Path(tempfile.mkdtemp(prefix="prediction_check_"))
+    if root.exists() and any(root.iterdir()):
+        fail(f"{root} is not empty")
+    print(f"runs in {root}")
+
+    # benches
+    batch = ngspice.Batch(root / "bench", WORKERS, MAX_RUNS, kit="sky130")
+    try:
+        rows = simulate(batch, spec, sizing)
+    except (CheckError, netlist.SizingError) as failure:
+        fail(str(failure))
+
+    # model
+    runner = ngspice.Batch(root / "model", WORKERS, MODEL_RUNS, kit="sky130")
+    try:
+        predicted = {corner: model.predict(sizing, spec, corner, runner) for corner in CORNERS}
+        predicted["variant"] = model.predict(variant(sizing), spec, "tt", runner)
+    except (model.ModelError, netlist.SizingError, ngspice.RunError) as failure:
+        fail(f"model: {failure}")
+    terms = predicted
+    predicted = {name: {figure: found[source] for figure, source in PREDICTED.items()}
+                 for name, found in predicted.items()}
+
+    # model against the benches
+    checks = {corner: (predicted[corner], simulated_figures(rows, corner, (corner, "edge"), (corner, "slewpad"),
+                                                           (corner, "refpad")))
+              for corner in CORNERS}
+    checks["variant"] = (predicted["variant"], simulated_figures(rows, "tt", ("variant", "edge"),
+                                                                  ("variant", "slewpad"), ("tt", "refpad")))
+    missed = []
+    for name, (found, simulated) in checks.items():
+        print(f"\n{name}\n")
+        print(comparison_table(found, simulated))
+        missed += [f"{name} {figure}" for figure in JUDGED
+                   if not caught(trials(found, simulated, figure, JUDGED[figure]))["holds"]]
+
+    # where the port peaks come from
+    print("\nport peaks, their sources and the model's terms, mA/ns (ns after the input edge)\n")
+    body = []
+    for name, corner, key in (*((corner, corner, (corner, "slewpad")) for corner in CORNERS),
+                              ("variant", "tt", ("variant", "slewpad"))):
+        row = rows[key]
+        model_terms = terms[name]
+        for port, probe in (("VDD", "ivdd"), ("VSS", "ivss")):
+            measured = row["probes"][probe]
+            index = measured["didt"].index(measured["peak_didt"])
+            edges = [start + saturation.LEAD for start, end in saturation.windows(spec.corner(corner))[0]]
+            rest = row["sources"][f"rest_{probe[1:]}"]
+            turn_on = row["sources"]["p_turn_on" if port == "VDD" else "n_turn_on"]
+            kind = "p" if port == "VDD" else "n"
+            body.append([name, port, row["run"],
+                         f"{measured['peak_didt'] * 1e-6:.2f} ({('rise', 'fall')[index]} "
+                         f"+{(measured['didt_time'][index] - edges[index]) * 1e9:.2f})",
+                         f"{rest[0]:.2f} ({rest[1]} +{rest[2] * 1e9:.2f})",
+                         f"{turn_on[0]:.2f} ({turn_on[1]} +{turn_on[2] * 1e9:.2f})",
+                         f"{model_terms['turnoff_rise_didt_ma_per_ns']:.2f}",
+                         f"{model_terms['turnoff_fall_didt_ma_per_ns']:.2f}",
+                         f"{model_terms[f'segment_{kind}_didt_ma_per_ns']:.2f}"])
+    print(markdown(["Case", "Port", "Run", "Port peak", "Rest of the cell", "Output turn-on",
+                    "Model turn-off, rise", "Model turn-off, fall", "Model first segment"], body))
+
+    # runner against sign-off
+    print("\nrunner against sign-off\n")
+    body = []
+    for corner in CORNERS:
+        try:
+            command, signoff = signoff_edges(corner)
+            gaps = signoff_gap(rows[(corner, "edge")], signoff)
+        except CheckError as failure:
+            fail(str(failure))
+        for figure in EDGES:
+            body.append([corner, figure, f"{rows[(corner, 'edge')][figure]:.6g}", f"{signoff[figure]:.6g}",
+                         f"{gaps[figure] * 100:.3f}"])
+            if gaps[figure] > SIGNOFF_BOUND:
+                missed.append(f"{corner} {figure} against sign-off")
+        print(command)
+    print()
+    print(markdown(["Corner", "Figure", "Runner", "Sign-off", "Difference %"], body))
+
+    # derivative step
+    print("\n5 ps against 1 ps at tt\n")
+    body = []
+    edges = [start + saturation.LEAD for start, end in saturation.windows(spec.corner("tt"))[0]]
+    for cell, key, method, simulator in (("slewpad", "slewpad", "trap", "5 ps"), ("slewpad", "slewpad fine", "trap", "1 ps"),
+                                         ("slewpad", "slewpad gear", "gear", "1 ps"), ("refpad", "refpad", "trap", "5 ps"),
+                                         ("refpad", "refpad fine", "trap", "1 ps")):
+        row = rows[("tt", key)]
+        for probe in saturation.PROBES:
+            reference = rows[("tt", cell)]["probes"][probe]["peak_didt"]
+            for step, found in (("5 ps", row.get("probes_5ps")), ("1 ps", row["probes"] if "probes_5ps" in row else None),
+                                ("5 ps", row["probes"] if "probes_5ps" not in row else None)):
+                if found is None:
+                    continue
+                index = found[probe]["didt"].index(found[probe]["peak_didt"])
+                after = found[probe]["didt_time"][index] - edges[index]
+                body.append([cell, probe, row["run"], method, simulator, step,
+                             f"{found[probe]['peak_didt'] * 1e-6:.2f}", f"{('rise', 'fall')[index]} +{after * 1e9:.3f}",
+                             percent(reference / found[probe]["peak_didt"] - 1)])
+    print(markdown(["Cell", "Probe", "Run", "Integration", "Largest step", "Derivative step", "Peak mA/ns",
+                    "At, ns after the input edge", "5 ps figure against this %"], body))
+
+    results = {"bound": BOUND, "runs": {f"{key[0]} {key[1]}": row for key, row in rows.items()},
+               "checks": {name: {"model": found, "ngspice": simulated} for name, (found, simulated) in checks.items()},
+               "model_terms": terms,
+               "bench_runs": batch.runs, "model_runs": runner.runs, "missed": missed}
+    (root / "results.json").write_text(json.dumps(results, indent=1))
+    plot(checks, args.plot)
+    print(f"\nwrote {args.plot} and {root / 'results.json'} ({batch.runs} bench runs, {runner.runs} model runs, "
+          f"3 sign-off runs)")
+
+    if missed:
+        print(f"outside the bound: {', '.join(missed)}")
+        return 1
+    print(f"every judged figure within {BOUND * 100:.0f} % and the runner within "
+          f"{SIGNOFF_BOUND * 100:.1f} % of sign-off")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
