@@ -3,9 +3,10 @@
 # ==========================================================================
 
 from ..netlist import SizingError
-from . import export, slewpad
+from . import clkout, decapunit, export, refpad, slewpad
 
-CELLS = {"slewpad": slewpad.design}
+CELLS = {"slewpad": slewpad.design, "refpad": refpad.design, "decapunit": decapunit.design,
+         "clkout": clkout.design}
 
 
 def build(sizing: dict, cell: str, gds_path: str):
@@ -18,3 +19,12 @@ def build(sizing: dict, cell: str, gds_path: str):
     drawn = CELLS[cell](sizing)
     box = export.write(drawn, gds_path, cell)
     return box.width(), box.height()
+
+
+def area_um2(sizing: dict, cell: str):
+    """Bounding-box area of one cell in um2, drawn but not written."""
+    if cell not in CELLS:
+        known = ", ".join(sorted(CELLS))
+        raise SizingError(f"no layout generator for cell '{cell}': this tool draws {known}")
+    box = clkout.extent(CELLS[cell](sizing))
+    return box.width() * box.height() / 1e6

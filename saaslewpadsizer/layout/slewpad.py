@@ -10,10 +10,12 @@
 # and pull-down column whose met3 trunks pg<k> and ng<k> reach the ladders.
 #
 # Layers: met1 columns and gate stubs, met2 tracks and straps, met3 trunks
-# and stripes, met4 supply and PAD buses.
+# and stripes, met4 supply and PAD buses. refpad.py draws its cell on the
+# same floorplan through Floor and draw().
 
 import math
 from dataclasses import dataclass, field
+from typing import Callable
 
 import numpy as np
 from laygo2.object.database import Design
@@ -81,13 +83,16 @@ class Device:
         return self.source if index % 2 == 0 else self.drain
 
 
-def _nm(value_um):
+def nm(value_um):
     return snap(value_um * 1000)
 
 
-def _split(width, largest):
+def split(width, largest):
     """Fingers of at most `largest`, never under the least width, on the 5 nm grid."""
     count = max(1, math.ceil(width / largest))
+
+    # the least width wins where the two limits leave no finger count
+    count = min(count, max(1, width // sky130.LEAST_WIDTH))
     for trial in range(count, count + 8):
         if width // trial < sky130.LEAST_WIDTH:
             break
@@ -98,7 +103,7 @@ def _split(width, largest):
     return snap(width / count), count
 
 
-def _number(sizing, *keys, least=0.0, whole=False):
+def number(sizing, *keys, least=0.0, whole=False):
     """One positive sizing value; raises SizingError naming the key."""
     node = sizing
     for key in keys:
@@ -115,8 +120,8 @@ def _number(sizing, *keys, least=0.0, whole=False):
     return int(node) if whole else node
 
 
-def _check(sizing):
-    """Kit, cell and resistor type that this generator draws."""
+def sizes(sizing, stages):
+    """Gate length and output fingers in nm, predriver stages in um, of a checked sizing."""
     if not isinstance(sizing, dict):
         raise SizingError(f"a sizing must be a JSON object, not {type(sizing).__name__}")
     kit = sizing.get("kit")
@@ -125,69 +130,94 @@ def _check(sizing):
     cell = sizing.get("cell", "slewpad")
     if cell != "slewpad":
         raise SizingError(f"sizing is for cell {cell!r}, not 'slewpad'")
+
+    least = sky130.LEAST_WIDTH / 1000
+    return {
+        "length":   nm(number(sizing, "length_um", least=sky130.GATE_LENGTH / 1000)),
+        "segments": number(sizing, "segments", least=1, whole=True),
+        "pfinger":  nm(number(sizing, "pfet_segment", "finger_um", least=least)),
+        "nfinger":  nm(number(sizing, "nfet_segment", "finger_um", least=least)),
+        "pcount":   number(sizing, "pfet_segment", "fingers", least=1, whole=True),
+        "ncount":   number(sizing, "nfet_segment", "fingers", least=1, whole=True),
+        "pre":      {stage: {side: number(sizing, "predriver", stage, side, least=least) for side in ("p_um", "n_um")}
+                     for stage in stages},
+    }
+
+
+class Parts:
+    """Devices of a driver, each split into fingers no wider than the output's."""
+
+    def __init__(self, found, rows):
+        self.devices = {}
+        self.length = found["length"]
+        self.largest = {"p": found["pfinger"], "n": found["nfinger"]}
+        self.rows = {name: row for row, names in rows.items() for name in names}
+
+    def add(self, name, kind, row, drain, gate, source, width, fingers=None):
+        if fingers is None:
+            finger, fingers = split(nm(width), self.largest[kind])
+        else:
+            finger = nm(width)
+        row = row or self.rows.get(name, "")
+        self.devices[name] = Device(name, kind, row, drain, gate, source, finger, fingers, self.length)
+
+    def inverter(self, name, gate, out, size):
+        self.add(name + "p", "p", None, out, gate, "VDD", size["p_um"])
+        self.add(name + "n", "n", None, out, gate, "VSS", size["n_um"])
+
+    def logic(self, pre, nand_hold, nor_hold):
+        """Input stage and break-before-make gates, as netlist.py writes them."""
+        self.inverter("in1", "IN", "inb", pre["in1"])
+        self.inverter("in2", "inb", "ina", pre["in2"])
+        self.add("nandpa", "p", None, "x", "ina", "VDD", pre["nand"]["p_um"])
+        self.add("nandpb", "p", None, "x", nand_hold, "VDD", pre["nand"]["p_um"])
+        self.add("nandna", "n", None, "x", "ina", "nandm", pre["nand"]["n_um"])
+        self.add("nandnb", "n", None, "nandm", nand_hold, "VSS", pre["nand"]["n_um"])
+        self.add("norpa", "p", None, "norm", "ina", "VDD", pre["nor"]["p_um"])
+        self.add("norpb", "p", None, "y", nor_hold, "norm", pre["nor"]["p_um"])
+        self.add("norna", "n", None, "y", "ina", "VSS", pre["nor"]["n_um"])
+        self.add("nornb", "n", None, "y", nor_hold, "VSS", pre["nor"]["n_um"])
+
+
+def _check(sizing):
+    """Resistor type of both ladders."""
     for ladder in ("p_ladder", "n_ladder"):
-        width = _number(sizing, ladder, "width_um")
+        width = number(sizing, ladder, "width_um")
         if abs(width * 1000 - sky130.RES_WIDTH) > 0.5:
             raise SizingError(f"sizing {ladder}.width_um is {width:g} um, but only the 0.35 um "
                               "res_high_po is drawn")
 
 
 def _devices(sizing):
+    found = sizes(sizing, ("in1", "in2", "nand", "nor", "pen", "pdrv", "yb", "ndrv"))
     _check(sizing)
     least = sky130.LEAST_WIDTH / 1000
-    length = _nm(_number(sizing, "length_um", least=sky130.GATE_LENGTH / 1000))
-    segments = _number(sizing, "segments", least=1, whole=True)
-    pfinger = _nm(_number(sizing, "pfet_segment", "finger_um", least=least))
-    nfinger = _nm(_number(sizing, "nfet_segment", "finger_um", least=least))
-    pcount = _number(sizing, "pfet_segment", "fingers", least=1, whole=True)
-    ncount = _number(sizing, "nfet_segment", "fingers", least=1, whole=True)
-    largest = {"p": pfinger, "n": nfinger}
-    devices = {}
+    segments = found["segments"]
+    pfinger, nfinger = found["pfinger"], found["nfinger"]
+    pcount, ncount = found["pcount"], found["ncount"]
+    pre = found["pre"]
+    pull_up = number(sizing, "pull_up_um", least=least)
+    pull_down = number(sizing, "pull_down_um", least=least)
+    parts = Parts(found, PREDRIVER_ROWS)
 
-    def add(name, kind, row, drain, gate, source, width, fingers=None):
-        if fingers is None:
-            finger, fingers = _split(_nm(width), largest[kind])
-        else:
-            finger = _nm(width)
-        devices[name] = Device(name, kind, row, drain, gate, source, finger, fingers, length)
-
-    rows = {name: row for row, names in PREDRIVER_ROWS.items() for name in names}
-    pre = {stage: {side: _number(sizing, "predriver", stage, side, least=least) for side in ("p_um", "n_um")}
-           for stage in ("in1", "in2", "nand", "nor", "pen", "pdrv", "yb", "ndrv")}
-    pull_up = _number(sizing, "pull_up_um", least=least)
-    pull_down = _number(sizing, "pull_down_um", least=least)
-
-    def inverter(name, gate, out, size):
-        add(name + "p", "p", rows[name + "p"], out, gate, "VDD", size["p_um"])
-        add(name + "n", "n", rows[name + "n"], out, gate, "VSS", size["n_um"])
-
-    # predriver, as netlist.py writes it
-    inverter("in1", "IN", "inb", pre["in1"])
-    inverter("in2", "inb", "ina", pre["in2"])
-    add("nandpa", "p", rows["nandpa"], "x", "ina", "VDD", pre["nand"]["p_um"])
-    add("nandpb", "p", rows["nandpb"], "x", "yb", "VDD", pre["nand"]["p_um"])
-    add("nandna", "n", rows["nandna"], "x", "ina", "nandm", pre["nand"]["n_um"])
-    add("nandnb", "n", rows["nandnb"], "nandm", "yb", "VSS", pre["nand"]["n_um"])
-    add("norpa", "p", rows["norpa"], "norm", "ina", "VDD", pre["nor"]["p_um"])
-    add("norpb", "p", rows["norpb"], "y", "pen", "norm", pre["nor"]["p_um"])
-    add("norna", "n", rows["norna"], "y", "ina", "VSS", pre["nor"]["n_um"])
-    add("nornb", "n", rows["nornb"], "y", "pen", "VSS", pre["nor"]["n_um"])
-    inverter("pen", "x", "pen", pre["pen"])
-    inverter("pdrv", "pen", "pdrv", pre["pdrv"])
-    inverter("yb", "y", "yb", pre["yb"])
-    inverter("ndrv", "yb", "ndrv", pre["ndrv"])
+    # predriver
+    parts.logic(pre, "yb", "pen")
+    parts.inverter("pen", "x", "pen", pre["pen"])
+    parts.inverter("pdrv", "pen", "pdrv", pre["pdrv"])
+    parts.inverter("yb", "y", "yb", pre["yb"])
+    parts.inverter("ndrv", "yb", "ndrv", pre["ndrv"])
 
     # output slices; a pfet segment is split over rows A and B
     upper = (pcount + 1) // 2
     for index in range(1, segments + 1):
         gate_p, gate_n = f"pg{index}", f"ng{index}"
-        add(f"mpa{index}", "p", "A", "PAD", gate_p, "VDD", pfinger / 1000, upper)
+        parts.add(f"mpa{index}", "p", "A", "PAD", gate_p, "VDD", pfinger / 1000, upper)
         if pcount > upper:
-            add(f"mpb{index}", "p", "B", "PAD", gate_p, "VDD", pfinger / 1000, pcount - upper)
-        add(f"mn{index}", "n", "N", "PAD", gate_n, "VSS", nfinger / 1000, ncount)
-        add(f"mpu{index}", "p", "B", gate_p, "pen", "VDD", pull_up)
-        add(f"mpd{index}", "n", "N", gate_n, "yb", "VSS", pull_down)
-    return devices, segments
+            parts.add(f"mpb{index}", "p", "B", "PAD", gate_p, "VDD", pfinger / 1000, pcount - upper)
+        parts.add(f"mn{index}", "n", "N", "PAD", gate_n, "VSS", nfinger / 1000, ncount)
+        parts.add(f"mpu{index}", "p", "B", gate_p, "pen", "VDD", pull_up)
+        parts.add(f"mpd{index}", "n", "N", gate_n, "yb", "VSS", pull_down)
+    return parts.devices, segments
 
 
 # ==========================================================================
@@ -221,16 +251,23 @@ def _allocate(segments, blocked=()):
     return 1 + max([segment.track for segment in segments] + [track for *_, track in blocked] + [-1])
 
 
-def _spread(wanted, low, pitch):
-    """Order-keeping positions at `pitch` from `low`, each near its wish."""
-    positions, last = [], None
-    for index, target in enumerate(wanted):
+def _spread(wanted, low, pitch, high):
+    """Order-keeping positions at `pitch` in [low, high], each near its wish."""
+    slots, last = [], None
+    for target in wanted:
         slot = max(0, round((target - low) / pitch))
         if last is not None:
             slot = max(slot, last + 1)
-        positions.append(slot)
+        slots.append(slot)
         last = slot
-    return [low + slot * pitch for slot in positions]
+
+    # crowded at the right end: pull back, keeping the order
+    top = (high - low) // pitch
+    for index in range(len(slots) - 1, -1, -1):
+        slots[index] = min(slots[index], top - (len(slots) - 1 - index))
+    if slots and slots[0] < 0:
+        raise ValueError("slice 0 trunks overflow into slice 1")
+    return [low + slot * pitch for slot in slots]
 
 
 # ==========================================================================
@@ -331,26 +368,45 @@ class _ViaOf:
 
 
 # ==========================================================================
-# The cell
+# The floorplan of a driver cell
 # ==========================================================================
 
-def design(sizing):
-    devices, segments = _devices(sizing)
-    canvas = Canvas("slewpad")
-    p_length = _nm(_number(sizing, "p_ladder", "resistor_um", least=sky130.RES_LEAST / 1000))
-    n_length = _nm(_number(sizing, "n_ladder", "resistor_um", least=sky130.RES_LEAST / 1000))
+@dataclass
+class Floor:
+    """What one driver cell puts into the shared floorplan."""
+
+    rows:     dict                  # slice 0 device names by row, left to right
+    trunks:   list                  # nets that may take a met3 trunk in slice 0
+    external: tuple                 # nets that take one whatever their regions
+    slices:   list                  # per output slice: names under "main", "pull" and "right"
+    pitch:    int = 0               # output slice pitch, 0 for the least
+    below:    int = HVI_MARGIN      # cell edge to the p tap ring
+    above:    int = HVI_MARGIN      # nwell to the cell edge
+    parts:    Callable = None       # (canvas, trunk_x, nwell_top) -> trunk ends, x extents
+
+
+def width_of(device):
+    return sky130.mos_geometry(device.params)["width"]
+
+
+def columns(devices, slices):
+    """Widths of the main and pull columns of the output slices."""
+    main = max(width_of(devices[name]) for piece in slices for name in piece["main"])
+    pull = max([width_of(devices[name]) for piece in slices for name in piece.get("pull", ())], default=0)
+    return main, pull
+
+
+def draw(canvas, devices, floor):
+    """Place, wire and label one driver cell on the canvas."""
 
     # ----------------------------------------------------------------------
     # X placement
     # ----------------------------------------------------------------------
 
-    def width_of(device):
-        return sky130.mos_geometry(device.params)["width"]
-
     ring_left = sky130.TAP + sky130.NWELL_TAP + HVI_MARGIN
     slice0 = ring_left + sky130.TAP + sky130.RING_SPACE
     rows_x = {}
-    for row, names in PREDRIVER_ROWS.items():
+    for row, names in floor.rows.items():
         x = slice0
         for name in names:
             devices[name].x = x
@@ -358,21 +414,9 @@ def design(sizing):
         rows_x[row] = x - ISLAND_GAP
 
     # nets that leave their region need a met3 trunk in slice 0
-    predriver = [devices[name] for names in PREDRIVER_ROWS.values() for name in names]
-    trunk_nets = ["IN", "inb", "ina", "x", "yb", "y", "pen", "pdrv", "ndrv", "VDD", "VSS", "nandm", "norm"]
-    slice0_end = max(rows_x.values())
-
-    main = max(width_of(devices[f"mpa1"]), width_of(devices.get("mpb1", devices["mpa1"])), width_of(devices["mn1"]))
-    pull = max(width_of(devices["mpu1"]), width_of(devices["mpd1"]))
-    pitch = main + ISLAND_GAP + pull + SLICE_GAP
-
-    # a ladder whose resistors outgrow the slice pitch goes to two rows
-    ladder_rows = {}
-    for prefix, length in (("pg", p_length), ("ng", n_length)):
-        need = length + 2 * sky130.resistor_span(0) + RESISTOR_PAIR
-        ladder_rows[prefix] = 1 if need <= pitch else 2
-        pitch = max(pitch, math.ceil(need / ladder_rows[prefix]))
-    pitch = math.ceil(pitch / sky130.GRID) * sky130.GRID
+    predriver = [devices[name] for names in floor.rows.values() for name in names]
+    main, pull = columns(devices, floor.slices)
+    pitch = floor.pitch or main + ISLAND_GAP + pull + SLICE_GAP
 
     # ----------------------------------------------------------------------
     # Pins of every device, by region
@@ -403,24 +447,31 @@ def design(sizing):
                 found.add("C" + device.row)
         return found
 
-    external = ("IN", "pdrv", "ndrv", "VDD", "VSS", "pen", "yb")
-    needed = [net for net in trunk_nets if net in external or len(regions(net)) > 1]
-    first = snap(max(slice0_end, slice0 + len(needed) * TRUNK_PITCH) + PREDRIVER_GAP)
+    needed = [net for net in floor.trunks if net in floor.external or len(regions(net)) > 1]
+
+    # slice 0 may run on under a slice 1 device drawn flush right
+    room = {devices[name].row: main - width_of(devices[name]) for name in floor.slices[0].get("right", ())}
+    ends = [end - room.get(row, 0) for row, end in rows_x.items()]
+    first = snap(max(ends + [slice0 + len(needed) * TRUNK_PITCH]) + PREDRIVER_GAP)
     trunk_x = {}
     slices = []
-    for index in range(1, segments + 1):
-        origin = first + (index - 1) * pitch
-        for name in (f"mpa{index}", f"mpb{index}", f"mn{index}"):
-            if name in devices:
-                devices[name].x = origin
-        pull_left = origin + main + ISLAND_GAP
-        for name in (f"mpu{index}", f"mpd{index}"):
-            devices[name].x = pull_left + (pull - width_of(devices[name])) // (2 * sky130.GRID) * sky130.GRID
-        center = snap(pull_left + pull / 2)
-        trunk_x[f"pg{index}"] = center
-        trunk_x[f"ng{index}"] = center
-        slices.append({"origin": origin, "main": main, "pull": (pull_left, pull_left + pull), "trunk": center})
-    last_end = slices[-1]["pull"][1]
+    for index, piece in enumerate(floor.slices):
+        origin = first + index * pitch
+        for name in piece["main"]:
+            flush = name in piece.get("right", ())
+            devices[name].x = origin + (main - width_of(devices[name]) if flush else 0)
+        pulled = [devices[name] for name in piece.get("pull", ())]
+        end, column = origin + main, None
+        if pulled:
+            pull_left = origin + main + ISLAND_GAP
+            for device in pulled:
+                device.x = pull_left + (pull - width_of(device)) // (2 * sky130.GRID) * sky130.GRID
+            center = snap(pull_left + pull / 2)
+            for device in pulled:
+                trunk_x[device.drain] = center
+            end, column = pull_left + pull, (pull_left, pull_left + pull)
+        slices.append({"origin": origin, "main": main, "pull": column, "pulled": pulled, "end": end})
+    last_end = slices[-1]["end"]
     ring_right = last_end + sky130.RING_SPACE + sky130.TAP
 
     for device in devices.values():
@@ -436,21 +487,19 @@ def design(sizing):
         return sum(xs) / len(xs) if xs else slice0
 
     needed.sort(key=mean_x)
-    for net, x in zip(needed, _spread([mean_x(net) for net in needed], slice0 + TRUNK_PITCH // 2, TRUNK_PITCH)):
+    wanted = [mean_x(net) for net in needed]
+    for net, x in zip(needed, _spread(wanted, slice0 + TRUNK_PITCH // 2, TRUNK_PITCH, first - TRUNK_PITCH)):
         trunk_x[net] = x
-    if max(trunk_x[net] for net in needed) + TRUNK_PITCH > first:
-        raise ValueError("slice 0 trunks overflow into slice 1")
 
     # ----------------------------------------------------------------------
     # Track segments per region
     # ----------------------------------------------------------------------
 
-    outputs = {"VDD", "VSS", "PAD"}
-    pull_names = {f"mpu{index}" for index in range(1, segments + 1)} | {f"mpd{index}" for index in range(1, segments + 1)}
-    output_names = {name for name in devices if name[:3] in ("mpa", "mpb") or (name.startswith("mn") and name[2:].isdigit())}
+    strapped = {name for piece in floor.slices for name in [*piece["main"], *piece.get("pull", ())]}
+    pull_nets = {device.drain for piece in slices for device in piece["pulled"]}
 
     def in_slice0(device):
-        return device.name not in pull_names and device.name not in output_names
+        return device.name not in strapped
 
     plans = []          # Segment objects
     gate_x = {}         # (device name) -> stub x
@@ -497,8 +546,7 @@ def design(sizing):
     # Y stack
     # ----------------------------------------------------------------------
 
-    rn_y = sky130.RES_RPM + HVI_MARGIN + RES_ROW_PITCH * (ladder_rows["ng"] - 1)
-    n_ring_inner_bottom = rn_y + sky130.RES_RPM + RESISTOR_GAP + sky130.TAP
+    n_ring_inner_bottom = floor.below + sky130.TAP
     base_n = n_ring_inner_bottom + sky130.RING_SPACE
     top_cn = base_n + height["N"] + BAR_CENTER + TRACK_PITCH * (tracks["CN"] - 1)
     n_ring_inner_top = snap(max(top_cn + 400, base_n + height["N"] + sky130.GATE_REACH + 400))
@@ -507,7 +555,6 @@ def design(sizing):
     base_a = base_b + height["B"] + 2 * BAR_CENTER + TRACK_PITCH * (tracks["CB"] + tracks["CA"] - 1)
     p_ring_inner_top = base_a + height["A"] + sky130.RING_SPACE
     nwell_top = p_ring_inner_top + sky130.TAP + sky130.NWELL_TAP
-    rp_y = nwell_top + RESISTOR_GAP + sky130.RES_RPM
 
     def track_y(region, index):
         if region == "A":
@@ -592,23 +639,26 @@ def design(sizing):
         reach = 150 if len(ys) > 1 else TRACK_WIDTH // 2
         return min(ys) - reach, max(ys) + reach
 
-    strap_left, strap_right = first - 200, last_end + 200
+    strap_right = last_end + 200
     straps = {}
     for row, source in (("A", "VDD"), ("B", "VDD"), ("N", "VSS")):
+        starts = [devices[name].x for piece in floor.slices for name in piece["main"] if devices[name].row == row]
+        strap_left = min(starts, default=first) - 200
         y0, y1 = half(row, outer=True)
         straps[(row, source)] = [(strap_left, y0, strap_right, y1)]
+
+        # the inner half carries PAD, broken where a pull column takes its gate net
         y0, y1 = half(row, outer=False)
-        if row == "A":
-            straps[(row, "PAD")] = [(strap_left, y0, strap_right, y1)]
-            continue
         pieces, start = [], strap_left
-        for index, piece in enumerate(slices, start=1):
-            pull_left, pull_right = piece["pull"]
-            pieces.append((start, y0, pull_left - STRAP_OVER - STRAP_GAP, y1))
-            gate = f"pg{index}" if row == "B" else f"ng{index}"
-            straps[(row, gate)] = [(pull_left - STRAP_OVER, y0, pull_right + STRAP_OVER, y1)]
-            start = pull_right + STRAP_OVER + STRAP_GAP
-        straps[(row, "PAD")] = pieces
+        for piece in slices:
+            for device in piece["pulled"]:
+                if device.row != row:
+                    continue
+                pull_left, pull_right = piece["pull"]
+                pieces.append((start, y0, pull_left - STRAP_OVER - STRAP_GAP, y1))
+                straps[(row, device.drain)] = [(pull_left - STRAP_OVER, y0, pull_right + STRAP_OVER, y1)]
+                start = pull_right + STRAP_OVER + STRAP_GAP
+        straps[(row, "PAD")] = pieces or [(strap_left, y0, strap_right, y1)]
 
     for (row, net), boxes in straps.items():
         for x0, y0, x1, y1 in boxes:
@@ -621,7 +671,7 @@ def design(sizing):
                     column = device.x + x
                     if device.column_net(index) == net and x0 <= column <= x1:
                         canvas.vias("via1", column - 160, y0, column + 160, y1)
-        if net.startswith(("pg", "ng")):
+        if net in pull_nets:
             canvas.via2.append((trunk_x[net], (boxes[0][1] + boxes[0][3]) // 2))
 
     # met4 buses
@@ -663,44 +713,13 @@ def design(sizing):
                 canvas.vias("via3", x0, max(y0, by0), x1, min(y1, by1))
 
     # ----------------------------------------------------------------------
-    # Ladders
+    # Parts outside the rings
     # ----------------------------------------------------------------------
 
-    landings, trunk_ends, extent = {}, {}, [ring_left - nwell, ring_right + nwell]
-    for prefix, length, y, step, start in (("pg", p_length, rp_y, RES_ROW_PITCH, "pdrv"),
-                                           ("ng", n_length, rn_y, -RES_ROW_PITCH, "ndrv")):
-        params = {"length": length}
-        probe = sky130.resistor.generate(params=params)
-        left_pin, right_pin = probe.pins["A"].xy, probe.pins["B"].xy
-        band = []
-        for index in range(1, segments + 1):
-            row_y = y + step * ((index - 1) % ladder_rows[prefix])
-            x = trunk_x[f"{prefix}{index}"] + 300 - right_pin[1][0]
-            instance = canvas.place(sky130.resistor, params, x, row_y)
-            band.append(instance.bbox)
-            before = start if index == 1 else f"{prefix}{index - 1}"
-            landings.setdefault(before, []).append((row_y, x + left_pin[0][0], x + left_pin[1][0]))
-            landings.setdefault(f"{prefix}{index}", []).append((row_y, x + right_pin[0][0], x + right_pin[1][0]))
-
-        # one rpm and psdm box per ladder, since rpm.2 asks 0.84 um between boxes
-        far = y + step * (ladder_rows[prefix] - 1)
-        extent.append(band[0][0][0])
-        extent.append(max(box[1][0] for box in band))
-        for layer in ("rpm", "psdm"):
-            canvas.box(layer, band[0][0][0], min(y, far) - sky130.RES_RPM,
-                       max(box[1][0] for box in band), max(y, far) + sky130.RES_RPM)
-
-    # each head takes a via1 on its met1, a met2 run and a via2 onto the trunk
-    for net, heads in landings.items():
-        trunk = trunk_x[net]
-        for row_y, low, high in heads:
-            center = snap((low + high) / 2)
-            if abs(center - trunk) < 400:
-                center = center - 500 if trunk >= center else center + 500
-            canvas.wires.append((row_y, min(trunk, center), max(trunk, center)))
-            canvas.vias("via1", center - 160, row_y - 160, center + 160, row_y + 160)
-            canvas.via2.append((trunk, row_y))
-            trunk_ends.setdefault(net, []).append(row_y)
+    trunk_ends, extent = {}, [ring_left - nwell, ring_right + nwell]
+    if floor.parts:
+        trunk_ends, more = floor.parts(canvas, trunk_x, nwell_top)
+        extent += more
 
     # ----------------------------------------------------------------------
     # Trunks
@@ -708,7 +727,7 @@ def design(sizing):
 
     for net, x in trunk_x.items():
         ys = list(regions_of.get(net, [])) + trunk_ends.get(net, [])
-        if net.startswith(("pg", "ng")):
+        if net in pull_nets:
             boxes = [box for (row, name), found in straps.items() if name == net for box in found]
             ys += [(box[1] + box[3]) // 2 for box in boxes]
         elif net in ("VDD", "VSS"):
@@ -729,9 +748,82 @@ def design(sizing):
         middle = snap((x0 + x1) / 2) if net != "PAD" else x1 - 1500
         canvas.label("met4", middle - 500, y0 + 500, middle + 500, y1 - 500, net)
 
-    low_y = rn_y - RES_ROW_PITCH * (ladder_rows["ng"] - 1) - sky130.RES_RPM - HVI_MARGIN
-    high_y = rp_y + RES_ROW_PITCH * (ladder_rows["pg"] - 1) + sky130.RES_RPM + HVI_MARGIN
+    high_y = nwell_top + floor.above
     left, right = min(extent) - HVI_MARGIN, max(extent) + HVI_MARGIN
-    canvas.box("hvi", left, low_y, right, high_y)
-    canvas.box("boundary", left, low_y, right, high_y)
+    canvas.box("hvi", left, 0, right, high_y)
+    canvas.box("boundary", left, 0, right, high_y)
+
+
+# ==========================================================================
+# The cell
+# ==========================================================================
+
+def design(sizing):
+    devices, segments = _devices(sizing)
+    p_length = nm(number(sizing, "p_ladder", "resistor_um", least=sky130.RES_LEAST / 1000))
+    n_length = nm(number(sizing, "n_ladder", "resistor_um", least=sky130.RES_LEAST / 1000))
+    slices = [{"main": [name for name in (f"mpa{index}", f"mpb{index}", f"mn{index}") if name in devices],
+               "pull": [f"mpu{index}", f"mpd{index}"]} for index in range(1, segments + 1)]
+    main, pull = columns(devices, slices)
+    pitch = main + ISLAND_GAP + pull + SLICE_GAP
+
+    # a ladder whose resistors outgrow the slice pitch goes to two rows
+    ladder_rows = {}
+    for prefix, length in (("pg", p_length), ("ng", n_length)):
+        need = length + 2 * sky130.resistor_span(0) + RESISTOR_PAIR
+        ladder_rows[prefix] = 1 if need <= pitch else 2
+        pitch = max(pitch, math.ceil(need / ladder_rows[prefix]))
+    pitch = math.ceil(pitch / sky130.GRID) * sky130.GRID
+    rn_y = sky130.RES_RPM + HVI_MARGIN + RES_ROW_PITCH * (ladder_rows["ng"] - 1)
+
+    def ladders(canvas, trunk_x, nwell_top):
+        rp_y = nwell_top + RESISTOR_GAP + sky130.RES_RPM
+        landings, trunk_ends, extent = {}, {}, []
+        for prefix, length, y, step, start in (("pg", p_length, rp_y, RES_ROW_PITCH, "pdrv"),
+                                               ("ng", n_length, rn_y, -RES_ROW_PITCH, "ndrv")):
+            params = {"length": length}
+            probe = sky130.resistor.generate(params=params)
+            left_pin, right_pin = probe.pins["A"].xy, probe.pins["B"].xy
+            band = []
+            for index in range(1, segments + 1):
+                row_y = y + step * ((index - 1) % ladder_rows[prefix])
+                x = trunk_x[f"{prefix}{index}"] + 300 - right_pin[1][0]
+                instance = canvas.place(sky130.resistor, params, x, row_y)
+                band.append(instance.bbox)
+                before = start if index == 1 else f"{prefix}{index - 1}"
+                landings.setdefault(before, []).append((row_y, x + left_pin[0][0], x + left_pin[1][0]))
+                landings.setdefault(f"{prefix}{index}", []).append((row_y, x + right_pin[0][0], x + right_pin[1][0]))
+
+            # one rpm and psdm box per ladder, since rpm.2 asks 0.84 um between boxes
+            far = y + step * (ladder_rows[prefix] - 1)
+            extent.append(band[0][0][0])
+            extent.append(max(box[1][0] for box in band))
+            for layer in ("rpm", "psdm"):
+                canvas.box(layer, band[0][0][0], min(y, far) - sky130.RES_RPM,
+                           max(box[1][0] for box in band), max(y, far) + sky130.RES_RPM)
+
+        # each head takes a via1 on its met1, a met2 run and a via2 onto the trunk
+        for net, heads in landings.items():
+            trunk = trunk_x[net]
+            for row_y, low, high in heads:
+                center = snap((low + high) / 2)
+                if abs(center - trunk) < 400:
+                    center = center - 500 if trunk >= center else center + 500
+                canvas.wires.append((row_y, min(trunk, center), max(trunk, center)))
+                canvas.vias("via1", center - 160, row_y - 160, center + 160, row_y + 160)
+                canvas.via2.append((trunk, row_y))
+                trunk_ends.setdefault(net, []).append(row_y)
+        return trunk_ends, extent
+
+    floor = Floor(
+        rows=PREDRIVER_ROWS,
+        trunks=["IN", "inb", "ina", "x", "yb", "y", "pen", "pdrv", "ndrv", "VDD", "VSS", "nandm", "norm"],
+        external=("IN", "pdrv", "ndrv", "VDD", "VSS", "pen", "yb"),
+        slices=slices,
+        pitch=pitch,
+        below=rn_y + sky130.RES_RPM + RESISTOR_GAP,
+        above=RESISTOR_GAP + 2 * sky130.RES_RPM + RES_ROW_PITCH * (ladder_rows["pg"] - 1) + HVI_MARGIN,
+        parts=ladders)
+    canvas = Canvas("slewpad")
+    draw(canvas, devices, floor)
     return canvas.design
