@@ -274,3 +274,139 @@ def test_multipliers_only_on_kit_devices():
         for line in netlist.cell_lines(sizing(), cell):
             if " m=" in line:
                 assert line.split()[5].startswith(kit_devices), line
+
+
+# ==========================================================================
+# Decoupling unit and top cell
+# ==========================================================================
+
+def test_committed_decapunit_is_current():
+    with open(os.path.join(ROOT, "designs", "sky130", "decapunit.spice")) as handle:
+        committed = handle.read()
+    assert committed == "\n".join(netlist.decapunit_lines(sizing()))
+
+
+def test_committed_clkout_is_current():
+    with open(os.path.join(ROOT, "designs", "sky130", "clkout.spice")) as handle:
+        committed = handle.read()
+    assert committed == "\n".join(netlist.clkout_lines(sizing()))
+
+
+def test_decapunit_is_mos_under_mim():
+    lines = netlist.decapunit_lines(sizing())
+    assert ".subckt decapunit VDD VSS" in lines
+    body = lines[lines.index(".subckt decapunit VDD VSS") + 1:lines.index(".ends")]
+    assert body == [
+        "Xmos VSS VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2.5 m=20",
+        "Xmim VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
+    ]
+
+
+@pytest.mark.parametrize("keys, device", [
+    (netlist.MOS_KEYS, "Xmos "),
+    (netlist.MIM_KEYS, "Xmim "),
+])
+def test_decapunit_may_have_one_part(keys, device):
+    data = sizing()
+    data["decapunit"] = {key: value for key, value in data["decapunit"].items() if key in keys}
+    lines = netlist.decapunit_lines(data)
+    assert [line[:5] for line in lines if line.startswith("X")] == [device]
+
+
+def decap_case(key, value):
+    data = sizing()
+    if value is None:
+        del data["decapunit"][key]
+    else:
+        data["decapunit"][key] = value
+    return data
+
+
+@pytest.mark.parametrize("key, value", [
+    ("mos_w_um", 0.42), ("mim_w_um", 2.0), ("mim_l_um", 30.0), ("mos_fingers", 1),
+])
+def test_decapunit_takes_its_limits(key, value):
+    netlist.decapunit_lines(decap_case(key, value))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("mos_w_um", 0.41), ("mim_w_um", 1.99), ("mim_l_um", 30.01), ("mos_fingers", 2.5),
+    ("mos_fingers", 0), ("mos_l_um", "2.5"), ("mim_w_um", True), ("mos_l_um", None), ("mim_l_um", None),
+])
+def test_decapunit_refuses_garbled_part(key, value):
+    with pytest.raises(netlist.SizingError, match=key):
+        netlist.decapunit_lines(decap_case(key, value))
+
+
+@pytest.mark.parametrize("unit, reason", [
+    (None, "no decapunit"),
+    ({}, "neither"),
+    ([], "no decapunit"),
+    ({"mim_w_um": 30.0, "mim_l_um": 30.0, "mim_um": 3}, "unknown keys mim_um"),
+])
+def test_decapunit_refuses_missing_or_unknown_parts(unit, reason):
+    data = sizing()
+    if unit is None:
+        del data["decapunit"]
+    else:
+        data["decapunit"] = unit
+    with pytest.raises(netlist.SizingError, match=reason):
+        netlist.decapunit_lines(data)
+
+
+def own_instances(lines):
+    return [line for line in lines if line.startswith("X") and line.split()[-1] in netlist.CELLS]
+
+
+@pytest.mark.parametrize("units", [1, 3, 8, 64])
+def test_clkout_repeats_the_unit(units):
+    data = sizing()
+    data["decap_units"] = units
+    lines = netlist.clkout_lines(data)
+    assert ".subckt clkout IN PAD VDD VSS" in lines
+    assert own_instances(lines) == (["Xslewpad IN PAD VDD VSS slewpad"]
+                                    + [f"Xdecap{index} VDD VSS decapunit" for index in range(1, units + 1)])
+
+
+def test_committed_clkout_has_the_sized_count():
+    data = sizing()
+    lines = netlist.clkout_lines(data)
+    assert sum(line.endswith(" decapunit") for line in lines) == data["decap_units"] == 8
+
+
+def test_no_multiplier_on_own_subcircuits():
+    for cell in netlist.CELLS:
+        for line in own_instances(netlist.cell_lines(sizing(), cell)):
+            assert "m=" not in line.lower(), line
+
+
+@pytest.mark.parametrize("units", [0, 65, -1, 2.5, "8", True, None])
+def test_clkout_refuses_garbled_count(units):
+    data = sizing()
+    if units is None:
+        del data["decap_units"]
+    else:
+        data["decap_units"] = units
+    with pytest.raises(netlist.SizingError, match="decap_units"):
+        netlist.clkout_lines(data)
+
+
+def test_clkout_refuses_a_garbled_unit():
+    data = sizing()
+    data["decapunit"] = {}
+    with pytest.raises(netlist.SizingError, match="decapunit"):
+        netlist.clkout_lines(data)
+
+
+@pytest.mark.parametrize("cell", ["decapunit", "clkout"])
+def test_new_cells_refuse_nokit(cell):
+    data = sizing()
+    data["kit"] = "nokit"
+    with pytest.raises(KitError, match="nokit"):
+        netlist.cell_lines(data, cell)
+
+
+def test_cli_writes_decapunit_and_clkout(tmp_path):
+    assert cli.main(["netlist", SIZING, "--cells", "decapunit", "clkout", "--out", str(tmp_path)]) == 0
+    for cell in ("decapunit", "clkout"):
+        assert (tmp_path / f"{cell}.spice").read_text() == "\n".join(netlist.cell_lines(sizing(), cell))

@@ -1,0 +1,37 @@
+* droop.sp  supply droop of the clock-out block on the package
+* ==========================================================================
+* droop.sp  worst collapse of VDD-VSS at the block's ports
+* ==========================================================================
+
+.include package.spice
+
+* supply, package and load
+vboard bvdd 0 {vdd}
+xpkg bvdd vddd vssd pad board package
+cload board 0 {cload}
+
+* input from the die VSS, four clock periods
+.param tedge={tin/0.8} thalf={0.5/fclk} tstop={5n+4/fclk}
+vin in vssd pulse(0 {vdd} 5n {tedge} {tedge} {thalf-tedge} {1/fclk})
+
+xdut in pad vddd vssd clkout
+
+.tran 20p {tstop}
+
+.control
+set num_threads=1
+run
+
+* The rails start at their DC values from the operating point, and the
+* window opens at 1 ns, well before the first input edge at 5 ns.
+let rail = v(vddd) - v(vssd)
+if time[length(time)-1] le 1n
+  echo Error: the run ends before the droop window opens
+end
+meas tran rail_least min rail from=1n
+let supply = v(bvdd)[0]
+let droop_pct = 100*(supply - rail_least)/supply
+print droop_pct
+.endc
+
+.end
