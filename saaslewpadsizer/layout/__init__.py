@@ -7,6 +7,7 @@ from . import clkout, decapunit, export, refpad, slewpad
 
 CELLS = {"slewpad": slewpad.design, "refpad": refpad.design, "decapunit": decapunit.design,
          "clkout": clkout.design}
+OUTLINES = {"decapunit": decapunit.outline, "clkout": clkout.outline}
 
 
 def build(sizing: dict, cell: str, gds_path: str):
@@ -26,5 +27,10 @@ def area_um2(sizing: dict, cell: str):
     if cell not in CELLS:
         known = ", ".join(sorted(CELLS))
         raise SizingError(f"no layout generator for cell '{cell}': this tool draws {known}")
-    box = clkout.extent(CELLS[cell](sizing))
+
+    # the composed cells know their outline before any shape is drawn
+    if cell in OUTLINES:
+        box = OUTLINES[cell](sizing)
+    else:
+        box = clkout.extent(CELLS[cell](sizing))
     return box.width() * box.height() / 1e6

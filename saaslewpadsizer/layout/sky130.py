@@ -4,6 +4,8 @@
 #
 # Every length is an integer in nm, on the 5 nm manufacturing grid.
 
+import functools
+
 import numpy as np
 from laygo2.object.physical import Pin, Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
@@ -41,6 +43,7 @@ LAYERS = {
     ("met4",     "drawing"): (71, 20),
     ("met4",     "pin"):     (71, 16),
     ("met4",     "label"):   (71, 5),
+    ("capm",     "drawing"): (89, 44),
     ("nsdm",     "drawing"): (93, 44),
     ("psdm",     "drawing"): (94, 20),
     ("hvi",      "drawing"): (75, 20),
@@ -369,3 +372,42 @@ def _draw_resistor(params):
 
 
 resistor = template("res_high_po_0p35", _draw_resistor)
+
+
+# --------------------------------------------------------------------------
+# cap_mim_m3_1: capm on a met3 bottom plate, via3 field to a met4 top plate
+# --------------------------------------------------------------------------
+# The origin is the lower left corner of capm, which spans w along x and l
+# along y as Magic's generator draws it. Via3 over capm is the top plate
+# contact (Magic's mimcc), so the cuts keep MIM_CUT_INSET from every edge.
+
+MIM_CUT_INSET = 260     # capm edge to a via3 cut, 0.2 um surround plus 0.06
+MIM_BOTTOM    = 200     # met3 past capm (capm.3 asks 0.14)
+MIM_TOP       = 140     # met4 top plate edge inside capm
+MIM_METAL3    = 1340    # capm to unrelated met3 (Magic's capm.11)
+
+
+@functools.lru_cache(maxsize=8)
+def _mim_cuts(width, length):
+    """The top plate's via3 field; a 30 um capm holds over 5,000 cuts, built once."""
+    spec = VIAS["via3"]
+    pitch, half = spec["cut"] + spec["space"], spec["cut"] // 2
+    xs = cut_centers(MIM_CUT_INSET, width - MIM_CUT_INSET, spec["cut"], pitch)
+    ys = cut_centers(MIM_CUT_INSET, length - MIM_CUT_INSET, spec["cut"], pitch)
+    return tuple(rect("via3", x - half, y - half, x + half, y + half) for x in xs for y in ys)
+
+
+def _draw_mim(params):
+    width, length = params["w"], params["l"]
+    shapes = Shapes()
+    shapes.box("capm", 0, 0, width, length)
+    shapes.box("met3", -MIM_BOTTOM, -MIM_BOTTOM, width + MIM_BOTTOM, length + MIM_BOTTOM)
+    shapes.box("met4", MIM_TOP, MIM_TOP, width - MIM_TOP, length - MIM_TOP)
+    for cut in _mim_cuts(width, length):
+        shapes.add(cut)
+    shapes.pin("top", "met4", MIM_TOP, MIM_TOP, width - MIM_TOP, length - MIM_TOP)
+    shapes.pin("bottom", "met3", -MIM_BOTTOM, -MIM_BOTTOM, width + MIM_BOTTOM, length + MIM_BOTTOM)
+    return shapes, [[-MIM_BOTTOM, -MIM_BOTTOM], [width + MIM_BOTTOM, length + MIM_BOTTOM]]
+
+
+mim = template("cap_mim_m3_1", _draw_mim)
