@@ -7,7 +7,10 @@
 
 import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 from .kits import kit as find_kit
 from .netlist import FEEDBACK, SizingError, refpad_chains
@@ -459,6 +462,302 @@ def predriver_delay(sizing, path, segments, device_data, chain):
 
 
 # ==========================================================================
+# Output edges
+# ==========================================================================
+# The pad edge is integrated in time on the edge bench's circuit: both gate
+# ladders with their segments, the last predriver stage and the pull devices
+# of each, and the package network, with cload at the board node. Each side's
+# last stage and pull devices follow their own input (pen or yb), a ramp at
+# its predriver delay, so the segments that turn off late carry a crowbar
+# current into the edge. Each gate node holds its segment's gate capacitance,
+# whose Miller charge the device run already counts twice, and Cf, all to its
+# own rail. Backward Euler with Newton rounds at each step keeps the fast nodes
+# (the ladder drivers' nodes have no capacitance) stable on a fixed step.
+
+EDGE_STEP_S   = 20e-12
+EDGE_STEPS    = 2000       # most steps of one edge, 40 ns
+NEWTON_ROUNDS = 12
+STEP_SPLITS   = 4          # halvings of a step where Newton does not settle
+NEWTON_VOLTS  = 1e-3
+KNEE_STEPS    = 60         # bisection of the output curve's knee
+
+# network nodes, then each side's driver node and gates, then the three inductor currents
+NODES   = ("pkg_vdd", "vdd_die", "pkg_vss", "vss_die", "die_mid", "pad", "board")
+NETWORK = ("rvdd", "lvdd", "rvss", "lvss", "cpkg", "cdie", "rdie", "csig", "lsig", "rsig", "cload")
+
+# the last stage and pull devices of each side, and the stage that drives them
+DRIVERS = {"p": ("pdrv", "pen", "pull_up_um"), "n": ("ndrv", "yb", "pull_down_um")}
+
+
+@dataclass(frozen=True)
+class Curve:
+    """Drain current per um of a device against VGS and VDS."""
+    table: numpy.ndarray
+    step_v: float
+    vdd: float
+    saturated: float
+    knee_v: float
+    modulation: float
+
+
+@dataclass(frozen=True)
+class Side:
+    """One side of the output stage. Its last predriver stage and pull devices
+    share one input, which crosses vdd/2 at start_s after the input edge and
+    moves across vdd in ramp_s."""
+    segments: int
+    segment_um: float
+    gate_f: float
+    rg_ohm: float
+    driver_p_um: float
+    driver_n_um: float
+    pull_um: float
+    start_s: float
+    ramp_s: float
+
+
+def output_curve(data, width_um, vdd):
+    """The transfer table at VDS = vdd, and at full gate drive the output curve
+    (1 + lambda*VDS)*tanh(VDS/knee) through the run's currents at VDS = 0.1 V
+    (from Rp), vdd/2 and vdd. Below full drive the knee follows the square root
+    of the saturated current, as in the square law."""
+    vdd = _positive(vdd, "VDD")
+    table = transfer(data, width_um)
+    saturated = _positive(data.get("isat_a"), "device isat_a") / width_um
+    half = _positive(data.get("ihalf_a"), "device ihalf_a") / width_um
+    small = SMALL_VDS / (_positive(data.get("rp_ohm"), "device rp_ohm") * width_um)
+    if not small < half <= saturated:
+        raise ModelError(f"device currents must rise with VDS ({small * width_um:.4g} A at {SMALL_VDS:g} V, "
+                         f"{half * width_um:.4g} A at vdd/2, {saturated * width_um:.4g} A at vdd)")
+    ratio = half / saturated
+
+    def modulation(knee):
+        whole, middle = math.tanh(vdd / knee), math.tanh(vdd / 2 / knee)
+        below = ratio * vdd * whole - vdd * middle / 2
+        return max(0.0, (middle - ratio * whole) / below) if below > 0 else 0.0
+
+    def at_small(knee):
+        found = modulation(knee)
+        return (saturated * (1 + found * SMALL_VDS) * math.tanh(SMALL_VDS / knee)
+                / ((1 + found * vdd) * math.tanh(vdd / knee)))
+
+    # the current at 0.1 V falls as the knee moves out
+    low, high = vdd / 1000, 10 * vdd
+    if not at_small(high) < small < at_small(low):
+        raise ModelError("device output curve has no knee that gives Rp")
+    for _ in range(KNEE_STEPS):
+        knee = (low + high) / 2
+        low, high = (knee, high) if at_small(knee) > small else (low, knee)
+    knee = (low + high) / 2
+    return Curve(numpy.array(table), vdd / (len(table) - 1), vdd, saturated, knee, modulation(knee))
+
+
+def drain_current(curve, vgs, vds):
+    """Current per um and its slopes in VGS and VDS, for numbers or arrays. The
+    table is linear between its steps and held below VGS = 0. A negative VDS
+    gives the mirrored current."""
+    table, step = curve.table, curve.step_v
+    vgs, vds = numpy.asarray(vgs, dtype=float), numpy.asarray(vds, dtype=float)
+    index = numpy.minimum(numpy.maximum(vgs / step, 0).astype(int), len(table) - 2)
+    slope = (table[index + 1] - table[index]) / step
+    saturated = table[index] + slope * (vgs - index * step)
+    off = vgs <= 0
+    saturated = numpy.maximum(numpy.where(off, table[0], saturated), 1e-30)
+    slope = numpy.where(off, 0.0, slope)
+
+    knee = curve.knee_v * numpy.sqrt(saturated / curve.saturated)
+    knee_slope = knee / (2 * saturated) * slope
+    inside, whole = numpy.tanh(vds / knee), numpy.tanh(curve.vdd / knee)
+    scale = 1 + curve.modulation * curve.vdd
+    modulation = (1 + curve.modulation * numpy.abs(vds)) / scale
+    shape = inside / whole
+    current = saturated * modulation * shape
+
+    by_vds = saturated * (numpy.copysign(curve.modulation, vds) / scale * shape
+                          + modulation * (1 - inside * inside) / (knee * whole))
+    by_knee = (-(1 - inside * inside) * vds * whole + inside * (1 - whole * whole) * curve.vdd) / (knee * whole) ** 2
+    by_vgs = slope * modulation * shape + saturated * modulation * by_knee * knee_slope
+    return current, by_vgs, by_vds
+
+
+def stage_timing(sizing, path, name, segments, device_data, chain, total_um, vdd):
+    """When a predriver stage's output crosses vdd/2 after the input edge, and the
+    time for it to swing its load across vdd at its pulling device's saturated
+    current, the input ramp of the stages that it drives."""
+    for index, (stage, kind, stack, targets) in enumerate(path):
+        if stage == name:
+            width = _sizing(sizing, "predriver", stage, f"{kind}_um", least=1e-3) / stack
+            current = device_data[kind]["isat_a"] / total_um[kind] * width
+            ramp = vdd * _stage_load(sizing, targets, segments, device_data) / current
+            return predriver_delay(sizing, path[:index + 1], segments, device_data, chain), ramp
+    raise ModelError(f"no predriver stage '{name}' on the path")
+
+
+def pad_edge(kind, corner, curves, sides):
+    """Board node crossings of 10 %, 50 % and 90 % of the swing, in s after the
+    input edge. kind 'p' is the rising pad, 'n' the falling one. sides holds
+    the p and n Side."""
+    if kind not in ("p", "n"):
+        raise ModelError(f"edge kind must be 'p' or 'n', not {kind!r}")
+    vdd = _positive(corner.vdd, "VDD")
+    network = {name: _param(corner, name) for name in NETWORK}
+    if set(sides) != {"p", "n"} or set(curves) != {"p", "n"}:
+        raise ModelError("edge needs a p and an n side and curve")
+    for side, found in sides.items():
+        _count(found.segments, f"{side} segments")
+        for name in ("segment_um", "gate_f", "rg_ohm", "driver_p_um", "driver_n_um", "pull_um", "start_s", "ramp_s"):
+            _positive(getattr(found, name), f"{side} side {name}")
+
+    # unknowns: network nodes, each side's driver node and gates, then the currents of lvdd, lvss and lsig
+    nodes = {name: index for index, name in enumerate(NODES)}
+    drivers, gates, count = {}, {}, len(NODES)
+    for side in ("p", "n"):
+        drivers[side] = count
+        gates[side] = list(range(count + 1, count + 1 + sides[side].segments))
+        count += 1 + sides[side].segments
+    size = count + 3
+    linear = numpy.zeros((size, size))
+    storage = numpy.zeros((size, size))
+    source = numpy.zeros(size)
+
+    def stamp(matrix, first, second, value):
+        for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
+            if row is not None and column is not None:
+                matrix[row, column] += sign * value
+
+    # package and load
+    linear[nodes["pkg_vdd"], nodes["pkg_vdd"]] += 1 / network["rvdd"]
+    source[nodes["pkg_vdd"]] = vdd / network["rvdd"]
+    stamp(linear, nodes["pkg_vss"], None, 1 / network["rvss"])
+    stamp(storage, nodes["pkg_vdd"], nodes["pkg_vss"], network["cpkg"])
+    stamp(storage, nodes["vdd_die"], nodes["die_mid"], network["cdie"])
+    stamp(linear, nodes["die_mid"], nodes["vss_die"], 1 / network["rdie"])
+    stamp(storage, nodes["pad"], nodes["vss_die"], network["csig"])
+    stamp(storage, nodes["board"], None, network["cload"])
+    inductors = (("pkg_vdd", "vdd_die", "lvdd", None), ("pkg_vss", "vss_die", "lvss", None),
+                 ("pad", "board", "lsig", "rsig"))
+    for offset, (first, second, inductance, resistance) in enumerate(inductors):
+        row = count + offset
+        linear[nodes[first], row] += 1
+        linear[nodes[second], row] -= 1
+        linear[row, nodes[first]] -= 1
+        linear[row, nodes[second]] += 1
+        linear[row, row] += network[resistance] if resistance else 0.0
+        storage[row, row] = network[inductance]
+
+    # ladders, each gate to its own rail
+    rails = {"p": nodes["vdd_die"], "n": nodes["vss_die"]}
+    for side in ("p", "n"):
+        previous = drivers[side]
+        for gate in gates[side]:
+            stamp(linear, previous, gate, 1 / sides[side].rg_ohm)
+            stamp(storage, gate, rails[side], sides[side].gate_f)
+            previous = gate
+
+    # devices of each kind: high node, low node, gate and width. The inputs of the
+    # last stages and pull devices sit past the unknowns, at size (pen) and size + 1 (yb).
+    inputs = {"p": size, "n": size + 1}
+    rows = {"p": [], "n": []}
+    for side in ("p", "n"):
+        found = sides[side]
+        for gate in gates[side]:
+            if side == "p":
+                rows["p"] += [(rails["p"], nodes["pad"], gate, found.segment_um),
+                              (rails["p"], gate, inputs["p"], found.pull_um)]
+            else:
+                rows["n"] += [(nodes["pad"], rails["n"], gate, found.segment_um),
+                              (gate, rails["n"], inputs["n"], found.pull_um)]
+        rows["p"].append((rails["p"], drivers[side], inputs[side], found.driver_p_um))
+        rows["n"].append((drivers[side], rails["n"], inputs[side], found.driver_n_um))
+    devices = {}
+    extended = size + 2
+    for polarity, found in rows.items():
+        high, low, gate, width = (numpy.array(column) for column in zip(*found))
+        columns = numpy.concatenate((gate, high, low))
+        places = numpy.concatenate((numpy.tile(high, 3) * extended + columns, numpy.tile(low, 3) * extended + columns))
+        devices[polarity] = (high, low, gate, width, places)
+
+    def currents(values):
+        """Device currents leaving each node and their slopes, values holding the unknowns and both inputs."""
+        flows, flow_places, terms, places = [], [], [], []
+        for polarity, (high, low, gate, width, where) in devices.items():
+            vds = values[high] - values[low]
+            if polarity == "n":
+                current, by_vgs, by_vds = drain_current(curves["n"], values[gate] - values[low], vds)
+                by_gate, by_high, by_low = by_vgs, by_vds, -by_vgs - by_vds
+            else:
+                current, by_vgs, by_vds = drain_current(curves["p"], values[high] - values[gate], vds)
+                by_gate, by_high, by_low = -by_vgs, by_vgs + by_vds, -by_vds
+            flows += [current * width, -current * width]
+            flow_places += [high, low]
+            found = numpy.concatenate((by_gate * width, by_high * width, by_low * width))
+            terms += [found, -found]
+            places.append(where)
+        flow = numpy.bincount(numpy.concatenate(flow_places), numpy.concatenate(flows), extended)
+        slopes = numpy.bincount(numpy.concatenate(places), numpy.concatenate(terms), extended * extended)
+        return flow[:size], slopes.reshape(extended, extended)[:size, :size]
+
+    # before the edge both inputs (pen and yb) sit at one rail and move to the other
+    rising = kind == "p"
+    idle = vdd if rising else 0.0
+
+    def input_volts(time):
+        shares = [min(1.0, max(0.0, (time - sides[side].start_s) / sides[side].ramp_s + 0.5)) for side in ("p", "n")]
+        return [vdd * share if rising else vdd * (1 - share) for share in shares]
+
+    def advance(state, time, step, depth, guess):
+        """State one step on from a first guess, in halves wherever Newton does not settle."""
+        held = storage / step
+        inputs_now = input_volts(time + step)
+        for _ in range(NEWTON_ROUNDS):
+            flow, slopes = currents(numpy.concatenate((guess, inputs_now)))
+            residual = held @ (guess - state) + linear @ guess + flow - source
+            try:
+                change = numpy.linalg.solve(held + linear + slopes, -residual)
+            except numpy.linalg.LinAlgError:
+                raise ModelError(f"edge circuit is singular at {(time + step) * 1e9:.3f} ns") from None
+            guess += change
+            if not numpy.all(numpy.isfinite(guess)):
+                break
+            if numpy.max(numpy.abs(change[:count])) < NEWTON_VOLTS:
+                return guess
+        if depth == STEP_SPLITS:
+            raise ModelError(f"edge integration does not converge at {(time + step) * 1e9:.3f} ns")
+        middle = advance(state, time, step / 2, depth + 1, state.copy())
+        return advance(middle, time + step / 2, step / 2, depth + 1, middle.copy())
+
+    # at rest before the edge: the pad at the far rail, every gate and driver node at the idle level
+    state = numpy.zeros(size)
+    state[nodes["pkg_vdd"]] = state[nodes["vdd_die"]] = vdd
+    state[nodes["pad"]] = state[nodes["board"]] = vdd - idle
+    for side in ("p", "n"):
+        state[drivers[side]] = idle
+        state[gates[side]] = idle
+
+    levels = (0.1, 0.5, 0.9)
+    crossings = {}
+    time = min(found.start_s - found.ramp_s / 2 for found in sides.values())
+    board = state[nodes["board"]]
+    previous = state
+    for _ in range(EDGE_STEPS):
+        # the first guess carries on the last step's change
+        state, previous = advance(state, time, EDGE_STEP_S, 0, 2 * state - previous), state
+        time += EDGE_STEP_S
+
+        # first crossings at the board node, in the order of the edge
+        now = state[nodes["board"]]
+        for level in levels:
+            volts = vdd * (level if rising else 1 - level)
+            if level not in crossings and (board - volts) * (now - volts) <= 0 and now != board:
+                crossings[level] = time - EDGE_STEP_S * (now - volts) / (now - board)
+        board = now
+        if len(crossings) == len(levels):
+            return {f"t{round(level * 100)}_s": float(crossings[level]) for level in levels}
+    raise ModelError(f"the board node does not reach {levels[-1] * 100:.0f} % of its swing within "
+                     f"{EDGE_STEPS * EDGE_STEP_S * 1e9:.0f} ns")
+
+
+# ==========================================================================
 # Supply dI/dt
 # ==========================================================================
 # A device whose gate node is moved by a current I into a capacitance C draws a
@@ -526,9 +825,6 @@ def first_gate_didt(currents, vdd, width_um, rg_ohm, cf_f, segments):
 # ==========================================================================
 # Prediction
 # ==========================================================================
-# Closed forms, each stated where it is used. The package inductance and supply
-# droop are left out, and each gate is taken to move as in a linear RC ladder
-# whose capacitance includes the gate's Miller charge.
 
 def predict(sizing, spec, corner, runner, fit=None):
     """Edge figures of a slewpad at one corner, from its sizing, and the peak |dI/dt|
@@ -540,7 +836,6 @@ def predict(sizing, spec, corner, runner, fit=None):
     if sizing.get("kit") != spec.kit:
         raise SizingError(f"sizing is for kit {sizing.get('kit')!r}, the specification for '{spec.kit}'")
     fit = fit or load_fit()
-    load_f = _param(corner, "cload") + _param(corner, "csig")
 
     segments_value = _sizing(sizing, "segments", least=1)
     if segments_value != int(segments_value):
@@ -563,38 +858,37 @@ def predict(sizing, spec, corner, runner, fit=None):
     runs = _measure(runner, jobs)
     device_data = {"p": runs["p"], "n": runs["n"]}
     rg = {"p": runs["ladder"]["rg0_ohm"], "n": runs["ladder"]["rg1_ohm"]}
+    total_um = {kind: widths[kind] * segments for kind in ("p", "n")}
+    curves = {kind: output_curve(device_data[kind], total_um[kind], corner.vdd) for kind in ("p", "n")}
 
-    # half the output current is on once this many segments are
-    half = (segments + 1) // 2
+    # both sides of the output stage, each switched by its own predriver input
+    gate_c = {kind: widths[kind] * device_data[kind]["cg_f_per_um"] + added_c[kind] for kind in ("p", "n")}
     figures = {}
-    gate_c = {}
     for kind, path, edge, delay in (("p", RISE_PATH, "rise", "tplh"), ("n", FALL_PATH, "fall", "tphl")):
-        cf = widths[kind] * device_data[kind]["cg_f_per_um"] + added_c[kind]
-        gate_c[kind] = cf
+        sides = {}
+        for side, (last, before, pull) in DRIVERS.items():
+            start, ramp = stage_timing(sizing, path, before, segments, device_data, runs["chain"], total_um, corner.vdd)
+            sides[side] = Side(segments, widths[side], gate_c[side], rg[side],
+                               _sizing(sizing, "predriver", last, "p_um", least=1e-3),
+                               _sizing(sizing, "predriver", last, "n_um", least=1e-3),
+                               _sizing(sizing, pull, least=1e-3), start, ramp)
+        times = pad_edge(kind, corner, curves, sides)
+
+        # stagger of the fitted ladder, from the first gate as if alone to the last
+        stagger = (ladder_delay(segments, rg[kind], gate_c[kind], spec.kit, fit)
+                   - ladder_delay(1, rg[kind], gate_c[kind], spec.kit, fit))
+
         rp = device_data[kind]["rp_ohm"]
-        start = predriver_delay(sizing, path, segments, device_data, runs["chain"])
-
-        # stagger from the first gate, as if alone behind its resistor, to the last
-        first = ladder_delay(1, rg[kind], cf, spec.kit, fit)
-        last = ladder_delay(segments, rg[kind], cf, spec.kit, fit)
-        stagger = last - first
-
-        # the pad then moves with the on segments in parallel, N*Rp/m each (eq. 3)
-        middle = ladder_delay(segments, rg[kind], cf, spec.kit, fit, node=half)
-        output = math.log(2) * segment_resistance(rp, segments) / half * load_f
-
-        # 10-90 % of the stagger and of the output RC with every segment on, in quadrature
-        transition = math.hypot(stagger, 2.2 * rp * load_f)
-
         figures.update({
-            f"{delay}_ns": (start + middle + output) * 1e9,
-            f"{edge}_ns": transition * 1e9,
-            f"predriver_{edge}_ns": start * 1e9,
+            f"{delay}_ns": times["t50_s"] * 1e9,
+            f"{edge}_ns": (times["t90_s"] - times["t10_s"]) * 1e9,
+            f"predriver_{edge}_ns": sides[kind].start_s * 1e9,
+            f"ramp_{edge}_ns": sides[kind].ramp_s * 1e9,
             f"stagger_{kind}_ns": stagger * 1e9,
             f"r{kind}_ohm": rp,
             f"segment_r{kind}_ohm": segment_resistance(rp, segments),
             f"rg_{kind}_ohm": rg[kind],
-            f"cf_{kind}_ff": cf * 1e15,
+            f"cf_{kind}_ff": gate_c[kind] * 1e15,
         })
     figures.update(predict_didt(sizing, spec, corner, segments, widths, device_data, rg, gate_c))
     return figures

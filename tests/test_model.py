@@ -8,6 +8,7 @@ import json
 import math
 import os
 
+import numpy
 import pytest
 
 from saaslewpadsizer import model, ngspice, spec
@@ -238,10 +239,11 @@ def table(siemens, threshold_step=6):
     return {f"id{step:02d}_a": siemens * 3.3 / 24 * max(0, step - threshold_step) for step in range(25)}
 
 
-# 300 um of pfet and 100 um of nfet: 100 and 150 uS/um above threshold, 0.15 and 0.3 mA/um at VDS = vdd/2
+# 300 um of pfet and 100 um of nfet: 100 and 150 uS/um above threshold, 0.15 and 0.3 mA/um at VDS = vdd/2,
+# and the tables' last points at VDS = vdd (0.03 * 2.475 V and 0.015 * 2.475 V)
 CANNED = {
-    "p device": {"rp_ohm": 20.0, "isat_a": 0.05, "ihalf_a": 0.045, "cg_f_per_um": 1.5e-15, **table(0.03)},
-    "n device": {"rp_ohm": 20.0, "isat_a": 0.04, "ihalf_a": 0.03, "cg_f_per_um": 2e-15, **table(0.015)},
+    "p device": {"rp_ohm": 20.0, "isat_a": 0.07425, "ihalf_a": 0.045, "cg_f_per_um": 1.5e-15, **table(0.03)},
+    "n device": {"rp_ohm": 20.0, "isat_a": 0.037125, "ihalf_a": 0.03, "cg_f_per_um": 2e-15, **table(0.015)},
     "unit inverter chains": {"rise1_s": 60e-12, "rise4_s": 210e-12, "fall1_s": 60e-12, "fall4_s": 210e-12},
     "ladder resistors": {"rg0_ohm": 3e3, "rg1_ohm": 6e3},
 }
@@ -297,13 +299,41 @@ def test_predict_worked():
     # p ladder: Cf = 60 um * 1.5 fF, Rg*Cf = 270 ps; first 0.75 * 270, last 0.75 * 270 * 15
     assert found["cf_p_ff"] == pytest.approx(90)
     assert found["stagger_p_ns"] == pytest.approx(0.75 * 0.270 * 14)
-    assert found["rise_ns"] == pytest.approx(math.hypot(0.75 * 0.270 * 14, 2.2 * 20 * 11.5e-3))
-
-    # gate 3 of 5 turns on half the current: 0.75 * 270 ps * 12, then ln 2 * (5 * 20 / 3) * 11.5 pF
-    middle = 0.75 * 0.270 * 12 + math.log(2) * 100 / 3 * 11.5e-3
-    assert found["tplh_ns"] - found["predriver_rise_ns"] == pytest.approx(middle)
-
     assert found["segment_rp_ohm"] == pytest.approx(100)
+
+    # pen's 8 um pfet (0.2475 mA/um) swings 81 fF across 3.3 V in 135 ps; yb's 4 um nfet
+    # (0.37125 mA/um) swings 54 fF in 120 ps
+    assert found["ramp_rise_ns"] == pytest.approx(3.3 * 81e-15 / 1.98e-3 * 1e9)
+    assert found["ramp_fall_ns"] == pytest.approx(3.3 * 54e-15 / 1.485e-3 * 1e9)
+
+    # the edges are integrated with both sides, pen and yb switching pdrv (20/10 um) with the
+    # 2 um pull-ups and ndrv (12/6 um) with the 1 um pull-downs at their own predriver delays.
+    # The other ramps: yb's 8 um pfet (1.98 mA) into 54 fF, 90 ps; pen's 4 um nfet (1.485 mA)
+    # into 81 fF, 180 ps.
+    devices = {"p": CANNED["p device"], "n": CANNED["n device"]}
+
+    def start(path, name):
+        index = [entry[0] for entry in path].index(name)
+        return model.predriver_delay(SIZING, path[:index + 1], 5, devices, CANNED["unit inverter chains"])
+
+    corner = limits().corner("tt")
+    curves = {kind: model.output_curve(CANNED[f"{kind} device"], width, 3.3) for kind, width in (("p", 300), ("n", 100))}
+    rise = model.pad_edge("p", corner, curves, {
+        "p": model.Side(5, 60, 90e-15, 3e3, 20, 10, 2, start(model.RISE_PATH, "pen"), 135e-12),
+        "n": model.Side(5, 20, 40e-15, 6e3, 12, 6, 1, start(model.RISE_PATH, "yb"), 90e-12)})
+    fall = model.pad_edge("n", corner, curves, {
+        "p": model.Side(5, 60, 90e-15, 3e3, 20, 10, 2, start(model.FALL_PATH, "pen"), 180e-12),
+        "n": model.Side(5, 20, 40e-15, 6e3, 12, 6, 1, start(model.FALL_PATH, "yb"), 120e-12)})
+    assert found["predriver_rise_ns"] == pytest.approx(start(model.RISE_PATH, "pen") * 1e9)
+    assert found["predriver_fall_ns"] == pytest.approx(start(model.FALL_PATH, "yb") * 1e9)
+    assert found["rise_ns"] == pytest.approx((rise["t90_s"] - rise["t10_s"]) * 1e9, rel=1e-9)
+    assert found["tplh_ns"] == pytest.approx(rise["t50_s"] * 1e9, rel=1e-9)
+    assert found["fall_ns"] == pytest.approx((fall["t90_s"] - fall["t10_s"]) * 1e9, rel=1e-9)
+    assert found["tphl_ns"] == pytest.approx(fall["t50_s"] * 1e9, rel=1e-9)
+    assert found["tplh_ns"] > found["predriver_rise_ns"]
+
+    # slower than every segment on at once, ln 9 * 20 ohm * 11.5 pF = 0.505 ns
+    assert found["rise_ns"] > math.log(9) * 20 * 11.5e-3
 
     # falling input: pen's 4 um nfet (0.3 mA/um) drives 81 fF (pdrv 20/10, nor 8/2, five 2 um
     # pull-ups), and pdrv's 20 um pfet turns on at 0.1 mS/um: 2 mS * 1.2 mA / 81 fF
@@ -414,6 +444,144 @@ def test_predict_without_fit_file_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "FIT_PATH", tmp_path / "fit.json")
     with pytest.raises(ModelError, match="no ladder fit"):
         model.predict(SIZING, limits(), "tt", CannedRunner())
+
+
+# --------------------------------------------------------------------------
+# Output curve and edge integration
+# --------------------------------------------------------------------------
+
+def square_law(knee, modulation, saturated=0.05):
+    """Run figures of a 100 um device whose table follows the square law and whose
+    output curve at full drive is (1 + modulation*VDS)*tanh(VDS/knee)."""
+    def shape(volts):
+        return (1 + modulation * volts) * math.tanh(volts / knee)
+    return {"isat_a": saturated, "ihalf_a": saturated * shape(1.65) / shape(3.3),
+            "rp_ohm": 0.1 / (saturated * shape(0.1) / shape(3.3)),
+            **{f"id{step:02d}_a": saturated * (step / 24) ** 2 for step in range(25)}}
+
+
+def test_output_curve_worked():
+    # knee 0.5 V and 0.05 /V: 46.33 mA at vdd/2 and 8.513 mA at 0.1 V (11.746 ohm) of 50 mA
+    data = square_law(0.5, 0.05)
+    assert data["ihalf_a"] == pytest.approx(46.333e-3, rel=1e-4)
+    assert data["rp_ohm"] == pytest.approx(11.746, rel=1e-4)
+    curve = model.output_curve(data, 100, 3.3)
+    assert curve.knee_v == pytest.approx(0.5, rel=1e-6)
+    assert curve.modulation == pytest.approx(0.05, rel=1e-6)
+
+    # at VGS = vdd/2 the table gives a quarter of 0.5 mA/um and the knee halves to 0.25 V:
+    # 0.125 mA * (1.0125 / 1.165) * tanh(1) / tanh(13.2) = 82.74 uA/um at VDS = 0.25 V
+    current, by_vgs, by_vds = model.drain_current(curve, 1.65, 0.25)
+    assert current == pytest.approx(0.125e-3 * 1.0125 / 1.165 * math.tanh(1) / math.tanh(13.2))
+    assert current == pytest.approx(82.74e-6, rel=1e-4)
+
+    # slopes against central differences, inside a table step and past the knee
+    for vgs, vds in ((1.71, 0.25), (2.9, 1.0), (3.3, 0.05), (1.0, -0.2)):
+        current, by_vgs, by_vds = model.drain_current(curve, vgs, vds)
+        assert by_vgs == pytest.approx((model.drain_current(curve, vgs + 1e-6, vds)[0]
+                                        - model.drain_current(curve, vgs - 1e-6, vds)[0]) / 2e-6, rel=1e-5)
+        assert by_vds == pytest.approx((model.drain_current(curve, vgs, vds + 1e-6)[0]
+                                        - model.drain_current(curve, vgs, vds - 1e-6)[0]) / 2e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("figure, value, message", [
+    ("ihalf_a", 0.06, "must rise with VDS"),
+    ("rp_ohm", 1.0, "must rise with VDS"),
+    ("isat_a", None, "isat_a"),
+    ("rp_ohm", float("nan"), "rp_ohm"),
+    ("id24_a", 0.0, "does not rise"),
+])
+def test_output_curve_refuses(figure, value, message):
+    data = dict(square_law(0.5, 0.05), **{figure: value})
+    with pytest.raises(ModelError, match=message):
+        model.output_curve(data, 100, 3.3)
+
+
+def ideal_package():
+    """The tt corner with the package's series parts nearly gone."""
+    corner = limits().corner("tt")
+    small = {"lvdd": 1e-15, "lvss": 1e-15, "lsig": 1e-15, "rvdd": 1e-6, "rvss": 1e-6, "rsig": 1e-6}
+    return dataclasses.replace(corner, params=dict(corner.params, **small))
+
+
+def ohmic(conductance_per_um):
+    """A curve that conducts conductance_per_um at any gate voltage, linear in VDS."""
+    current = conductance_per_um * 3.3
+    return model.Curve(numpy.full(25, current), 3.3 / 24, 3.3, current, 1e6, 0.0)
+
+
+def two_sides(p_start=1e-9, n_start=1e-9, p_rg=1e3):
+    """Two segments of 50 um a side, 1 um stage and pull devices, 0.2 ns ramps."""
+    return {"p": model.Side(2, 50, 50e-15, p_rg, 1, 1, 1, p_start, 0.2e-9),
+            "n": model.Side(2, 50, 50e-15, 1e3, 1, 1, 1, n_start, 0.2e-9)}
+
+
+def test_pad_edge_rc_limit():
+    # two always-on pfet segments of 50 um at 0.1 mS/um are 100 ohm on csig + cload = 11.5 pF,
+    # and the nfets conduct nothing: tau = 1.15 ns, 10-90 % in ln 9 * tau = 2.527 ns, 50 % at
+    # ln 2 * tau = 0.797 ns after the integration starts, half a ramp before the inputs cross
+    # vdd/2 at 1 ns. The 20 ps step of backward Euler lengthens tau by 0.9 %.
+    found = model.pad_edge("p", ideal_package(), {"p": ohmic(1e-4), "n": ohmic(1e-16)}, two_sides())
+    assert found["t90_s"] - found["t10_s"] == pytest.approx(math.log(9) * 1.15e-9, rel=0.015)
+    assert found["t50_s"] == pytest.approx(0.9e-9 + math.log(2) * 1.15e-9, rel=0.015)
+
+    # the falling pad mirrors it
+    found = model.pad_edge("n", ideal_package(), {"p": ohmic(1e-16), "n": ohmic(1e-4)}, two_sides())
+    assert found["t90_s"] - found["t10_s"] == pytest.approx(math.log(9) * 1.15e-9, rel=0.015)
+    assert found["t50_s"] == pytest.approx(0.9e-9 + math.log(2) * 1.15e-9, rel=0.015)
+
+
+def canned_curves():
+    return {kind: model.output_curve(CANNED[f"{kind} device"], width, 3.3) for kind, width in (("p", 300), ("n", 100))}
+
+
+def test_pad_edge_longer_ladder_slower():
+    # the same segments behind 3 kohm and 30 kohm: the longer stagger sets the edge
+    corner = limits().corner("tt")
+    edges = [model.pad_edge("p", corner, canned_curves(), two_sides(p_start=0.8e-9, n_start=0.5e-9, p_rg=rg))
+             for rg in (3e3, 30e3)]
+    rises = [found["t90_s"] - found["t10_s"] for found in edges]
+    assert rises[0] < rises[1]
+    assert edges[0]["t10_s"] < edges[0]["t50_s"] < edges[0]["t90_s"]
+
+
+def test_pad_edge_late_turn_off_slows_the_edge():
+    # the nfets turning off after the pfets turn on draw a crowbar current, in either order of the calls
+    corner = limits().corner("tt")
+    for order in ((0.5e-9, 1.5e-9), (1.5e-9, 0.5e-9)):
+        found = {n_start: model.pad_edge("p", corner, canned_curves(), two_sides(p_start=0.8e-9, n_start=n_start))
+                 for n_start in order}
+        assert found[1.5e-9]["t50_s"] > found[0.5e-9]["t50_s"]
+
+
+@pytest.mark.parametrize("kind, side, change, message", [
+    ("x", "p", {}, "edge kind"),
+    ("p", "p", {"rg_ohm": -1e3}, "p side rg_ohm"),
+    ("n", "n", {"gate_f": 0.0}, "n side gate_f"),
+    ("p", "n", {"segments": 0}, "n segments"),
+    ("p", "n", {"ramp_s": float("nan")}, "n side ramp_s"),
+    ("n", "p", {"start_s": 0.0}, "p side start_s"),
+])
+def test_pad_edge_refuses(kind, side, change, message):
+    sides = two_sides()
+    sides[side] = dataclasses.replace(sides[side], **change)
+    with pytest.raises(ModelError, match=message):
+        model.pad_edge(kind, ideal_package(), {"p": ohmic(1e-4), "n": ohmic(1e-4)}, sides)
+
+
+def test_pad_edge_that_never_ends_fails(monkeypatch):
+    # pfets that never conduct leave the pad at VSS
+    monkeypatch.setattr(model, "EDGE_STEPS", 50)
+    with pytest.raises(ModelError, match="does not reach 90 %"):
+        model.pad_edge("p", ideal_package(), {"p": ohmic(1e-16), "n": ohmic(1e-4)}, two_sides())
+
+
+def test_pad_edge_needs_the_package():
+    corner = ideal_package()
+    corner = dataclasses.replace(corner, params={name: value for name, value in corner.params.items()
+                                                 if name != "lsig"})
+    with pytest.raises(ModelError, match="no parameter 'lsig'"):
+        model.pad_edge("p", corner, {"p": ohmic(1e-4), "n": ohmic(1e-4)}, two_sides())
 
 
 # --------------------------------------------------------------------------

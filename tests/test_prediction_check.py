@@ -113,17 +113,95 @@ def test_decks():
     assert "\n.tran 5p" not in fine
 
 
-def test_variant_changes_only_the_n_ladder():
-    sizing = netlist.load_sizing(os.path.join(ROOT, "designs", "sky130", "sizing.json"))
-    changed = study.variant(sizing)
-    assert changed["n_ladder"]["resistor_um"] == 0.5
-    assert sizing["n_ladder"]["resistor_um"] == 5.0
-    changed["n_ladder"]["resistor_um"] = sizing["n_ladder"]["resistor_um"]
+def committed():
+    return netlist.load_sizing(os.path.join(ROOT, "designs", "sky130", "sizing.json"))
+
+
+@pytest.mark.parametrize("name, side", [("n ladder 0.5 um", "n_ladder"), ("n ladder 15 um", "n_ladder"),
+                                        ("p ladder 1 um", "p_ladder"), ("p ladder 5 um", "p_ladder")])
+def test_ladder_variants_change_only_their_ladder(name, side):
+    sizing = committed()
+    changed = study.variant(sizing, name)
+    assert changed[side]["resistor_um"] == study.VARIANTS[name][side]["resistor_um"] != sizing[side]["resistor_um"]
+    changed[side]["resistor_um"] = sizing[side]["resistor_um"]
     assert changed == sizing
+
+
+@pytest.mark.parametrize("name, segments", [("N = 3", 3), ("N = 8", 8)])
+def test_segment_variants_keep_the_total_widths(name, segments):
+    sizing = committed()
+    changed = study.variant(sizing, name)
+    assert changed["segments"] == segments != sizing["segments"]
+    for side in ("pfet_segment", "nfet_segment"):
+        assert study.total_um(changed, side) == pytest.approx(study.total_um(sizing, side), rel=1e-12)
+        assert not 3.0 < changed[side]["finger_um"] <= 3.3
+
+
+def test_variant_refuses(monkeypatch):
+    with pytest.raises(study.CheckError, match="no variant 'N = 4'"):
+        study.variant(committed(), "N = 4")
+    monkeypatch.setitem(study.VARIANTS, "wide", {"segments": 6})
+    with pytest.raises(study.CheckError, match="has 360 um of pfet_segment"):
+        study.variant(committed(), "wide")
+
+
+def test_worst_errors_both_orders():
+    simulated = {figure: 1.0 for figure in study.JUDGED}
+    low = dict(simulated, tplh_ns=0.8, rise_ns=1.1, vdd_didt=1.3)
+    high = dict(simulated, tphl_ns=1.25, fall_ns=0.85, ratio=0.6)
+    for checks in ({"a": (low, simulated), "b": (high, simulated)}, {"b": (high, simulated), "a": (low, simulated)}):
+        worst = study.worst_errors(checks)
+        assert worst["delay"] == (pytest.approx(0.25), "b", "tphl_ns")
+        assert worst["edge"] == (pytest.approx(-0.15), "b", "fall_ns")
+        assert worst["dI/dt"] == (pytest.approx(-0.4), "b", "ratio")
+
+    # a tie keeps the first case
+    worst = study.worst_errors({"a": (dict(simulated, tplh_ns=1.2), simulated),
+                                "b": (dict(simulated, tplh_ns=0.8), simulated)})
+    assert worst["delay"][1] == "a"
+
+
+def test_worst_errors_refuses_a_missing_figure():
+    simulated = {figure: 1.0 for figure in study.JUDGED}
+    with pytest.raises(study.CheckError, match="no ratio in case a"):
+        study.worst_errors({"a": ({name: value for name, value in simulated.items() if name != "ratio"}, simulated)})
+    with pytest.raises(study.CheckError):
+        study.worst_errors({"a": (dict(simulated, ratio=float("nan")), simulated)})
+
+
+@pytest.mark.parametrize("line, cell", [("xdut in pad vddd vssd slewpad", "slewpad"),
+                                        ("XDUT in pad vddd vssd clkout", "clkout")])
+def test_edge_cell(line, cell):
+    assert study.edge_cell(f"* edge\n{line}\n.end\n") == cell
+    assert study.EDGE_PARTS[cell][-1] == cell
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* edge\n.end\n", "0 xdut lines"),
+    ("xdut in pad vddd vssd slewpad\nxdut in pad vddd vssd clkout\n", "2 xdut lines"),
+    ("xdut in pad vddd vssd refpad\n", "instantiates 'refpad'"),
+])
+def test_edge_cell_refuses(text, message):
+    with pytest.raises(study.CheckError, match=message):
+        study.edge_cell(text)
+
+
+def test_edge_lines_hold_every_part():
+    sizing = committed()
+    lines = study.edge_lines(sizing, "clkout", committed=False)
+    for cell in ("slewpad", "decapunit", "clkout"):
+        assert sum(line.startswith(f".subckt {cell} ") for line in lines) == 1
+    assert study.edge_lines(sizing, "slewpad", committed=False) == netlist.cell_lines(sizing, "slewpad")
+
+
+def test_case_table():
+    simulated = {"rise_ns": 2.0, "ratio": 0.05}
+    table = study.case_table({"tt": ({"rise_ns": 2.5, "ratio": 0.04}, simulated)}, ("rise_ns", "ratio"))
+    assert "| tt | 2.50 / 2.00 (+25) | 0.0400 / 0.0500 (-20) |" in table
 
 
 def test_schematic_must_match_the_sizing():
     sizing = netlist.load_sizing(os.path.join(ROOT, "designs", "sky130", "sizing.json"))
     assert study.schematic(sizing, "slewpad")[3] == ".subckt slewpad IN PAD VDD VSS"
     with pytest.raises(study.CheckError, match="is not the netlist"):
-        study.schematic(study.variant(sizing), "slewpad")
+        study.schematic(study.variant(sizing, "n ladder 0.5 um"), "slewpad")

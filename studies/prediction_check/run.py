@@ -32,17 +32,32 @@ BOUND         = 0.35     # model against simulation, of the simulated figure
 SIGNOFF_BOUND = 0.005    # project runner against sign-off
 FINE_STEP     = 1e-12    # s, once at tt against the 5 ps step
 TURN_ON       = 2.5e-9   # s after an input edge, the output devices' turn-on window
-MAX_RUNS      = 14       # bench runs, sign-off's three not counted
-MODEL_RUNS    = 13       # small model runs, four a corner and one for the variant
+MAX_RUNS      = 24       # bench runs, sign-off's three not counted
+MODEL_RUNS    = 16       # small model runs, four a corner and one a changed ladder
 WORKERS       = 3
 
-# The nominal sizing has nearly equal rise and fall, so a swap is shown on a
-# variant with a short n ladder, whose fall and VSS figure differ from the rise
-# and VDD figure by more than the bound.
-VARIANT = ("n_ladder", "resistor_um", 0.5)
+# Sizing variants at tt, for the spread that the optimiser screens. The ladder
+# variants also part rise from fall and VDD from VSS, which the nominal sizing
+# keeps nearly equal. The segment-count variants keep each total width. Their
+# fingers stay clear of 3.01 to 3.3 um, where the kit's pfet_g5v0d10v5 (l = 0.5)
+# draws up to 1.9 times the current per um of a 300 um device.
+VARIANTS = {
+    "n ladder 0.5 um": {"n_ladder": {"resistor_um": 0.5}},
+    "n ladder 15 um":  {"n_ladder": {"resistor_um": 15.0}},
+    "p ladder 1 um":   {"p_ladder": {"resistor_um": 1.0}},
+    "p ladder 5 um":   {"p_ladder": {"resistor_um": 5.0}},
+    "N = 3":           {"segments": 3, "pfet_segment": {"finger_um": 5.0, "fingers": 20},
+                        "nfet_segment": {"finger_um": 100 / 12, "fingers": 4}},
+    "N = 8":           {"segments": 8, "pfet_segment": {"finger_um": 2.5, "fingers": 15},
+                        "nfet_segment": {"finger_um": 2.5, "fingers": 5}},
+}
 
 EDGES = ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")
 DIDT  = ("vdd_didt", "vss_didt", "ref_vdd_didt", "ref_vss_didt", "ratio", "vss_ratio")
+
+# judged figures in groups, for the worst error of each
+GROUPS = {"delay": ("tplh_ns", "tphl_ns"), "edge": ("rise_ns", "fall_ns"),
+          "dI/dt": ("vdd_didt", "vss_didt", "ratio", "vss_ratio")}
 
 # figures under the bound, and each one's counterpart for the swap
 JUDGED = {"rise_ns": "fall_ns", "fall_ns": "rise_ns", "tplh_ns": "tphl_ns", "tphl_ns": "tplh_ns",
@@ -93,6 +108,21 @@ def trials(predicted, simulated, figure, counterpart):
             "doubled": error(2 * value, simulated[figure]),
             "halved": error(value / 2, simulated[figure]),
             "swapped": error(predicted[counterpart], simulated[figure])}
+
+
+def worst_errors(checks):
+    """Largest |error| of each group over every case, with its case and figure.
+    A tie keeps the first."""
+    found = {}
+    for group, figures in GROUPS.items():
+        for name, (predicted, simulated) in checks.items():
+            for figure in figures:
+                if figure not in predicted or figure not in simulated:
+                    raise CheckError(f"no {figure} in case {name}")
+                value = error(predicted[figure], simulated[figure])
+                if group not in found or abs(value) > abs(found[group][0]):
+                    found[group] = (value, name, figure)
+    return found
 
 
 def caught(found, bound=BOUND):
@@ -153,6 +183,30 @@ def schematic(sizing, cell):
     return lines
 
 
+# cells behind each cell that the edge bench may instantiate, in deck order
+EDGE_PARTS = {"slewpad": ("slewpad",), "clkout": ("slewpad", "decapunit", "clkout")}
+
+
+def edge_cell(text=None):
+    """The cell of the edge bench's one xdut line."""
+    text = EDGE.read_text() if text is None else text
+    found = re.findall(r"^xdut\s+in\s+pad\s+vddd\s+vssd\s+(\S+)\s*$", text, re.M | re.I)
+    if len(found) != 1:
+        raise CheckError(f"{EDGE} has {len(found)} xdut lines of the form 'xdut in pad vddd vssd CELL', not one")
+    if found[0] not in EDGE_PARTS:
+        raise CheckError(f"{EDGE} instantiates '{found[0]}' (known: {', '.join(EDGE_PARTS)})")
+    return found[0]
+
+
+def edge_lines(sizing, cell, committed):
+    """Netlist of the edge bench's cell and the cells inside it, from the design's
+    files (checked against the sizing) or from the netlister."""
+    lines = []
+    for part in EDGE_PARTS[cell]:
+        lines += schematic(sizing, part) if committed else netlist.cell_lines(sizing, part)
+    return lines
+
+
 def edge_deck(spec, corner, cell_lines, title):
     """benches/edge.sp behind the corner's header, as sign-off assembles it."""
     lines = EDGE.read_text().split("\n")
@@ -177,10 +231,24 @@ def didt_deck(spec, corner, cell_lines, cell, title, step=None, gear=False):
     return line.sub(lambda found: f"{method}.tran {step:g} {found[1]} 0 {step:g}", deck)
 
 
-def variant(sizing):
-    side, key, value = VARIANT
+def total_um(sizing, side):
+    return sizing[side]["finger_um"] * sizing[side]["fingers"] * sizing["segments"]
+
+
+def variant(sizing, name):
+    """The sizing with one variant's changes, which must keep both total widths."""
+    if name not in VARIANTS:
+        raise CheckError(f"no variant '{name}' (known: {', '.join(VARIANTS)})")
     changed = copy.deepcopy(sizing)
-    changed[side][key] = value
+    for key, value in VARIANTS[name].items():
+        if isinstance(value, dict):
+            changed[key].update(value)
+        else:
+            changed[key] = value
+    for side in ("pfet_segment", "nfet_segment"):
+        if not math.isclose(total_um(changed, side), total_um(sizing, side), rel_tol=1e-9):
+            raise CheckError(f"variant '{name}' has {total_um(changed, side):g} um of {side}, "
+                             f"the sizing {total_um(sizing, side):g} um")
     return changed
 
 
@@ -195,10 +263,11 @@ def fail(message):
 
 def simulate(batch, spec, sizing):
     cells = {cell: schematic(sizing, cell) for cell in ("slewpad", "refpad")}
-    changed = netlist.cell_lines(variant(sizing), "slewpad")
+    bench_cell = edge_cell()
+    edge_cells = edge_lines(sizing, bench_cell, committed=True)
     jobs = []
     for corner in CORNERS:
-        jobs.append(((corner, "edge"), edge_deck(spec, corner, cells["slewpad"], f"prediction_check edge, {corner}"),
+        jobs.append(((corner, "edge"), edge_deck(spec, corner, edge_cells, f"prediction_check edge, {corner}"),
                      EDGES, None))
         for cell in cells:
             jobs.append(((corner, cell), didt_deck(spec, corner, cells[cell], cell, f"prediction_check {cell}, {corner}"),
@@ -210,9 +279,13 @@ def simulate(batch, spec, sizing):
     jobs.append((("tt", "slewpad gear"), didt_deck(spec, "tt", cells["slewpad"], "slewpad",
                                                    "prediction_check slewpad on 1 ps with gear, tt", FINE_STEP, True),
                  ("tplh_ns", "tphl_ns"), FINE_STEP))
-    jobs.append((("variant", "edge"), edge_deck(spec, "tt", changed, "prediction_check variant edge, tt"), EDGES, None))
-    jobs.append((("variant", "slewpad"), didt_deck(spec, "tt", changed, "slewpad", "prediction_check variant, tt"),
-                 ("tplh_ns", "tphl_ns"), saturation.STEP))
+    for name in VARIANTS:
+        changed = variant(sizing, name)
+        jobs.append(((name, "edge"), edge_deck(spec, "tt", edge_lines(changed, bench_cell, committed=False),
+                                               f"prediction_check {name} edge, tt"), EDGES, None))
+        jobs.append(((name, "slewpad"), didt_deck(spec, "tt", netlist.cell_lines(changed, "slewpad"), "slewpad",
+                                                  f"prediction_check {name}, tt"), ("tplh_ns", "tphl_ns"),
+                     saturation.STEP))
 
     first = batch.runs + 1
     results = batch.run((key, deck, figures) for key, deck, figures, step in jobs)
@@ -223,7 +296,7 @@ def simulate(batch, spec, sizing):
         folder = batch.root / f"run_{first + index:04d}"
         row = {"run": folder.name, **found}
         if step is not None:
-            corner = "tt" if key[0] == "variant" else key[0]
+            corner = "tt" if key[0] in VARIANTS else key[0]
             windows = saturation.windows(spec.corner(corner))[0]
             try:
                 row["probes"] = saturation.measure(folder / saturation.DATA_FILE, windows, step)
@@ -312,25 +385,34 @@ def comparison_table(predicted, simulated):
     return markdown(head, body)
 
 
+def case_table(checks, figures):
+    """Some figures of every case, model against ngspice."""
+    body = []
+    for name, (predicted, simulated) in checks.items():
+        body.append([name] + [f"{number(predicted[figure])} / {number(simulated[figure])} "
+                              f"({percent(error(predicted[figure], simulated[figure]))})" for figure in figures])
+    return markdown(["Case", *(f"{figure}, model / ngspice (error %)" for figure in figures)], body)
+
+
 def plot(checks, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
     figures = list(JUDGED)
-    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(8.4, 4.4), dpi=100)
     width = 0.8 / len(checks)
     for offset, (name, (predicted, simulated)) in enumerate(checks.items()):
         values = [error(predicted[item], simulated[item]) * 100 for item in figures]
         axes.bar([index + offset * width for index in range(len(figures))], values, width,
-                 label="variant at tt" if name == "variant" else name)
+                 label=f"{name} at tt" if name in VARIANTS else name)
     for level in (-BOUND, BOUND):
         axes.axhline(level * 100, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xticks([index + 0.4 - width / 2 for index in range(len(figures))])
     axes.set_xticklabels(figures, rotation=30, fontsize=7)
     axes.set_ylabel(f"model error, % (bound {BOUND * 100:.0f} %)")
     axes.grid(axis="y", alpha=0.3)
-    axes.legend(fontsize=7, ncol=len(checks))
+    axes.legend(fontsize=6, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.2))
     figure.tight_layout()
     figure.savefig(path)
 
@@ -363,7 +445,8 @@ def main(argv=None):
     runner = ngspice.Batch(root / "model", WORKERS, MODEL_RUNS, kit="sky130")
     try:
         predicted = {corner: model.predict(sizing, spec, corner, runner) for corner in CORNERS}
-        predicted["variant"] = model.predict(variant(sizing), spec, "tt", runner)
+        for name in VARIANTS:
+            predicted[name] = model.predict(variant(sizing, name), spec, "tt", runner)
     except (model.ModelError, netlist.SizingError, ngspice.RunError) as failure:
         fail(f"model: {failure}")
     terms = predicted
@@ -374,8 +457,9 @@ def main(argv=None):
     checks = {corner: (predicted[corner], simulated_figures(rows, corner, (corner, "edge"), (corner, "slewpad"),
                                                            (corner, "refpad")))
               for corner in CORNERS}
-    checks["variant"] = (predicted["variant"], simulated_figures(rows, "tt", ("variant", "edge"),
-                                                                  ("variant", "slewpad"), ("tt", "refpad")))
+    for name in VARIANTS:
+        checks[name] = (predicted[name], simulated_figures(rows, "tt", (name, "edge"), (name, "slewpad"),
+                                                           ("tt", "refpad")))
     missed = []
     for name, (found, simulated) in checks.items():
         print(f"\n{name}\n")
@@ -383,11 +467,20 @@ def main(argv=None):
         missed += [f"{name} {figure}" for figure in JUDGED
                    if not caught(trials(found, simulated, figure, JUDGED[figure]))["holds"]]
 
+    print("\nedge figures of every case\n")
+    print(case_table(checks, EDGES))
+    print("\ndI/dt figures (mA/ns) and ratios of every case\n")
+    print(case_table(checks, GROUPS["dI/dt"]))
+    print("\nworst error of each group\n")
+    worst = worst_errors(checks)
+    print(markdown(["Group", "Worst error %", "Case", "Figure"],
+                   [[group, percent(value), name, figure] for group, (value, name, figure) in worst.items()]))
+
     # where the port peaks come from
     print("\nport peaks, their sources and the model's terms, mA/ns (ns after the input edge)\n")
     body = []
     for name, corner, key in (*((corner, corner, (corner, "slewpad")) for corner in CORNERS),
-                              ("variant", "tt", ("variant", "slewpad"))):
+                              *((name, "tt", (name, "slewpad")) for name in VARIANTS)):
         row = rows[key]
         model_terms = terms[name]
         for port, probe in (("VDD", "ivdd"), ("VSS", "ivss")):
@@ -450,6 +543,8 @@ def main(argv=None):
 
     results = {"bound": BOUND, "runs": {f"{key[0]} {key[1]}": row for key, row in rows.items()},
                "checks": {name: {"model": found, "ngspice": simulated} for name, (found, simulated) in checks.items()},
+               "worst": {group: {"error": value, "case": name, "figure": figure}
+                         for group, (value, name, figure) in worst.items()},
                "model_terms": terms,
                "bench_runs": batch.runs, "model_runs": runner.runs, "missed": missed}
     (root / "results.json").write_text(json.dumps(results, indent=1))

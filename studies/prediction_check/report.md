@@ -2,7 +2,19 @@
 
 ## 1 Figures of the model
 
-`model.predict` gives, for a slewpad sizing at one corner, the edge figures at the board node (tplh_ns, tphl_ns, rise_ns, fall_ns) and the peak |dI/dt| at the VDD and VSS ports of slewpad and of its refpad over one rising and one falling edge, in mA/ns, as the didt bench takes them (0 V probes at the ports, no decap). Their quotients are the specification's ratio and vss_ratio. The dI/dt figures are listed in the following table.
+`model.predict` gives, for a slewpad sizing at one corner, the edge figures at the board node (tplh_ns, tphl_ns, rise_ns, fall_ns) and the peak |dI/dt| at the VDD and VSS ports of slewpad and of its refpad over one rising and one falling edge, in mA/ns, as the didt bench takes them (0 V probes at the ports, no decap). Their quotients are the specification's ratio and vss_ratio. Every figure rests on four small ngspice runs a corner (the output devices, a chain of unit inverters, the two ladder resistors), cached by deck.
+
+### 1.1 Edges
+
+The pad edge is integrated in time on the circuit of the edge bench. It holds both gate ladders with their N segments, the last predriver stage (pdrv, ndrv) and the pull devices of each ladder, and the package network of the specification with cload at the board node (rvdd, lvdd, rvss, lvss, cpkg, cdie with rdie, csig, lsig with rsig). The p ladder's last stage and pull-ups follow pen, the n ladder's follow yb. Each input is a ramp across vdd that crosses vdd/2 at its predriver delay (the linear stage model of the unit-inverter chain) and lasts vdd·C/I, where C is the load of the stage that drives it and I the saturated current of that stage's pulling device. The segments that turn off late therefore carry a crowbar current into the edge, and the ladder driver's own resistance sits in front of the first Rg.
+
+A device's current per µm comes from the model's run of the whole output device. The transfer table (VDS = vdd) gives the saturated current at each gate voltage. At full gate drive the output curve is (1 + λ·VDS)·tanh(VDS/knee), fitted through the run's currents at VDS = 0.1 V (from Rp), vdd/2 and vdd. At lower gate drive the knee scales with the square root of the saturated current, as in the square law. Each gate node holds the segment's gate capacitance, whose Miller charge the device run counts twice, and Cf, all to its own rail. Rg comes from the resistor run.
+
+The integration uses backward Euler on a fixed 20 ps step, with Newton rounds at each step and halving of any step where Newton does not settle, for at most 2000 steps (40 ns). On five sizings, among them the committed one and the n ladder 0.5 µm variant, a 5 ps step moves the figures by less than 1 %. rise_ns and fall_ns are the times between the first crossings of 10 % and 90 % of vdd at the board node, and tplh_ns and tphl_ns run from the input edge to the first crossing of 50 %, as in the bench. An edge that does not finish within the steps is an error, never a figure. One call of `predict` on cached runs typically takes 0.1 to 0.5 s. The fitted ladder delay of eq. 4 is still reported as stagger_p_ns and stagger_n_ns, and no edge figure uses it.
+
+### 1.2 Supply dI/dt
+
+The dI/dt figures are listed in the following table.
 
 | Figure | Taken as |
 |---|---|
@@ -14,49 +26,58 @@
 | ref_vdd_didt_ma_per_ns, ref_vss_didt_ma_per_ns | turn-on of refpad's pfet (nfet) |
 | ratio, vss_ratio | slewpad's figure over refpad's, at VDD and at VSS |
 
-Every term has one form. A device whose gate node is moved by a current I into a capacitance C draws a current that rises at gm·I/C while it stays in saturation. Each term is taken where the node crosses vdd/2. gm is the central difference of a transfer table (drain current at VDS = vdd for VGS in 24 steps of vdd, from the model's device run of each corner), I is the driving device's current at full gate drive with vdd/2 across it, and C is the gate capacitance with its Miller charge, as in the edge figures.
+Every term has one form. A device whose gate node is moved by a current I into a capacitance C draws a current that rises at gm·I/C while it stays in saturation. Each term is taken where the node crosses vdd/2. gm is the central difference of the transfer table, I is the driving device's current at full gate drive with vdd/2 across it, and C is the gate capacitance with its Miller charge, as in the edge figures.
 
 Each input edge first turns the opposite output off. The node that drives the last predriver stage and the pull devices switches, and the device that turns on in that stage conducts from VDD to VSS while the other is still on, so this term appears at both ports. The pull devices' own current is mostly the output gates' charge, which returns through the output devices' sources, and is left out.
 
 The first segment's gate sees the predriver through Rg and, behind it, a ladder still at the rail through the next Rg. Its overdrive therefore heads for vdd/2 with a time constant of Rg·C/2 (vdd with Rg·C when N = 1), and its current rises at gm(V)·(vdd/2 - V)/(Rg·C/2), which is largest a little above threshold. The later segments start while their gates are already moving and add less. refpad's output gates are pulled by the last stage of each chain into the gate capacitance of Wp (Wn) and of the feedback inverter.
 
-The model leaves out the sag of the die rails through the package, which lowers refpad's turn-on slope under its edge of 21 to 50 mA (peak port current over the corners), and the fall of the output current where the pad reaches the rail.
+The dI/dt model leaves out the sag of the die rails through the package, which lowers refpad's turn-on slope under its edge of 21 to 50 mA (peak port current over the corners), and the fall of the output current where the pad reaches the rail.
 
 ## 2 Runs
 
-Every figure of this report comes from one command, which made 14 bench runs (3 workers, one ngspice thread a run), 13 small model runs and 3 sign-off runs in 29 s to 44 s, depending on the load of the machine:
+Every figure of sections 3 to 6 comes from one command, which made 24 bench runs (3 workers, one ngspice thread a run), 16 small model runs and 3 sign-off runs in 43 s to 46 s, depending on the load of the machine:
 
 ```
-.venv/bin/python studies/prediction_check/run.py --out /tmp/prediction_check
+.venv/bin/python studies/prediction_check/run.py --out /tmp/prediction_check2
 ```
 
-The bench runs are in `/tmp/prediction_check/bench`, the model runs in `/tmp/prediction_check/model` (device, chain and resistor decks of each corner, and the variant's resistors) and the sign-off runs in `/tmp/pc_tt`, `/tmp/pc_ss` and `/tmp/pc_ff`. The same command writes `prediction_check.png` and `results.json` in the run folder. It ends with status 1 while any judged figure lies outside the bound of section 3 or any runner figure lies more than 0.5 % from sign-off's.
+The bench runs are in `/tmp/prediction_check2/bench`, the model runs in `/tmp/prediction_check2/model` (device, chain and resistor decks of each corner, and the resistors of the four ladder variants) and the sign-off runs in `/tmp/pc_tt`, `/tmp/pc_ss` and `/tmp/pc_ff`. The same command writes `prediction_check.png` beside this report and `results.json` in the run folder. It ends with status 1 while any judged figure lies outside the bound of section 3 or any runner figure lies more than 0.5 % from sign-off's.
 
-The edge deck is `benches/edge.sp` behind `ngspice.header` and `ngspice.parameters` of each corner of `signoff/clkout_sky130.limits.toml`, with `designs/sky130/slewpad.spice`, which the study first compares with the netlist of `designs/sky130/sizing.json`. The dI/dt deck is `didt_deck` of `studies/segment_saturation/run.py` (the package network, 0 V probes at VDD and VSS, no decap, a largest step of 5 ps). Its currents are measured by `measure` of the same study on a 5 ps step inside the windows 4.5 to 29.5 ns and 29.5 to 54.5 ns, which end before the last time point at 55 ns.
+The edge deck is `benches/edge.sp` behind `ngspice.header` and `ngspice.parameters` of each corner of `signoff/clkout_sky130.limits.toml`. The bench now instantiates clkout, so the study reads the cell from the bench's xdut line and passes `designs/sky130/slewpad.spice`, `decapunit.spice` and `clkout.spice`, which it first compares with the netlists of `designs/sky130/sizing.json`. The dI/dt deck is `didt_deck` of `studies/segment_saturation/run.py` (the package network, 0 V probes at VDD and VSS, no decap, a largest step of 5 ps) on slewpad alone. Its currents are measured by `measure` of the same study on a 5 ps step inside the windows 4.5 to 29.5 ns and 29.5 to 54.5 ns, which end before the last time point at 55 ns.
 
-The nominal sizing has nearly equal rise and fall, so a swap of the two cannot be told apart there. A variant at tt with an n ladder resistor of 0.5 µm instead of 5 µm makes the fall and the VSS figure differ from the rise and the VDD figure. refpad does not change, so its tt runs serve the variant. The bench runs are listed in the following table.
+Besides the committed sizing at tt, ss and ff, six variants at tt cover the spread that the optimiser screens. Each keeps the total widths of 300 µm (pfet) and 100 µm (nfet). The ladder variants also make the fall and the VSS figure (or the rise and the VDD figure) differ from their counterparts, which the committed sizing keeps nearly equal. The segment-count variants keep their fingers clear of 3.01 to 3.3 µm (section 7). refpad depends on the total widths alone, so its tt runs serve every variant. The variants are listed in the following table.
+
+| Variant | Change from the committed sizing |
+|---|---|
+| n ladder 0.5 um | n ladder resistor 0.5 µm (5 µm) |
+| n ladder 15 um | n ladder resistor 15 µm (5 µm) |
+| p ladder 1 um | p ladder resistor 1 µm (2 µm) |
+| p ladder 5 um | p ladder resistor 5 µm (2 µm) |
+| N = 3 | 3 segments of 20 × 5 µm pfet and 4 × 8.33 µm nfet |
+| N = 8 | 8 segments of 15 × 2.5 µm pfet and 5 × 2.5 µm nfet |
+
+The bench runs are listed in the following table.
 
 | Run | Deck | Corner |
 |---|---|---|
-| run_0001, run_0004, run_0007 | edge, slewpad | tt, ss, ff |
+| run_0001, run_0004, run_0007 | edge, clkout | tt, ss, ff |
 | run_0002, run_0005, run_0008 | dI/dt, slewpad | tt, ss, ff |
 | run_0003, run_0006, run_0009 | dI/dt, refpad | tt, ss, ff |
 | run_0010, run_0011 | dI/dt on a largest step of 1 ps, slewpad and refpad | tt |
 | run_0012 | dI/dt on a largest step of 1 ps with gear integration, slewpad | tt |
-| run_0013, run_0014 | edge and dI/dt, variant | tt |
+| run_0013 to run_0024 | edge and dI/dt of each variant, in the order of the variant table | tt |
 
 ## 3 Model against ngspice
 
-A figure is judged within bound when the model lies within 35 % of ngspice. Rise, fall, tplh, tphl, the VDD and VSS figures and both ratios are judged. refpad's own figures are shown but not judged, because the model leaves out the rail sag that sets them (section 1). Beside each error the tables give the error that the prediction would have if doubled (x2) or halved (x1/2), and the error of its counterpart's prediction in its place (rise and fall, tplh and tphl, VDD and VSS, ratio and vss_ratio). A verdict names each of these that would still lie within the bound.
-
-The figures at tt are listed in the following table.
+A figure is judged within bound when the model lies within 35 % of ngspice. Rise, fall, tplh, tphl, the VDD and VSS figures and both ratios are judged. refpad's own figures are shown but not judged, because the model leaves out the rail sag that sets them (section 1.2). Beside each error, the study prints for every case the error that the prediction would have if doubled (x2) or halved (x1/2), and the error of its counterpart's prediction in its place (rise and fall, tplh and tphl, VDD and VSS, ratio and vss_ratio). A verdict names each of these that would still lie within the bound. The figures of the committed sizing at tt are listed in the following table.
 
 | Figure | Model | ngspice | Error % | x2 % | x1/2 % | Swapped % | Verdict |
 |---|---|---|---|---|---|---|---|
-| rise_ns | 2.95 | 2.56 | +15 | +130 | -42 | -5 | within, not caught: swapped |
-| fall_ns | 2.44 | 2.38 | +3 | +105 | -49 | +24 | within, not caught: swapped |
-| tplh_ns | 3.57 | 3.27 | +9 | +118 | -45 | -6 | within, not caught: swapped |
-| tphl_ns | 3.06 | 3.23 | -5 | +90 | -53 | +11 | within, not caught: swapped |
+| rise_ns | 2.61 | 2.58 | +2 | +103 | -49 | -8 | within, not caught: swapped |
+| fall_ns | 2.38 | 2.38 | +0 | +100 | -50 | +10 | within, not caught: swapped |
+| tplh_ns | 3.52 | 3.27 | +8 | +115 | -46 | +1 | within, not caught: swapped |
+| tphl_ns | 3.30 | 3.24 | +2 | +104 | -49 | +9 | within, not caught: swapped |
 | vdd_didt | 19.33 | 16.14 | +20 | +140 | -40 | +20 | within, not caught: swapped |
 | vss_didt | 19.33 | 18.40 | +5 | +110 | -47 | +5 | within, not caught: swapped |
 | ratio | 0.0614 | 0.0678 | -9 | +81 | -55 | +77 | within |
@@ -64,56 +85,45 @@ The figures at tt are listed in the following table.
 | ref_vdd_didt | 315 | 238 | +32 | +165 | -34 | -32 | shown, not caught: halved swapped |
 | ref_vss_didt | 161 | 160 | +1 | +102 | -50 | +97 | shown |
 
-The figures at ss are listed in the following table.
+The edge figures of every case are listed in the following table.
 
-| Figure | Model | ngspice | Error % | x2 % | x1/2 % | Swapped % | Verdict |
-|---|---|---|---|---|---|---|---|
-| rise_ns | 3.38 | 3.24 | +4 | +109 | -48 | -13 | within, not caught: swapped |
-| fall_ns | 2.82 | 3.13 | -10 | +80 | -55 | +8 | within, not caught: swapped |
-| tplh_ns | 4.34 | 4.17 | +4 | +109 | -48 | -9 | within, not caught: swapped |
-| tphl_ns | 3.79 | 4.18 | -9 | +81 | -55 | +4 | within, not caught: swapped |
-| vdd_didt | 9.51 | 7.68 | +24 | +148 | -38 | +24 | within, not caught: swapped |
-| vss_didt | 9.51 | 8.81 | +8 | +116 | -46 | +8 | within, not caught: swapped |
-| ratio | 0.0615 | 0.0676 | -9 | +82 | -54 | +72 | within |
-| vss_ratio | 0.1162 | 0.1098 | +6 | +112 | -47 | -44 | within |
-| ref_vdd_didt | 155 | 114 | +36 | +172 | -32 | -28 | shown, not caught: halved swapped |
-| ref_vss_didt | 81.84 | 80.26 | +2 | +104 | -49 | +93 | shown |
+| Case | rise_ns, model / ngspice (error %) | fall_ns, model / ngspice (error %) | tplh_ns, model / ngspice (error %) | tphl_ns, model / ngspice (error %) |
+|---|---|---|---|---|
+| tt | 2.61 / 2.58 (+2) | 2.38 / 2.38 (+0) | 3.52 / 3.27 (+8) | 3.30 / 3.24 (+2) |
+| ss | 3.26 / 3.25 (+0) | 3.10 / 3.14 (-1) | 4.48 / 4.17 (+7) | 4.32 / 4.18 (+3) |
+| ff | 2.11 / 2.09 (+1) | 1.94 / 1.95 (-1) | 2.81 / 2.60 (+8) | 2.65 / 2.66 (+0) |
+| n ladder 0.5 um | 2.61 / 2.58 (+1) | 1.40 / 1.42 (-2) | 3.52 / 3.27 (+8) | 2.18 / 2.17 (+0) |
+| n ladder 15 um | 2.61 / 2.58 (+2) | 3.89 / 4.09 (-5) | 3.52 / 3.27 (+8) | 4.82 / 4.76 (+1) |
+| p ladder 1 um | 2.12 / 2.11 (+1) | 2.38 / 2.37 (+1) | 3.03 / 2.82 (+7) | 3.30 / 3.26 (+1) |
+| p ladder 5 um | 3.76 / 3.77 (+0) | 2.38 / 2.38 (+0) | 4.62 / 4.30 (+7) | 3.30 / 3.23 (+2) |
+| N = 3 | 2.08 / 2.11 (-1) | 1.96 / 1.98 (-1) | 3.19 / 2.93 (+9) | 2.97 / 2.91 (+2) |
+| N = 8 | 3.21 / 3.25 (-1) | 2.91 / 2.99 (-3) | 3.88 / 3.67 (+6) | 3.69 / 3.67 (+1) |
 
-The figures at ff are listed in the following table.
+The dI/dt figures and ratios of every case are listed in the following table.
 
-| Figure | Model | ngspice | Error % | x2 % | x1/2 % | Swapped % | Verdict |
-|---|---|---|---|---|---|---|---|
-| rise_ns | 2.60 | 2.06 | +26 | +153 | -37 | +4 | within, not caught: swapped |
-| fall_ns | 2.14 | 1.94 | +10 | +120 | -45 | +34 | within, not caught: swapped |
-| tplh_ns | 3.02 | 2.60 | +16 | +133 | -42 | -1 | within, not caught: swapped |
-| tphl_ns | 2.57 | 2.62 | -2 | +96 | -51 | +15 | within, not caught: swapped |
-| vdd_didt | 34.36 | 29.66 | +16 | +132 | -42 | +16 | within, not caught: swapped |
-| vss_didt | 34.36 | 33.35 | +3 | +106 | -48 | +3 | within, not caught: swapped |
-| ratio | 0.0614 | 0.0682 | -10 | +80 | -55 | +90 | within |
-| vss_ratio | 0.1299 | 0.1220 | +6 | +113 | -47 | -50 | within |
-| ref_vdd_didt | 560 | 435 | +29 | +158 | -36 | -39 | shown |
-| ref_vss_didt | 265 | 273 | -3 | +94 | -52 | +105 | shown |
+| Case | vdd_didt, model / ngspice (error %) | vss_didt, model / ngspice (error %) | ratio, model / ngspice (error %) | vss_ratio, model / ngspice (error %) |
+|---|---|---|---|---|
+| tt | 19.33 / 16.14 (+20) | 19.33 / 18.40 (+5) | 0.0614 / 0.0678 (-9) | 0.1197 / 0.1150 (+4) |
+| ss | 9.51 / 7.68 (+24) | 9.51 / 8.81 (+8) | 0.0615 / 0.0676 (-9) | 0.1162 / 0.1098 (+6) |
+| ff | 34.36 / 29.66 (+16) | 34.36 / 33.35 (+3) | 0.0614 / 0.0682 (-10) | 0.1299 / 0.1220 (+6) |
+| n ladder 0.5 um | 19.33 / 20.56 (-6) | 41.05 / 31.59 (+30) | 0.0614 / 0.0864 (-29) | 0.2543 / 0.1974 (+29) |
+| n ladder 15 um | 19.33 / 16.14 (+20) | 19.33 / 18.66 (+4) | 0.0614 / 0.0678 (-9) | 0.1197 / 0.1166 (+3) |
+| p ladder 1 um | 19.33 / 15.84 (+22) | 19.33 / 18.39 (+5) | 0.0614 / 0.0666 (-8) | 0.1197 / 0.1150 (+4) |
+| p ladder 5 um | 19.33 / 17.67 (+9) | 19.33 / 18.40 (+5) | 0.0614 / 0.0742 (-17) | 0.1197 / 0.1150 (+4) |
+| N = 3 | 20.91 / 17.00 (+23) | 20.91 / 18.82 (+11) | 0.0664 / 0.0714 (-7) | 0.1296 / 0.1176 (+10) |
+| N = 8 | 17.35 / 15.87 (+9) | 17.35 / 19.83 (-13) | 0.0551 / 0.0667 (-17) | 0.1075 / 0.1240 (-13) |
 
-Every judged figure lies within 35 % at the three corners, the largest errors being +26 % (rise at ff) and +24 % (VDD dI/dt at ss). A doubled or halved prediction lies outside the bound for every judged figure. Between rise and fall, tplh and tphl, and VDD and VSS, ngspice differs by less than the bound at this sizing, and the model gives both ports the same turn-off figure, so no bound could catch those swaps here. The ratios differ by almost a factor of 2, and their swap is caught at every corner.
+The worst error of each group over the nine cases is listed in the following table.
 
-refpad's own VDD figure reads 29 % to 36 % high, and its VSS figure lies within 3 %. The errors of slewpad's VDD figure (+16 % to +24 %) and refpad's (+29 % to +36 %) partly cancel, so ratio reads 9 % to 10 % low.
+| Group | Worst error % | Case | Figure |
+|---|---|---|---|
+| delay | +9 | N = 3 | tplh_ns |
+| edge | -5 | n ladder 15 um | fall_ns |
+| dI/dt | +30 | n ladder 0.5 um | vss_didt |
 
-The figures of the variant at tt are listed in the following table.
+Every judged figure of every case lies within 35 %, so the command ends with status 0. The edges lie within 5 % and the delays within 9 %, where tplh reads 6 % to 9 % high in every case (section 7). A doubled or halved prediction lies outside the bound for every judged figure of every case. Where two counterparts differ in ngspice by less than the bound, no bound could catch their swap. The swap of rise and fall is caught at both n ladder variants and at the p ladder 5 µm variant, the swap of VDD and VSS at the n ladder 0.5 µm variant, and the swap of the ratios in every case.
 
-| Figure | Model | ngspice | Error % | x2 % | x1/2 % | Swapped % | Verdict |
-|---|---|---|---|---|---|---|---|
-| rise_ns | 2.95 | 2.56 | +15 | +130 | -42 | -68 | within |
-| fall_ns | 0.8138 | 1.38 | -41 | +18 | -70 | +114 | outside, not caught: doubled |
-| tplh_ns | 3.57 | 3.26 | +9 | +119 | -45 | -53 | within |
-| tphl_ns | 1.53 | 2.20 | -31 | +39 | -65 | +62 | within |
-| vdd_didt | 19.33 | 20.56 | -6 | +88 | -53 | +100 | within |
-| vss_didt | 41.05 | 31.59 | +30 | +160 | -35 | -39 | within |
-| ratio | 0.0614 | 0.0864 | -29 | +42 | -64 | +194 | within |
-| vss_ratio | 0.2543 | 0.1974 | +29 | +158 | -36 | -69 | within |
-| ref_vdd_didt | 315 | 238 | +32 | +165 | -34 | -32 | shown, not caught: halved swapped |
-| ref_vss_didt | 161 | 160 | +1 | +102 | -50 | +97 | shown |
-
-At the variant every swap lies outside the bound. The dI/dt figures hold, but the model's fall (0.81 ns against 1.38 ns, -41 %) lies outside the bound and tphl (-31 %) near it. The edge model takes the fall from the ladder's stagger (0.58 ns here) and the output RC alone. It leaves out the package's signal pin (lsig, rsig) and the predriver's own resistance in front of the 1.46 kΩ ladder resistors (model run_0013), both of which weigh more on a fast edge. This miss is why the command ends with status 1.
+The edge figures changed with this version. The closed form before it (the stagger of the fitted ladder and the output RC of all segments, in quadrature) missed the fall of the n ladder 0.5 µm variant by 41 % in this study's previous run (0.81 ns against 1.38 ns), because the ladder driver's resistance and the package's signal pin weigh more on a fast edge. The integration now gives 1.40 ns against 1.42 ns. The dI/dt figures are the same form as before. Their largest error is the VSS figure of the n ladder 0.5 µm variant (+30 %), of which section 4 gives the parts.
 
 ![model error of each judged figure](prediction_check.png)
 
@@ -129,12 +139,22 @@ The dI/dt runs also record the current of the output devices alone (inside the c
 | ss | VSS | run_0005 | 8.81 (rise +0.98) | 12.99 (rise +0.98) | 6.39 (fall +1.54) | 8.59 | 9.51 | 5.00 |
 | ff | VDD | run_0008 | 29.66 (fall +0.74) | 47.36 (fall +0.75) | 17.02 (rise +0.90) | 27.87 | 34.36 | 12.60 |
 | ff | VSS | run_0008 | 33.35 (rise +0.68) | 49.44 (rise +0.68) | 23.60 (fall +1.04) | 27.87 | 34.36 | 18.95 |
-| variant | VDD | run_0014 | 20.56 (fall +1.23) | 25.60 (fall +0.85) | 9.88 (rise +1.07) | 16.99 | 19.33 | 6.98 |
-| variant | VSS | run_0014 | 31.59 (fall +3.40) | 28.93 (rise +0.82) | 28.63 (fall +1.49) | 16.99 | 19.33 | 41.05 |
+| n ladder 0.5 um | VDD | run_0014 | 20.56 (fall +1.23) | 25.60 (fall +0.85) | 9.88 (rise +1.07) | 16.99 | 19.33 | 6.98 |
+| n ladder 0.5 um | VSS | run_0014 | 31.59 (fall +3.40) | 28.93 (rise +0.82) | 28.63 (fall +1.49) | 16.99 | 19.33 | 41.05 |
+| n ladder 15 um | VDD | run_0016 | 16.14 (fall +0.84) | 25.60 (fall +0.85) | 9.99 (rise +1.08) | 16.99 | 19.33 | 6.98 |
+| n ladder 15 um | VSS | run_0016 | 18.66 (rise +0.79) | 27.16 (rise +0.80) | 5.49 (fall +1.40) | 16.99 | 19.33 | 3.77 |
+| p ladder 1 um | VDD | run_0018 | 15.84 (fall +0.84) | 25.95 (fall +0.85) | 12.48 (rise +1.20) | 16.99 | 19.33 | 10.52 |
+| p ladder 1 um | VSS | run_0018 | 18.39 (rise +0.79) | 27.41 (rise +0.80) | 12.97 (fall +1.23) | 16.99 | 19.33 | 10.10 |
+| p ladder 5 um | VDD | run_0020 | 17.67 (rise +1.10) | 25.07 (fall +0.85) | 6.74 (rise +1.07) | 16.99 | 19.33 | 3.47 |
+| p ladder 5 um | VSS | run_0020 | 18.40 (rise +0.79) | 27.40 (rise +0.80) | 13.02 (fall +1.23) | 16.99 | 19.33 | 10.10 |
+| N = 3 | VDD | run_0022 | 17.00 (rise +0.79) | 23.54 (fall +0.84) | 11.17 (rise +1.06) | 18.29 | 20.91 | 6.98 |
+| N = 3 | VSS | run_0022 | 18.82 (rise +0.79) | 25.06 (rise +0.79) | 13.50 (fall +1.28) | 18.29 | 20.91 | 10.10 |
+| N = 8 | VDD | run_0024 | 15.87 (rise +0.80) | 27.97 (fall +0.86) | 10.14 (rise +1.19) | 15.35 | 17.35 | 6.98 |
+| N = 8 | VSS | run_0024 | 19.83 (rise +0.80) | 32.19 (rise +0.80) | 12.12 (fall +1.22) | 15.35 | 17.35 | 10.10 |
 
-At the nominal sizing every port peak lies 0.7 to 1.0 ns after an input edge, at the same moment as the peak of the rest of the cell, and before the output devices turn on. The VDD peak follows the falling input, where the model's turn-off term lies 16 % to 24 % above it. The VSS peak follows the rising input, where the model's turn-off term lies 3 % to 16 % below it. The model gives both ports the larger of the two terms. The rest of the cell lies above the port figure, because the pull devices move the output gates' charge, which returns through the output devices' sources and cancels at the port. The model's first-segment term lies 20 % to 30 % below the output devices' own turn-on at the nominal sizing and stays below the turn-off terms at every corner.
+At the committed sizing every port peak lies 0.7 to 1.0 ns after an input edge, at the same moment as the peak of the rest of the cell, and before the output devices turn on. The VDD peak follows the falling input, where the model's turn-off term lies 16 % to 24 % above it. The VSS peak follows the rising input, where the model's turn-off term lies 3 % to 16 % below it. The model gives both ports the larger of the two terms. The rest of the cell lies above the port figure, because the pull devices move the output gates' charge, which returns through the output devices' sources and cancels at the port. The model's first-segment term lies 20 % to 30 % below the output devices' own turn-on at the committed sizing and stays below the turn-off terms at every corner.
 
-At the variant the VSS peak lies 3.4 ns after the falling input, where the nfets' current collapses as the pad reaches VSS, a part that the model leaves out. The model's first-segment term (41.05 mA/ns) lies 43 % above the nfets' own turn-on (28.63 mA/ns). The term takes the predriver as ideal, while ndrv's 12 µm pfet is no longer small against a 1.46 kΩ resistor. Together the two errors leave the VSS figure at +30 %.
+The p ladder and N variants keep the port peaks 0.8 to 1.1 ns after an input edge, where the model's figures are its turn-off terms. These scale with the load of the pull devices, whose number follows N (N = 3: 20.91 mA/ns, N = 8: 17.35 mA/ns). At the n ladder 0.5 µm variant the VSS peak lies 3.4 ns after the falling input, where the nfets' current collapses as the pad reaches VSS, a part that the model leaves out. The model's first-segment term (41.05 mA/ns) lies 43 % above the nfets' own turn-on (28.63 mA/ns). The term takes the predriver as ideal, while ndrv's 12 µm pfet is no longer small against a 1.46 kΩ resistor. Together the two errors leave the VSS figure at +30 %.
 
 ## 5 Runner against sign-off
 
@@ -150,18 +170,18 @@ Sign-off's figures are read from `spec/values.csv` of each folder. The runner's 
 
 | Corner | Figure | Runner | Sign-off | Difference % |
 |---|---|---|---|---|
-| tt | rise_ns | 2.56091 | 2.56091 | 0.000 |
-| tt | fall_ns | 2.37595 | 2.37595 | 0.000 |
-| tt | tplh_ns | 3.26527 | 3.26527 | 0.000 |
-| tt | tphl_ns | 3.22742 | 3.22742 | 0.000 |
-| ss | rise_ns | 3.24223 | 3.24223 | 0.000 |
-| ss | fall_ns | 3.13347 | 3.13347 | 0.000 |
-| ss | tplh_ns | 4.16563 | 4.16563 | 0.000 |
-| ss | tphl_ns | 4.18049 | 4.18049 | 0.000 |
-| ff | rise_ns | 2.05905 | 2.05905 | 0.000 |
-| ff | fall_ns | 1.94464 | 1.94464 | 0.000 |
-| ff | tplh_ns | 2.59855 | 2.59855 | 0.000 |
-| ff | tphl_ns | 2.62234 | 2.62234 | 0.000 |
+| tt | rise_ns | 2.57555 | 2.57555 | 0.000 |
+| tt | fall_ns | 2.38025 | 2.38025 | 0.000 |
+| tt | tplh_ns | 3.27185 | 3.27185 | 0.000 |
+| tt | tphl_ns | 3.24106 | 3.24106 | 0.000 |
+| ss | rise_ns | 3.24765 | 3.24765 | 0.000 |
+| ss | fall_ns | 3.14434 | 3.14434 | 0.000 |
+| ss | tplh_ns | 4.17277 | 4.17277 | 0.000 |
+| ss | tphl_ns | 4.17976 | 4.17976 | 0.000 |
+| ff | rise_ns | 2.09189 | 2.09189 | 0.000 |
+| ff | fall_ns | 1.95349 | 1.95349 | 0.000 |
+| ff | tplh_ns | 2.60064 | 2.60064 | 0.000 |
+| ff | tphl_ns | 2.65525 | 2.65525 | 0.000 |
 
 ## 6 Derivative step
 
@@ -187,3 +207,13 @@ The 5 ps step of the dI/dt figures was compared once at tt with 1 ps, on runs wh
 | refpad | ivss | run_0011 | trap | 1 ps | 1 ps | 299.64 | fall +4.642 | -47 |
 
 On a 5 ps derivative step, the 1 ps runs move the figures by at most 5 %, so the bench's own 5 ps time step is fine enough. On a 1 ps derivative step the figures differ in two ways. With the default trapezoidal integration, the 1 ps step picks up a point-to-point ringing of the integrator late in the falling edge (slewpad VSS at fall +6.18 ns, refpad VSS at fall +4.64 ns), which disappears with gear integration (run_0012), so these peaks are numerical. In both integrations, slewpad's turn-off event holds a feature about 2 ps wide at rise +0.80 ns, which a 1 ps step resolves at 24 to 26 mA/ns and a 5 ps step averages to 16 to 19 mA/ns. refpad's turn-on peaks, which set the ratios' denominators, agree within 0.3 % on either step. The 5 ps step therefore reads slewpad's figures, and with them the ratios, about 30 % lower than a 1 ps step would.
+
+## 7 Limits of the edge model
+
+The Miller charge sits on each gate as a capacitance to its rail, so the pad's swing does not couple back into the gates. The gates therefore leave the rail a little later than in ngspice, and tplh reads 6 % to 9 % high in every case. The same lumping hides the coupling that holds the turning-off segments on while the pad moves, which weighs most on a wide device with small pull devices and short ladders.
+
+The decap of clkout is not in the integrated network. Against this study's previous runs on slewpad alone, the committed sizing's edge figures moved by at most 1.6 % (rise at ff, 2.06 ns to 2.09 ns) and the n ladder 0.5 µm variant's fall by 3 % (1.38 ns to 1.42 ns).
+
+The netlister draws no Cf, so the model's Cf term, which adds to each gate node, is checked by no run of this study. Every sizing here has Cf = 0.
+
+The device run is one device of the whole width. A separate DC sweep of the kit's pfet_g5v0d10v5 (l = 0.5 µm) at tt gives 0.27 mA/µm at full gate drive for w = 3.125 µm and 0.30 mA/µm for 3.05 µm, against 0.15 to 0.16 mA/µm for 3.0, 4.0, 5.0 and 300 µm. Fingers from 3.01 to 3.3 µm therefore draw up to 1.9 times the current per µm that the model assumes. An earlier run of this study with 3.125 µm fingers at N = 8 found the model's tplh 22 % high and its VDD dI/dt 55 % low. A total width past the kit model's widest bin fails the device run, as 2000 µm of pfet at ff does ("could not find a valid modelname"), while 1000 µm runs.
