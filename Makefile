@@ -33,12 +33,29 @@ designs/%/slewpad.spice: designs/%/sizing.json $(SOURCES) .venv/done
 designs/%/refpad.spice: designs/%/sizing.json $(SOURCES) .venv/done
 	$(PYTHON) -m saaslewpadsizer netlist $< --cells refpad
 
+designs/%/decapunit.spice: designs/%/sizing.json $(SOURCES) .venv/done
+	$(PYTHON) -m saaslewpadsizer netlist $< --cells decapunit
+
+designs/%/clkout.spice: designs/%/sizing.json $(SOURCES) .venv/done
+	$(PYTHON) -m saaslewpadsizer netlist $< --cells clkout
+
 build/%/gds/slewpad.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 	$(PYTHON) -m saaslewpadsizer layout $< --cell slewpad --out $@
 
-netlists: designs/$(KIT)/slewpad.spice designs/$(KIT)/refpad.spice
+build/%/gds/refpad.gds: designs/%/sizing.json $(SOURCES) $(LAYOUT) .venv/done
+	$(PYTHON) -m saaslewpadsizer layout $< --cell refpad --out $@
 
-layouts: build/$(KIT)/gds/slewpad.gds
+build/%/gds/decapunit.gds: designs/%/sizing.json $(LAYOUT) .venv/done
+	$(PYTHON) -m saaslewpadsizer layout $< --cell decapunit --out $@
+
+build/%/gds/clkout.gds: designs/%/sizing.json $(LAYOUT) .venv/done
+	$(PYTHON) -m saaslewpadsizer layout $< --cell clkout --out $@
+
+netlists: designs/$(KIT)/slewpad.spice designs/$(KIT)/refpad.spice designs/$(KIT)/decapunit.spice \
+          designs/$(KIT)/clkout.spice
+
+layouts: build/$(KIT)/gds/slewpad.gds build/$(KIT)/gds/refpad.gds build/$(KIT)/gds/decapunit.gds \
+         build/$(KIT)/gds/clkout.gds
 
 # --------------------------------------------------------------------------
 # Own rule script on every built cell of the kit

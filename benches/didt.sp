@@ -13,9 +13,11 @@ cload_slew board_slew 0 {cload}
 cload_ref  board_ref  0 {cload}
 
 * input from each die VSS, one rising and one falling edge
-.param tedge={tin/0.8} thalf={0.5/fclk} tstop={5n+1/fclk}
-vin_slew in_slew vss_slew pulse(0 {vdd} 5n {tedge} {tedge} {thalf-tedge} {1/fclk})
-vin_ref  in_ref  vss_ref  pulse(0 {vdd} 5n {tedge} {tedge} {thalf-tedge} {1/fclk})
+* The edges are 15 ns apart rather than half a clock period, which is enough for
+* either cell's edge to end at ss and keeps the extracted runs short.
+.param tedge={tin/0.8} thalf=15n tstop={5n+2*thalf}
+vin_slew in_slew vss_slew pulse(0 {vdd} 5n {tedge} {tedge} {thalf-tedge} {2*thalf})
+vin_ref  in_ref  vss_ref  pulse(0 {vdd} 5n {tedge} {tedge} {thalf-tedge} {2*thalf})
 
 * edge windows from 0.5 ns before each input edge
 .csparam rise_start={4.5n} fall_start={4.5n+thalf} fall_end={4.5n+2*thalf}
@@ -28,14 +30,14 @@ vref_vss  port_vss_ref  vss_ref  0
 xslew in_slew pad_slew port_vdd_slew port_vss_slew slewpad
 xref  in_ref  pad_ref  port_vdd_ref  port_vss_ref  refpad
 
-* the 5 ps step is also the largest time step
-.tran 5p {tstop}
+* currents are read on a 5 ps grid from steps of at most 20 ps
+.tran 5p {tstop} 0 20p
 
 .control
 set num_threads=1
 run
 
-* probe currents on the fixed 5 ps step of the tran line
+* probe currents on the fixed 5 ps grid of the tran line
 let slew_vdd = i(vslew_vdd)
 let slew_vss = i(vslew_vss)
 let ref_vdd = i(vref_vdd)

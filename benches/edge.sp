@@ -15,7 +15,7 @@ cload board 0 {cload}
 vin in vssd pulse(0 {vdd} 5n {tedge} {tedge} {thalf-tedge} {1/fclk})
 .csparam tfall={5n+thalf}
 
-xdut in pad vddd vssd slewpad
+xdut in pad vddd vssd clkout
 
 * input seen from the die VSS
 einput indie 0 in vssd 1

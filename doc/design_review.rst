@@ -99,13 +99,17 @@ overrun its budget, and low where only a report would be wrong.
        not hold, and ``ref_decap_units`` accepts it.
      - high
      - The bench checks its bracket and prints no figure when it fails.
-     - Not built yet: ``clkout_sky130:spec:ref_decap_units``.
+     - ``tests/test_refdroop.py::test_bracket_without_bank`` and
+       ``test_bracket_past_whole_bank``. The row stays in ``signoff/pending``
+       (see section 2).
    * - DR-10
      - With 0.5 pF units the equal-droop search costs 35 to 60 core-minutes a
        kit.
      - medium
      - Units of 2 to 5 pF and a binary-weighted bank stepped by alterparam.
-     - Not built yet: ``clkout_sky130:spec:ref_decap_units``.
+     - ``benches/refdroop.sp`` with 3.6 pF units (``doc/decap-sky130.md``),
+       11 transients a corner, about 130 s of CPU time a corner on the
+       schematic cells.
    * - DR-11
      - CI cannot end within 60 minutes on 2 cores.
      - medium
@@ -134,9 +138,10 @@ overrun its budget, and low where only a report would be wrong.
      - The n ladder has its own resistor (4 µm against 1.5 µm for the p
        ladder in ``designs/sky130/sizing.json``), and the specification gained
        ``didt_vss_ratio`` and ``didt_vss_ratio_mc``.
-     - ``tests/test_netlist.py::test_ladder_starts_with_a_resistor`` for the
-       ladder. The didt bench with its VSS probes is not built yet, so both
-       rows stand in ``signoff/pending``.
+     - ``benches/didt.sp`` with a probe at each VSS port, the rows
+       ``didt_vss_ratio`` and ``didt_vss_ratio_mc`` of ``signoff run
+       signoff/clkout_sky130.toml``, and
+       ``tests/test_benches_didt_droop.py::test_didt_ratios_of_unequal_cells``.
    * - LR-2 (issue 6, case 2)
      - A wider slewpad predriver or a larger N speeds up refpad, so
        ``didt_ratio`` falls while the pad is no quieter.
@@ -161,30 +166,36 @@ overrun its budget, and low where only a report would be wrong.
      - high
      - Arrays of the project's own cells are repeated instances, and m= stands
        only on kit devices.
-     - ``tests/test_netlist.py::test_multipliers_only_on_kit_devices``. The
-       decap bank is not built yet.
+     - ``tests/test_netlist.py::test_multipliers_only_on_kit_devices``, and
+       ``tests/test_refdroop.py::test_bank_equals_direct_units``, where the
+       bank with M units joined equals M units wired directly.
    * - LR-5
      - A 64-unit bank cannot reach refpad's need of about 400 pF, so the
        bracket fails and ``area_ratio`` has no value.
      - high
      - A binary-weighted bank sized by the charge rule on refpad's edge
        charge, rounded up to a power of two.
-     - Not built yet: ``clkout_sky130:spec:ref_decap_units``.
+     - ``benches/make_refdroop.py``: 44.1 pC over 41.6 mV gives 310 units,
+       a bank of 512. ``tests/test_refdroop.py::test_count_at_each_end_of_the_bank``.
    * - LR-6
      - The charge rule predicts droop for decap_removed that the package
        network does not show.
      - medium
      - A droop estimate on the package network driven by the simulated port
        currents decides each droop fault.
-     - Not built yet: ``unbuilt:model:equation_model`` and
-       ``unbuilt:fault:sky130_decap_removed``.
+     - ``saaslewpadsizer/droop.py``, compared with ``benches/droop.sp`` in
+       ``doc/droop-estimate-sky130.md`` (within 2 % at tt, 28 % high at ff),
+       and ``tests/test_droop.py::test_step_into_capacitor``. It predicts 2.0,
+       1.0 and 4.4 % of droop without decap at tt, ss and ff, so
+       decap_removed is a listed miss in ``signoff/pending``.
    * - LR-7
      - Package ringing makes the clocked droop non-monotonic in M, so the
        bisection misses the least M by up to 15 units.
      - high
      - refdroop measures settled single edges, checks that M - 1 fails and M
        holds, and prints no figure otherwise.
-     - Not built yet: ``clkout_sky130:spec:ref_decap_units``.
+     - ``tests/test_refdroop.py::test_known_count``, which checks that both
+       M = 4 (fails) and M = 5 (holds) were simulated.
    * - LR-8
      - Chains of unequal length let one refpad output device turn on before
        the other is off, with about 25 mA of crowbar current for each 0.1 ns of
@@ -195,13 +206,17 @@ overrun its budget, and low where only a report would be wrong.
      - ``tests/test_refpad.py``, one schematic run of refpad a corner: PAD
        follows IN, and the VDD charge over a falling edge stays under 8 % of
        (cload + csig)·VDD. A refpad without break-before-make and with a
-       shorter n chain exceeds it in the same file.
+       shorter n chain exceeds it in the same file. The 5 % of the benches
+       issue is a listed miss
+       (``test_refpad_falling_charge_under_five_percent``), because the charge
+       that turns the 300 µm pfet off is already 5.2 %.
    * - LR-9
      - The equal-droop search overruns the bench and fault budgets.
      - medium
      - refdroop is its own bench, never run by a fault, bounded by two runs
        plus one a bank bit a corner, with its own budget line.
-     - Not built yet: ``clkout_sky130:spec:ref_decap_units``.
+     - ``benches/refdroop.sp`` prints its run count (11 a corner). It is not
+       run by sign-off yet (section 2).
    * - LR-10
      - The reference rule asks for a stage below the least device width.
      - medium
@@ -217,3 +232,56 @@ overrun its budget, and low where only a report would be wrong.
        candidates run first at the corner that binds each row, and the bound
        is stated in runs.
      - Not built yet: ``unbuilt:optimiser:least_area``.
+
+2 Findings of the project
+=========================
+
+The findings below came up while the project was built. They are listed in
+the following table in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - PF-1
+     - The locked row ``ref_decap_units`` reads ``droop.ref_decap_units``,
+       while the plan keeps the equal-droop search in its own bench
+       (LR-9). Inside the droop bench, every extracted decapunit of the
+       512-unit bank would carry about 1,170 wiring resistors.
+     - medium
+     - None yet. The search stands as ``benches/refdroop.sp`` and the row
+       stays in ``signoff/pending``. The limit file is locked, so the bench
+       naming has to follow it once a bank of that size fits the budget.
+     - ``tests/test_refdroop.py``. Run outside sign-off on the schematic
+       cells: 52, 109 and 32 units at tt, ss and ff.
+   * - PF-2
+     - ngspice drops an element line that it cannot read with a warning and
+       simulates without it. A clkout with such a line gave 497 MHz in the
+       pdn bench, which would pass.
+     - high
+     - The project's runner treats the warning as an error. Sign-off's own
+       runs do not, so the didt, droop, refdroop, dc and pdn decks are also
+       run through the project's runner in their tests.
+     - ``tests/test_ngspice.py::test_run_dropped_line``.
+   * - PF-3
+     - Eight decap units raise the droop of clkout at every corner (3.4 %
+       at tt against 2.0 % without), because they move the die resonance
+       from about 500 MHz to 255 MHz, nearer the edges' spectrum. Around four
+       units the estimate reaches 11.5 % at ff.
+     - medium
+     - The hand sizing keeps eight units, which meet every row. The
+       optimiser sets the count from the simulated droop at every corner.
+     - ``doc/droop-estimate-sky130.md``.
+   * - PF-4
+     - slewpad's dI/dt peaks are 2 to 3 ps wide, so a 1 ps derivative
+       step reads them about 1.5 times higher than the 5 ps step (ratio 0.099
+       against 0.068 at tt on the schematic).
+     - low
+     - None. The specification's step is 5 ps, and the 1 ps ratio is still
+       five times under the limit.
+     - ``studies/prediction_check/report.md``.

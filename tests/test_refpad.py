@@ -195,6 +195,15 @@ def test_pad_follows_in_without_crowbar(runs, cell, name):
     assert not failures
 
 
+# The plan asks for 5 % (issue 9, LR-8). A sound refpad already draws about 5.2 % over a
+# falling edge as the charge that turns its 300 um pfet off, so this case is a listed miss.
+@pytest.mark.xfail(strict=True, reason="turn-off gate charge alone is about 5.2 % of (cload + csig) * vdd")
+@pytest.mark.parametrize("name", CORNERS)
+def test_refpad_falling_charge_under_five_percent(runs, name):
+    fraction, _ = judge(runs[("refpad", name)].result(), corners()[name])
+    assert fraction <= 0.05
+
+
 def test_bench_sees_overlap(runs):
     figures = runs[("overlap", "tt")].result()
     fraction, failures = judge(figures, corners()["tt"])

@@ -12,15 +12,15 @@ The first sizing (n resistors of 6 µm, pen and yb stages of 4/2 µm) met every 
 
 ## 3 Simulated edges
 
-The edge figures of the present sizing are listed in the following table, on the schematic (`signoff sim signoff/clkout_sky130.toml edge --corner C --schematic`) and on the extracted layout (`signoff run signoff/clkout_sky130.toml`, the spec check).
+The edge figures of the present sizing are listed in the following table. The schematic rows are slewpad alone (`signoff sim signoff/clkout_sky130.toml edge --corner C --schematic`, run before the edge bench moved to clkout), and the extracted rows are clkout, slewpad with its eight decap units, from the spec check of `signoff run signoff/clkout_sky130.toml` in the CI run recorded in `doc/ci-times.md`.
 
 | Corner | Netlist | rise_ns | fall_ns | tplh_ns | tphl_ns |
 |---|---|---|---|---|---|
-| tt | schematic | 2.56 | 2.38 | 3.27 | 3.23 |
-| ss | schematic | 3.24 | 3.13 | 4.17 | 4.18 |
-| ff | schematic | 2.06 | 1.94 | 2.60 | 2.62 |
-| tt | extracted | 3.10 | 2.88 | 4.19 | 4.15 |
-| ss | extracted | 3.84 | 3.75 | 5.36 | 5.41 |
-| ff | extracted | 2.49 | 2.34 | 3.34 | 3.35 |
+| tt | schematic, slewpad | 2.56 | 2.38 | 3.27 | 3.23 |
+| ss | schematic, slewpad | 3.24 | 3.13 | 4.17 | 4.18 |
+| ff | schematic, slewpad | 2.06 | 1.94 | 2.60 | 2.62 |
+| tt | extracted, clkout | 3.10 | 2.89 | 4.20 | 4.16 |
+| ss | extracted, clkout | 3.84 | 3.76 | 5.37 | 5.41 |
+| ff | extracted, clkout | 2.50 | 2.33 | 3.35 | 3.36 |
 
-The extracted layout is 1736 µm² with 425 fF of wiring capacitance. The edge bench steps at most 20 ps, because its 5 ps print step otherwise also sets the largest time step. On the first sizing's extracted netlist at ss this cut one run from 246 s to 64 s of CPU time and moved no figure by more than 0.03 %.
+slewpad's layout is 1736 µm² with 425 fF of wiring capacitance, and clkout's is 10964 µm², of which the eight decap units take 8968 µm². The edge bench steps at most 20 ps, because its 5 ps print step otherwise also sets the largest time step. On the first sizing's extracted netlist at ss this cut one run from 246 s to 64 s of CPU time and moved no figure by more than 0.03 %.
