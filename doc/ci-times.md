@@ -2,18 +2,30 @@
 
 ## 1 Measured times
 
-The steps of `.ci/run` were timed on a clean clone of commit 3bba9f6 with an empty HOME, on an 8-core machine, with the packages already installed. The step times are those that `.ci/run` prints, and the check times inside sign-off are those of its report. Each figure is wall time in minutes. The budgets of the plan are in core-minutes for a 2-core machine, so a wall time on 8 cores is at most a quarter of the core-minutes it used.
+The steps of `.ci/run` were timed on a clean clone of commit 84e543e with an empty HOME, on an 8-core machine with the packages already installed. The step times are those that `.ci/run` prints, the check times are those of sign-off's report, and the bench times add up the wall time of each bench's runs from the time stamps of their decks and logs. The runs of one check share the cores, so a bench's summed time is close to the core-minutes that it used. The budgets of the plan are in core-minutes for a 2-core machine.
 
-| Step | Budget (core-minutes) | Measured, 8 cores (minutes) |
+| Step | Budget (core-minutes) | Measured |
 |---|---|---|
-| install and build, sky130 | 10 | 0.4 for the venv, under 0.1 for netlists and the GDS |
-| pytest (124 tests) | 4 | 0.6 |
-| DRC, LVS and extraction, sky130 | 10 | 0.15 |
-| spec benches, sky130 (edge at 3 corners, extracted) | 20 | 0.9 |
-| refdroop search | 8 | not built yet |
-| faults, sky130 (three layout faults) | 14 | 0.17 |
-| whole CI | 118 | 2.2 |
+| install and build, sky130 | 10 | 21 s for the venv, netlists and GDS of four cells inside the next line |
+| pytest (523 tests, 3 listed misses) | 4 | 82 s wall, at most three ngspice runs at once |
+| DRC, LVS and extraction, four cells | 10 | 30 s wall |
+| spec benches, sky130 (15 corner runs, 30 mismatch runs) | 20 | 59 core-minutes, 458 s wall |
+| refdroop search | 8 | not run by sign-off (PF-1 of `doc/design_review.rst`) |
+| faults, sky130 (three layout faults) | 14 | 18 s wall |
+| whole CI | 118 | 10 minutes wall (97 s build and tests, 476 s sign-off) |
 
-## 2 Edge bench step
+The spec benches are over their line. The bench times are listed in the following table.
 
-The edge bench limits its largest time step to 20 ps. With its 5 ps print step as the only step, one run on the extracted first sizing at ss took 246 s of CPU time, and with the 20 ps limit it took 64 s, while no figure moved by more than 0.03 %.
+| Bench | Runs | Summed time (s) | Longest run (s) |
+|---|---|---|---|
+| edge, extracted clkout | 3 | 257 | 88 |
+| didt, extracted slewpad and refpad, with 30 mismatch samples | 33 | 3023 | 105 |
+| droop, extracted clkout | 3 | 206 | 69 |
+| dc | 3 | 9 | 3 |
+| pdn | 3 | 30 | 11 |
+
+The didt bench takes 85 % of the spec time, because each run simulates both extracted drivers (about 9,200 wiring resistors) on steps of at most 20 ps. On a 2-core machine the whole CI is expected to take about 35 minutes, inside the 60-minute limit. One equal-droop search on the schematic cells took 125 to 137 s of CPU time a corner (11 transients and one AC run), measured outside sign-off by the run of `benches/refdroop.sp` reported in PF-1.
+
+## 2 Step sizes
+
+The edge bench limits its largest time step to 20 ps. With its 5 ps print step as the only step, one run on the extracted first sizing at ss took 246 s of CPU time, and with the 20 ps limit it took 64 s, while no figure moved by more than 0.03 %. The didt bench keeps its 5 ps grid for the derivative but steps at most 20 ps. On the extracted cells at tt (the first didt run of section 1's sizing, 55 ns long) a 5 ps largest step took 438 s of CPU time and gave a ratio of 0.06321 and a vss_ratio of 0.09408, against 131 s, 0.06326 and 0.09482 at 20 ps. The bench now also places its edges 15 ns apart. The droop bench steps at most 100 ps, which read the extracted clkout's droop at tt as 1.929 % against 1.922 % at 20 ps, in 63 s against about 290 s.
