@@ -74,8 +74,11 @@ overrun its budget, and low where only a report would be wrong.
      - high
      - The sizer uses the crossings from the start, and a binding crossing
        becomes a ``[[corner]]`` of the project's configuration.
-     - Not built yet: ``unbuilt:study:crossings`` and
-       ``unbuilt:optimiser:least_area``.
+     - ``studies/crossings``: on the schematic the ratio at ss with low
+       passives is 0.073, not 0.55, and fast_hot (ff, 3.0 V, 125 °C) sets it.
+       fast_hot and slow_cold are ``[[corner]]`` tables of
+       ``signoff/clkout_sky130.toml``. The optimiser does not use the
+       crossings yet (``unbuilt:optimiser:least_area``).
    * - DR-7
      - A failed measure gives NaN, which ``max`` and ``argmin`` turn into the
        best candidate.

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy
 
 from .kits import kit as find_kit
-from .netlist import FEEDBACK, SizingError, refpad_chains
+from .netlist import FEEDBACK, SizingError, lookup, refpad_chains
 from .ngspice import ROOT, RunError, header, parameters
 from .spec import Corner
 
@@ -73,11 +73,7 @@ def _param(corner, name):
 
 
 def _sizing(sizing, *keys, least=None):
-    node = sizing
-    for key in keys:
-        if not isinstance(node, dict) or key not in node:
-            raise SizingError("sizing has no " + ".".join(keys))
-        node = node[key]
+    node = lookup(sizing, *keys)
     name = ".".join(keys)
     if isinstance(node, bool) or not isinstance(node, (int, float)) or not math.isfinite(node):
         raise SizingError(f"sizing {name} must be a number, not {node!r}")

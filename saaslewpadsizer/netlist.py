@@ -43,12 +43,18 @@ def load_sizing(path):
     return sizing
 
 
-def _value(sizing, *keys):
+def lookup(sizing, *keys):
+    """The raw value under a key path of a sizing; raises SizingError when it is missing."""
     node = sizing
     for key in keys:
         if not isinstance(node, dict) or key not in node:
             raise SizingError("sizing has no " + ".".join(keys))
         node = node[key]
+    return node
+
+
+def _value(sizing, *keys):
+    node = lookup(sizing, *keys)
     if isinstance(node, bool) or not isinstance(node, (int, float)) or node <= 0:
         raise SizingError(f"sizing {'.'.join(keys)} must be a positive number, not {node!r}")
     return node

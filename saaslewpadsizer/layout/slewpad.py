@@ -23,7 +23,7 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 from laygo2.object.grid import PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin
 
-from ..netlist import SizingError
+from ..netlist import SizingError, lookup
 from . import sky130
 from .sky130 import snap
 
@@ -105,11 +105,7 @@ def split(width, largest):
 
 def number(sizing, *keys, least=0.0, whole=False):
     """One positive sizing value; raises SizingError naming the key."""
-    node = sizing
-    for key in keys:
-        if not isinstance(node, dict) or key not in node:
-            raise SizingError("sizing has no " + ".".join(keys))
-        node = node[key]
+    node = lookup(sizing, *keys)
     name = ".".join(keys)
     if isinstance(node, bool) or not isinstance(node, (int, float)) or not math.isfinite(node) or node <= 0:
         raise SizingError(f"sizing {name} must be a positive number, not {node!r}")
