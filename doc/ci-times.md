@@ -2,29 +2,29 @@
 
 ## 1 Measured times
 
-The steps of `.ci/run` were timed on a clean clone of commit 84e543e with an empty HOME, on an 8-core machine with the packages already installed. The step times are those that `.ci/run` prints, the check times are those of sign-off's report, and the bench times add up the wall time of each bench's runs from the time stamps of their decks and logs. The runs of one check share the cores, so a bench's summed time is close to the core-minutes that it used. The budgets of the plan are in core-minutes for a 2-core machine.
+The steps of `.ci/run` were timed on a clean clone of commit 257f8db with an empty HOME, on an 8-core machine with the packages already installed. The step times are those that `.ci/run` prints, the check times are those of sign-off's report, and the bench times add up the wall time of each bench's runs from the time stamps of their decks and logs. The runs of one check share the cores, so a bench's summed time is close to the core-minutes that it used. The budgets of the plan are in core-minutes for a 2-core machine.
 
 | Step | Budget (core-minutes) | Measured |
 |---|---|---|
-| install and build, sky130 | 10 | 21 s for the venv, netlists and GDS of four cells inside the next line |
-| pytest (523 tests, 3 listed misses) | 4 | 82 s wall, at most three ngspice runs at once |
-| DRC, LVS and extraction, four cells | 10 | 30 s wall |
-| spec benches, sky130 (15 corner runs, 30 mismatch runs) | 20 | 59 core-minutes, 458 s wall |
+| install and build, sky130 | 10 | 25 s for the venv, and the netlists and GDS of four cells inside the next line |
+| pytest (583 tests, 3 listed misses) | 4 | 100 s wall, at most three ngspice runs at once |
+| DRC, LVS and extraction, four cells | 10 | 37 s wall |
+| spec benches, sky130 (25 corner runs at five corners, 30 mismatch runs) | 20 | 76 core-minutes, 606 s wall |
 | refdroop search | 8 | not run by sign-off (PF-1 of `doc/design_review.rst`) |
-| faults, sky130 (three layout faults) | 14 | 18 s wall |
-| whole CI | 118 | 10 minutes wall (97 s build and tests, 476 s sign-off) |
+| faults, sky130 (three layout faults) | 14 | 24 s wall |
+| whole CI | 118 | 13 minutes wall (115 s build and tests, 631 s sign-off) |
 
 The spec benches are over their line. The bench times are listed in the following table.
 
 | Bench | Runs | Summed time (s) | Longest run (s) |
 |---|---|---|---|
-| edge, extracted clkout | 3 | 257 | 88 |
-| didt, extracted slewpad and refpad, with 30 mismatch samples | 33 | 3023 | 105 |
-| droop, extracted clkout | 3 | 206 | 69 |
-| dc | 3 | 9 | 3 |
-| pdn | 3 | 30 | 11 |
+| edge, extracted clkout | 5 | 487 | 98 |
+| didt, extracted slewpad and refpad, with 30 mismatch samples | 35 | 3595 | 117 |
+| droop, extracted clkout | 5 | 420 | 92 |
+| dc | 5 | 23 | 5 |
+| pdn | 5 | 64 | 13 |
 
-The didt bench takes 85 % of the spec time, because each run simulates both extracted drivers (about 9,200 wiring resistors) on steps of at most 20 ps. On a 2-core machine the whole CI is expected to take about 35 minutes, inside the 60-minute limit. One equal-droop search on the schematic cells took 125 to 137 s of CPU time a corner (11 transients and one AC run), measured outside sign-off by the run of `benches/refdroop.sp` reported in PF-1.
+The didt bench takes 79 % of the spec time, because each run simulates both extracted drivers (about 9,200 wiring resistors) on steps of at most 20 ps. The whole CI used about 85 core-minutes, so a 2-core machine is expected to take about 45 minutes, inside the 60-minute limit but with little room for the SG13G2 configuration. One equal-droop search on the schematic cells took 125 to 137 s of CPU time a corner (11 transients and one AC run), measured outside sign-off by the run of `benches/refdroop.sp` reported in PF-1.
 
 ## 2 Step sizes
 
