@@ -7,12 +7,11 @@ import os
 
 import pytest
 
-from saaslewpadsizer import ngspice, spec
+from saaslewpadsizer import ngspice
 from saaslewpadsizer.ngspice import RunError
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-LIMITS  = os.path.join(ROOT, "signoff", "clkout_sky130.limits.toml")
 
 NS   = 1e-9
 PEAK = 1e-9    # printed peaks are in A/ns
@@ -25,16 +24,6 @@ EDGES = ("slew_vdd_rise", "slew_vdd_fall", "slew_vss_rise", "slew_vss_fall")
 # there. It is smooth, so it hardly sets off the package ringing.
 PULSE_WIDTH  = 2 * NS
 PULSE_SPREAD = 1.15    # simulated over hand value, either way; a factor of 2 is far outside
-
-
-@pytest.fixture(autouse=True)
-def pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-
-
-@pytest.fixture(scope="module")
-def limits():
-    return spec.load(LIMITS)
 
 
 def bench_deck(limits, name, cells, edit=None):

@@ -3,32 +3,19 @@
 # ==========================================================================
 
 import dataclasses
-import importlib.util
 import math
 import os
 
 import pytest
+import studyload
 
 from saaslewpadsizer import spec as limits
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "studies", "crossings", "run.py")
 LIMITS = os.path.join(ROOT, "signoff", "clkout_sky130.limits.toml")
 
 
-@pytest.fixture(autouse=True)
-def pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-
-
-def load_study():
-    found = importlib.util.spec_from_file_location("crossings", SCRIPT)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = studyload.load("crossings")
 spec = limits.load(LIMITS)
 
 AT_MOST  = limits.Row("rise_ns", "edge.rise_ns", None, 5.0, 0, False, "ns")

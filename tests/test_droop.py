@@ -9,13 +9,12 @@ import os
 import numpy as np
 import pytest
 
-from saaslewpadsizer import droop, ngspice, spec
+from saaslewpadsizer import droop, ngspice
 from saaslewpadsizer.droop import Currents, DroopError
 from saaslewpadsizer.ngspice import RunError
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-LIMITS  = os.path.join(ROOT, "signoff", "clkout_sky130.limits.toml")
 
 NS     = 1e-9
 DECAP  = 30e-12
@@ -35,16 +34,6 @@ xdriver IN PAD VDD VSS slewpad
 cdecap VDD VSS {decap}
 .ends
 """.format(decap=DECAP)
-
-
-@pytest.fixture(autouse=True)
-def pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-
-
-@pytest.fixture(scope="module")
-def limits():
-    return spec.load(LIMITS)
 
 
 @pytest.fixture(scope="module")

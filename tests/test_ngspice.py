@@ -16,12 +16,6 @@ KITS = ("sky130", "sg13g2")
 CORNERS = ("tt", "ss", "ff")
 
 
-@pytest.fixture(autouse=True)
-def pdk_root(monkeypatch):
-    # the fixtures were written with the kits under /opt/pdk
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-
-
 def limits(kit):
     return spec.load(os.path.join(ROOT, "signoff", f"clkout_{kit}.limits.toml"))
 

@@ -2,31 +2,18 @@
 # test_prediction_check.py  comparisons of the model check study
 # ==========================================================================
 
-import importlib.util
 import os
 
 import pytest
+import studyload
 
 from saaslewpadsizer import netlist, spec
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "studies", "prediction_check", "run.py")
 CASES = os.path.join(ROOT, "tests", "cases", "prediction_check")
 
 
-@pytest.fixture(autouse=True)
-def pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-
-
-def load_study():
-    found = importlib.util.spec_from_file_location("prediction_check", SCRIPT)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = studyload.load("prediction_check")
 
 EDGES = {"rise_ns": 2.56091, "fall_ns": 2.375951, "tplh_ns": 3.265272, "tphl_ns": 3.227424}
 

@@ -30,11 +30,6 @@ make_refdroop = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(make_refdroop)
 
 
-@pytest.fixture(autouse=True)
-def pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-
-
 # ==========================================================================
 # Stand-ins and runs
 # ==========================================================================

@@ -2,34 +2,21 @@
 # test_segment_saturation.py  dI/dt measuring of the segment count study
 # ==========================================================================
 
-import importlib.util
 import os
 
 import numpy as np
 import pytest
+import studyload
 
 from saaslewpadsizer import netlist, ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "studies", "segment_saturation", "run.py")
 
 NS = 1e-9
 WINDOWS = [(1 * NS, 9 * NS), (10 * NS, 18 * NS)]
 
 
-def load_study():
-    found = importlib.util.spec_from_file_location("segment_saturation", SCRIPT)
-    module = importlib.util.module_from_spec(found)
-    found.loader.exec_module(module)
-    return module
-
-
-study = load_study()
-
-
-@pytest.fixture(autouse=True)
-def pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+study = studyload.load("segment_saturation")
 
 
 # --------------------------------------------------------------------------
