@@ -260,8 +260,11 @@ the following table in the same form.
      - None yet. The search stands as ``benches/refdroop.sp`` and the row
        stays in ``signoff/pending``. The limit file is locked, so the bench
        naming has to follow it once a bank of that size fits the budget.
-     - ``tests/test_refdroop.py``. Run outside sign-off on the schematic
-       cells: 52, 109 and 32 units at tt, ss and ff.
+     - ``tests/test_refdroop.py``. ``signoff sim signoff/clkout_sky130.toml
+       refdroop --corner C --schematic`` in a scratch copy of the project
+       with a ``[[bench]]`` for ``benches/refdroop.sp`` added (not committed)
+       gave 52, 109 and 32 units at tt, ss and ff, with refpad's resonance at
+       112.5, 76.9 and 143.3 MHz, so below fband at ss.
    * - PF-2
      - ngspice drops an element line that it cannot read with a warning and
        simulates without it. A clkout with such a line gave 497 MHz in the

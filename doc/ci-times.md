@@ -24,7 +24,7 @@ The spec benches are over their line. The bench times are listed in the followin
 | dc | 5 | 23 | 5 |
 | pdn | 5 | 64 | 13 |
 
-The didt bench takes 79 % of the spec time, because each run simulates both extracted drivers (about 9,200 wiring resistors) on steps of at most 20 ps. The whole CI used about 85 core-minutes, so a 2-core machine is expected to take about 45 minutes, inside the 60-minute limit but with little room for the SG13G2 configuration. One equal-droop search on the schematic cells took 125 to 137 s of CPU time a corner (11 transients and one AC run), measured outside sign-off by the run of `benches/refdroop.sp` reported in PF-1.
+The didt bench takes 79 % of the spec time, because each run simulates both extracted drivers (about 9,200 wiring resistors) on steps of at most 20 ps. The whole CI used about 85 core-minutes, so a 2-core machine is expected to take about 45 minutes, inside the 60-minute limit but with little room for the SG13G2 configuration. One equal-droop search on the schematic cells took 125 to 137 s of CPU time a corner (11 transients and one AC run), measured by runs of `benches/refdroop.sp` through the project's runner (`saaslewpadsizer.ngspice.run`) with the tt, ss and ff headers, on a machine loaded to about 9.5 of its 8 cores.
 
 ## 2 Step sizes
 
