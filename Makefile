@@ -8,9 +8,9 @@ KIT    ?= sky130
 SOURCES = $(wildcard saaslewpadsizer/*.py)
 LAYOUT  = $(wildcard saaslewpadsizer/layout/*.py)
 
-.PHONY: all setup netlists layouts guardring test signoff clean
+.PHONY: all setup netlists layouts decks guardring test signoff clean
 
-all: netlists layouts
+all: netlists layouts decks
 
 # --------------------------------------------------------------------------
 # Environment
@@ -51,6 +51,14 @@ build/%/gds/decapunit.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 build/%/gds/clkout.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 	$(PYTHON) -m saaslewpadsizer layout $< --cell clkout --out $@
 
+# the equal-droop decks, from the sizing's bank record
+benches/refdroop.sp: designs/sky130/sizing.json benches/make_refdroop.py
+	$(PYTHON) benches/make_refdroop.py
+
+benches/clkdroop.sp: benches/refdroop.sp
+
+decks: benches/refdroop.sp benches/clkdroop.sp
+
 netlists: designs/$(KIT)/slewpad.spice designs/$(KIT)/refpad.spice designs/$(KIT)/decapunit.spice \
           designs/$(KIT)/clkout.spice
 
@@ -61,9 +69,12 @@ layouts: build/$(KIT)/gds/slewpad.gds build/$(KIT)/gds/refpad.gds build/$(KIT)/g
 # Own rule script on every built cell of the kit
 # --------------------------------------------------------------------------
 
+# decapunit is MIM alone, with no transistor to ring
+GUARDED = slewpad refpad clkout
+
 guardring: layouts
-	status=0; for gds in build/$(KIT)/gds/*.gds; do \
-	    $(PYTHON) rules/guardring.py $$gds || status=1; done; exit $$status
+	status=0; for cell in $(GUARDED); do \
+	    $(PYTHON) rules/guardring.py build/$(KIT)/gds/$$cell.gds || status=1; done; exit $$status
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

@@ -102,17 +102,19 @@ overrun its budget, and low where only a report would be wrong.
        not hold, and ``ref_decap_units`` accepts it.
      - high
      - The bench checks its bracket and prints no figure when it fails.
-     - ``tests/test_refdroop.py::test_bracket_without_bank`` and
-       ``test_bracket_past_whole_bank``. The row stays in ``signoff/pending``
-       (see section 2).
+     - ``tests/test_refdroop.py::test_bracket_without_bank``,
+       ``test_bracket_past_whole_bank`` and ``test_bench_without_count``, and
+       the row ``ref_decap_units`` of ``signoff run
+       signoff/clkout_sky130.toml``, which fails on a missing figure.
    * - DR-10
      - With 0.5 pF units the equal-droop search costs 35 to 60 core-minutes a
        kit.
      - medium
      - Units of 2 to 5 pF and a binary-weighted bank stepped by alterparam.
-     - ``benches/refdroop.sp`` with 3.6 pF units (``doc/decap-sky130.md``),
-       11 transients a corner, about 130 s of CPU time a corner on the
-       schematic cells.
+       The unit is MIM alone (PF-5), and the search runs apart from clkout.
+     - ``benches/refdroop.sp`` with 2.1 to 2.6 pF units
+       (``doc/decap-sky130.md``), 12 counts of two single-edge transients a
+       corner on the extracted refpad. The times are in ``doc/ci-times.md``.
    * - DR-11
      - CI cannot end within 60 minutes on 2 cores.
      - medium
@@ -178,8 +180,13 @@ overrun its budget, and low where only a report would be wrong.
      - high
      - A binary-weighted bank sized by the charge rule on refpad's edge
        charge, rounded up to a power of two.
-     - ``benches/make_refdroop.py``: 44.1 pC over 41.6 mV gives 310 units,
-       a bank of 512. ``tests/test_refdroop.py::test_count_at_each_end_of_the_bank``.
+     - ``saaslewpadsizer/refbank.py`` records the bank in ``sizing.json``
+       (``refdroop_bank``), and ``benches/make_refdroop.py`` writes it. For
+       the hand sizing with 2.1 pF units, 44.2 pC at ff over 39.4 mV at ss
+       gives 544 units, a bank of 1024.
+       ``tests/test_refbank.py`` (the rule just past each power of two, the
+       charge against (cload + csig)·VDD) and
+       ``tests/test_refdroop.py::test_count_at_each_end_of_the_bank``.
    * - LR-6
      - The charge rule predicts droop for decap_removed that the package
        network does not show.
@@ -216,10 +223,14 @@ overrun its budget, and low where only a report would be wrong.
    * - LR-9
      - The equal-droop search overruns the bench and fault budgets.
      - medium
-     - refdroop is its own bench, never run by a fault, bounded by two runs
-       plus one a bank bit a corner, with its own budget line.
-     - ``benches/refdroop.sp`` prints its run count (11 a corner). It is not
-       run by sign-off yet (section 2).
+     - The search is bounded by two counts plus one a bank bit a corner, each
+       count simulated on two single-edge transients. The locked row reads
+       ``droop.ref_decap_units``, so the search runs inside the droop bench
+       (PF-1), as a deck apart from clkout's. A fault that must fail
+       droop_pct would re-run it; none is built.
+     - ``benches/refdroop.sp`` prints its count of runs and transients (12
+       and 24 a corner with the bank of 1024).
+       ``tests/test_refdroop.py::test_bench_on_stand_ins``.
    * - LR-10
      - The reference rule asks for a stage below the least device width.
      - medium
@@ -254,17 +265,18 @@ the following table in the same form.
    * - PF-1
      - The locked row ``ref_decap_units`` reads ``droop.ref_decap_units``,
        while the plan keeps the equal-droop search in its own bench
-       (LR-9). Inside the droop bench, every extracted decapunit of the
-       512-unit bank would carry about 1,170 wiring resistors.
+       (LR-9).
      - medium
-     - None yet. The search stands as ``benches/refdroop.sp`` and the row
-       stays in ``signoff/pending``. The limit file is locked, so the bench
-       naming has to follow it once a bank of that size fits the budget.
-     - ``tests/test_refdroop.py``. ``signoff sim signoff/clkout_sky130.toml
-       refdroop --corner C --schematic`` in a scratch copy of the project
-       with a ``[[bench]]`` for ``benches/refdroop.sp`` added (not committed)
-       gave 52, 109 and 32 units at tt, ss and ff, with refpad's resonance at
-       112.5, 76.9 and 143.3 MHz, so below fband at ss.
+     - The droop bench is a command of sign-off, ``benches/droop.py``, with
+       clkout, refpad and decapunit as its cells. It runs three decks, each
+       its own ngspice run: ``droop.sp`` (droop_pct on the clock),
+       ``clkdroop.sp`` (clkout's settled single edges) and ``refdroop.sp``
+       (refpad with its bank, against clkout's figure). No transient of the
+       search holds clkout.
+     - ``tests/test_refdroop.py::test_bench_on_stand_ins``,
+       ``test_bench_command`` and ``test_bench_command_with_a_failed_run``,
+       and the rows ``droop_pct`` and ``ref_decap_units`` of ``signoff run
+       signoff/clkout_sky130.toml``.
    * - PF-2
      - ngspice drops an element line that it cannot read with a warning and
        simulates without it. A clkout with such a line gave 497 MHz in the
@@ -291,3 +303,15 @@ the following table in the same form.
      - None. The specification's step is 5 ps, and the 1 ps ratio is still
        five times under the limit.
      - ``studies/prediction_check/report.md``.
+   * - PF-5
+     - The stacked MOS and MIM unit made the extracted bank too heavy: each
+       unit held 21 transistors and, with "rc", about 1,170 wiring resistors,
+       and the first transient of a 511-unit bank with "c" extraction had not
+       ended after 5 minutes on one core.
+     - medium
+     - The unit is one 34 µm × 34 µm cap_mim_m3_1, extracted with "c" as
+       architecture section 6 allows for a unit without MOS. It gives about
+       44 % less capacitance per µm² (``doc/decap-sky130.md``).
+     - The ``drc``, ``lvs`` and ``pex`` checks of decapunit and clkout in
+       ``signoff run signoff/clkout_sky130.toml``, and
+       ``tests/test_netlist.py::test_committed_decapunit_is_mim_alone``.

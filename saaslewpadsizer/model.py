@@ -500,7 +500,8 @@ class Curve:
 class Side:
     """One side of the output stage. Its last predriver stage and pull devices
     share one input, which crosses vdd/2 at start_s after the input edge and
-    moves across vdd in ramp_s."""
+    moves across vdd in ramp_s. segment_um and gate_f may give one value a
+    segment, and bypassed names the ladder resistors (1 to N) that are wires."""
     segments: int
     segment_um: float
     gate_f: float
@@ -510,6 +511,62 @@ class Side:
     pull_um: float
     start_s: float
     ramp_s: float
+    bypassed: tuple = ()
+
+
+def each_segment(value, segments, what):
+    """One positive value a segment, from one value for all or a list of N."""
+    if isinstance(value, (list, tuple)):
+        if len(value) != segments:
+            raise ModelError(f"{what} must hold {segments} values, not {len(value)}")
+        return [_positive(item, f"{what} of segment {index}") for index, item in enumerate(value, start=1)]
+    return [_positive(value, what)] * segments
+
+
+def bypassed_resistors(bypassed, segments, what):
+    if not isinstance(bypassed, (list, tuple)):
+        raise ModelError(f"{what} bypassed must be a list of resistor numbers, not {bypassed!r}")
+    for index in bypassed:
+        if isinstance(index, bool) or not isinstance(index, int) or not 1 <= index <= segments:
+            raise ModelError(f"{what} bypassed resistor {index!r} is not one of 1 to {segments}")
+    if len(set(bypassed)) != len(bypassed):
+        raise ModelError(f"{what} bypassed resistors {list(bypassed)} repeat")
+    return tuple(bypassed)
+
+
+def segment_sizing(sizing, kind, segments, width_um):
+    """Per-segment widths and bypassed ladder resistors of one side, for a faulted copy
+    of a sizing. pfet_segment.widths_um (nfet_segment) gives one width a segment of
+    slewpad alone, and p_ladder.bypassed (n_ladder) the resistors replaced by a wire.
+    Without them the side is the sizing's own, one width for all and no bypass."""
+    side = "pfet_segment" if kind == "p" else "nfet_segment"
+    widths = lookup(sizing, side).get("widths_um")
+    bypassed = lookup(sizing, f"{kind}_ladder").get("bypassed", ())
+    try:
+        if widths is None:
+            widths = width_um
+        elif isinstance(widths, (list, tuple)):
+            widths = tuple(each_segment(widths, segments, f"{side}.widths_um"))
+        else:
+            raise ModelError(f"{side}.widths_um must be a list of {segments} widths, not {widths!r}")
+        bypassed = bypassed_resistors(bypassed, segments, f"{kind}_ladder")
+    except ModelError as error:
+        raise SizingError(f"sizing {error}") from None
+    return widths, bypassed
+
+
+def ladder_nodes(widths_um, gate_f, bypassed):
+    """Gate nodes of a ladder in order, each [width, capacitance, behind a resistor].
+    Segments joined by a bypassed resistor share one node, and a bypassed first
+    resistor puts the first node on the predriver's output."""
+    found = []
+    for index, (width, capacitance) in enumerate(zip(widths_um, gate_f), start=1):
+        if index in bypassed and found:
+            found[-1][0] += width
+            found[-1][1] += capacitance
+        else:
+            found.append([width, capacitance, index not in bypassed])
+    return found
 
 
 def output_curve(data, width_um, vdd):
@@ -599,18 +656,28 @@ def pad_edge(kind, corner, curves, sides):
     network = {name: _param(corner, name) for name in NETWORK}
     if set(sides) != {"p", "n"} or set(curves) != {"p", "n"}:
         raise ModelError("edge needs a p and an n side and curve")
+    widths, caps = {}, {}
     for side, found in sides.items():
         _count(found.segments, f"{side} segments")
-        for name in ("segment_um", "gate_f", "rg_ohm", "driver_p_um", "driver_n_um", "pull_um", "start_s", "ramp_s"):
+        for name in ("rg_ohm", "driver_p_um", "driver_n_um", "pull_um", "start_s", "ramp_s"):
             _positive(getattr(found, name), f"{side} side {name}")
+        widths[side] = each_segment(found.segment_um, found.segments, f"{side} side segment_um")
+        caps[side] = each_segment(found.gate_f, found.segments, f"{side} side gate_f")
+        bypassed_resistors(found.bypassed, found.segments, f"{side} side")
 
-    # unknowns: network nodes, each side's driver node and gates, then the currents of lvdd, lvss and lsig
+    # unknowns: network nodes, each side's driver node and gates, then the currents of lvdd, lvss and lsig.
+    # A bypassed resistor's gate shares the node before it.
     nodes = {name: index for index, name in enumerate(NODES)}
     drivers, gates, count = {}, {}, len(NODES)
     for side in ("p", "n"):
-        drivers[side] = count
-        gates[side] = list(range(count + 1, count + 1 + sides[side].segments))
-        count += 1 + sides[side].segments
+        drivers[side] = node = count
+        count += 1
+        gates[side] = []
+        for index in range(1, sides[side].segments + 1):
+            if index not in sides[side].bypassed:
+                node = count
+                count += 1
+            gates[side].append(node)
     size = count + 3
     linear = numpy.zeros((size, size))
     storage = numpy.zeros((size, size))
@@ -645,9 +712,10 @@ def pad_edge(kind, corner, curves, sides):
     rails = {"p": nodes["vdd_die"], "n": nodes["vss_die"]}
     for side in ("p", "n"):
         previous = drivers[side]
-        for gate in gates[side]:
-            stamp(linear, previous, gate, 1 / sides[side].rg_ohm)
-            stamp(storage, gate, rails[side], sides[side].gate_f)
+        for gate, capacitance in zip(gates[side], caps[side]):
+            if gate != previous:
+                stamp(linear, previous, gate, 1 / sides[side].rg_ohm)
+            stamp(storage, gate, rails[side], capacitance)
             previous = gate
 
     # devices of each kind: high node, low node, gate and width. The inputs of the
@@ -656,12 +724,12 @@ def pad_edge(kind, corner, curves, sides):
     rows = {"p": [], "n": []}
     for side in ("p", "n"):
         found = sides[side]
-        for gate in gates[side]:
+        for gate, width in zip(gates[side], widths[side]):
             if side == "p":
-                rows["p"] += [(rails["p"], nodes["pad"], gate, found.segment_um),
+                rows["p"] += [(rails["p"], nodes["pad"], gate, width),
                               (rails["p"], gate, inputs["p"], found.pull_um)]
             else:
-                rows["n"] += [(nodes["pad"], rails["n"], gate, found.segment_um),
+                rows["n"] += [(nodes["pad"], rails["n"], gate, width),
                               (gate, rails["n"], inputs["n"], found.pull_um)]
         rows["p"].append((rails["p"], drivers[side], inputs[side], found.driver_p_um))
         rows["n"].append((drivers[side], rails["n"], inputs[side], found.driver_n_um))
@@ -818,14 +886,34 @@ def first_gate_didt(currents, vdd, width_um, rg_ohm, cf_f, segments):
     return max(slopes) * _positive(width_um, "segment width")
 
 
+def ladder_didt(sizing, kind, currents, vdd, transconductance_a_per_v, drive, rg_ohm, nodes):
+    """Largest turn-on slope of a ladder's segments, in A/s, over its nodes up to the
+    first behind a resistor, which takes first_gate_didt with the nodes after it as
+    its ladder. A node on the predriver's output (its resistor bypassed) is driven
+    as refpad's gate is, by the last stage's pulling device. transconductance and
+    drive are per um, drive of each device kind."""
+    stage = DRIVERS[kind][0]
+    pulling = "n" if kind == "p" else "p"
+    terms = []
+    for place, (width, capacitance, behind) in enumerate(nodes):
+        if behind:
+            terms.append(first_gate_didt(currents, vdd, width, rg_ohm, capacitance, len(nodes) - place))
+            break
+        driver_um = _sizing(sizing, "predriver", stage, f"{pulling}_um", least=1e-3)
+        terms.append(driven_didt(transconductance_a_per_v * width, drive[pulling] * driver_um, capacitance))
+    if not terms:
+        raise ModelError(f"{kind} ladder has no gate node")
+    return max(terms)
+
+
 # ==========================================================================
 # Prediction
 # ==========================================================================
 
 def predict(sizing, spec, corner, runner, fit=None):
-    """Edge figures of a slewpad at one corner, from its sizing, and the peak |dI/dt|
-    at the VDD and VSS ports of slewpad and of its refpad over a rising and a
-    falling edge, with their ratios."""
+    """Edge figures of a slewpad at one corner, from its sizing, its DC levels under
+    iload, and the peak |dI/dt| at the VDD and VSS ports of slewpad and of its
+    refpad over a rising and a falling edge, with their ratios."""
     corner = _corner(spec, corner)
     if not isinstance(sizing, dict):
         raise SizingError(f"sizing must be a table, not {type(sizing).__name__}")
@@ -844,6 +932,7 @@ def predict(sizing, spec, corner, runner, fit=None):
     resistor_um = [_sizing(sizing, f"{kind}_ladder", "resistor_um", least=1e-3) for kind in ("p", "n")]
     width_um = _sizing(sizing, "p_ladder", "width_um", least=1e-3)
     added_c = {kind: _sizing(sizing, f"{kind}_ladder", "cf_fF", least=0) * 1e-15 for kind in ("p", "n")}
+    shapes = {kind: segment_sizing(sizing, kind, segments, widths[kind]) for kind in ("p", "n")}
 
     # one batch of small runs a corner, cached
     jobs = [(kind, device_deck(spec, corner, kind, widths[kind] * segments, length), DEVICE_FIGURES)
@@ -859,15 +948,17 @@ def predict(sizing, spec, corner, runner, fit=None):
 
     # both sides of the output stage, each switched by its own predriver input
     gate_c = {kind: widths[kind] * device_data[kind]["cg_f_per_um"] + added_c[kind] for kind in ("p", "n")}
+    segment_c = {kind: tuple(width * device_data[kind]["cg_f_per_um"] + added_c[kind] for width in shapes[kind][0])
+                 if isinstance(shapes[kind][0], tuple) else gate_c[kind] for kind in ("p", "n")}
     figures = {}
     for kind, path, edge, delay in (("p", RISE_PATH, "rise", "tplh"), ("n", FALL_PATH, "fall", "tphl")):
         sides = {}
         for side, (last, before, pull) in DRIVERS.items():
             start, ramp = stage_timing(sizing, path, before, segments, device_data, runs["chain"], total_um, corner.vdd)
-            sides[side] = Side(segments, widths[side], gate_c[side], rg[side],
+            sides[side] = Side(segments, shapes[side][0], segment_c[side], rg[side],
                                _sizing(sizing, "predriver", last, "p_um", least=1e-3),
                                _sizing(sizing, "predriver", last, "n_um", least=1e-3),
-                               _sizing(sizing, pull, least=1e-3), start, ramp)
+                               _sizing(sizing, pull, least=1e-3), start, ramp, shapes[side][1])
         times = pad_edge(kind, corner, curves, sides)
 
         # stagger of the fitted ladder, from the first gate as if alone to the last
@@ -886,11 +977,21 @@ def predict(sizing, spec, corner, runner, fit=None):
             f"rg_{kind}_ohm": rg[kind],
             f"cf_{kind}_ff": gate_c[kind] * 1e15,
         })
-    figures.update(predict_didt(sizing, spec, corner, segments, widths, device_data, rg, gate_c))
+
+    # DC levels under iload, eq. 2 with the pins in series, the gates at full drive
+    for kind, name, pin in (("p", "voh_drop_v", "rvdd"), ("n", "vol_v", "rvss")):
+        built_um = sum(each_segment(shapes[kind][0], segments, f"{kind} segment widths"))
+        resistance = scaled_resistance(device_data[kind]["rp_ohm"], total_um[kind], built_um)
+        figures[name] = _param(corner, "iload") * (_param(corner, pin) + resistance + _param(corner, "rsig"))
+
+    ladders = {kind: ladder_nodes(each_segment(shapes[kind][0], segments, f"{kind} segment widths"),
+                                  each_segment(segment_c[kind], segments, f"{kind} gate capacitances"),
+                                  shapes[kind][1]) for kind in ("p", "n")}
+    figures.update(predict_didt(sizing, spec, corner, segments, widths, device_data, rg, gate_c, ladders))
     return figures
 
 
-def predict_didt(sizing, spec, corner, segments, widths, device_data, rg, gate_c):
+def predict_didt(sizing, spec, corner, segments, widths, device_data, rg, gate_c, ladders=None):
     """Peak |dI/dt| in mA/ns. At slewpad's ports it is the largest of the turn-off
     events of both input edges, whose current flows from VDD to VSS through the
     last predriver stage, and the first segment's turn-on at its own rail. At
@@ -914,8 +1015,9 @@ def predict_didt(sizing, spec, corner, segments, widths, device_data, rg, gate_c
         found[f"turnoff_{edge}_didt_ma_per_ns"] = driven_didt(gm[turning] * turning_um, drive[pulling] * driver_um,
                                                               load) * 1e-6
     for kind in ("p", "n"):
-        found[f"segment_{kind}_didt_ma_per_ns"] = first_gate_didt(tables[kind], corner.vdd, widths[kind], rg[kind],
-                                                                  gate_c[kind], segments) * 1e-6
+        nodes = (ladders or {}).get(kind) or ladder_nodes([widths[kind]] * segments, [gate_c[kind]] * segments, ())
+        found[f"segment_{kind}_didt_ma_per_ns"] = ladder_didt(sizing, kind, tables[kind], corner.vdd, gm[kind], drive,
+                                                              rg[kind], nodes) * 1e-6
     turnoff = max(found["turnoff_rise_didt_ma_per_ns"], found["turnoff_fall_didt_ma_per_ns"])
     found["vdd_didt_ma_per_ns"] = max(turnoff, found["segment_p_didt_ma_per_ns"])
     found["vss_didt_ma_per_ns"] = max(turnoff, found["segment_n_didt_ma_per_ns"])

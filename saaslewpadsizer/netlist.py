@@ -19,7 +19,7 @@ FEEDBACK    = {"p_um": 2.0, "n_um": 1.0}  # inverters sensing the output gates
 # decoupling
 MOS_KEYS    = ("mos_w_um", "mos_l_um", "mos_fingers")
 MIM_KEYS    = ("mim_w_um", "mim_l_um")
-MIM         = {"sky130": {"device": "sky130_fd_pr__cap_mim_m3_1", "least_um": 2.0, "most_um": 30.0}}
+MIM         = {"sky130": {"device": "sky130_fd_pr__cap_mim_m3_1", "least_um": 2.0, "most_um": 50.0}}
 UNITS_LEAST = 1
 UNITS_MOST  = 64
 

@@ -238,3 +238,24 @@ def load(path):
     _unique([corner.name for corner in corners], "corner", path)
     _unique([row.name for row in rows], "row", path)
     return Spec(kit, corners, rows, goals, path)
+
+
+def with_project_corners(spec, config_path):
+    """The specification with the [[corner]] tables of the project's configuration added, as sign-off adds them."""
+    config_path = str(config_path)
+    try:
+        with open(config_path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"{config_path}: no such configuration") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{config_path}: not TOML ({error})") from None
+
+    try:
+        added = tuple(_corner(entry, spec.kit, f"corner #{index + 1}")
+                      for index, entry in enumerate(_list(data, "corner", "top level")))
+    except SpecError as error:
+        raise SpecError(f"{config_path}: {error}") from None
+    corners = spec.corners + added
+    _unique([corner.name for corner in corners], "corner", f"{spec.path} with {config_path}")
+    return Spec(spec.kit, corners, spec.rows, spec.goals, spec.path)

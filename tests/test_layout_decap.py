@@ -34,6 +34,10 @@ def load(path=SIZING):
         return json.load(handle)
 
 
+# the MOS and MIM unit of the first sizing, for the tests of the MOS part
+STACKED = {"mos_w_um": 12.0, "mos_l_um": 2.5, "mos_fingers": 20, "mim_w_um": 30.0, "mim_l_um": 30.0}
+
+
 def with_unit(unit=None, units=None):
     sizing = load()
     if unit is not None:
@@ -116,11 +120,18 @@ def test_unit_supplies_sit_on_their_plates(built):
     assert labels["VSS"] == [70]
 
 
-@pytest.mark.parametrize("cell", ["decapunit", "clkout"])
-def test_guard_ring_script_passes(built, cell):
-    result = subprocess.run([sys.executable, RULE, built(cell).path], capture_output=True, text=True, cwd=ROOT)
+def test_guard_ring_script_passes(built):
+    result = subprocess.run([sys.executable, RULE, built("clkout").path], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert f"{cell} passes" in result.stdout
+    assert "clkout passes" in result.stdout
+
+
+def test_guard_ring_script_finds_no_transistor_in_a_mim_unit(built):
+    # the committed unit is MIM alone, so the rule has nothing to hold and says so
+    assert "mos_fingers" not in load()["decapunit"]
+    result = subprocess.run([sys.executable, RULE, built("decapunit").path], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1
+    assert "no transistor in cell decapunit" in result.stdout
 
 
 def test_clkout_holds_one_capm_a_unit(built):
@@ -145,7 +156,7 @@ def test_clkout_holds_slewpad_and_unit_devices(built):
 def test_unit_gates_follow_sizing(built):
     unit = load()["decapunit"]
     gates = built("decapunit").gates()
-    assert gates.count() == unit["mos_fingers"]
+    assert gates.count() == unit.get("mos_fingers", 0)
     for gate in gates.each():
         box = gate.bbox()
         assert (box.width(), box.height()) == (round(unit["mos_l_um"] * 1000), round(unit["mos_w_um"] * 1000))
@@ -259,7 +270,7 @@ def test_array_rows_of_least_area(unit, rows):
 
 
 def test_latch_up_limits_row_width():
-    unit = load()["decapunit"]
+    unit = STACKED
     widest = max(rows_of(unit)) * (round(unit["mos_l_um"] * 1000) + sky130.COLUMN) + sky130.COLUMN
     assert widest <= 2 * (decapunit.LATCH - sky130.RING_SPACE)
 
@@ -280,12 +291,12 @@ def test_mim_alone_and_mos_alone_build(tmp_path):
 @pytest.mark.parametrize("key, good, bad", [
     ("mos_l_um", 0.5, 0.495),
     ("mos_w_um", 0.42, 0.415),
-    ("mim_w_um", 30, 30.01),
+    ("mim_w_um", 50, 50.01),
     ("mim_l_um", 2, 1.99),
     ("mos_l_um", 27.86, 27.865),
 ])
 def test_just_past_each_limit_fails(tmp_path, key, good, bad):
-    unit = dict(load()["decapunit"])
+    unit = dict(STACKED)
     unit[key] = good
     assert area_um2(with_unit(unit), "decapunit") > 0
     unit[key] = bad
@@ -309,7 +320,7 @@ def test_unit_count_limit():
 ])
 @pytest.mark.parametrize("cell", ["decapunit", "clkout"])
 def test_garbled_unit_fails(tmp_path, change, message, cell):
-    unit = copy.deepcopy(load()["decapunit"])
+    unit = copy.deepcopy(STACKED)
     change(unit)
     sizing = with_unit(unit)
     with pytest.raises(SizingError, match=message):

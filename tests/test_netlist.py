@@ -292,8 +292,24 @@ def test_committed_clkout_is_current():
     assert committed == "\n".join(netlist.clkout_lines(sizing()))
 
 
-def test_decapunit_is_mos_under_mim():
+# the MOS and MIM unit of the first sizing, for the tests of the MOS part
+STACKED = {"mos_w_um": 12.0, "mos_l_um": 2.5, "mos_fingers": 20, "mim_w_um": 30.0, "mim_l_um": 30.0}
+
+
+def stacked():
+    data = sizing()
+    data["decapunit"] = dict(STACKED)
+    return data
+
+
+def test_committed_decapunit_is_mim_alone():
     lines = netlist.decapunit_lines(sizing())
+    body = lines[lines.index(".subckt decapunit VDD VSS") + 1:lines.index(".ends")]
+    assert body == ["Xmim VDD VSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34"]
+
+
+def test_decapunit_is_mos_under_mim():
+    lines = netlist.decapunit_lines(stacked())
     assert ".subckt decapunit VDD VSS" in lines
     body = lines[lines.index(".subckt decapunit VDD VSS") + 1:lines.index(".ends")]
     assert body == [
@@ -307,14 +323,14 @@ def test_decapunit_is_mos_under_mim():
     (netlist.MIM_KEYS, "Xmim "),
 ])
 def test_decapunit_may_have_one_part(keys, device):
-    data = sizing()
+    data = stacked()
     data["decapunit"] = {key: value for key, value in data["decapunit"].items() if key in keys}
     lines = netlist.decapunit_lines(data)
     assert [line[:5] for line in lines if line.startswith("X")] == [device]
 
 
 def decap_case(key, value):
-    data = sizing()
+    data = stacked()
     if value is None:
         del data["decapunit"][key]
     else:
@@ -323,14 +339,14 @@ def decap_case(key, value):
 
 
 @pytest.mark.parametrize("key, value", [
-    ("mos_w_um", 0.42), ("mim_w_um", 2.0), ("mim_l_um", 30.0), ("mos_fingers", 1),
+    ("mos_w_um", 0.42), ("mim_w_um", 2.0), ("mim_l_um", 50.0), ("mos_fingers", 1),
 ])
 def test_decapunit_takes_its_limits(key, value):
     netlist.decapunit_lines(decap_case(key, value))
 
 
 @pytest.mark.parametrize("key, value", [
-    ("mos_w_um", 0.41), ("mim_w_um", 1.99), ("mim_l_um", 30.01), ("mos_fingers", 2.5),
+    ("mos_w_um", 0.41), ("mim_w_um", 1.99), ("mim_l_um", 50.01), ("mos_fingers", 2.5),
     ("mos_fingers", 0), ("mos_l_um", "2.5"), ("mim_w_um", True), ("mos_l_um", None), ("mim_l_um", None),
 ])
 def test_decapunit_refuses_garbled_part(key, value):

@@ -6,7 +6,8 @@ import importlib.util
 import math
 import os
 import re
-import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -28,6 +29,10 @@ BANK   = 16        # units, groups of 1, 2, 4 and 8
 loader = importlib.util.spec_from_file_location("make_refdroop", os.path.join(BENCHES, "make_refdroop.py"))
 make_refdroop = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(make_refdroop)
+
+loader = importlib.util.spec_from_file_location("droop_bench", os.path.join(BENCHES, "droop.py"))
+droop_bench = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(droop_bench)
 
 
 # ==========================================================================
@@ -54,15 +59,33 @@ def deck(units=BANK):
     return make_refdroop.deck(units, "bank of the stand-in cells")
 
 
-def simulate(folder, cells, text=None, corner="tt"):
+def files(folder, cells, corner="tt"):
+    """Header and cells of a corner as sign-off hands them to the droop bench."""
     limits = spec.load(LIMITS)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(os.path.join(BENCHES, "package.spice"), folder)
-    body = text if text is not None else deck()
-    whole = (f"* refdroop on stand-ins\n{ngspice.header(limits, corner)}"
-             f"{ngspice.parameters(limits.corner(corner))}{cells}{body}")
+    header = folder / "header.spice"
+    header.write_text(ngspice.header(limits, corner) + ngspice.parameters(limits.corner(corner)))
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells)
+    return header, netlist
+
+
+def simulate(folder, cells, text=None, corner="tt", target=None):
+    """The refdroop deck alone against a given clkout droop in mV."""
+    header, netlist = files(folder, cells, corner)
+    extra = "" if target is None else f".param clkout_droop_mv={target:.6g}\n"
+    body = (text if text is not None else deck()).split("\n", 1)[1]
+    body = body.replace(".include package.spice", f".include {os.path.join(BENCHES, 'package.spice')}")
+    whole = f"* refdroop on stand-ins\n.include {header}\n.include {netlist}\n{extra}{body}"
     ngspice.run(whole, folder, ["refdroop_runs"], kit="sky130")
     return (folder / "run.log").read_text()
+
+
+def clkout_droop(folder, cells, corner="tt"):
+    """clkout's settled-edge droop in mV from the committed clkdroop.sp."""
+    header, netlist = files(folder, cells, corner)
+    text = droop_bench.deck_text("clkdroop", header, netlist)
+    return ngspice.run(text, folder, ["clkout_droop_mv"], kit="sky130")["clkout_droop_mv"]
 
 
 def figure(log, name):
@@ -78,16 +101,21 @@ def runs(log):
 
 
 def search(tmp_path, clkout, refpad, text=None):
-    return simulate(tmp_path / "search", unit() + cell("clkout", **clkout) + cell("refpad", **refpad), text)
+    cells = unit() + cell("clkout", **clkout) + cell("refpad", **refpad)
+    target = clkout_droop(tmp_path / "clkdroop", cells)
+    return simulate(tmp_path / "search", cells, text, target=target)
 
 
 # ==========================================================================
 # Generated deck
 # ==========================================================================
 
-def test_committed_deck_is_generated():
+def test_committed_decks_are_generated():
+    search_deck, clk_deck = make_refdroop.committed()
     with open(os.path.join(BENCHES, "refdroop.sp")) as handle:
-        assert handle.read() == make_refdroop.deck()
+        assert handle.read() == search_deck
+    with open(os.path.join(BENCHES, "clkdroop.sp")) as handle:
+        assert handle.read() == clk_deck
 
 
 @pytest.mark.parametrize("units", (2, 16, 512))
@@ -103,10 +131,10 @@ def test_bank_groups(units):
     assert not re.search(r"(?im)^x.*\bm\s*=", text)
 
 
-@pytest.mark.parametrize("units", (0, 1, 12, 513))
+@pytest.mark.parametrize("units", (0, 1, 12, 513, 16.0, True, "16"))
 def test_generator_refuses_other_sizes(units):
     with pytest.raises(ValueError, match="power of two"):
-        make_refdroop.deck(units)
+        make_refdroop.deck(units, "a source")
 
 
 # ==========================================================================
@@ -175,21 +203,29 @@ def test_bank_equals_direct_units(tmp_path):
     log = search(tmp_path, {"units": 4.5}, {})
     searched = dict((count, droop) for _, count, droop, _ in runs(log))[5]
 
-    # five units wired straight to refpad's rails, one run
+    # five units wired straight to refpad's rails, one run an edge
     text = "\n".join(line for line in deck().split("\n") if not re.match(r"(rbank|xbank)", line))
     head, control = text.split(".control")
     head += "".join(f"xdirect{index} vdd_ref vss_ref decapunit\n" for index in range(1, 6))
     control = """.control
 set num_threads=1
+let rise_mv = 0
+alterparam rising = 1
+reset
 run
-let rail = v(vdd_ref) - v(vss_ref)
-let direct_mv = 1000*(supply - vecmin(rail))
+let rise_mv = 1000*(supply - vecmin(v(vdd_ref) - v(vss_ref)))
+destroy all
+alterparam rising = 0
+reset
+run
+let fall_mv = 1000*(supply - vecmin(v(vdd_ref) - v(vss_ref)))
+let direct_mv = rise_mv*(rise_mv ge fall_mv) + fall_mv*(fall_mv gt rise_mv)
 let refdroop_runs = 1
 print direct_mv refdroop_runs
 .endc
 .end
 """
-    direct = simulate(tmp_path / "direct", unit() + cell("clkout", units=4.5) + cell("refpad"), head + control)
+    direct = simulate(tmp_path / "direct", unit() + cell("refpad"), head + control, target=1.0)
     assert figure(direct, "direct_mv") == pytest.approx(searched, rel=1e-3)
 
 
@@ -217,16 +253,88 @@ def test_transient_short_of_its_end(tmp_path):
 
 def test_missing_cell(tmp_path):
     with pytest.raises(RunError, match="unknown subckt"):
+        simulate(tmp_path, unit() + cell("clkout"), target=50.0)
+
+
+def test_missing_target(tmp_path):
+    with pytest.raises(RunError, match="clkout_droop_mv"):
         simulate(tmp_path, unit() + cell("refpad"))
+
+
+@pytest.mark.parametrize("target", (0.0, -5.0))
+def test_target_not_above_zero(tmp_path, target):
+    # with no run at all, ngspice's batch mode ends on an error of its own
+    with pytest.raises(RunError):
+        simulate(tmp_path, unit() + cell("refpad"), target=target)
+    log = (tmp_path / "run.log").read_text()
+    assert "is not above zero so no count is given" in log
+    assert figure(log, "ref_decap_units") is None
 
 
 def test_missing_corner_parameter(tmp_path):
     with pytest.raises(RunError, match="cload_missing"):
-        simulate(tmp_path, unit() + cell("clkout", units=4.5) + cell("refpad"),
-                 deck().replace("{cload}", "{cload_missing}"))
+        simulate(tmp_path, unit() + cell("refpad"), deck().replace("{cload}", "{cload_missing}"), target=50.0)
 
 
 def test_garbled_bank_size(tmp_path):
     with pytest.raises(RunError, match="sixteen"):
-        simulate(tmp_path, unit() + cell("clkout", units=4.5) + cell("refpad"),
-                 deck().replace(f".param bank_units={BANK}\n", ".param bank_units=sixteen\n"))
+        simulate(tmp_path, unit() + cell("refpad"),
+                 deck().replace(f".param bank_units={BANK}\n", ".param bank_units=sixteen\n"), target=50.0)
+
+
+# ==========================================================================
+# The droop bench as sign-off runs it
+# ==========================================================================
+
+def test_bench_on_stand_ins(tmp_path):
+    cells = unit() + cell("clkout", units=4.5) + cell("refpad")
+    header, netlist = files(tmp_path / "given", cells)
+    found = droop_bench.run(header, netlist, tmp_path / "runs")
+    assert found["ref_decap_units"] == 5
+    assert found["bank_units"] == make_refdroop.committed()[0].count("xbank") + 1
+    assert found["refdroop_runs"] == 2 + math.log2(found["bank_units"])
+    assert found["refdroop_transients"] == 2 * found["refdroop_runs"]
+    assert found["droop_pct"] > 0
+    assert found["clkout_droop_mv"] == max(found["clkout_rise_mv"], found["clkout_fall_mv"])
+
+
+def test_bench_without_count(tmp_path):
+    # refpad draws no more than clkout: the bracket fails and the row gets no figure
+    cells = unit() + cell("clkout") + cell("refpad", rise=0.9*CHARGE, fall=0.9*CHARGE)
+    header, netlist = files(tmp_path / "given", cells)
+    found = droop_bench.run(header, netlist, tmp_path / "runs")
+    assert "ref_decap_units" not in found and "ref_resonance_mhz" not in found
+    assert found["refdroop_runs"] == 1
+
+
+def test_bench_command(tmp_path):
+    cells = unit() + cell("clkout", units=4.5) + cell("refpad")
+    header, netlist = files(tmp_path / "given", cells)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path / "runs"))
+    done = subprocess.run([sys.executable, os.path.join(BENCHES, "droop.py")], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "ref_decap_units") == 5
+    assert figure(done.stdout, "droop_pct") > 0
+
+
+def test_bench_command_without_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, os.path.join(BENCHES, "droop.py")], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 2
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_bench_command_with_a_failed_run(tmp_path):
+    # no refpad among the cells: the search's run fails and so does the command
+    cells = unit() + cell("clkout", units=4.5)
+    header, netlist = files(tmp_path / "given", cells)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(tmp_path / "runs"))
+    done = subprocess.run([sys.executable, os.path.join(BENCHES, "droop.py")], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "unknown subckt" in done.stderr
+    assert figure(done.stdout, "ref_decap_units") is None

@@ -2,43 +2,27 @@
 
 ## 1 Unit
 
-`decapunit` (ports VDD, VSS) is a thick-oxide nfet capacitor with a MIM capacitor stacked above it. The sky130_fd_pr__nfet_g5v0d10v5 has its gate on VDD and its source, drain and body on VSS, so the channel is inverted from the source and drain at every corner. The sky130_fd_pr__cap_mim_m3_1 has its top plate (met4) on VDD and its bottom plate (met3) on VSS. The kit's MIM model takes w and l in µm and adds 0.15 µm to each of them at the nominal corner.
+`decapunit` (ports VDD, VSS) is one sky130_fd_pr__cap_mim_m3_1 of 34 µm × 34 µm, with its top plate (met4) on VDD and its bottom plate (met3) on VSS. The kit's MIM model takes w and l in µm and adds 0.15 µm to each of them at the nominal corner. The dimensions are held in `designs/sky130/sizing.json` under `decapunit` (`mim_w_um` and `mim_l_um`). The plate with its 0.14 µm met3 surround (capm.3) and a 1 µm edge makes a footprint of 36 µm × 36 µm, or 1296 µm².
 
-The dimensions are held in `designs/sky130/sizing.json` under `decapunit` and are listed in the following table.
+The first unit was a thick-oxide nfet capacitor (20 fingers of 12 µm × 2.5 µm) under a 30 µm × 30 µm MIM, 3.6 pF in 1121 µm². It was replaced because the equal-droop search simulates refpad with a bank of up to 1023 extracted units (architecture section 3). With "rc" extraction each such unit held 21 transistors and about 1,170 wiring resistors, and the first transient of a 511-unit bank with "c" extraction, 21 transistors a unit, had not ended after 5 minutes on one core. A MIM-only unit is one capacitor, the only unit for which the plan allows "c" extraction, and refpad's single-edge transient with its bank takes about 11 s at tt. The unit gives about 44 % less capacitance per µm² than the stacked one (finding PF-5 of `doc/design_review.rst`).
 
-| Key | Value | Meaning |
-|---|---|---|
-| mos_w_um | 12 | nfet finger width, µm |
-| mos_l_um | 2.5 | nfet gate length, µm |
-| mos_fingers | 20 | fingers, written as the kit device's m= |
-| mim_w_um | 30 | MIM width, µm |
-| mim_l_um | 30 | MIM length, µm |
-
-The MIM is the largest that the kit's generator draws (30 µm a side), and its plate with the 0.14 µm met3 surround (capm.3) is 30.28 µm square. The 20 fingers are meant as two rows of ten, about 29.5 µm × 27 µm with the p-tap ring, so the MOS fits under the plate and the plate sets the unit's footprint. Magic keeps via2 off the MIM (capm.8) and unrelated met3 1.34 µm away from it (capm.11), so the gate's connection to met4 is made beside the plate. The gate length of 2.5 µm keeps the channel's RC corner above 4 GHz at every corner (section 3).
+The kit's own MIM generator stops at 30 µm a side, while no rule of Magic's or KLayout's deck limits the plate's size. The 34 µm plate keeps every corner above 2 pF, and sign-off's drc and lvs of `decapunit` pass with it.
 
 ## 2 Capacitance
 
-The capacitance was measured by ngspice in an AC analysis with a 1 V source at DC = vdd of each corner, through the model headers of `saaslewpadsizer.ngspice.header`. The MOS figure is per µm² of gate area (W·L·fingers = 600 µm²) and the MIM figure per µm² of drawn plate (900 µm²). The results are listed in the following table.
+The capacitance was measured by ngspice in an AC analysis at 10 MHz with the unit's VDD port at the corner's vdd (`droop.unit_deck`, run by the command of section 6). The results are listed in the following table, per µm² of drawn plate (1156 µm²) and per µm² of footprint (1296 µm²).
 
-| Corner | VDD (V) | MOS (pF) | MOS (fF/µm²) | MIM (pF) | MIM (fF/µm²) | Unit at 1 MHz (pF) | Unit at 1 GHz (pF) |
-|---|---|---|---|---|---|---|---|
-| tt | 3.3 | 1.799 | 3.00 | 1.818 | 2.02 | 3.617 | 3.617 |
-| ss | 3.0 | 1.782 | 2.97 | 2.040 | 2.27 | 3.822 | 3.822 |
-| ff | 3.6 | 1.812 | 3.02 | 1.608 | 1.79 | 3.420 | 3.420 |
+| Corner | VDD (V) | Unit (pF) | Plate (fF/µm²) | Footprint (fF/µm²) |
+|---|---|---|---|---|
+| tt | 3.3 | 2.332 | 2.02 | 1.80 |
+| ss | 3.0 | 2.615 | 2.26 | 2.02 |
+| ff | 3.6 | 2.064 | 1.79 | 1.59 |
 
-On the 30.28 µm plate the unit gives 3.94 fF/µm² at tt. The MIM follows the passive corner (cap high at ss, low at ff), while the MOS part moves by less than 2 %.
+The MIM follows the passive corner (cap high at ss, low at ff) and does not depend on the voltage.
 
-## 3 Frequency response
+## 3 Frequency response and extraction
 
-The kit's nfet model is quasi-static (acnqsmod = 0), so the AC figures of section 2 do not fall with frequency and the RC corner is taken from two resistances simulated at each corner. Ron is the nfet's source-to-drain resistance with the gate at vdd and 10 mV across it, and the finger's poly is a sky130_fd_pr__res_generic_po of the gate's size (0.01 V across it). The channel is fed from both ends and is taken as a lumped Ron·C/4, which bounds the distributed Ron·C/12 from above. The poly of each finger is contacted at one end, which gives R·C/3 a finger. The results are listed in the following table.
-
-| Corner | Ron (Ω) | Finger poly (Ω) | RC corner (GHz) |
-|---|---|---|---|
-| tt | 40.6 | 237 | 6.3 |
-| ss | 69.6 | 302 | 4.0 |
-| ff | 25.7 | 193 | 9.1 |
-
-The lowest corner, 4.0 GHz at ss, is 40 times fband (100 MHz).
+The kit's cap_mim_m3_1 is one capacitor. The plates are single squares of met3 and met4, about 0.05 Ω a square in the kit's tables, so a plate fed from its edge adds about 0.02 Ω, and the unit's RC corner lies in the THz range, far above fband (100 MHz). The configuration therefore extracts `decapunit` with "c", as architecture section 6 allows for a unit without MOS, while clkout, whose extraction holds its units with the rest of the block, stays on "rc".
 
 ## 4 Array in clkout
 
