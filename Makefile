@@ -8,7 +8,7 @@ KIT    ?= sky130
 SOURCES = $(wildcard saaslewpadsizer/*.py)
 LAYOUT  = $(wildcard saaslewpadsizer/layout/*.py)
 
-.PHONY: all setup netlists layouts decks guardring test signoff clean
+.PHONY: all setup netlists layouts decks guardring test signoff size clean
 
 all: netlists layouts decks
 
@@ -85,6 +85,12 @@ test: .venv/done all
 
 signoff: all
 	signoff run signoff/clkout_$(KIT).toml
+
+# the main job: least-area sizing of the default pin specification, then
+# the layouts and decks of the new sizing
+size: .venv/done
+	$(PYTHON) -m saaslewpadsizer size signoff/clkout_$(KIT).limits.toml --out designs/$(KIT)/sizing.json
+	$(MAKE) all
 
 clean:
 	rm -rf build

@@ -37,9 +37,10 @@ x{tag} in_{tag} pad_{tag} vdd_{tag} vss_{tag} {cell}
 """
 
 # The 100 ps largest step reads the droop up to 0.7 % low against 10 ps, on
-# both cells alike.
+# both cells alike. With the default reltol, refpad's falling edge of an
+# N = 2 sizing at ff ended on 'Timestep too small' just before tstop.
 STEP = """
-.option abstol=1e-10
+.option abstol=1e-10 reltol=1e-4
 .save v(vdd_{tag}) v(vss_{tag})
 .tran 20p {{tstop}} 0 100p
 """

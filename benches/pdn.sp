@@ -10,8 +10,9 @@ vboard bvdd 0 {vdd}
 xpkg bvdd vddd vssd pad board package
 cload board 0 {cload}
 
-* Input held high, because the pfets then hang csig and the load on VDD,
-* which puts the resonance one sweep point lower than with IN low.
+* Input held high, so the pfets hang csig and the load on VDD. Against IN
+* low this moves the resonance by at most one sweep point
+* (doc/decap-sky130.md, section 5).
 vin in vssd {vdd}
 
 xdut in pad vddd vssd clkout

@@ -31,8 +31,10 @@ overrun its budget, and low where only a report would be wrong.
      - ``tests/test_model.py::test_decap_start_worked`` and
        ``test_decap_start_of_a_large_load_passes_the_ceiling``, where the
        rule gives 115 pF for 38 pC and exceeds the 243 pF ceiling for a
-       25 pF load without refusing it. The optimiser that takes the count
-       from the droop row is not built yet (``unbuilt:optimiser:least_area``).
+       25 pF load without refusing it. The optimiser sets the unit count from
+       the simulated droop row with at least one unit
+       (``tests/test_optimise.py::test_heavy_load_charge_rule_above_ceiling_is_not_refused``);
+       its chosen point has one unit, which decap_removed can remove.
    * - DR-2
      - Segment 1 driven straight from the predriver sets the peak dI/dt, and
        bypassing a later resistor changes nothing.
@@ -65,9 +67,10 @@ overrun its budget, and low where only a report would be wrong.
        ``signoff sim --schematic`` at every corner.
      - ``tests/test_ngspice.py::test_header_is_signoffs``, which compares the
        runner's header of each corner of both kits with the lines of
-       sign-off's own run decks (``tests/fixtures/signoff_header_*``). The
-       comparison of one candidate's figures with ``signoff sim
-       --schematic`` is in ``studies/prediction_check``.
+       sign-off's own run decks (``tests/fixtures/signoff_header_*``), and
+       ``tests/test_optimise.py::test_chosen_point_against_signoff_sim_at_every_corner``,
+       which compares the optimiser's figures of the committed sizing with
+       ``signoff sim --schematic`` at the five corners of the configuration.
    * - DR-6
      - The worst dI/dt corner (ss transistors, low passives) lies only in the
        crossings.
@@ -77,8 +80,11 @@ overrun its budget, and low where only a report would be wrong.
      - ``studies/crossings``: on the schematic the ratio at ss with low
        passives is 0.073, not 0.55, and fast_hot (ff, 3.0 V, 125 °C) sets it.
        fast_hot and slow_cold are ``[[corner]]`` tables of
-       ``signoff/clkout_sky130.toml``. The optimiser does not use the
-       crossings yet (``unbuilt:optimiser:least_area``).
+       ``signoff/clkout_sky130.toml``, and the optimiser reads them from
+       there: didt binds at fast_hot and at tt, pdn at slow_cold, and the
+       finalists and the chosen point run at all five corners
+       (``tests/test_optimise.py::test_crossings_come_from_the_configuration``
+       and ``test_a_crossing_miss_is_never_chosen``).
    * - DR-7
      - A failed measure gives NaN, which ``max`` and ``argmin`` turn into the
        best candidate.
@@ -89,14 +95,26 @@ overrun its budget, and low where only a report would be wrong.
        ``test_parse_refused``, ``test_run_failed_measure``,
        ``test_batch_keeps_failures``) for the runner, and
        ``tests/test_model.py::test_worst_corner_refuses`` for a NaN among the
-       corners. The optimiser's penalty and re-run are not built yet
-       (``unbuilt:optimiser:least_area``).
+       corners. For the optimiser,
+       ``tests/test_optimise.py::test_failed_missing_or_nan_never_chosen``
+       (a failed run, a missing figure and a NaN, in both orders),
+       ``test_missing_and_nan_figures_are_a_finite_penalty``,
+       ``test_failed_run_and_missing_figure_counted_and_not_chosen`` and
+       ``test_final_rerun_that_fails_writes_nothing``, and
+       ``tests/test_paramnet.py::test_failed_measure_fails_its_candidate_alone``
+       for one candidate of a batch.
    * - DR-8
      - A planted fault trips another row than the one it is meant for.
      - medium
      - ``sizing.json`` names each fault's element with its reason, the model
-       predicts each faulted figure, and a predicted miss is listed at once.
-     - Not built yet: the ``unbuilt:fault:sky130_*`` rows.
+       predicts each faulted figure at every corner, and a predicted miss is
+       listed at once.
+     - ``saaslewpadsizer/faultpredict.py``, called by ``saaslewpadsizer
+       size`` (the ``faults`` record of ``designs/sky130/sizing.json``), and
+       ``tests/test_faultpredict.py::test_prediction_held`` and
+       ``test_half_width_rise_against_the_edge_bench``. The planted code
+       faults themselves are not built yet (the ``unbuilt:fault:sky130_*``
+       rows, whose reasons give the predicted figures).
    * - DR-9
      - The equal-droop bisection returns its upper bound when the bracket does
        not hold, and ``ref_decap_units`` accepts it.
@@ -124,9 +142,16 @@ overrun its budget, and low where only a report would be wrong.
    * - DR-12
      - Differential evolution over 21 variables needs about 4,700 runs.
      - medium
-     - At most two grading parameters, model screening, per-N searches and at
-       most 400 runs a kit.
-     - Not built yet: ``unbuilt:optimiser:least_area``.
+     - At most two grading parameters (none is used: the segments are equal),
+       model screening, per-N searches on parameterised netlists, where one
+       ngspice run steps a batch of candidates with alterparam and reset, and
+       at most 400 runs a kit.
+     - ``saaslewpadsizer/optimise.py`` and ``saaslewpadsizer/paramnet.py``.
+       The ``search`` record of ``designs/sky130/sizing.json`` holds the runs
+       used and their core-minutes. ``tests/test_optimise.py``
+       (``test_run_bound_holds_when_it_cuts_the_searches``,
+       ``test_small_run_bound_refused_before_any_run``) and
+       ``tests/test_paramnet.py::test_batched_figures_equal_single_runs``.
    * - DR-13
      - Each fault rebuilds the whole kit.
      - medium
@@ -163,8 +188,9 @@ overrun its budget, and low where only a report would be wrong.
      - The charge rule is only the search's starting value and a reported
        figure, and the simulated droop row with its guard band sets the unit
        count, with at least one unit.
-     - Not built yet: ``unbuilt:model:equation_model`` and
-       ``unbuilt:optimiser:least_area``.
+     - ``tests/test_model.py::test_decap_start_of_a_large_load_passes_the_ceiling``
+       and ``tests/test_optimise.py::test_heavy_load_charge_rule_above_ceiling_is_not_refused``,
+       where a 25 pF load is sized with no refusal for the charge rule.
    * - LR-4
      - ngspice can drop m= on a subcircuit, so a decap array of one instance
        with m = M counts one unit.
@@ -195,9 +221,11 @@ overrun its budget, and low where only a report would be wrong.
        currents decides each droop fault.
      - ``saaslewpadsizer/droop.py``, compared with ``benches/droop.sp`` in
        ``doc/droop-estimate-sky130.md`` (within 2 % at tt, 28 % high at ff),
-       and ``tests/test_droop.py::test_step_into_capacitor``. It predicts 2.0,
-       1.0 and 4.4 % of droop without decap at tt, ss and ff, so
-       decap_removed is a listed miss in ``signoff/pending``.
+       and ``tests/test_droop.py::test_step_into_capacitor``. For the
+       optimiser's sizing it predicts 2.7, 1.9 and 4.8 % of droop without
+       decap at tt, ss and ff (the ``faults`` record of
+       ``designs/sky130/sizing.json``), so decap_removed is a listed miss in
+       ``signoff/pending``.
    * - LR-7
      - Package ringing makes the clocked droop non-monotonic in M, so the
        bisection misses the least M by up to 15 units.
@@ -217,9 +245,11 @@ overrun its budget, and low where only a report would be wrong.
        follows IN, and the VDD charge over a falling edge stays under 8 % of
        (cload + csig)·VDD. A refpad without break-before-make and with a
        shorter n chain exceeds it in the same file. The 5 % of the benches
-       issue is a listed miss
-       (``test_refpad_falling_charge_under_five_percent``), because the charge
-       that turns the 300 µm pfet off is already 5.2 %.
+       issue holds for the optimiser's sizing (Wp 260 µm: 4.85, 4.93 and
+       4.88 % at tt, ss and ff,
+       ``test_refpad_falling_charge_under_five_percent``), and stays a listed
+       miss for the hand sizing of ``doc/sizing-sky130-hand.json``, where the
+       charge that turns the 300 µm pfet off is already 5.2 %.
    * - LR-9
      - The equal-droop search overruns the bench and fault budgets.
      - medium
@@ -245,7 +275,10 @@ overrun its budget, and low where only a report would be wrong.
      - Each ladder's Rg·Cf follows from its stagger through the fitted eq. 4,
        candidates run first at the corner that binds each row, and the bound
        is stated in runs.
-     - Not built yet: ``unbuilt:optimiser:least_area``.
+     - ``doc/optimiser.md`` (the ladder lengths as the targets of stagger),
+       ``tests/test_optimise.py::test_screen_equals_the_model_on_its_own_runs``
+       and the ``binding_corners`` and ``runs`` of the ``search`` record in
+       ``designs/sky130/sizing.json``.
 
 2 Findings of the project
 =========================

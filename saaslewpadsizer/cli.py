@@ -32,14 +32,30 @@ def _size(args):
     from .spec import load
     spec = load(args.limits)
     out = args.out or os.path.join("designs", spec.kit, "sizing.json")
-    command = f"saaslewpadsizer size {args.limits} --max-runs {args.max_runs}"
-    sizing = optimise.size(spec, out, args.max_runs, workers=args.workers, command=command)
+    command = f"saaslewpadsizer size {args.limits} --max-runs {args.max_runs} --workers {args.workers}"
+
+    def log(text):
+        print(text, flush=True)
+
+    sizing = optimise.size(spec, out, args.max_runs, workers=args.workers, command=command, log=log,
+                           config=args.config)
     search = sizing["search"]
-    print(f"N {sizing['segments']}, fingers {sizing['pfet_segment']['fingers']}/{sizing['nfet_segment']['fingers']}, "
-          f"ladders {sizing['p_ladder']['resistor_um']:g}/{sizing['n_ladder']['resistor_um']:g} um, "
-          f"{sizing['decap_units']} units, {search['area_um2']:.0f} um2")
-    print(f"{search['runs']} runs, {search['core_minutes']:.1f} core-minutes, {search['infeasible']} infeasible")
-    print(f"wrote {out}")
+    print(f"chosen: N {sizing['segments']}, fingers {sizing['pfet_segment']['fingers']}/"
+          f"{sizing['nfet_segment']['fingers']}, ladders {sizing['p_ladder']['resistor_um']:g}/"
+          f"{sizing['n_ladder']['resistor_um']:g} um, {sizing['decap_units']} units, {search['area_um2']:.0f} um2, "
+          f"peak dI/dt {search['peak_didt_a_per_ns_ff']} A/ns at ff")
+    for best in search["best_of_each_n"]:
+        if "dropped" in best:
+            print(f"  N {best['segments']}: {best['dropped']}")
+        else:
+            print(f"  N {best['segments']}: fingers {best['pfet_fingers']}/{best['nfet_fingers']}, ladders "
+                  f"{best['p_ladder_um']:g}/{best['n_ladder_um']:g} um, {best['decap_units']} units, "
+                  f"{best['area_um2']} um2, peak dI/dt {best['peak_didt_a_per_ns_ff']} A/ns at ff")
+    print(f"{search['runs']} of {search['max_runs']} runs ({search['fault_runs']} for the fault predictions), "
+          f"{search['core_minutes']:.1f} ngspice core-minutes, "
+          f"{search['wall_minutes']:.1f} min wall, {search['infeasible']} infeasible, "
+          f"{search['failed_runs']} failed runs, {search['failed_candidates']} failed candidates")
+    print(f"wrote {out} and the netlists beside it")
 
 
 def main(argv=None):
@@ -59,8 +75,9 @@ def main(argv=None):
     verb.set_defaults(run=_layout)
 
     verb = verbs.add_parser("size", help="least-area sizing of clkout from a limits file")
-    verb.add_argument("limits")
-    verb.add_argument("--out", help="sizing file, default designs/<kit>/sizing.json")
+    verb.add_argument("limits", nargs="?", default="signoff/clkout_sky130.limits.toml")
+    verb.add_argument("--out", help="sizing file, netlists beside it, default designs/<kit>/sizing.json")
+    verb.add_argument("--config", help="project configuration with more corners, default signoff/clkout_<kit>.toml")
     verb.add_argument("--max-runs", type=int, default=400)
     verb.add_argument("--workers", type=int, default=3)
     verb.set_defaults(run=_size)

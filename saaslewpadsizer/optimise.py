@@ -1,5 +1,5 @@
 # ==========================================================================
-# optimise.py  least-area sizing of clkout with batch ngspice
+# optimise.py  least-area sizing of clkout, scipy search on batch ngspice
 # ==========================================================================
 
 import copy
@@ -8,51 +8,111 @@ import math
 import os
 import resource
 import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import model, netlist, ngspice
+import numpy
+from scipy.optimize import differential_evolution
+
+from . import faultpredict, model, netlist, paramnet, refbank
+from . import spec as limits_file
 from .kits import kit as find_kit
 from .ngspice import ROOT, BudgetError, RunError
 
 # search space
 SEGMENTS     = range(2, 9)
 FINGER_UM    = 5.0
-FINGERS_MOST = 40
+FINGER_ROOM  = 2            # fingers above the DC least, each side
+FINGERS_MOST = 80
 LADDER_UM    = (0.55, 12.0)
 LADDER_STEP  = 0.05
-UNITS_MOST   = 64
+UNITS_MOST   = netlist.UNITS_MOST
+
+# unit counts that the search steps through, every count up to 8 and then about 25 % apart
+UNIT_STEPS = (1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64)
 
 # The kit's pfet model draws up to 1.9 times the current per um at these finger widths.
 FINGER_HOLE_UM = (3.0, 3.3)
 
-# The extracted edges and delays of the hand sizing are about 30 % slower than its schematic.
-EDGE_BAND = 1.30
-EDGE_ROWS = ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")
+# differential evolution, one a segment count
+POPSIZE     = 2             # times the five variables
+GENERATIONS = 4
+SEED        = 1000          # plus N
 
-TIE_SHARE   = 0.02      # of the least area
-PENALTY     = 10.0      # a failed or missing figure, in limits
-MAX_RUNS    = 400
-WORKERS     = 3
-DC_ROUNDS   = 6
-EDGE_ROUNDS = 2
-FINALISTS   = 4
-
-CORNERS = ("tt", "ss", "ff")
-BENCHES = {
-    "edge":  ("slewpad decapunit clkout", ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")),
-    "dc":    ("slewpad decapunit clkout", ("voh_drop_v", "vol_v")),
-    "droop": ("slewpad decapunit clkout", ("droop_pct",)),
-    "pdn":   ("slewpad decapunit clkout", ("resonance_mhz",)),
-    "didt":  ("slewpad refpad", ("slew_vdd_didt", "slew_vss_didt", "ratio", "vss_ratio")),
+# Extracted over schematic figures of the hand sizing at ss (CI sign-off run); a figure
+# is multiplied by its band against a max and divided by it against a min.
+BANDS = {
+    "rise_ns": 1.30, "fall_ns": 1.30, "tplh_ns": 1.30, "tphl_ns": 1.30,
+    "voh_drop_v": 1.15, "vol_v": 1.15,
+    "resonance_mhz": 1.03,
+    "droop_pct": 1.10, "ratio": 1.10, "vss_ratio": 1.10,
+}
+BAND_BASIS = {
+    "edges_and_delays": "extracted edges and delays about 1.30 times the schematic's",
+    "dc": "voh_drop_v 0.327 V extracted against 0.294 V schematic at ss (1.11), vol_v 0.345 V against 0.302 V (1.14)",
+    "resonance": "235 MHz extracted against 240.7 MHz schematic at ss (1.024)",
+    "droop_and_didt": "1.10 where no figure binds it (extracted droop fell to 0.53 to 0.56 of the schematic's "
+                      "and didt_ratio grew by at most 1.064)",
 }
 
-# corner that binds each bench's rows
-BINDING = {"edge": "ss", "dc": "ss", "pdn": "ss", "droop": "ff", "didt": "ff"}
+# corners that bind each figure (studies/crossings), the first one configured
+BINDING = {
+    "rise_ns": ("ss",), "fall_ns": ("ss",), "tplh_ns": ("ss",), "tphl_ns": ("ss",),
+    "voh_drop_v": ("ss",), "vol_v": ("ss",),
+    "droop_pct": ("ff",),
+    "resonance_mhz": ("slow_cold", "ss"),
+    "ratio": ("fast_hot", "ff"),
+    "vss_ratio": ("tt",),
+}
+SCREEN_CORNER = "ss"        # model screen of the edge rows
+DC_CORNER     = "ss"        # the DC table
+DIDT_CORNER   = "ff"        # the tie-break's peak dI/dt
+
+SCREEN_MARGIN = 0.15        # model error allowed before the screen drops a candidate
+REFERENCE_UM  = 100.0       # device width of the screen's model runs
+TIE_SHARE     = 0.02        # of the least area
+PENALTY       = 10.0        # a failed or missing figure, in limits
+PENALTY_UM2   = 1e6         # objective of a candidate that misses a row, times 1 + its excess
+MAX_RUNS      = 400
+WORKERS       = 3
+DC_WINDOW     = (6, 8)      # finger counts below and above the model's, in one DC batch
+DC_ROUNDS     = 3
+FINALISTS     = 3           # of one N, in one batch a bench and corner
+FINAL_GROUPS  = 2           # finalist batches kept in the run reserve
+FAULT_RUNS    = 40          # kept for the fault predictions (36 for the SKY130 run)
+BANK_RUNS     = 3           # a corner, kept for the refdroop bank (refbank.simulate)
+SEARCH_LEAST  = 20          # runs the search needs at the least
+TIE_MOST      = 8           # candidates of one N in its dI/dt batch at ff
+SWEEP         = 6           # longer ladder pairs at each N's least-area point
+
+BENCHES = {bench: figures for bench, (_, figures) in paramnet.BENCHES.items()}
 
 
 class OptimiseError(RuntimeError):
     pass
+
+
+class OutOfRuns(RuntimeError):
+    pass
+
+
+# ==========================================================================
+# Corners of the project's configuration
+# ==========================================================================
+
+def config_for(kit):
+    return ROOT / "signoff" / f"clkout_{kit}.toml"
+
+
+def with_config_corners(spec, config):
+    """The specification with the [[corner]] tables of the project's configuration
+    after its own; the configuration must include a limits file of the same kit."""
+    try:
+        return limits_file.with_project_corners(spec, config)
+    except limits_file.SpecError as error:
+        raise OptimiseError(str(error)) from None
 
 
 # ==========================================================================
@@ -70,17 +130,30 @@ class Limit:
 
 
 def limits(spec):
-    """Rows that the loop judges; mismatch and refdroop rows stay with sign-off."""
+    """Rows that the loop judges, each with its band; mismatch and refdroop rows stay with sign-off."""
     found = []
     for row in spec.binding_rows():
         bench, _, figure = row.figure.partition(".")
-        if row.samples or bench not in BENCHES or figure not in BENCHES[bench][1]:
+        if row.samples or bench not in BENCHES or figure not in BENCHES[bench]:
             continue
-        band = EDGE_BAND if bench == "edge" and figure in EDGE_ROWS else 1.0
-        found.append(Limit(row.name, bench, figure, row.min, row.max, band))
+        if figure not in BANDS:
+            raise OptimiseError(f"row {row.name}: no guard band for {row.figure}")
+        found.append(Limit(row.name, bench, figure, row.min, row.max, BANDS[figure]))
     if not found:
         raise OptimiseError(f"{spec.path}: no row of the edge, dc, droop, pdn or didt benches")
     return tuple(found)
+
+
+def binding_corners(spec, rows):
+    """Corner of each row, the first of its BINDING entry that the specification holds."""
+    names = [corner.name for corner in spec.corners]
+    found = {}
+    for row in rows:
+        choices = [name for name in BINDING.get(row.figure, ()) if name in names]
+        if not choices:
+            raise OptimiseError(f"row {row.name}: none of the corners {BINDING.get(row.figure)} is configured")
+        found[row.name] = choices[0]
+    return found
 
 
 def _finite(value):
@@ -114,13 +187,16 @@ class Candidate:
     units: int
     runs: dict = field(default_factory=dict)       # (corner, bench) -> figures or error text
     area_um2: float = math.inf
+    screened: str = ""                             # why the model screen dropped it
+    objective: float = math.nan
 
     def key(self):
         return (self.segments, self.p_fingers, self.n_fingers, self.p_ladder_um, self.n_ladder_um, self.units)
 
     def sizing(self, template):
         sizing = copy.deepcopy(template)
-        sizing.pop("search", None)
+        for key in ("search", "faults"):
+            sizing.pop(key, None)
         sizing["segments"] = self.segments
         sizing["pfet_segment"] = {"finger_um": FINGER_UM, "fingers": self.p_fingers}
         sizing["nfet_segment"] = {"finger_um": FINGER_UM, "fingers": self.n_fingers}
@@ -129,31 +205,30 @@ class Candidate:
         sizing["decap_units"] = self.units
         return sizing
 
+    def value(self, corner, row):
+        found = self.runs.get((corner, row.bench))
+        return found.get(row.figure) if isinstance(found, dict) else None
+
     def excess(self, rows, corners):
         """Summed shortfall of the rows at the given corners; a row's run not made counts as failed."""
-        total = 0.0
-        for corner in corners:
-            for row in rows:
-                found = self.runs.get((corner, row.bench))
-                total += shortfall(row, found.get(row.figure) if isinstance(found, dict) else None)
-        return total
+        return sum(shortfall(row, self.value(corner, row)) for corner in corners for row in rows)
 
-    def peak_didt(self):
-        """Larger of slewpad's VDD and VSS peaks at ff in A/ns, infinite when not simulated."""
-        found = self.runs.get(("ff", "didt"))
+    def peak_didt(self, corner=DIDT_CORNER):
+        """Larger of slewpad's VDD and VSS peaks in A/ns, infinite when not simulated."""
+        found = self.runs.get((corner, "didt"))
         if not isinstance(found, dict):
             return math.inf
         values = [found.get("slew_vdd_didt"), found.get("slew_vss_didt")]
         return max(values) if all(_finite(value) for value in values) else math.inf
 
-    def record(self, feasible):
-        return {"segments": self.segments, "meets_binding_rows": feasible, "pfet_fingers": self.p_fingers, "nfet_fingers": self.n_fingers,
+    def record(self):
+        return {"segments": self.segments, "pfet_fingers": self.p_fingers, "nfet_fingers": self.n_fingers,
                 "p_ladder_um": self.p_ladder_um, "n_ladder_um": self.n_ladder_um, "decap_units": self.units,
-                "area_um2": round(self.area_um2, 2), "peak_didt_a_per_ns_ff": _rounded(self.peak_didt())}
+                "area_um2": _rounded(self.area_um2, 2), "peak_didt_a_per_ns_ff": _rounded(self.peak_didt())}
 
 
-def _rounded(value):
-    return round(value, 6) if _finite(value) else None
+def _rounded(value, digits=6):
+    return round(value, digits) if _finite(value) else None
 
 
 def choose(candidates, rows, corners):
@@ -169,67 +244,150 @@ def choose(candidates, rows, corners):
 
 
 # ==========================================================================
-# Decks
+# Model screen without a run a candidate
 # ==========================================================================
 
-def bench_deck(spec, corner, sizing, bench):
-    cells, _ = BENCHES[bench]
-    path = ROOT / "benches" / f"{bench}.sp"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise OptimiseError(f"cannot read {path}: {error.strerror}") from None
-    body = "\n".join(text.split("\n")[1:])
-    if body.count(".include package.spice") != 1:
-        raise OptimiseError(f"{path} does not include package.spice once")
-    body = body.replace(".include package.spice", f".include {ROOT / 'benches' / 'package.spice'}")
+class ModelScreen:
+    """model.predict at one corner. Its device runs are made once at REFERENCE_UM and
+    scaled to each width by eq. 2 (within 0.6 % from 20 to 300 um), and its ladder
+    resistors come from one run over the whole length grid, so a candidate costs no run."""
 
-    lines = [f"* optimiser {bench}, {corner}", ngspice.header(spec, corner) + ngspice.parameters(spec.corner(corner))]
-    for cell in cells.split():
-        lines += netlist.cell_lines(sizing, cell)
-    return "\n".join(lines) + "\n" + body
+    def __init__(self, spec, corner, tools, template, grid, fit):
+        self.spec = spec
+        self.corner = spec.corner(corner)
+        self.fit = fit
+        self.length = float(netlist.lookup(template, "length_um"))
+        self.width = float(netlist.lookup(template, "p_ladder", "width_um"))
+        self.known = {}
+
+        chain = model.chain_deck(spec, self.corner, self.length)
+        chain_figures = tuple(f"{edge}{fanout}_s" for edge in ("rise", "fall") for fanout in model.FANOUTS)
+        ladder = model.resistor_deck(spec, self.corner, grid, self.width)
+        jobs = [("chain", chain, chain_figures), ("ladder", ladder, [f"rg{index}_ohm" for index in range(len(grid))])]
+        found = dict(tools.run(jobs))
+        for key, result in found.items():
+            if isinstance(result, Exception):
+                raise OptimiseError(f"model screen, {key} run at {self.corner.name}: {result}")
+
+        # through the model's cache, so the DC start reads the same runs
+        try:
+            self.reference = {kind: model.device(spec, self.corner, kind, REFERENCE_UM, self.length, tools)
+                              for kind in ("p", "n")}
+        except (model.ModelError, RunError) as error:
+            raise OptimiseError(f"model screen, device runs at {self.corner.name}: {error}") from None
+        self.known[chain] = found["chain"]
+        self.ladder = {round(length, 2): found["ladder"][f"rg{index}_ohm"] for index, length in enumerate(grid)}
+
+    # the model's runner, answering only the decks prepared for the sizing
+    def run(self, jobs):
+        found = []
+        for key, deck, figures in jobs:
+            if deck not in self.known:
+                raise model.ModelError(f"model screen has no run for the {key} deck")
+            found.append((key, self.known[deck]))
+        return found
+
+    def _scaled(self, kind, width_um):
+        share = width_um / REFERENCE_UM
+        return {name: value / share if name == "rp_ohm" else value if name == "cg_f_per_um" else value * share
+                for name, value in self.reference[kind].items()}
+
+    def predict(self, sizing):
+        segments = int(sizing["segments"])
+        for kind, side in (("p", "pfet_segment"), ("n", "nfet_segment")):
+            width = float(sizing[side]["finger_um"]) * float(sizing[side]["fingers"]) * segments
+            deck = model.device_deck(self.spec, self.corner, kind, width, self.length)
+            self.known.setdefault(deck, self._scaled(kind, width))
+        lengths = [float(sizing["p_ladder"]["resistor_um"]), float(sizing["n_ladder"]["resistor_um"])]
+        if any(round(length, 2) not in self.ladder for length in lengths):
+            raise model.ModelError(f"ladder lengths {lengths} are not on the screen's grid")
+        deck = model.resistor_deck(self.spec, self.corner, lengths, self.width)
+        self.known.setdefault(deck, {"rg0_ohm": self.ladder[round(lengths[0], 2)],
+                                     "rg1_ohm": self.ladder[round(lengths[1], 2)]})
+        return model.predict(sizing, self.spec, self.corner, self, self.fit)
 
 
 # ==========================================================================
-# Tools: ngspice through one counted batch
+# Tools: every ngspice run through one counted runner
 # ==========================================================================
 
 class Tools:
-    """Simulation, model and area for the search, every ngspice run through one Batch."""
+    """Benches, model runs and area for the search, every ngspice process through one Runner."""
 
-    def __init__(self, spec, root, max_runs, workers=WORKERS):
+    def __init__(self, spec, root, max_runs, workers=WORKERS, log=print):
         self.spec = spec
         self.root = Path(root)
-        self.batch = ngspice.Batch(self.root / "runs", workers, max_runs, kit=spec.kit)
-        self.limit = max_runs
+        self.runner = paramnet.Runner(self.root / "runs", workers, max_runs, spec.kit, log)
         self.fit = model.load_fit()
+        self.screen_model = None
 
     @property
     def runs(self):
-        return self.batch.runs
+        return self.runner.runs
 
     @property
     def failed(self):
-        return self.batch.failed
+        return self.runner.failed
 
-    # model runs pass through here, so they count against the same bound
+    @property
+    def failed_candidates(self):
+        return self.runner.failed_candidates
+
+    @property
+    def max_runs(self):
+        return self.runner.max_runs
+
+    # model and fault runs, (key, deck, figures) in and (key, figures or error) out
     def run(self, jobs):
-        jobs = list(jobs)
-        if self.batch.runs + len(jobs) > self.limit:
-            raise BudgetError(f"{len(jobs)} more runs would pass the bound of {self.limit} ({self.batch.runs} used)")
-        return self.batch.run(jobs)
+        return self.runner.run_decks(jobs)
 
-    def simulate(self, jobs):
-        """jobs of (key, sizing, corner, bench); results of (key, figures or exception)."""
-        decks = [(key, bench_deck(self.spec, corner, sizing, bench), BENCHES[bench][1])
-                 for key, sizing, corner, bench in jobs]
-        return self.run(decks)
+    def plan(self, requests, units_most):
+        """Jobs of each request (bench, corner, sizings, plain, note), as paramnet or single decks."""
+        planned = []
+        for bench, corner, sizings, plain, note in requests:
+            if plain:
+                jobs = [paramnet.Job([index], paramnet.plain_deck(self.spec, corner, bench, sizing), BENCHES[bench])
+                        for index, sizing in enumerate(sizings)]
+            else:
+                jobs = paramnet.bench_jobs(self.spec, corner, bench, sizings, units_most, note)
+            planned.append(jobs)
+        return planned
 
-    def predict(self, sizing, corner):
-        return model.predict(sizing, self.spec, corner, self, self.fit)
+    def count(self, requests, units_most):
+        return sum(len(jobs) for jobs in self.plan(requests, units_most))
+
+    def batch(self, requests, units_most):
+        """Results of each request, one list a request with one entry a sizing; all
+        requests run at once on the workers."""
+        planned = self.plan(requests, units_most)
+        jobs, notes = [], []
+        for (bench, corner, sizings, plain, note), group in zip(requests, planned):
+            for job in group:
+                count = job.count or 1
+                notes.append(f"{bench} at {corner}, {note}: {count} candidate{'s' if count > 1 else ''}")
+                jobs.append(job)
+        results = self.runner.run(jobs, notes)
+
+        found = [[None] * len(request[2]) for request in requests]
+        place = 0
+        for number, group in enumerate(planned):
+            for job in group:
+                _, result = results[place]
+                place += 1
+                if job.count is None:
+                    result = [result]
+                for index, value in zip(job.key, result):
+                    found[number][index] = value
+        return found
 
     def on_resistance(self, corner, kind, width_um, length_um):
         return model.on_resistance(self.spec, corner, kind, width_um, length_um, self)
+
+    def prepare_screen(self, template, grid):
+        self.screen_model = ModelScreen(self.spec, SCREEN_CORNER, self, template, grid, self.fit)
+
+    def screen(self, sizing):
+        return self.screen_model.predict(sizing)
 
     def area(self, sizing):
         from .layout import area_um2
@@ -257,381 +415,503 @@ class Search:
         self.template = template
         self.tools = tools
         self.max_runs = max_runs
-        self.rows = limits(spec)
         self.log = log
-        self.screen_failures = 0
-        self.rejected = set()
-        self.dropped = {}
-        self.best = {}
+        self.rows = limits(spec)
+        self.binding = binding_corners(spec, self.rows)
+        self.corners = tuple(corner.name for corner in spec.corners)
+        self.pairs = sorted({(row.bench, self.binding[row.name]) for row in self.rows if row.bench != "dc"})
         self.grid = [round(LADDER_UM[0] + index * LADDER_STEP, 2)
                      for index in range(int(round((LADDER_UM[1] - LADDER_UM[0]) / LADDER_STEP)) + 1)]
+        self.archive = {}
+        self.dc_table = {}
+        self.dropped = {}
+        self.stopped = {}
+        self.best = {}
+        self.finalists = []
+        self.model_failures = 0
+        self.units_most = UNITS_MOST
+        self.unit_steps = list(UNIT_STEPS)
+        self.unit_f = None
+        self.decap = {}
 
     # ----------------------------------------------------------------------
-    # Runs
+    # Runs and judging
     # ----------------------------------------------------------------------
+
+    def bank_runs(self):
+        return BANK_RUNS * len(self.corners)
 
     def reserve(self):
-        """Runs kept back for the chosen point's re-run at every corner."""
-        return len(CORNERS) * len(BENCHES)
+        """Runs kept back for the dI/dt runs at ff, the finalists, the chosen point's re-run and the faults."""
+        final = len(self.corners) * len(BENCHES)
+        return final * (FINAL_GROUPS + 1) + len(SEGMENTS) + FAULT_RUNS + self.bank_runs()
 
-    def simulate(self, pairs, final=False):
-        """Runs each (candidate, corner, bench) not yet run; a failed run stays as its error text."""
-        wanted = [(candidate, corner, bench) for candidate, corner, bench in pairs
-                  if final or (corner, bench) not in candidate.runs]
-        if not wanted:
+    def simulate(self, requests, plain=False, keep=0):
+        """Runs the requests (bench, corner, candidates, note) when they fit the bound
+        less keep; stores each candidate's figures or error text."""
+        sized = [(bench, corner, [candidate.sizing(self.template) for candidate in group], plain, note)
+                 for bench, corner, group, note in requests if group]
+        if not sized:
             return
-        room = self.max_runs - self.tools.runs - (0 if final else self.reserve())
-        if len(wanted) > room:
-            raise BudgetError(f"{len(wanted)} more runs would pass the bound of {self.max_runs} "
-                              f"({self.tools.runs} used, {self.reserve()} kept for the final re-run)")
-        jobs = [(index, candidate.sizing(self.template), corner, bench)
-                for index, (candidate, corner, bench) in enumerate(wanted)]
-        for index, found in self.tools.simulate(jobs):
-            candidate, corner, bench = wanted[index]
-            if isinstance(found, Exception):
-                candidate.runs[(corner, bench)] = str(found)[:300]
-                continue
-            figures = BENCHES[bench][1]
-            if not all(_finite(found.get(figure)) for figure in figures):
-                candidate.runs[(corner, bench)] = f"figures missing or not finite: {found}"
-                continue
-            candidate.runs[(corner, bench)] = dict(found)
+        needed = self.tools.count(sized, self.units_most)
+        if self.tools.runs + needed > self.max_runs - keep:
+            raise OutOfRuns(f"{needed} more runs would pass the bound of {self.max_runs} "
+                            f"({self.tools.runs} used, {keep} kept back)")
+        results = self.tools.batch(sized, self.units_most)
+        self._store([request for request in requests if request[2]], results)
 
-    @property
-    def infeasible(self):
-        return len(self.rejected)
-
-    def reject(self, candidate, where):
-        """Counts each simulated point that misses a row once a stage."""
-        self.rejected.add((candidate.key(), where))
-
-    def judge(self, candidate, corners=None):
-        """Shortfall at each row's binding corner, or at the given corners."""
-        if corners is None:
-            excess = sum(self._binding_excess(candidate, row) for row in self.rows)
-        else:
-            excess = candidate.excess(self.rows, corners)
-        if excess > 0:
-            self.reject(candidate, corners or "binding")
-        return excess
-
-    def _binding_excess(self, candidate, row):
-        found = candidate.runs.get((BINDING[row.bench], row.bench))
-        return shortfall(row, found.get(row.figure) if isinstance(found, dict) else None)
-
-    def _binding(self, candidate, benches):
-        return [(candidate, BINDING[bench], bench) for bench in benches]
-
-    def _bench_excess(self, candidate, bench, side=None):
-        total = 0.0
-        for row in self.rows:
-            if row.bench != bench:
-                continue
-            if side == "p" and row.figure not in ("voh_drop_v", "rise_ns", "tplh_ns"):
-                continue
-            if side == "n" and row.figure not in ("vol_v", "fall_ns", "tphl_ns"):
-                continue
-            total += self._binding_excess(candidate, row)
-        return total
-
-    # ----------------------------------------------------------------------
-    # Model screen
-    # ----------------------------------------------------------------------
-
-    def predict(self, candidate, corner):
-        """Model figures, or None when the model cannot give them (an edge that does not end)."""
-        try:
-            return self.tools.predict(candidate.sizing(self.template), corner)
-        except BudgetError:
-            raise
-        except (model.ModelError, RunError, netlist.SizingError) as error:
-            self.screen_failures += 1
-            self.log(f"  model, N = {candidate.segments}, ladders {candidate.p_ladder_um:g}/"
-                     f"{candidate.n_ladder_um:g} um: {error}")
-            return None
-
-    def edge_passes(self, figures, scale):
-        """Which ladders the model passes at ss, each edge row's limit scaled by its side's factor."""
-        result = {"p": figures is not None, "n": figures is not None}
-        if figures is None:
-            return result
-        for row in self.rows:
-            if row.bench != "edge" or row.high is None:
-                continue
-            side = "p" if row.figure in ("rise_ns", "tplh_ns") else "n"
-            value = figures.get(row.figure)
-            if not _finite(value) or value * row.band > row.high * scale[side]:
-                result[side] = False
-        return result
-
-    def ladders(self, candidate, scale):
-        """Longest ladders of the grid that the model passes at ss, bisected on both sides at once."""
-        low = {"p": 0, "n": 0}
-        high = {"p": len(self.grid), "n": len(self.grid)}
-        probe = copy.copy(candidate)
-        probe.p_ladder_um = probe.n_ladder_um = self.grid[0]
-        first = self.edge_passes(self.predict(probe, "ss"), scale)
-        for side in ("p", "n"):
-            if not first[side]:
-                high[side] = 0
-        while any(high[side] - low[side] > 1 for side in ("p", "n")):
-            middle = {side: (low[side] + high[side]) // 2 if high[side] - low[side] > 1 else low[side]
-                      for side in ("p", "n")}
-            probe.p_ladder_um, probe.n_ladder_um = self.grid[middle["p"]], self.grid[middle["n"]]
-            passes = self.edge_passes(self.predict(probe, "ss"), scale)
-            for side in ("p", "n"):
-                if high[side] - low[side] > 1:
-                    if passes[side]:
-                        low[side] = middle[side]
-                    else:
-                        high[side] = middle[side]
-        if high["p"] == 0 or high["n"] == 0:
-            return None
-        return self.grid[low["p"]], self.grid[low["n"]]
-
-    def dc_fingers(self, segments):
-        """First finger counts from the model's on-resistance at ss, eq. 2 and 3."""
-        corner = self.spec.corner("ss")
-        params = corner.params
-        counts = {}
-        for kind, row_name, series in (("p", "voh_drop_v", params["rvdd"] + params["rsig"]),
-                                       ("n", "vol_v", params["rvss"] + params["rsig"])):
-            row = next((row for row in self.rows if row.figure == row_name and row.high is not None), None)
-            if row is None:
-                counts[kind] = 1
-                continue
-            width = 100.0
-            rp = self.tools.on_resistance(corner, kind, width, self.template["length_um"])
-            room = row.high / params["iload"] - series
-            needed = rp * width / room if room > 0 else math.inf
-            counts[kind] = min(FINGERS_MOST, max(1, math.ceil(needed / (FINGER_UM * segments))))
-        return counts
-
-    # ----------------------------------------------------------------------
-    # Steps
-    # ----------------------------------------------------------------------
-
-    def widths(self, seeds):
-        """Least finger counts that meet the DC rows at ss, stepped one finger at a time from the model's."""
-        tried = {}
-        current = {seed.segments: {"p": seed.p_fingers, "n": seed.n_fingers} for seed in seeds}
-        base = {seed.segments: seed for seed in seeds}
-
-        def least(segments, side):
-            passing = [fingers for (number, kind, fingers), ok in tried.items()
-                       if number == segments and kind == side and ok]
-            return min(passing) if passing else None
-
-        def settled(segments, side):
-            found = least(segments, side)
-            if found is None:
-                return tried.get((segments, side, FINGERS_MOST)) is False
-            return found == 1 or tried.get((segments, side, found - 1)) is False
-
-        for _ in range(DC_ROUNDS):
-            open_segments = [segments for segments in current
-                             if not (settled(segments, "p") and settled(segments, "n"))]
-            if not open_segments:
-                break
-            probes = [Candidate(segments, current[segments]["p"], current[segments]["n"],
-                                base[segments].p_ladder_um, base[segments].n_ladder_um, 1)
-                      for segments in open_segments]
-            self.simulate([pair for probe in probes for pair in self._binding(probe, ("dc",))])
-            for probe in probes:
-                for side in ("p", "n"):
-                    fingers = current[probe.segments][side]
-                    ok = self._bench_excess(probe, "dc", side) == 0
-                    tried[(probe.segments, side, fingers)] = ok
-                    if not ok:
-                        self.reject(probe, "dc")
-                    if settled(probe.segments, side):
-                        current[probe.segments][side] = least(probe.segments, side) or fingers
-                    elif ok:
-                        current[probe.segments][side] = fingers - 1
-                    else:
-                        current[probe.segments][side] = min(FINGERS_MOST, fingers + 1)
-
-        found = []
-        for segments in current:
-            counts = {side: least(segments, side) for side in ("p", "n")}
-            if None in counts.values() or not all(settled(segments, side) for side in ("p", "n")):
-                self.dropped[segments] = f"no finger count up to {FINGERS_MOST} settled on the DC rows"
-                continue
-            found.append(Candidate(segments, counts["p"], counts["n"], base[segments].p_ladder_um,
-                                   base[segments].n_ladder_um, 1))
-        return found
-
-    def edges(self, candidates):
-        """Ladders from the model, checked on the edge bench at ss and retargeted by the simulated error."""
-        scales = {candidate.segments: {"p": 1.0, "n": 1.0} for candidate in candidates}
-        kept = []
-        pending = list(candidates)
-        for round_number in range(EDGE_ROUNDS):
-            trying = []
-            for candidate in pending:
-                found = self.ladders(candidate, scales[candidate.segments])
-                if found is None:
-                    self.dropped[candidate.segments] = "the model meets the edge rows with no ladder"
-                    continue
-                trying.append(Candidate(candidate.segments, candidate.p_fingers, candidate.n_fingers,
-                                        found[0], found[1], candidate.units))
-            self.simulate([pair for candidate in trying for pair in self._binding(candidate, ("edge",))])
-
-            pending = []
-            for candidate in trying:
-                if self._bench_excess(candidate, "edge") == 0:
-                    kept.append(candidate)
-                    continue
-                self.reject(candidate, "edge")
-                self.dropped[candidate.segments] = "the edge bench fails at ss after the retargeted ladders"
-                predicted = self.predict(candidate, "ss")
-                simulated = candidate.runs.get(("ss", "edge"))
-                if predicted is None or not isinstance(simulated, dict):
-                    continue
-                for side, names in (("p", ("rise_ns", "tplh_ns")), ("n", ("fall_ns", "tphl_ns"))):
-                    ratios = [predicted[name] / simulated[name] for name in names
-                              if _finite(simulated.get(name)) and simulated[name] > 0]
-                    if ratios:
-                        scales[candidate.segments][side] *= min(1.0, min(ratios))
-                pending.append(candidate)
-        return kept
-
-    def units(self, candidates, most, start):
-        """Least unit count whose droop at ff holds, from one unit up through the starting value."""
-        found = []
-        for candidate in candidates:
-            probes = {1: candidate}
-
-            def holds(units):
-                if units not in probes:
-                    probes[units] = Candidate(candidate.segments, candidate.p_fingers, candidate.n_fingers,
-                                              candidate.p_ladder_um, candidate.n_ladder_um, units)
-                self.simulate(self._binding(probes[units], ("droop",)))
-                if self._bench_excess(probes[units], "droop") == 0:
-                    return True
-                self.reject(probes[units], "droop")
-                return False
-
-            if holds(1):
-                found.append(candidate)
-                continue
-            low, high = 1, None
-            for upper in sorted({min(start, most), most}):
-                if upper <= low:
-                    continue
-                if holds(upper):
-                    high = upper
-                    break
-                low = upper
-            if high is None:
-                self.dropped[candidate.segments] = f"droop fails with {most} units"
-                continue
-            while high - low > 1:
-                middle = (low + high) // 2
-                if holds(middle):
-                    high = middle
+    def _store(self, requests, results):
+        for (bench, corner, group, _), found in zip(requests, results):
+            for candidate, result in zip(group, found):
+                if isinstance(result, Exception) or result is None:
+                    candidate.runs[(corner, bench)] = str(result)[:300]
+                elif not all(_finite(result.get(figure)) for figure in BENCHES[bench]):
+                    candidate.runs[(corner, bench)] = f"figures missing or not finite: {result}"
                 else:
-                    low = middle
-            found.append(probes[high])
+                    candidate.runs[(corner, bench)] = dict(result)
+
+    def binding_excess(self, candidate):
+        return sum(shortfall(row, candidate.value(self.binding[row.name], row)) for row in self.rows)
+
+    def failing(self, candidate, corners):
+        found = []
+        for row in self.rows:
+            for corner in corners:
+                if (corner, row.bench) not in candidate.runs:
+                    continue
+                value = candidate.value(corner, row)
+                if shortfall(row, value) > 0:
+                    found.append(f"{row.name} {value:.4g} at {corner}" if _finite(value)
+                                 else f"{row.name} failed at {corner}")
         return found
 
     # ----------------------------------------------------------------------
-    # Whole search
+    # Decap range
     # ----------------------------------------------------------------------
 
-    def run(self):
-        template = self.template
-        find_kit(self.spec.kit)
-        self.tools.limit = self.max_runs - self.reserve()
-
-        # decap range, the charge rule as the starting value only
-        unit_f = max(self.tools.unit_pf(template, corner) for corner in CORNERS) * 1e-12
+    def decap_range(self):
+        unit_f = max(self.tools.unit_pf(self.template, corner) for corner in ("tt", "ss", "ff")) * 1e-12
         ceiling_corner, ceiling_f = model.decap_ceiling_worst(self.spec)
         most = min(UNITS_MOST, math.floor(ceiling_f / unit_f))
         if most < 1:
             raise OptimiseError(f"one decapunit ({unit_f * 1e12:.2f} pF) is above the resonance bound of "
                                 f"{ceiling_f * 1e12:.1f} pF at {ceiling_corner}")
-        droop_corner = self.spec.corner(BINDING["droop"])
-        charge = (droop_corner.params["cload"] + droop_corner.params["csig"]) * droop_corner.vdd
-        start_f = model.decap_starting_value(charge, droop_corner.vdd)
+
+        # charge rule, the search's starting value and never a bound
+        droop_rows = [row.name for row in self.rows if row.bench == "droop"]
+        droop = self.spec.corner(self.binding[droop_rows[0]] if droop_rows else "ff")
+        charge = (droop.params["cload"] + droop.params["csig"]) * droop.vdd
+        start_f = model.decap_starting_value(charge, droop.vdd)
         start = max(1, math.ceil(start_f / unit_f))
+        self.unit_f = unit_f
+        self.units_most = most
+        self.unit_steps = [count for count in UNIT_STEPS if count < most] + [most]
         self.decap = {"unit_pf": round(unit_f * 1e12, 4), "ceiling_pf": round(ceiling_f * 1e12, 2),
-                      "ceiling_units": most, "charge_rule_pf": round(start_f * 1e12, 2), "charge_rule_units": start,
+                      "ceiling_corner": ceiling_corner, "ceiling_units": most,
+                      "charge_rule_pf": round(start_f * 1e12, 2), "charge_rule_units": start,
                       "charge_rule_above_ceiling": start > most}
-        self.log(f"decap: unit {unit_f * 1e12:.2f} pF, ceiling {most} units, charge rule {start} units")
+        self.log(f"decap: unit {unit_f * 1e12:.2f} pF, resonance bound {most} units, charge rule {start} units")
+        return min(range(len(self.unit_steps)), key=lambda index: abs(self.unit_steps[index] - min(start, most)))
 
-        # model start, then the DC rows, the edge rows and the droop row by simulation
-        seeds = []
-        for segments in SEGMENTS:
-            counts = self.dc_fingers(segments)
-            seeds.append(Candidate(segments, counts["p"], counts["n"], template["p_ladder"]["resistor_um"],
-                                   template["n_ladder"]["resistor_um"], 1))
-        sized = self.widths(seeds)
-        self.log("widths: " + ", ".join(f"N {c.segments} {c.p_fingers}/{c.n_fingers}" for c in sized))
-        laddered = self.edges(sized)
-        self.log("ladders: " + ", ".join(f"N {c.segments} {c.p_ladder_um:g}/{c.n_ladder_um:g}" for c in laddered))
-        decapped = self.units(laddered, most, start)
+    # ----------------------------------------------------------------------
+    # DC rows by one batch at ss
+    # ----------------------------------------------------------------------
 
-        # every binding row of each N's candidate
-        self.simulate([pair for candidate in decapped for pair in self._binding(candidate, BENCHES)])
-        for candidate in decapped:
-            candidate.area_um2 = self.tools.area(candidate.sizing(template))
-        self.best.update({candidate.segments: candidate for candidate in decapped})
-        shortlist = sorted((candidate for candidate in decapped if self.judge(candidate) == 0),
-                           key=lambda candidate: candidate.area_um2)
-        self.log("shortlist: " + ", ".join(f"N {c.segments} {c.area_um2:.0f} um2" for c in shortlist))
-        if not shortlist:
-            raise OptimiseError("no candidate meets the rows at their binding corners: "
-                                + self._summary(decapped or laddered or sized or seeds))
+    def dc_start(self, segments):
+        """First finger counts from the model's on-resistance at ss, eq. 2 and 3, with the band."""
+        corner = self.spec.corner(DC_CORNER)
+        params = corner.params
+        counts = {}
+        for kind, figure, series in (("p", "voh_drop_v", params["rvdd"] + params["rsig"]),
+                                     ("n", "vol_v", params["rvss"] + params["rsig"])):
+            row = next((row for row in self.rows if row.figure == figure and row.high is not None), None)
+            if row is None:
+                counts[kind] = 1
+                continue
+            rp = self.tools.on_resistance(corner, kind, REFERENCE_UM, self.template["length_um"])
+            room = row.high / row.band / params["iload"] - series
+            if room <= 0:
+                counts[kind] = FINGERS_MOST
+                continue
+            counts[kind] = max(1, min(FINGERS_MOST, math.ceil(rp * REFERENCE_UM / room / (FINGER_UM * segments))))
+        return counts
 
-        # finalists at every corner, in groups by area
-        chosen = None
-        for first in range(0, len(shortlist), FINALISTS):
-            group = shortlist[first:first + FINALISTS]
-            self.simulate([(candidate, corner, bench) for candidate in group
-                           for corner in CORNERS for bench in BENCHES])
-            for candidate in group:
-                self.judge(candidate, CORNERS)
-            chosen = choose(group, self.rows, CORNERS)
-            if chosen is not None:
+    def dc_least(self, table, side):
+        """Least count of the table from which every larger count meets its side's DC rows."""
+        figure = "voh_drop_v" if side == "p" else "vol_v"
+        rows = [row for row in self.rows if row.figure == figure]
+        counts = sorted(table)
+        least = None
+        for count in reversed(counts):
+            if any(shortfall(row, table[count].get(figure) if isinstance(table[count], dict) else None) > 0
+                   for row in rows):
                 break
-        if chosen is None:
-            raise OptimiseError("no shortlisted candidate meets every row at every corner: " + self._summary(shortlist))
+            least = count
+        return least
 
-        # fresh runs of the chosen point before it is written
-        self.tools.limit = self.max_runs
+    def dc_fingers(self, segments):
+        """Least finger counts on each side that meet the DC rows at ss, with FINGER_ROOM above inside the table."""
+        start = self.dc_start(segments)
+        tables = {"p": {}, "n": {}}
+        low = {side: max(1, start[side] - DC_WINDOW[0]) for side in "pn"}
+        high = {side: start[side] + DC_WINDOW[1] for side in "pn"}
+        for _ in range(DC_ROUNDS):
+            wanted = {side: [count for count in range(low[side], high[side] + 1) if count not in tables[side]]
+                      for side in "pn"}
+            size = max(len(wanted["p"]), len(wanted["n"]))
+            if size:
+                pairs = [(wanted["p"][min(index, len(wanted["p"]) - 1)] if wanted["p"] else low["p"],
+                          wanted["n"][min(index, len(wanted["n"]) - 1)] if wanted["n"] else low["n"])
+                         for index in range(size)]
+                probes = [Candidate(segments, p, n, self.template["p_ladder"]["resistor_um"],
+                                    self.template["n_ladder"]["resistor_um"], 1) for p, n in pairs]
+                self.simulate([("dc", DC_CORNER, probes, f"N {segments}, DC table")], keep=self.reserve())
+                for probe in probes:
+                    found = probe.runs[(DC_CORNER, "dc")]
+                    tables["p"].setdefault(probe.p_fingers, found)
+                    tables["n"].setdefault(probe.n_fingers, found)
+
+            settled = True
+            for side in "pn":
+                least = self.dc_least(tables[side], side)
+                counts = sorted(tables[side])
+                if least is None:
+                    low[side], high[side] = counts[-1] + 1, counts[-1] + DC_WINDOW[0] + DC_WINDOW[1]
+                    settled = False
+                elif least == counts[0] and least > 1:
+                    low[side], high[side] = max(1, least - DC_WINDOW[0] - DC_WINDOW[1]), least - 1
+                    settled = False
+                elif least + FINGER_ROOM > counts[-1]:
+                    low[side], high[side] = counts[-1] + 1, least + FINGER_ROOM
+                    settled = False
+            if settled:
+                self.dc_table[segments] = tables
+                return {side: self.dc_least(tables[side], side) for side in "pn"}
+        self.dropped[segments] = f"the DC rows did not settle in {DC_ROUNDS} DC batches"
+        return None
+
+    # ----------------------------------------------------------------------
+    # Model screen
+    # ----------------------------------------------------------------------
+
+    def predict(self, candidate):
+        """Model figures at ss, or None when the model gives none."""
+        try:
+            return self.tools.screen(candidate.sizing(self.template))
+        except (model.ModelError, netlist.SizingError) as error:
+            self.model_failures += 1
+            self.log(f"  model, N {candidate.segments}, {candidate.p_fingers}/{candidate.n_fingers} fingers, "
+                     f"ladders {candidate.p_ladder_um:g}/{candidate.n_ladder_um:g} um: {error}")
+            return None
+
+    def screen_excess(self, figures, sides=("p", "n")):
+        """Model excess over the edge rows with band and margin, of the given ladder sides."""
+        excess = 0.0
+        for row in self.rows:
+            if row.bench != "edge" or row.high is None:
+                continue
+            side = "p" if row.figure in ("rise_ns", "tplh_ns") else "n"
+            if side not in sides:
+                continue
+            value = figures.get(row.figure)
+            if not _finite(value):
+                excess += PENALTY
+            else:
+                excess += max(0.0, value * row.band / (row.high * (1 + SCREEN_MARGIN)) - 1)
+        return excess
+
+    def resonance_excess(self, candidate):
+        """Model resonance with the candidate's units at each resonance row's binding corner."""
+        excess = 0.0
+        for row in self.rows:
+            if row.figure != "resonance_mhz" or row.low is None:
+                continue
+            corner = self.spec.corner(self.binding[row.name])
+            inductance = corner.params["lvdd"] + corner.params["lvss"]
+            mhz = model.resonance_hz(inductance, corner.params["cdie"] + candidate.units * self.unit_f) / 1e6
+            excess += max(0.0, row.low * (1 - SCREEN_MARGIN) * row.band / mhz - 1)
+        return excess
+
+    def screen(self, candidate):
+        """Reason the model already fails the candidate, or '' when it goes on to ngspice."""
+        resonance = self.resonance_excess(candidate)
+        if resonance > 0:
+            return resonance, "model resonance below the band"
+        figures = self.predict(candidate)
+        if figures is None:
+            return 0.0, ""
+        excess = self.screen_excess(figures)
+        return (excess, "model edges past the band and margin") if excess > 0 else (0.0, "")
+
+    def ladder_bounds(self, segments, fingers):
+        """Longest grid ladders that the screen passes at the DC fingers, bisected on both sides at once."""
+        low = {"p": 0, "n": 0}
+        high = {"p": len(self.grid), "n": len(self.grid)}
+        probe = Candidate(segments, fingers["p"], fingers["n"], self.grid[0], self.grid[0], 1)
+        figures = self.predict(probe)
+        if figures is None:
+            return None
+        for side in "pn":
+            if self.screen_excess(figures, (side,)) > 0:
+                return None
+        while any(high[side] - low[side] > 1 for side in "pn"):
+            middle = {side: (low[side] + high[side]) // 2 if high[side] - low[side] > 1 else low[side]
+                      for side in "pn"}
+            probe.p_ladder_um, probe.n_ladder_um = self.grid[middle["p"]], self.grid[middle["n"]]
+            figures = self.predict(probe)
+            for side in "pn":
+                if high[side] - low[side] <= 1:
+                    continue
+                if figures is not None and self.screen_excess(figures, (side,)) == 0:
+                    low[side] = middle[side]
+                else:
+                    high[side] = middle[side]
+        return low
+
+    # ----------------------------------------------------------------------
+    # Objective of one population, one batch a bench at its binding corner
+    # ----------------------------------------------------------------------
+
+    def candidate(self, segments, column):
+        values = [int(round(value)) for value in column]
+        found = Candidate(segments, values[0], values[1], self.grid[values[2]], self.grid[values[3]],
+                          self.unit_steps[values[4]])
+        return self.archive.setdefault(found.key(), found)
+
+    def dc_figures(self, candidate):
+        tables = self.dc_table[candidate.segments]
+        p = tables["p"].get(candidate.p_fingers)
+        n = tables["n"].get(candidate.n_fingers)
+        if not isinstance(p, dict) or not isinstance(n, dict):
+            return "no DC table entry"
+        return {"voh_drop_v": p["voh_drop_v"], "vol_v": n["vol_v"]}
+
+    def evaluate(self, segments, candidates, keep):
+        """Screens and simulates the candidates not yet judged, and sets each one's objective."""
+        unique = {candidate.key(): candidate for candidate in candidates}
+        fresh = [candidate for candidate in unique.values() if math.isnan(candidate.objective)]
+        passing = []
+        for candidate in fresh:
+            candidate.runs[(DC_CORNER, "dc")] = self.dc_figures(candidate)
+            excess, reason = self.screen(candidate)
+            if reason:
+                candidate.screened = reason
+                candidate.objective = PENALTY_UM2 * (1 + excess)
+            else:
+                passing.append(candidate)
+
+        if passing:
+            requests = [(bench, corner, passing, f"N {segments}") for bench, corner in self.pairs]
+
+            # areas are drawn while ngspice runs
+            with ThreadPoolExecutor(1) as side:
+                pending = side.submit(self.simulate, requests, False, keep)
+                for candidate in passing:
+                    candidate.area_um2 = self.tools.area(candidate.sizing(self.template))
+                pending.result()
+
+        for candidate in passing:
+            excess = self.binding_excess(candidate)
+            candidate.objective = self.tie_weight(candidate) if excess == 0 else PENALTY_UM2 * (1 + excess)
+
+    def tie_weight(self, candidate):
+        """Area raised by at most half of TIE_SHARE with the larger dI/dt ratio at the
+        binding corner, so that equal areas part by dI/dt and no area step is undone."""
+        found = candidate.runs.get((self.binding_didt(), "didt"))
+        ratios = [found.get(name) for name in ("ratio", "vss_ratio")] if isinstance(found, dict) else []
+        share = min(1.0, max(ratios)) if ratios and all(_finite(ratio) for ratio in ratios) else 1.0
+        return candidate.area_um2 * (1 + TIE_SHARE / 2 * share)
+
+    def search_segments(self, segments, start_step, keep):
+        try:
+            self._search_segments(segments, start_step, keep)
+        except OutOfRuns as error:
+            self.stopped[segments] = str(error)
+            self.log(f"N {segments}: search stopped, {error}")
+
+    def _search_segments(self, segments, start_step, keep):
+        fingers = self.dc_fingers(segments)
+        if fingers is None:
+            return
+        ladders = self.ladder_bounds(segments, fingers)
+        if ladders is None:
+            self.dropped[segments] = "the model misses the edge rows with the shortest ladders at the DC fingers"
+            return
+        self.log(f"N {segments}: DC fingers {fingers['p']}/{fingers['n']}, model ladders up to "
+                 f"{self.grid[ladders['p']]:g}/{self.grid[ladders['n']]:g} um")
+
+        bounds = [(fingers["p"], fingers["p"] + FINGER_ROOM), (fingers["n"], fingers["n"] + FINGER_ROOM),
+                  (0, max(ladders["p"], 1)), (0, max(ladders["n"], 1)), (0, max(len(self.unit_steps) - 1, 1))]
+        first = [fingers["p"], fingers["n"], ladders["p"], ladders["n"], start_step]
+
+        def objective(columns):
+            columns = numpy.atleast_2d(numpy.asarray(columns).T).T
+            found = [self.candidate(segments, column) for column in columns.T]
+            self.evaluate(segments, found, keep)
+            return numpy.array([candidate.objective for candidate in found])
+
+        differential_evolution(objective, bounds, integrality=[True] * len(bounds), vectorized=True,
+                               updating="deferred", popsize=POPSIZE, maxiter=GENERATIONS, seed=SEED + segments,
+                               polish=False, init="latinhypercube", x0=first)
+        self.sweep(segments, ladders, keep)
+
+    def sweep(self, segments, ladders, keep):
+        """The least-area point of N again with longer ladders up to the model's and with
+        fewer units, in one batch a bench. Ladders below about 8 um leave the area alone,
+        and the tie-break wants the least dI/dt among equal areas."""
+        found = self.feasible(segments)
+        if not found:
+            return
+        base = min(found, key=lambda candidate: candidate.objective)
+        start = {"p": self.grid.index(base.p_ladder_um), "n": self.grid.index(base.n_ladder_um)}
+        points = []
+        for step in range(1, SWEEP + 1):
+            index = {side: start[side] + round(max(0, ladders[side] - start[side]) * step / SWEEP) for side in "pn"}
+            points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, index["p"], index["n"],
+                                                    self.unit_steps.index(base.units)]))
+        for step in range(max(0, self.unit_steps.index(base.units) - SWEEP), self.unit_steps.index(base.units)):
+            points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, start["p"], start["n"], step]))
+        self.evaluate(segments, points, keep)
+
+    # ----------------------------------------------------------------------
+    # Whole search
+    # ----------------------------------------------------------------------
+
+    def feasible(self, segments=None):
+        return [candidate for candidate in self.archive.values()
+                if (segments is None or candidate.segments == segments) and not candidate.screened
+                and _finite(candidate.area_um2) and math.isfinite(candidate.objective)
+                and candidate.objective < PENALTY_UM2]
+
+    def ties(self, candidates):
+        if not candidates:
+            return []
+        least = min(candidate.area_um2 for candidate in candidates)
+        return [candidate for candidate in candidates if candidate.area_um2 <= least * (1 + TIE_SHARE)]
+
+    def run(self):
+        find_kit(self.spec.kit)
+        if self.max_runs < self.reserve() + SEARCH_LEAST:
+            raise OutOfRuns(f"the run bound of {self.max_runs} leaves fewer than {SEARCH_LEAST} runs for the search "
+                            f"beside the {self.reserve()} kept for the finalists, the re-run and the faults")
+        start_step = self.decap_range()
+        self.tools.prepare_screen(self.template, self.grid)
+
+        # each N by its own scipy search at the binding corners
+        for number, segments in enumerate(SEGMENTS):
+            left = len(SEGMENTS) - number
+            share = (self.max_runs - self.reserve() - self.tools.runs) // left
+            keep = self.max_runs - self.tools.runs - share
+            self.search_segments(segments, start_step, keep)
+            found = self.feasible(segments)
+            if found:
+                self.log(f"N {segments}: {len(found)} candidates meet the binding rows, least area "
+                         f"{min(candidate.area_um2 for candidate in found):.0f} um2")
+            elif segments not in self.dropped:
+                self.dropped[segments] = "no candidate met the rows at their binding corners"
+
+        everything = self.feasible()
+        if not everything:
+            stopped = " (searches stopped at the run bound)" if self.stopped else ""
+            raise OptimiseError(f"no candidate meets the rows at their binding corners{stopped}: " + self._summary())
+
+        # peak dI/dt at ff of each N's ties
+        requests = []
+        for segments in SEGMENTS:
+            tied = sorted(self.ties(self.feasible(segments)), key=lambda candidate: (
+                candidate.peak_didt(self.binding_didt()), candidate.area_um2))[:TIE_MOST]
+            if tied:
+                requests.append(("didt", DIDT_CORNER, tied, f"N {segments}, ties"))
+        self.simulate(requests, keep=self.reserve() - len(SEGMENTS))
+        for segments in SEGMENTS:
+            tied = [candidate for candidate in self.ties(self.feasible(segments))
+                    if math.isfinite(candidate.peak_didt())]
+            if tied:
+                self.best[segments] = min(tied, key=lambda candidate: (candidate.peak_didt(), candidate.area_um2))
+            elif self.feasible(segments):
+                self.best[segments] = min(self.feasible(segments), key=lambda candidate: candidate.area_um2)
+
+        # finalists at every corner, tied ones by peak dI/dt at ff, then the rest by area
+        ordered = sorted(self.ties(everything), key=lambda candidate: (candidate.peak_didt(), candidate.area_um2))
+        ordered += sorted((candidate for candidate in everything if candidate not in ordered),
+                          key=lambda candidate: candidate.area_um2)
+        chosen = None
+        final = len(self.corners) * len(BENCHES)
+        while ordered and chosen is None:
+            segments = ordered[0].segments
+            group = [candidate for candidate in ordered if candidate.segments == segments][:FINALISTS]
+            ordered = [candidate for candidate in ordered if candidate not in group]
+            requests = [(bench, corner, group, f"N {segments}, finalists")
+                        for corner in self.corners for bench in BENCHES
+                        if (bench, corner) == ("dc", DC_CORNER)
+                        or not all(isinstance(candidate.runs.get((corner, bench)), dict) for candidate in group)]
+            try:
+                self.simulate(requests, keep=final + FAULT_RUNS + self.bank_runs())
+            except OutOfRuns as error:
+                self.log(f"finalists stopped, {error}")
+                break
+            self.finalists += group
+            chosen = choose(self.finalists, self.rows, self.corners)
+        if chosen is None:
+            raise OptimiseError("no finalist meets every row at every corner: " + self._summary(self.finalists))
+
+        # the chosen point again, on the plain netlists in fresh folders
         again = Candidate(*chosen.key())
         again.area_um2 = chosen.area_um2
-        self.simulate([(again, corner, bench) for corner in CORNERS for bench in BENCHES], final=True)
-        if self.judge(again, CORNERS) > 0:
+        self.simulate([(bench, corner, [again], "chosen point") for corner in self.corners for bench in BENCHES],
+                      plain=True, keep=FAULT_RUNS + self.bank_runs())
+        if again.excess(self.rows, self.corners) > 0:
             raise OptimiseError("the chosen point fails its re-run: " + self._summary([again]))
         return again
+
+    def binding_didt(self):
+        return next((self.binding[row.name] for row in self.rows if row.figure == "ratio"), DIDT_CORNER)
+
+    @property
+    def infeasible(self):
+        return sum(1 for candidate in self.archive.values()
+                   if candidate.screened or (math.isfinite(candidate.objective) and candidate.objective >= PENALTY_UM2))
+
+    @property
+    def screened_out(self):
+        return sum(1 for candidate in self.archive.values() if candidate.screened)
+
+    @property
+    def simulated(self):
+        return sum(1 for candidate in self.archive.values()
+                   if not candidate.screened and math.isfinite(candidate.objective))
 
     def records(self):
         found = []
         for segments in SEGMENTS:
             if segments in self.best:
                 candidate = self.best[segments]
-                feasible = sum(self._binding_excess(candidate, row) for row in self.rows) == 0
-                found.append(candidate.record(feasible))
+                record = candidate.record()
+                record["stagger_ns_ss"] = self.stagger(candidate)
+                found.append(record)
             else:
-                found.append({"segments": segments, "dropped": self.dropped.get(segments, "not reached")})
+                found.append({"segments": segments,
+                              "dropped": self.dropped.get(segments) or self.stopped.get(segments, "not reached")})
         return found
 
-    def _summary(self, candidates):
+    def stagger(self, candidate):
+        """Fitted ladder stagger of each side at ss, from the screen's model."""
+        try:
+            figures = self.tools.screen(candidate.sizing(self.template))
+        except (model.ModelError, netlist.SizingError):
+            return None
+        return {side: _rounded(figures.get(f"stagger_{side}_ns"), 4) for side in "pn"}
+
+    def _summary(self, candidates=None):
+        if candidates is None:
+            candidates = sorted(self.archive.values(), key=lambda candidate: candidate.objective)
         parts = []
-        for candidate in candidates[:8]:
-            failing = []
-            for row in self.rows:
-                for corner in CORNERS:
-                    found = candidate.runs.get((corner, row.bench))
-                    if found is None:
-                        continue
-                    value = found.get(row.figure) if isinstance(found, dict) else None
-                    if shortfall(row, value) > 0:
-                        failing.append(f"{row.name} {value if _finite(value) else 'failed'} at {corner}")
-            parts.append(f"N {candidate.segments} ({'; '.join(failing) or 'not simulated'})")
-        return ", ".join(parts) if parts else "no candidate"
+        for candidate in list(candidates)[:6]:
+            failing = candidate.screened or "; ".join(self.failing(candidate, self.corners)) or "not simulated"
+            parts.append(f"N {candidate.segments} {candidate.p_fingers}/{candidate.n_fingers} fingers "
+                         f"({failing})")
+        dropped = [f"N {segments}: {reason}" for segments, reason in sorted(self.dropped.items())]
+        return ", ".join(parts + dropped) if parts or dropped else "no candidate"
 
 
 # ==========================================================================
@@ -666,50 +946,109 @@ def write_sizing(path, sizing):
     return path
 
 
-def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKERS, command="", log=print):
-    """Searches, re-runs the chosen point at every corner and writes the sizing; no file on failure."""
+def fault_predictions(spec, sizing, tools, corners):
+    """DR-8 predictions of saaslewpadsizer/faultpredict.py, every run counted by the tools."""
+    try:
+        return faultpredict.predict(spec, sizing, tools, list(corners))
+    except Exception as error:
+        raise OptimiseError(f"fault predictions: {error}") from None
+
+
+def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKERS, command="", log=print,
+         config=None):
+    """Searches, re-runs the chosen point at every corner and writes the sizing and
+    its netlists beside it; no file on failure."""
     find_kit(spec.kit)
-    if not isinstance(max_runs, int) or max_runs < 1 or max_runs > MAX_RUNS:
+    if isinstance(max_runs, bool) or not isinstance(max_runs, int) or not 1 <= max_runs <= MAX_RUNS:
         raise OptimiseError(f"--max-runs must be a count from 1 to {MAX_RUNS}, not {max_runs!r}")
+    spec = with_config_corners(spec, config or config_for(spec.kit))
     template = template if template is not None else template_for(spec.kit)
     _check_template(template, spec)
     out = Path(out)
     if not out.parent.is_dir():
         raise netlist.OutputError(f"output folder {out.parent} does not exist")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.monotonic()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
     scratch = None
     if tools is None:
-        scratch = Path(tempfile.mkdtemp(prefix="size_", dir=out.parent))
-        tools = Tools(spec, scratch, max_runs, workers)
+        (ROOT / "build").mkdir(exist_ok=True)
+        scratch = Path(tempfile.mkdtemp(prefix="size_", dir=ROOT / "build"))
+        tools = Tools(spec, scratch, max_runs, workers, log)
     search = Search(spec, template, tools, max_runs, log)
     try:
         chosen = search.run()
-    except BudgetError as error:
+        stagger = search.stagger(chosen)
+        best = search.records()
+    except (BudgetError, OutOfRuns) as error:
         raise OptimiseError(f"run bound reached before a point was chosen: {error}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-
+    except paramnet.ParamError as error:
+        raise OptimiseError(f"parameterised decks: {error}") from None
+    finally:
+        # the screen's scaled device figures must not reach later model calls
+        model.clear_cache()
     sizing = chosen.sizing(template)
+
+    # DR-8 fault predictions, under sizing["faults"]
+    searched = tools.runs
+    faults = fault_predictions(spec, sizing, tools, search.corners)
+    predicted = tools.runs
+
+    # the equal-droop bank of the chosen point, by the charge rule
+    try:
+        bank = refbank.record(refbank.simulate(spec, sizing, scratch or out.parent, corners=search.corners,
+                                               runner=tools))
+    except (refbank.BankError, RunError) as error:
+        raise OptimiseError(f"refdroop bank: {error}") from None
+    sizing["refdroop_bank"] = bank
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    mine = resource.getrusage(resource.RUSAGE_SELF)
+    ngspice_seconds = (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)
+    own_seconds = (mine.ru_utime + mine.ru_stime) - (own.ru_utime + own.ru_stime)
+
     sizing["source"] = command or "saaslewpadsizer size"
     sizing["search"] = {
-        "method": "bounded enumeration over N = 2 to 8, DC fingers stepped by simulation, ladders bisected "
-                  "on the model and retargeted by the edge bench, unit count bisected on the droop bench",
+        "method": f"scipy differential evolution a segment count (N = {SEGMENTS.start} to {SEGMENTS.stop - 1}) "
+                  "on parameterised netlists, model screen at ss, candidates at each row's binding corner, "
+                  "finalists and the chosen point at every corner",
         "runs": tools.runs,
+        "search_runs": searched,
+        "fault_runs": predicted - searched,
+        "bank_runs": tools.runs - predicted,
         "max_runs": max_runs,
-        "core_minutes": round(seconds / 60, 2),
+        "core_minutes": round(ngspice_seconds / 60, 2),
+        "sizer_cpu_minutes": round(own_seconds / 60, 2),
+        "wall_minutes": round((time.monotonic() - started) / 60, 2),
+        "workers": workers,
         "failed_runs": tools.failed,
-        "model_failures": search.screen_failures,
+        "failed_candidates": tools.failed_candidates,
+        "model_failures": search.model_failures,
+        "candidates": len(search.archive),
+        "simulated": search.simulated,
+        "screened_out": search.screened_out,
         "infeasible": search.infeasible,
-        "guard_band": {"edges_and_delays": EDGE_BAND, "other_rows": 1.0,
-                       "basis": "extracted edges of the hand sizing about 30 % slower than its schematic"},
-        "binding_corners": BINDING,
+        "guard_band": dict(BANDS),
+        "guard_band_basis": dict(BAND_BASIS),
+        "screen_margin": SCREEN_MARGIN,
+        "binding_corners": dict(search.binding),
+        "corners": list(search.corners),
         "decap": search.decap,
-        "area_um2": round(chosen.area_um2, 2),
+        "area_um2": _rounded(chosen.area_um2, 2),
         "peak_didt_a_per_ns_ff": _rounded(chosen.peak_didt()),
-        "figures": {corner: {bench: chosen.runs[(corner, bench)] for bench in BENCHES} for corner in CORNERS},
-        "best_of_each_n": search.records(),
+        "stagger_ns_ss": stagger,
+        "figures": {corner: {bench: chosen.runs[(corner, bench)] for bench in BENCHES} for corner in search.corners},
+        "best_of_each_n": best,
+        "stopped": {str(segments): reason for segments, reason in search.stopped.items()},
         "runs_folder": str(scratch) if scratch else None,
     }
+
+    sizing["faults"] = faults
+
+    for cell in netlist.CELLS:
+        netlist.cell_lines(sizing, cell)
     write_sizing(out, sizing)
+    for cell in netlist.CELLS:
+        netlist.write(sizing, cell, str(out.parent))
     return sizing

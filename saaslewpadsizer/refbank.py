@@ -54,7 +54,7 @@ cload board 0 {{cload}}
 vin in vssd pulse({{vdd*(1-rising)}} {{vdd*rising}} {{tdelay}} {{tedge}} {{tedge}} 1 2)
 vprobe vddd vddc 0
 xref in pad vddc vssd refpad
-.option abstol=1e-10
+.option abstol=1e-10 reltol=1e-4
 .save i(vprobe)
 .tran 20p {{tstop}} 0 100p
 .control
@@ -128,8 +128,9 @@ def record(figures):
             "corners": {name: {key: round(value, 4) for key, value in found.items()} for name, found in figures.items()}}
 
 
-def simulate(spec, sizing, folder, workers=3, corners=None):
-    """Three runs a corner on the schematic cells; every corner's figures or a BankError."""
+def simulate(spec, sizing, folder, workers=3, corners=None, runner=None):
+    """Three runs a corner on the schematic cells; every corner's figures or a BankError.
+    A runner with run(jobs), such as the optimiser's, counts the runs against its bound."""
     corners = corners or [corner.name for corner in spec.corners]
     jobs = []
     for name in corners:
@@ -138,14 +139,14 @@ def simulate(spec, sizing, folder, workers=3, corners=None):
                      ("refpad_rise_pc", "refpad_fall_pc")))
         jobs.append(((name, "droop"), clkdroop_deck(spec, corner, _cells(sizing, ["slewpad", "decapunit", "clkout"])),
                      ("clkout_droop_mv",)))
-        cells = Path(folder) / "cells"
+        cells = Path(folder) / "bank_cells"
         cells.mkdir(parents=True, exist_ok=True)
         (cells / "decapunit.spice").write_text("\n".join(netlist.cell_lines(sizing, "decapunit")) + "\n")
         jobs.append(((name, "unit"), unit_deck(spec, corner, [cells / "decapunit.spice"]), ("unit_pf",)))
 
-    batch = ngspice.Batch(Path(folder) / "runs", workers, len(jobs), kit=spec.kit)
+    runner = runner or ngspice.Batch(Path(folder) / "runs", workers, len(jobs), kit=spec.kit)
     figures = {name: {} for name in corners}
-    for (name, _), found in batch.run(jobs):
+    for (name, _), found in runner.run(jobs):
         if isinstance(found, Exception):
             raise BankError(f"{name}: {found}")
         figures[name].update(found)

@@ -6,6 +6,10 @@ import math
 import re
 import tomllib
 from dataclasses import dataclass
+from pathlib import Path
+
+# paths of a configuration are relative to the project's root, as in sign-off
+ROOT = Path(__file__).resolve().parent.parent
 
 # limits file kit name to project kit
 KIT_NAMES = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
@@ -204,15 +208,19 @@ def _unique(names, what, path):
         seen.add(name)
 
 
-def load(path):
-    path = str(path)
+def _toml(path, what):
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise SpecError(f"{path}: no such limits file") from None
+        raise SpecError(f"{path}: no such {what}") from None
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not TOML ({error})") from None
+
+
+def load(path):
+    path = str(path)
+    data = _toml(path, "limits file")
 
     try:
         _only(data, TOP_KEYS, "top level")
@@ -241,21 +249,23 @@ def load(path):
 
 
 def with_project_corners(spec, config_path):
-    """The specification with the [[corner]] tables of the project's configuration added, as sign-off adds them."""
+    """The specification with the [[corner]] tables of the project's configuration after its
+    own, as sign-off adds them; the configuration must include a limits file of the same kit."""
     config_path = str(config_path)
-    try:
-        with open(config_path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"{config_path}: no such configuration") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{config_path}: not TOML ({error})") from None
+    data = _toml(config_path, "configuration")
+    included = data.get("include")
+    if not isinstance(included, str):
+        raise SpecError(f"{config_path}: no include of a limits file")
+    locked = load(ROOT / included)
+    if locked.kit != spec.kit:
+        raise SpecError(f"{config_path} includes a limits file of kit {locked.kit}, the specification is of {spec.kit}")
 
     try:
         added = tuple(_corner(entry, spec.kit, f"corner #{index + 1}")
                       for index, entry in enumerate(_list(data, "corner", "top level")))
     except SpecError as error:
         raise SpecError(f"{config_path}: {error}") from None
-    corners = spec.corners + added
-    _unique([corner.name for corner in corners], "corner", f"{spec.path} with {config_path}")
-    return Spec(spec.kit, corners, spec.rows, spec.goals, spec.path)
+    for index, corner in enumerate(added):
+        if any(known.name == corner.name for known in spec.corners + added[:index]):
+            raise SpecError(f"{config_path}: corner {corner.name} is already a corner")
+    return Spec(spec.kit, spec.corners + added, spec.rows, spec.goals, spec.path)

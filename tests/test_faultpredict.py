@@ -295,7 +295,7 @@ def committed(tmp_path_factory):
     figures = ("rise_ns", "fall_ns")
     edges = dict(bench.run([(name, edge_deck(limits, sizing, name), figures) for name in (None, element)]))
     return {"faults": faults, "runs": runs, "swapped": swapped, "estimate": estimate, "edges": edges,
-            "element": element}
+            "element": element, "sizing": sizing}
 
 
 def test_prediction_held(committed):
@@ -311,7 +311,7 @@ def test_prediction_held(committed):
     assert half["faulted"]["voh_drop_v"]["tt"] > half["intact"]["voh_drop_v"]["tt"]
 
     removed = faults["decap_removed"]
-    assert removed["element"] == "Xdecap1..Xdecap8"
+    assert removed["element"] == f"Xdecap1..Xdecap{committed['sizing']['decap_units']}"
     assert removed["faulted"]["droop_pct"]["tt"] == pytest.approx(committed["estimate"], rel=1e-3)
 
     # model, capture, unit and two estimates, all through the runner

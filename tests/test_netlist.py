@@ -13,12 +13,18 @@ import pytest
 from saaslewpadsizer import cli, netlist
 from saaslewpadsizer.kits import KitError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZING = os.path.join(ROOT, "designs", "sky130", "sizing.json")
+HAND   = os.path.join(ROOT, "doc", "sizing-sky130-hand.json")
 
 
 def sizing():
     return netlist.load_sizing(SIZING)
+
+
+# the chain rules' worked numbers are of the hand sizing (N = 5, Wp 300 um, Wn 100 um)
+def hand():
+    return netlist.load_sizing(HAND)
 
 
 def test_committed_netlist_is_current():
@@ -47,9 +53,9 @@ def test_segment_count_follows_sizing():
 # Reference driver
 # ==========================================================================
 
-# Wp = 5 x 12 x 5 = 300 um behind a NAND of 4 + 4 um gives 75, 18.75 and 4.69 um (3 stages),
-# Wn = 5 x 4 x 5 = 100 um behind a NOR of 8 + 2 um gives 25 and 6.25 um (2 stages), so both
-# chains have 4 stages, split p:n = 2:1 on a 0.01 um grid and never below 0.42 um
+# In the hand sizing, Wp = 5 x 12 x 5 = 300 um behind a NAND of 4 + 4 um gives 75, 18.75 and
+# 4.69 um (3 stages), Wn = 5 x 4 x 5 = 100 um behind a NOR of 8 + 2 um gives 25 and 6.25 um
+# (2 stages), so both chains have 4 stages, split p:n = 2:1 on a 0.01 um grid and never below 0.42 um
 P_CHAIN = [(0.78, 0.42), (3.13, 1.56), (12.5, 6.25), (50.0, 25.0)]
 N_CHAIN = [(0.42, 0.42), (1.04, 0.52), (4.17, 2.08), (16.67, 8.33)]
 
@@ -77,8 +83,8 @@ def test_committed_refpad_is_current():
     assert committed == "\n".join(netlist.refpad_lines(sizing()))
 
 
-def test_refpad_stage_widths_of_committed_sizing():
-    found = devices(netlist.refpad_lines(sizing()))
+def test_refpad_stage_widths_of_hand_sizing():
+    found = devices(netlist.refpad_lines(hand()))
     assert chain(found, "p") == P_CHAIN
     assert chain(found, "n") == N_CHAIN
     assert (found["mp"]["w"], found["mp"]["m"]) == (5.0, 60)
@@ -100,7 +106,7 @@ def test_refpad_is_wired_as_chains_with_output_feedback():
 
 
 def test_refpad_ignores_slewpad_predriver_and_segments():
-    data = sizing()
+    data = hand()
     changed = copy.deepcopy(data)
     for stage in ("pdrv", "ndrv"):
         changed["predriver"][stage] = {k: 2 * v for k, v in data["predriver"][stage].items()}
@@ -119,7 +125,7 @@ def test_refpad_ignores_slewpad_predriver_and_segments():
     (40, 4, 4),
 ])
 def test_refpad_chains_share_an_even_count(pfingers, nfingers, stages):
-    data = sizing()
+    data = hand()
     data["pfet_segment"]["fingers"] = pfingers
     data["nfet_segment"]["fingers"] = nfingers
     found = devices(netlist.refpad_lines(data))
@@ -147,7 +153,7 @@ def test_chain_never_below_least_width():
     assert netlist.chain_stages(0.3 * 4, 1, 0.42) == [{"p_um": 0.42, "n_um": 0.42}]
 
     # Wn = 80 um padded to four stages asks for a first stage of 0.31 um
-    data = sizing()
+    data = hand()
     data["nfet_segment"]["fingers"] = 16
     data["nfet_segment"]["finger_um"] = 1.0
     widths = [width for stage in chain(devices(netlist.refpad_lines(data)), "n") for width in stage]
@@ -386,8 +392,10 @@ def test_clkout_repeats_the_unit(units):
 
 def test_committed_clkout_has_the_sized_count():
     data = sizing()
-    lines = netlist.clkout_lines(data)
-    assert sum(line.endswith(" decapunit") for line in lines) == data["decap_units"] == 8
+    with open(os.path.join(ROOT, "designs", "sky130", "clkout.spice")) as handle:
+        committed = handle.read().split("\n")
+    for lines in (netlist.clkout_lines(data), committed):
+        assert sum(line.endswith(" decapunit") for line in lines) == data["decap_units"]
 
 
 def test_no_multiplier_on_own_subcircuits():

@@ -7,10 +7,11 @@ import os
 import pytest
 import studyload
 
-from saaslewpadsizer import netlist, spec
+from saaslewpadsizer import netlist
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "prediction_check")
+HAND  = os.path.join(ROOT, "doc", "sizing-sky130-hand.json")
 
 
 study = studyload.load("prediction_check")
@@ -86,10 +87,8 @@ def test_read_values_refuses(name, corner, message):
 # Decks
 # --------------------------------------------------------------------------
 
-def test_decks():
-    limits = spec.load(os.path.join(ROOT, "signoff", "clkout_sky130.limits.toml"))
-    sizing = netlist.load_sizing(os.path.join(ROOT, "designs", "sky130", "sizing.json"))
-    cell = netlist.cell_lines(sizing, "slewpad")
+def test_decks(limits):
+    cell = netlist.cell_lines(hand(), "slewpad")
 
     deck = study.edge_deck(limits, "ss", cell, "edge at ss")
     assert f".include {study.PACKAGE}" in deck and "res_high__cap_high" in deck
@@ -104,10 +103,20 @@ def committed():
     return netlist.load_sizing(os.path.join(ROOT, "designs", "sky130", "sizing.json"))
 
 
+# the study's base and its variants' worked widths (N = 5, 300 and 100 um) are of the hand sizing
+def hand():
+    return netlist.load_sizing(HAND)
+
+
+def test_study_reads_the_hand_sizing():
+    assert os.path.samefile(study.SIZING, HAND)
+    assert os.path.samefile(study.DESIGN, os.path.join(ROOT, "designs", "sky130", "sizing.json"))
+
+
 @pytest.mark.parametrize("name, side", [("n ladder 0.5 um", "n_ladder"), ("n ladder 15 um", "n_ladder"),
                                         ("p ladder 1 um", "p_ladder"), ("p ladder 5 um", "p_ladder")])
 def test_ladder_variants_change_only_their_ladder(name, side):
-    sizing = committed()
+    sizing = hand()
     changed = study.variant(sizing, name)
     assert changed[side]["resistor_um"] == study.VARIANTS[name][side]["resistor_um"] != sizing[side]["resistor_um"]
     changed[side]["resistor_um"] = sizing[side]["resistor_um"]
@@ -116,7 +125,7 @@ def test_ladder_variants_change_only_their_ladder(name, side):
 
 @pytest.mark.parametrize("name, segments", [("N = 3", 3), ("N = 8", 8)])
 def test_segment_variants_keep_the_total_widths(name, segments):
-    sizing = committed()
+    sizing = hand()
     changed = study.variant(sizing, name)
     assert changed["segments"] == segments != sizing["segments"]
     for side in ("pfet_segment", "nfet_segment"):
@@ -126,10 +135,10 @@ def test_segment_variants_keep_the_total_widths(name, segments):
 
 def test_variant_refuses(monkeypatch):
     with pytest.raises(study.CheckError, match="no variant 'N = 4'"):
-        study.variant(committed(), "N = 4")
+        study.variant(hand(), "N = 4")
     monkeypatch.setitem(study.VARIANTS, "wide", {"segments": 6})
     with pytest.raises(study.CheckError, match="has 360 um of pfet_segment"):
-        study.variant(committed(), "wide")
+        study.variant(hand(), "wide")
 
 
 def test_worst_errors_both_orders():
@@ -174,7 +183,7 @@ def test_edge_cell_refuses(text, message):
 
 
 def test_edge_lines_hold_every_part():
-    sizing = committed()
+    sizing = hand()
     lines = study.edge_lines(sizing, "clkout", committed=False)
     for cell in ("slewpad", "decapunit", "clkout"):
         assert sum(line.startswith(f".subckt {cell} ") for line in lines) == 1
@@ -188,7 +197,71 @@ def test_case_table():
 
 
 def test_schematic_must_match_the_sizing():
-    sizing = netlist.load_sizing(os.path.join(ROOT, "designs", "sky130", "sizing.json"))
+    sizing = committed()
     assert study.schematic(sizing, "slewpad")[3] == ".subckt slewpad IN PAD VDD VSS"
     with pytest.raises(study.CheckError, match="is not the netlist"):
         study.schematic(study.variant(sizing, "n ladder 0.5 um"), "slewpad")
+    with pytest.raises(study.CheckError, match="is not the netlist"):
+        study.schematic(hand(), "slewpad")
+
+
+# --------------------------------------------------------------------------
+# Bench runs
+# --------------------------------------------------------------------------
+
+class Stop(Exception):
+    pass
+
+
+class Recorder:
+    """A batch that keeps the jobs of one call and runs none."""
+
+    def __init__(self, root):
+        self.root = root
+        self.runs = 0
+        self.jobs = []
+
+    def run(self, jobs):
+        self.jobs = list(jobs)
+        raise Stop
+
+
+def recorded_decks(limits, tmp_path, design):
+    batch = Recorder(tmp_path)
+    with pytest.raises(Stop):
+        study.simulate(batch, limits, hand(), design)
+    return {key: deck for key, deck, figures in batch.jobs}
+
+
+def test_base_runs_the_hand_sizing_and_signoff_comparison_the_design(limits, tmp_path):
+    decks = recorded_decks(limits, tmp_path, committed())
+    assert len(decks) == study.MAX_RUNS
+    cell = study.edge_cell()
+    files = []
+    for part in study.EDGE_PARTS[cell]:
+        with open(os.path.join(ROOT, "designs", "sky130", f"{part}.spice")) as handle:
+            files += handle.read().rstrip("\n").split("\n")
+    files = "\n".join(files)
+    base = "\n".join(study.edge_lines(hand(), cell, committed=False))
+    assert files != base
+
+    # like for like: the design's deck is the base's with the committed files in place of its cells
+    for corner in study.CORNERS:
+        edge, design = decks[(corner, "edge")], decks[(corner, "design edge")]
+        assert edge.count(base) == 1 and files not in edge
+        assert design.count(files) == 1
+        title, rest = edge.split("\n", 1)
+        assert title == f"* prediction_check edge, {corner}"
+        assert design == f"* prediction_check committed design edge, {corner}\n" + rest.replace(base, files)
+
+    for corner in study.CORNERS:
+        for cell in ("slewpad", "refpad"):
+            lines = netlist.cell_lines(hand(), cell)
+            title = f"prediction_check {cell}, {corner}"
+            assert decks[(corner, cell)] == study.didt_deck(limits, corner, lines, cell, title)
+
+
+def test_design_that_is_not_the_committed_files_is_refused(limits, tmp_path):
+    changed = study.variant(committed(), "n ladder 0.5 um")
+    with pytest.raises(study.CheckError, match="is not the netlist of designs/sky130/sizing.json"):
+        recorded_decks(limits, tmp_path, changed)

@@ -44,9 +44,12 @@ def unit():
 
 
 def cell(name, rise=CHARGE, fall=CHARGE, units=0.0):
+    # The input's slope comes from a 1 pF capacitor's current, not from ddt(), whose
+    # numerical derivative changed the droop by a factor of 2 under reltol=1e-4.
     whole = math.floor(units)
-    slope = "ddt(v(IN,VSS))"
+    slope = "i(vslope)/1p"
     lines = [f".subckt {name} IN PAD VDD VSS",
+             "ecopy copy VSS IN VSS 1", "vslope copy slope 0", "cslope slope VSS 1p",
              f"bdraw VDD VSS i={{{rise:g}/vdd*max({slope},0) + {fall:g}/vdd*max(-{slope},0)}}",
              "rpad PAD VSS 1k"]
     lines += [f"xunit{index} VDD VSS decapunit" for index in range(1, whole + 1)]

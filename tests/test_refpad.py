@@ -15,6 +15,7 @@ from saaslewpadsizer import netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZING = os.path.join(ROOT, "designs", "sky130", "sizing.json")
+HAND = os.path.join(ROOT, "doc", "sizing-sky130-hand.json")
 LIMITS = os.path.join(ROOT, "signoff", "clkout_sky130.limits.toml")
 PACKAGE = os.path.join(ROOT, "benches", "package.spice")
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -168,12 +169,14 @@ def simulate(cell, lines, corner, folder):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     sizing = netlist.load_sizing(SIZING)
+    hand = netlist.load_sizing(HAND)
     found = corners()
     jobs = [(cell, name, netlist.cell_lines(sizing, cell)) for cell in CELLS for name in CORNERS]
     jobs.append(("overlap", "tt", overlapping(netlist.cell_lines(sizing, "refpad"))))
+    jobs += [("hand", name, netlist.cell_lines(hand, "refpad")) for name in CORNERS]
     with ThreadPoolExecutor(max_workers=3) as pool:
         return {
-            (cell, name): pool.submit(simulate, "refpad" if cell == "overlap" else cell, lines,
+            (cell, name): pool.submit(simulate, cell if cell in CELLS else "refpad", lines,
                                       found[name], tmp_path_factory.mktemp(f"{cell}_{name}"))
             for cell, name, lines in jobs
         }
@@ -195,12 +198,23 @@ def test_pad_follows_in_without_crowbar(runs, cell, name):
     assert not failures
 
 
-# The plan asks for 5 % (issue 9, LR-8). A sound refpad already draws about 5.2 % over a
-# falling edge as the charge that turns its 300 um pfet off, so this case is a listed miss.
-@pytest.mark.xfail(strict=True, reason="turn-off gate charge alone is about 5.2 % of (cload + csig) * vdd")
+# The plan asks for 5 % (issue 9, LR-8). The committed refpad (Wp 260 um) draws 4.8 % to 4.9 %.
 @pytest.mark.parametrize("name", CORNERS)
 def test_refpad_falling_charge_under_five_percent(runs, name):
     fraction, _ = judge(runs[("refpad", name)].result(), corners()[name])
+    print(f"\nrefpad {name}: falling-edge VDD charge {fraction:.2%}")
+    assert fraction <= 0.05
+
+
+# The hand sizing's refpad draws about 5.2 % over a falling edge as the charge that turns its
+# 300 um pfet off, so this case is a listed miss of that sizing. Only the bound's assertion may
+# fail, so a bench that cannot run still fails the test.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the hand sizing's 300 um pfet draws about 5.2 % of (cload + csig) * vdd")
+@pytest.mark.parametrize("name", CORNERS)
+def test_hand_refpad_falling_charge_under_five_percent(runs, name):
+    fraction, _ = judge(runs[("hand", name)].result(), corners()[name])
+    print(f"\nhand refpad {name}: falling-edge VDD charge {fraction:.2%}")
     assert fraction <= 0.05
 
 

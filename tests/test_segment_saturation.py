@@ -11,6 +11,7 @@ import studyload
 from saaslewpadsizer import netlist, ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+HAND = os.path.join(ROOT, "doc", "sizing-sky130-hand.json")
 
 NS = 1e-9
 WINDOWS = [(1 * NS, 9 * NS), (10 * NS, 18 * NS)]
@@ -177,8 +178,13 @@ def test_ngspice_pwl_ramps(tmp_path):
 MODEL = study.resistor_model(1958.0, 11908.0)
 
 
+# the study and its worked numbers (N = 5, Wp 300 um, Wn 100 um) are of the hand sizing
 def base_sizing():
-    return netlist.load_sizing(os.path.join(ROOT, "designs", "sky130", "sizing.json"))
+    return netlist.load_sizing(HAND)
+
+
+def test_study_reads_the_hand_sizing():
+    assert os.path.samefile(study.SIZING, HAND)
 
 
 @pytest.mark.parametrize("segments", study.SEGMENTS)
@@ -194,7 +200,7 @@ def test_sweep_keeps_width_and_stagger(segments):
         assert stagger == pytest.approx(study.resistance(MODEL, base[side]["resistor_um"]) * 3, rel=0.002)
 
 
-def test_sweep_at_the_committed_count_is_the_committed_cell():
+def test_sweep_at_the_base_count_is_the_base_cell():
     base = base_sizing()
     sizing = study.sweep_sizing(base, int(base["segments"]), MODEL)
     assert netlist.cell_lines(sizing, "slewpad") == netlist.cell_lines(base, "slewpad")

@@ -21,7 +21,8 @@ ROOT    = Path(__file__).resolve().parents[2]
 HERE    = Path(__file__).resolve().parent
 LIMITS  = ROOT / "signoff" / "clkout_sky130.limits.toml"
 CONFIG  = "signoff/clkout_sky130.toml"
-SIZING  = ROOT / "designs" / "sky130" / "sizing.json"
+SIZING  = ROOT / "doc" / "sizing-sky130-hand.json"    # the report's figures are of the hand sizing
+DESIGN  = ROOT / "designs" / "sky130" / "sizing.json"  # the design that sign-off runs
 DESIGNS = ROOT / "designs" / "sky130"
 EDGE    = ROOT / "benches" / "edge.sp"
 PACKAGE = ROOT / "benches" / "package.spice"
@@ -32,7 +33,7 @@ BOUND         = 0.35     # model against simulation, of the simulated figure
 SIGNOFF_BOUND = 0.005    # project runner against sign-off
 FINE_STEP     = 1e-12    # s, once at tt against the 5 ps step
 TURN_ON       = 2.5e-9   # s after an input edge, the output devices' turn-on window
-MAX_RUNS      = 24       # bench runs, sign-off's three not counted
+MAX_RUNS      = 27       # bench runs, sign-off's three not counted
 MODEL_RUNS    = 16       # small model runs, four a corner and one a changed ladder
 WORKERS       = 3
 
@@ -179,7 +180,7 @@ def schematic(sizing, cell):
     except OSError as failure:
         raise CheckError(f"{path}: cannot read ({failure.strerror})") from None
     if lines != "\n".join(netlist.cell_lines(sizing, cell)).rstrip("\n").split("\n"):
-        raise CheckError(f"{path} is not the netlist of {SIZING.name} (remake it with make netlists)")
+        raise CheckError(f"{path} is not the netlist of {DESIGN.relative_to(ROOT)} (remake it with make netlists)")
     return lines
 
 
@@ -261,10 +262,12 @@ def fail(message):
     sys.exit(1)
 
 
-def simulate(batch, spec, sizing):
-    cells = {cell: schematic(sizing, cell) for cell in ("slewpad", "refpad")}
+def simulate(batch, spec, sizing, design):
+    """Bench runs of the base sizing, its variants and, for the comparison with
+    sign-off, the committed design's own netlists."""
+    cells = {cell: netlist.cell_lines(sizing, cell) for cell in ("slewpad", "refpad")}
     bench_cell = edge_cell()
-    edge_cells = edge_lines(sizing, bench_cell, committed=True)
+    edge_cells = edge_lines(sizing, bench_cell, committed=False)
     jobs = []
     for corner in CORNERS:
         jobs.append(((corner, "edge"), edge_deck(spec, corner, edge_cells, f"prediction_check edge, {corner}"),
@@ -286,6 +289,13 @@ def simulate(batch, spec, sizing):
         jobs.append(((name, "slewpad"), didt_deck(spec, "tt", netlist.cell_lines(changed, "slewpad"), "slewpad",
                                                   f"prediction_check {name}, tt"), ("tplh_ns", "tphl_ns"),
                      saturation.STEP))
+
+    # sign-off simulates designs/sky130, so its counterpart runs the same files
+    design_cells = edge_lines(design, bench_cell, committed=True)
+    for corner in CORNERS:
+        jobs.append(((corner, "design edge"), edge_deck(spec, corner, design_cells,
+                                                        f"prediction_check committed design edge, {corner}"),
+                     EDGES, None))
 
     first = batch.runs + 1
     results = batch.run((key, deck, figures) for key, deck, figures, step in jobs)
@@ -428,7 +438,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     spec = limits.load(LIMITS)
-    sizing = netlist.load_sizing(SIZING)
+    try:
+        sizing = netlist.load_sizing(SIZING)
+        design = netlist.load_sizing(DESIGN)
+    except netlist.SizingError as failure:
+        fail(str(failure))
     root = Path(args.out) if args.out else Path(tempfile.mkdtemp(prefix="prediction_check_"))
     if root.exists() and any(root.iterdir()):
         fail(f"{root} is not empty")
@@ -437,7 +451,7 @@ def main(argv=None):
     # benches
     batch = ngspice.Batch(root / "bench", WORKERS, MAX_RUNS, kit="sky130")
     try:
-        rows = simulate(batch, spec, sizing)
+        rows = simulate(batch, spec, sizing, design)
     except (CheckError, netlist.SizingError) as failure:
         fail(str(failure))
 
@@ -507,17 +521,18 @@ def main(argv=None):
     for corner in CORNERS:
         try:
             command, signoff = signoff_edges(corner)
-            gaps = signoff_gap(rows[(corner, "edge")], signoff)
+            gaps = signoff_gap(rows[(corner, "design edge")], signoff)
         except CheckError as failure:
             fail(str(failure))
         for figure in EDGES:
-            body.append([corner, figure, f"{rows[(corner, 'edge')][figure]:.6g}", f"{signoff[figure]:.6g}",
+            body.append([corner, figure, rows[(corner, "design edge")]["run"],
+                         f"{rows[(corner, 'design edge')][figure]:.6g}", f"{signoff[figure]:.6g}",
                          f"{gaps[figure] * 100:.3f}"])
             if gaps[figure] > SIGNOFF_BOUND:
                 missed.append(f"{corner} {figure} against sign-off")
         print(command)
     print()
-    print(markdown(["Corner", "Figure", "Runner", "Sign-off", "Difference %"], body))
+    print(markdown(["Corner", "Figure", "Run", "Runner", "Sign-off", "Difference %"], body))
 
     # derivative step
     print("\n5 ps against 1 ps at tt\n")

@@ -20,7 +20,7 @@ from saaslewpadsizer.kits import kit as find_kit
 ROOT    = Path(__file__).resolve().parents[2]
 HERE    = Path(__file__).resolve().parent
 LIMITS  = ROOT / "signoff" / "clkout_sky130.limits.toml"
-SIZING  = ROOT / "designs" / "sky130" / "sizing.json"
+SIZING  = ROOT / "doc" / "sizing-sky130-hand.json"    # the report's figures are of the hand sizing
 PACKAGE = ROOT / "benches" / "package.spice"
 PLOT    = HERE / "segment_saturation.png"
 

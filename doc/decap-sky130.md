@@ -26,98 +26,112 @@ The kit's cap_mim_m3_1 is one capacitor. The plates are single squares of met3 a
 
 ## 4 Array in clkout
 
-`clkout` is `slewpad` plus K repeated `decapunit` instances (`Xdecap1` to `XdecapK`), never one instance with m=. K is `decap_units` in `sizing.json`, and the netlister accepts 1 to 64. The first value is K = 8, 28.9 pF at tt. The droop bench sets the final K.
+`clkout` is `slewpad` plus K repeated `decapunit` instances (`Xdecap1` to `XdecapK`), never one instance with m=. K is `decap_units` in `sizing.json`, and the netlister accepts 1 to 64. The optimiser's chosen point has K = 1, 2.33 pF at tt. With it the droop bench gives at most 4.84 % at tt, ss and ff (`doc/droop-estimate-sky130.md`), under the 10 % limit.
 
 `designs/sky130/clkout.spice` holds only the clkout subcircuit. Sign-off builds a cell's schematic from its own file and takes the subcircuits that it uses from the other cells' files, so `slewpad` and `decapunit` must be listed as cells of the configuration. Each subcircuit then has exactly one definition, and a patch to `slewpad.spice` reaches clkout without a second copy to keep in step. A scratch deck outside sign-off includes `slewpad.spice`, `decapunit.spice` and `clkout.spice`.
 
-The resonance bound of 243 pF (fband = 100 MHz, lvdd + lvss = 10 nH, less cdie) holds 63 units at ss, where the unit is largest. With K = 8 the hand estimate 1/(2π·√((lvdd + lvss)·(cdie + K·Cunit))) gives 255 MHz at tt, 250 MHz at ss and 260 MHz at ff.
+The resonance bound of 243.3 pF (fband = 100 MHz, lvdd + lvss = 10 nH, less cdie) holds 93 units at ss, where the unit is largest, so every K that the netlister accepts lies below it. With K = 1 the hand estimate 1/(2π·√((lvdd + lvss)·(cdie + K·Cunit))) gives 453 MHz at tt, 448 MHz at ss and 458 MHz at ff.
 
 ## 5 Bench figures
 
-dc solves IN high with iload drawn from the board node and IN low with iload driven into it, each on its own copy of the package, in one operating point. pdn holds IN high and sweeps 200 points a decade from 1 MHz to 3 GHz, so one point is 1.2 % from the next. With IN high the pfets hang csig and the load on VDD, and the resonance came out one sweep point lower than with IN low at every corner. pdn prints no figure when the largest |Z| lies on the first or last point of the sweep.
+dc solves IN high with iload drawn from the board node and IN low with iload driven into it, each on its own copy of the package, in one operating point. pdn holds IN high and sweeps 200 points a decade from 1 MHz to 3 GHz, so one point is 1.2 % from the next. pdn prints no figure when the largest |Z| lies on the first or last point of the sweep.
 
 The benches were run on the schematic netlists at each corner by the command of section 6 (second part). The results are listed in the following table.
 
 | Corner | voh_drop_v (V) | vol_v (V) | resonance_mhz | Hand estimate (MHz) |
 |---|---|---|---|---|
-| tt | 0.200 | 0.189 | 243.5 | 255 |
-| ss | 0.294 | 0.302 | 240.7 | 250 |
-| ff | 0.144 | 0.137 | 246.3 | 260 |
+| tt | 0.233 | 0.189 | 408.9 | 453 |
+| ss | 0.344 | 0.302 | 423.3 | 448 |
+| ff | 0.166 | 0.137 | 395.0 | 458 |
 
-The simulated resonance is 3.7 to 5.4 % below the hand estimate, because slewpad's own capacitance between the rails and the pad network add to the decap.
+The simulated resonance is 5.5 to 13.8 % below the hand estimate, because slewpad's own capacitance between the rails and the pad network add to the decap. With a single unit their share is larger, and the simulated corners do not follow the order of the unit (ss resonates highest, ff lowest). With IN held low, pdn gives the same 408.9 MHz at tt, one sweep point lower at ss (418.4 MHz) and one point higher at ff (399.6 MHz), so the input state moves the resonance by at most one point.
 
 ## 6 Commands
 
-The figures of sections 2 and 3 were printed by the following command, run from the project's root.
+The figures of section 2 and the estimates of section 4 were printed by the following command, run from the project's root. It measures the unit by an AC deck of its own at 1 MHz and 1 GHz, and by `droop.unit_deck` at 10 MHz.
 
 ```
 .venv/bin/python - <<'EOF'
-import json, math, pathlib
-from saaslewpadsizer import ngspice, spec
+import json, math, pathlib, tempfile
+from saaslewpadsizer import droop, ngspice, spec
 limits = spec.load("signoff/clkout_sky130.limits.toml")
-unit = json.load(open("designs/sky130/sizing.json"))["decapunit"]
-mos = "sky130_fd_pr__nfet_g5v0d10v5 w={mos_w_um} l={mos_l_um} m={mos_fingers}".format(**unit)
-mim = "sky130_fd_pr__cap_mim_m3_1 w={mim_w_um} l={mim_l_um}".format(**unit)
-poly = "sky130_fd_pr__res_generic_po w={mos_l_um} l={mos_w_um}".format(**unit)
-gate_um2 = unit["mos_w_um"] * unit["mos_l_um"] * unit["mos_fingers"]
+sizing = json.load(open("designs/sky130/sizing.json"))
+unit, units = sizing["decapunit"], sizing["decap_units"]
+netlist = pathlib.Path("designs/sky130/decapunit.spice").resolve()
 plate_um2 = unit["mim_w_um"] * unit["mim_l_um"]
+footprint_um2 = 36 * 36
+root = pathlib.Path(tempfile.mkdtemp(prefix="decapunit_"))
 for name in ("tt", "ss", "ff"):
     corner = limits.corner(name)
-    deck = f"""* decapunit capacitance and gate resistance
+    deck = f"""* decapunit capacitance at 1 MHz and 1 GHz
 {ngspice.header(limits, corner)}{ngspice.parameters(corner)}
-.include {pathlib.Path("designs/sky130/decapunit.spice").resolve()}
+.include {netlist}
 vunit unit 0 dc {{vdd}} ac 1
 xunit unit 0 decapunit
-vmos gate 0 dc {{vdd}} ac 1
-xmos 0 gate 0 0 {mos}
-vmim top 0 dc {{vdd}} ac 1
-xmim top 0 {mim}
-vdrain drain 0 0.01
-vgate channel 0 {{vdd}}
-xchannel drain channel 0 0 {mos}
-vpoly end 0 0.01
-xpoly end 0 {poly}
 .control
 set num_threads=1
 ac dec 1 1e6 1e9
 let cunit = abs(imag(i(vunit)))/(2*pi*real(frequency))
-let cmos = abs(imag(i(vmos)))/(2*pi*real(frequency))
-let cmim = abs(imag(i(vmim)))/(2*pi*real(frequency))
 let cunit_low = cunit[0]
 let cunit_high = cunit[3]
-let cmos_f = cmos[0]
-let cmim_f = cmim[0]
-print cunit_low cunit_high cmos_f cmim_f
-op
-let ron = 0.01/abs(i(vdrain))
-let rpoly = 0.01/abs(i(vpoly))
-print ron rpoly
+print cunit_low cunit_high
 .endc
 .end
 """
-    got = ngspice.run(deck, f"/tmp/decapunit_{name}", ["cunit_low", "cunit_high", "cmos_f", "cmim_f", "ron", "rpoly"], kit="sky130")
-    channel = got["ron"] * got["cmos_f"] / 4
-    gate = got["rpoly"] * got["cmos_f"] / unit["mos_fingers"] / 3
-    print(f"{name}: unit {got['cunit_low']*1e12:.3f} pF at 1 MHz, {got['cunit_high']*1e12:.3f} pF at 1 GHz; "
-          f"MOS {got['cmos_f']*1e12:.3f} pF, {got['cmos_f']/gate_um2*1e15:.2f} fF/um2; "
-          f"MIM {got['cmim_f']*1e12:.3f} pF, {got['cmim_f']/plate_um2*1e15:.2f} fF/um2; "
-          f"Ron {got['ron']:.1f} ohm, finger poly {got['rpoly']:.0f} ohm, "
-          f"RC corner {1/(2*math.pi*(channel+gate))/1e9:.1f} GHz")
+    got = ngspice.run(deck, root / f"ac_{name}", ["cunit_low", "cunit_high"], kit="sky130")
+    cunit = droop.unit_capacitance(limits, name, [netlist], root / f"unit_{name}")
+    params = corner.params
+    inductance = params["lvdd"] + params["lvss"]
+    bound = 1 / ((2 * math.pi * params["fband"]) ** 2 * inductance) - params["cdie"]
+    estimate = 1 / (2 * math.pi * math.sqrt(inductance * (params["cdie"] + units * cunit)))
+    print(f"{name}: unit {got['cunit_low']*1e12:.3f} pF at 1 MHz, {cunit*1e12:.3f} pF at 10 MHz, "
+          f"{got['cunit_high']*1e12:.3f} pF at 1 GHz; "
+          f"{cunit/plate_um2*1e15:.2f} fF/um2 of plate, {cunit/footprint_um2*1e15:.2f} fF/um2 of footprint; "
+          f"bound {bound*1e12:.1f} pF, {math.floor(bound/cunit)} units; "
+          f"K = {units}, {units*cunit*1e12:.3f} pF, hand estimate {estimate/1e6:.0f} MHz")
 EOF
 ```
 
-The figures of section 5 were printed by the following command, run from the project's root.
+It printed the following lines, which reproduce the table of section 2. The unit reads the same at 1 MHz, 10 MHz and 1 GHz, as a single capacitor does.
+
+```
+tt: unit 2.332 pF at 1 MHz, 2.332 pF at 10 MHz, 2.332 pF at 1 GHz; 2.02 fF/um2 of plate, 1.80 fF/um2 of footprint; bound 243.3 pF, 104 units; K = 1, 2.332 pF, hand estimate 453 MHz
+ss: unit 2.615 pF at 1 MHz, 2.615 pF at 10 MHz, 2.615 pF at 1 GHz; 2.26 fF/um2 of plate, 2.02 fF/um2 of footprint; bound 243.3 pF, 93 units; K = 1, 2.615 pF, hand estimate 448 MHz
+ff: unit 2.064 pF at 1 MHz, 2.064 pF at 10 MHz, 2.064 pF at 1 GHz; 1.79 fF/um2 of plate, 1.59 fF/um2 of footprint; bound 243.3 pF, 117 units; K = 1, 2.064 pF, hand estimate 458 MHz
+```
+
+The figures of section 5 were printed by the following command, run from the project's root. Its third deck is pdn with IN held low.
 
 ```
 .venv/bin/python - <<'EOF'
+import tempfile
 from pathlib import Path
 from saaslewpadsizer import ngspice, spec
 limits = spec.load("signoff/clkout_sky130.limits.toml")
+root = Path(tempfile.mkdtemp(prefix="decapunit_bench_"))
 cells = "\n".join(f".include {Path('designs/sky130', cell + '.spice').resolve()}" for cell in ("slewpad", "decapunit", "clkout"))
-for bench, figures in (("dc", ["voh_drop_v", "vol_v"]), ("pdn", ["resonance_mhz"])):
-    title, *body = Path(f"benches/{bench}.sp").read_text().replace("package.spice", str(Path("benches/package.spice").resolve())).split("\n")
+pdn = Path("benches/pdn.sp").read_text()
+assert pdn.count("vin in vssd {vdd}") == 1
+decks = {"dc": Path("benches/dc.sp").read_text(), "pdn": pdn, "pdn_in_low": pdn.replace("vin in vssd {vdd}", "vin in vssd 0")}
+figures = {"dc": ["voh_drop_v", "vol_v"], "pdn": ["resonance_mhz"], "pdn_in_low": ["resonance_mhz"]}
+for bench, text in decks.items():
+    title, *body = text.replace("package.spice", str(Path("benches/package.spice").resolve())).split("\n")
     for name in ("tt", "ss", "ff"):
         deck = "\n".join([title, ngspice.header(limits, name), ngspice.parameters(limits.corner(name)), cells, *body])
-        print(bench, name, ngspice.run(deck, f"/tmp/decapunit_bench_{bench}_{name}", figures, kit="sky130"))
+        print(bench, name, ngspice.run(deck, root / f"{bench}_{name}", figures[bench], kit="sky130"))
 EOF
+```
+
+It printed the following lines.
+
+```
+dc tt {'voh_drop_v': 0.23253867612, 'vol_v': 0.18881594645}
+dc ss {'voh_drop_v': 0.34361191777, 'vol_v': 0.30154949386}
+dc ff {'voh_drop_v': 0.1663288026, 'vol_v': 0.13660393288}
+pdn tt {'resonance_mhz': 408.8775}
+pdn ss {'resonance_mhz': 423.2553}
+pdn ff {'resonance_mhz': 394.9882}
+pdn_in_low tt {'resonance_mhz': 408.8775}
+pdn_in_low ss {'resonance_mhz': 418.4074}
+pdn_in_low ff {'resonance_mhz': 399.5647}
 ```

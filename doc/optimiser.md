@@ -2,87 +2,155 @@
 
 ## 1 Method
 
-`saaslewpadsizer size` sizes clkout for the least layout area (`layout.area_um2` of clkout, that is slewpad plus K decap units, drawn without GDS). The variables are the segment count N (2 to 8), the pfet and nfet fingers per segment at a fixed finger width of 5 µm (clear of 3.0 to 3.3 µm, where the kit's pfet model gives up to 1.9 times the current per µm), the two ladder resistor lengths (0.55 to 12 µm on a 0.05 µm grid) and the unit count K (1 up to the resonance bound of `model.decap_ceiling`, at most 64). Among candidates within 2 % of the least area, the one with the least peak slewpad dI/dt at ff (the larger of its VDD and VSS figures of the didt bench) is chosen.
+`saaslewpadsizer size` sizes clkout for the least layout area, taken as `layout.area_um2` of clkout (slewpad and its decap units as the generator places them, drawn without GDS). It reads the locked limits file and the `[[corner]]` tables of the project's configuration, runs one bounded scipy search for each segment count on parameterised netlists, and writes `sizing.json` with the four netlists beside it. Every other key of the sizing form (`designs/<kit>/sizing.json`: predriver, pull devices, ladder width, decapunit) is carried over unchanged. The segments are equal, so the search has no grading parameter. The variables are listed in the following table.
 
-The integer space is small and each step is monotonic, so the search is a bounded enumeration over N rather than a scipy search. A differential evolution per N would spend its runs on ladder lengths that a bisection settles in eight model calls. For each N the steps are as follows:
-
-1. The finger counts start from the model's on-resistance at ss (eq. 2 and 3 with the pin resistances in series) and are stepped one finger at a time on the dc bench at ss until the least count that meets voh_drop_v and vol_v is found on each side.
-2. Both ladders are bisected at once on `model.predict` at ss for the longest resistors that meet the edge rows with the guard band. The edge bench then runs at ss. A miss scales that side's limits by the predicted over simulated figure and the bisection runs again, at most twice.
-3. K is first tried at one unit on the droop bench at ff. A miss brackets K with the charge rule's starting value and then the resonance bound, and bisects.
-4. Every bench runs at its binding corner. The candidates that meet every row are shortlisted by area, and the finalists run at tt, ss and ff.
-5. The chosen point is run again at every corner, in fresh folders, and must meet every row before `sizing.json` is written.
-
-The binding corners are listed in the following table.
-
-| Bench | Rows | Corner |
+| Variable | Range | Step |
 |---|---|---|
-| edge | rise_ns, fall_ns, tplh_ns, tphl_ns | ss |
-| dc | voh_drop_v, vol_v | ss |
-| pdn | resonance_mhz | ss |
-| droop | droop_pct | ff |
-| didt | didt_ratio, didt_vss_ratio | ff |
+| N | 2 to 8 | one search each |
+| pfet and nfet fingers of 5 µm per segment | DC least to DC least + 2, each side | 1 |
+| p and n ladder resistor length | 0.55 µm to the model's longest passing length (at most 12 µm) | 0.05 µm |
+| decap units | 1 to the resonance bound of `model.decap_ceiling` (64 at most) | 1 to 8, then 10, 12, 16, 20, 24, 32, 40, 48, 64 |
 
-Every bench is the deck of `benches/` behind `ngspice.header` and `ngspice.parameters` of the corner, on the schematic netlists of `netlist.cell_lines`. The mismatch rows and ref_decap_units stay with sign-off.
+The finger width stays clear of 3.0 to 3.3 µm, where the kit's pfet model draws up to 1.9 times the current per µm. Among the candidates within 2 % of the least area, the one with the least peak slewpad dI/dt at ff (the larger of its VDD and VSS figures of the didt bench) is chosen.
 
-## 2 Guard band and failed runs
+### 1.1 Ladder length and target stagger
 
-The extracted edges and delays of the hand sizing are about 30 % slower than its schematic (doc/sizing-sky130.md, section 3), so every edge and delay figure is multiplied by 1.30 before it is compared with its limit. Every other row is judged at its limit on the schematic.
+The search keeps the two ladder resistor lengths as its variables, and each length sets its ladder's Rg·Cf and so its target stagger. Rg is the resistance of a 0.35 µm wide sky130_fd_pr__res_high_po_0p35 of that length, from one ngspice run over the whole length grid. Cf is zero in the sizing form, so the node capacitance is the segment's own gate capacitance, the device run's gate charge per µm times the segment width. The target stagger of a side is `model.ladder_delay(N, Rg, C) - model.ladder_delay(1, Rg, C)`, the fitted ladder delay of eq. 4 in the form and coefficient that `studies/ladder_delay/fit.json` names (at present the Elmore form, k·Rg·C·N(N+1)/2 to the last gate). The stagger of both sides at ss is written as `stagger_ns_ss` for the chosen point and for the best candidate of each N.
 
-A run with an ngspice error, a failed measure, a missing figure or a value that is not finite is infeasible. Its shortfall is a finite penalty of 10 limits, never a NaN, and the run is counted. The search is bounded by a count of ngspice runs (400 by default and at most), which includes the small model runs. Fifteen runs are held back for the final re-run. A search that reaches the bound, or in which no candidate meets the rows, ends with an error and writes no file.
+### 1.2 Steps
 
-## 3 Output
+Each N is searched in the following steps.
 
-The written file keeps every key of the hand sizing and adds a `search` record, whose fields are listed in the following table.
+1. The finger counts start from the model's on-resistance at ss (eq. 2 and 3, with rvdd or rvss and rsig in series and the DC band of section 4). One dc batch at ss holds up to 15 finger pairs around that start. VOH depends on the pfets alone and VOL on the nfets alone, so the batch gives a DC table of both sides, and the least count on each side is the one from which every larger count meets its row. A least count at the edge of the table moves the window for another batch, at most three a segment count.
+2. The model screen of section 1.3 is bisected at the DC fingers for the longest ladder of each side that passes the edge rows. These lengths are the upper ends of the ladder variables.
+3. `scipy.optimize.differential_evolution` searches the five variables with `integrality` on all of them, `vectorized=True`, `updating="deferred"`, `popsize=2` (10 members), `maxiter=4`, `seed` 1000 + N, Latin hypercube start and no polish. The first member is the DC fingers, the model's longest ladders and the unit step nearest the charge rule's count (115 pF, 44 units, capped at the resonance bound). Each population is screened by the model, and the candidates that pass run as one batch for each bench at its binding corner (section 3). The DC figures come from the DC table.
+4. The least-area point found is run again as one batch a bench with six longer ladder pairs, up to the model's longest, and with up to six smaller unit counts.
+
+A candidate that meets every row at its binding corner has the objective area × (1 + 0.01 × r), where r is the larger of its ratio and vss_ratio at fast_hot, so that equal areas part by dI/dt while no area step of more than 1 % is undone. Any other candidate has 10⁶ µm² × (1 + its summed shortfall), which is finite. After every N the steps are these:
+
+5. Each N's candidates within 2 % of its own least area (at most eight, by dI/dt at fast_hot) run as one didt batch at ff, and the one with the least peak is that N's best.
+6. The candidates within 2 % of the least area overall, by peak dI/dt at ff and then the rest by area, run at every corner of section 3 as finalists, in groups of up to three of one N (one batch a bench and corner, 19 runs for the first group). The finalists are judged at every corner.
+7. The chosen point is run again at every corner on its plain netlists (`netlist.cell_lines`, one deck a bench and corner, 25 runs, as sign-off's schematic runs) and must meet every row with its band.
+8. `saaslewpadsizer/faultpredict.py` gives the DR-8 fault predictions at every corner, written under `faults`.
+9. `saaslewpadsizer/refbank.py` sizes the equal-droop bank of the chosen point by the charge rule (three runs a corner on the schematic cells), written under `refdroop_bank`, from which `benches/make_refdroop.py` writes the search's decks.
+
+This shape departs from a plain differential evolution in three places. The DC rows do not depend on the ladders or the unit count, so one DC table a segment count stands in for a dc run in every generation. The area does not change with ladder lengths below about 8 µm, so a population of ten rarely lands on the ties that the dI/dt rule compares, and step 4 adds them at the cost of one generation. The unit steps grow about 25 % apart above 8 units, so that a population of ten samples small counts, which the droop row usually allows.
+
+### 1.3 Model screen
+
+The screen is `model.predict` at ss without a run a candidate. The device runs are made once at 100 µm of pfet and nfet and scaled to each candidate's width by eq. 2 (every figure of the device run scaled within 0.6 % from 20 to 300 µm at ss), the ladder resistances come from the one run over the length grid, and the unit-inverter chain run is shared. The screen therefore costs four runs for the whole search, and a test holds it within 1 % of `model.predict` on exact runs. A candidate is dropped when an edge figure times its band exceeds the limit by more than 15 % (the model's worst edge error in `studies/prediction_check` is 9 %), or when the LC resonance of lvdd + lvss with cdie and its units, divided by the band, falls 15 % below fband. A model call that gives no figure drops nothing, and the candidate is simulated.
+
+## 2 Parameterised netlists and batches
+
+One deck holds the corner's header (`ngspice.header` and `ngspice.parameters`, as sign-off builds them), the first candidate's `.param` values, the cells with their sizes as parameters, the bench body and one `.control` block. For each candidate the block echoes a mark, sets every parameter with `alterparam`, runs `reset`, runs the bench's own control lines, and destroys its plots, so a failed analysis leaves no figure behind for the next one. The models are therefore loaded once a run, and a run is one ngspice process with one thread in its own folder (`build/size_*/runs/run_NNNN`). The parameters are listed in the following table.
+
+| Parameter | Carries |
+|---|---|
+| opt_pfingers, opt_nfingers | m of every pfet and nfet segment (kit devices) |
+| opt_pladder, opt_nladder | l of every p and n ladder resistor |
+| opt_units | decap units joined in clkout |
+| opt_ref_pm, opt_ref_nm | m of refpad's output devices |
+| opt_ref_pchainKp_w and the like | w of each device of refpad's tapered chains |
+
+The optimiser's clkout holds as many repeated decapunit instances as the resonance bound allows (64), and unit i is joined to VDD through a resistor of `(opt_units >= i) ? 1m : 1T`. No own subcircuit takes m=. refpad's chain count follows Wp and Wn, so candidates whose netlists differ in anything but the parameters run in separate batches.
+
+ngspice writes its messages and its figures to one stream, so each message lands between the marks of its candidate. A candidate whose section holds an error line, misses a figure or prints one that is not finite fails alone and is counted. An error before the first mark, a missing mark or end mark, or a non-zero exit fails every candidate of the batch. In the run of section 7, the first candidate of one droop batch at ff stopped on "Timestep too small" at 105 ns while its measure still printed droop_pct = 5.52 from the partial transient, and it was counted as failed. The same point also stops on its plain netlist.
+
+A test compares a batch of two candidates with single runs of the same points (dc and pdn at tt, equal within 10⁻⁶), and a second test compares the committed sizing on the optimiser's batches with `signoff sim signoff/clkout_sky130.toml BENCH --schematic --corner C --out DIR` at all five corners (every row within 0.5 %).
+
+## 3 Corners
+
+The corners are tt, ss and ff of `signoff/clkout_sky130.limits.toml` and the crossings fast_hot (ff, 3.0 V, 125 °C, low passives) and slow_cold (ss, 3.0 V, -40 °C, high passives) of the `[[corner]]` tables of `signoff/clkout_sky130.toml`. Each candidate runs first at the corner that binds each row in `studies/crossings`, which is listed in the following table.
+
+| Row | Bench | Binding corner |
+|---|---|---|
+| rise_ns, fall_ns, tplh_ns, tphl_ns | edge | ss |
+| voh_drop_v, vol_v | dc | ss |
+| droop_pct | droop | ff |
+| resonance_mhz | pdn | slow_cold |
+| didt_ratio | didt | fast_hot |
+| didt_vss_ratio | didt | tt |
+
+The mismatch rows and ref_decap_units stay with sign-off.
+
+## 4 Guard band
+
+Every row is judged on the schematic with a parasitic guard band, which multiplies the figure against a maximum and divides it against a minimum. The bands and their basis (the CI sign-off run of the hand sizing, extracted against schematic) are listed in the following table.
+
+| Rows | Band | Basis |
+|---|---|---|
+| rise_ns, fall_ns, tplh_ns, tphl_ns | 1.30 | extracted edges and delays about 1.30 times slower |
+| voh_drop_v, vol_v | 1.15 | 0.327 V against 0.294 V (1.11) and 0.345 V against 0.302 V (1.14) at ss |
+| resonance_mhz | 1.03 | 235 MHz against 240.7 MHz at ss (1.024) |
+| droop_pct | 1.10 | no growth known, the extracted droop was 0.53 to 0.56 of the schematic's |
+| didt_ratio, didt_vss_ratio | 1.10 | no growth known beyond 1.064 (didt_ratio at ff) |
+
+The earlier optimiser point had voh_drop_v = 0.376 V at ss on its schematic, which the DC band takes to 0.432 V and fails.
+
+## 5 Runs and failures
+
+The search is bounded by a count of ngspice runs, 400 by default and at most. Every run counts, the small model runs and the fault predictions' runs included. Before each segment count, the runs left after the reserve (three groups of 25 for the finalists and the re-run, seven dI/dt runs at ff, 40 for the fault predictions, three a corner for the equal-droop bank) are shared among the segment counts still to search. A search that would pass its share stops with its candidates kept, and a run bound that leaves fewer than 20 runs for the search is refused at once. A search in which no candidate meets the rows, or whose chosen point fails its re-run, ends with an error and writes no file.
+
+Each batch prints a progress line that names its bench, corner, N, candidates and run, for example `edge at ss, N 3: 10 candidates, run 43 of 400`.
+
+## 6 Output
+
+The written file adds a `search` record, whose fields are listed in the following table.
 
 | Field | Contents |
 |---|---|
-| runs, max_runs | ngspice runs used and the bound |
-| core_minutes | CPU time of the ngspice processes |
-| failed_runs, model_failures, infeasible | failed runs, model calls without an edge, points that missed a row |
-| guard_band | 1.30 on edges and delays, 1.0 elsewhere |
-| decap | unit capacitance, resonance bound, charge-rule starting value in pF and in units |
-| figures | every bench figure of the re-run at tt, ss and ff |
-| best_of_each_n | each N's candidate with its area and peak dI/dt at ff |
+| runs, search_runs, fault_runs, bank_runs, max_runs | ngspice runs in all, before the fault predictions, for them, for the equal-droop bank, and the bound |
+| core_minutes, sizer_cpu_minutes, wall_minutes | CPU time of the ngspice processes, of the sizer itself, and wall time |
+| failed_runs, failed_candidates | runs with no figure for any candidate, candidates with an error or a missing figure |
+| candidates, simulated, screened_out, infeasible | candidates seen, simulated, dropped by the model, missing a row |
+| guard_band, guard_band_basis, screen_margin | the bands of section 4 and the screen's margin |
+| binding_corners, corners | each row's binding corner, every corner judged |
+| decap | unit capacitance, resonance bound and charge rule in pF and in units |
+| figures | every bench figure of the re-run at every corner |
+| best_of_each_n | each N's best candidate with its area, peak dI/dt at ff and stagger at ss |
+| stopped, runs_folder | searches cut by the run bound, and the folder of every run |
 
-## 4 SKY130 result
+## 7 SKY130 result
 
-The figures of this section come from one run of the following command, which took 51 s of wall time with 3 workers.
+The figures of this section come from one run of the following command on 3 workers (`make size`), which took 9.9 minutes of wall time and wrote the committed `designs/sky130/sizing.json`.
 
 ```
-.venv/bin/python -m saaslewpadsizer size signoff/clkout_sky130.limits.toml --out /tmp/sized/sizing.json
+.venv/bin/python -m saaslewpadsizer size signoff/clkout_sky130.limits.toml --out designs/sky130/sizing.json
 ```
 
-It used 162 of the 400 runs (53 model runs, 109 bench runs) and 1.12 core-minutes. No run failed, and 14 points missed a row. The decap unit measured 3.82 pF, which allows 63 units below the 243 pF resonance bound. The charge rule gives 115 pF (31 units) as the starting value, and one unit already holds the droop row at ff.
+It used 330 of the 400 runs (275 for the search, 40 for the fault predictions, 15 for the equal-droop bank of `saaslewpadsizer/refbank.py`) and 19.5 core-minutes of ngspice. It saw 390 candidates and simulated 385 of them. 168 were infeasible, the 5 that the model screen dropped among them. No run failed, and one candidate failed inside its batch (section 2). The decap unit measured at most 2.62 pF (ss), which allows 64 units below the 243 pF resonance bound. The charge rule gives 115 pF (44 units) as the starting value, and one unit holds the droop row at every N. An earlier run of the same search, before the bank's runs were added to the reserve, chose the same point with the same best candidate of each N.
 
-The chosen point is compared with the hand sizing in the following table.
+The best candidate of each N is listed in the following table.
+
+| N | Fingers p/n | Ladders p/n (µm) | Stagger p/n at ss (ns) | Units | Area (µm²) | Peak dI/dt at ff (A/ns) |
+|---|---|---|---|---|---|---|
+| 2 | 26/10 | 3.8/8.1 | 1.64/1.46 | 1 | 3222 | 0.0304 |
+| 3 | 20/8 | 2.05/8.05 | 1.99/2.91 | 1 | 3413 | 0.0293 |
+| 4 | 14/6 | 3.2/6.4 | 3.47/3.21 | 1 | 3406 | 0.0323 |
+| 5 | 12/6 | 2.2/4.7 | 3.50/3.83 | 1 | 3510 | 0.0287 |
+| 6 | 9/4 | 2.2/1.85 | 3.76/1.80 | 1 | 3542 | 0.0410 |
+| 7 | 8/4 | 1.55/3.85 | 3.57/4.18 | 1 | 3593 | 0.0276 |
+| 8 | 8/4 | 1.15/3.15 | 3.88/4.63 | 1 | 3773 | 0.0271 |
+
+The least area found was 3186 µm² at N = 2 with 26/10 fingers, ladders of 2.75/6.15 µm and a peak of 0.0356 A/ns at ff. The sweep of step 4 added 3.25/7.15, 3.8/8.1 and 4.3/9.05 µm within 2 % of it, with peaks of 0.0326, 0.0304 and 0.0306 A/ns, so the point with 3.8/8.1 µm (3222 µm², 1.1 % above the least) was chosen. No other N comes within 2 % of the least area. The chosen point is compared with the hand sizing in the following table.
 
 | Quantity | Hand sizing | Optimiser |
 |---|---|---|
-| N | 5 | 3 |
-| pfet, nfet fingers of 5 µm per segment | 12, 4 | 16, 6 |
-| Wp, Wn (µm) | 300, 100 | 240, 90 |
-| p, n ladder resistor (µm) | 2, 5 | 3.4, 8.65 |
+| N | 5 | 2 |
+| pfet, nfet fingers of 5 µm per segment | 12, 4 | 26, 10 |
+| Wp, Wn (µm) | 300, 100 | 260, 100 |
+| p, n ladder resistor (µm) | 2, 5 | 3.8, 8.1 |
 | decap units | 8 | 1 |
-| clkout area (µm²) | 10964 | 2884 |
+| clkout area (µm²) | 12586 | 3222 |
 
-N = 2 had the least area (2848 µm²), and N = 3 lies within 2 % of it with a lower peak dI/dt at ff, so it was chosen. The best candidate of each N is listed in the following table. Each met every row at its binding corner.
-
-| N | Fingers p/n | Ladders p/n (µm) | Area (µm²) | Peak dI/dt at ff (A/ns) |
-|---|---|---|---|---|
-| 2 | 23/8 | 4.25/10.75 | 2848 | 0.0306 |
-| 3 | 16/6 | 3.4/8.65 | 2884 | 0.0303 |
-| 4 | 12/4 | 2.8/7.4 | 2932 | 0.0308 |
-| 5 | 10/4 | 2.3/6.2 | 3010 | 0.0294 |
-| 6 | 8/3 | 1.95/5.4 | 3042 | 0.0392 |
-| 7 | 7/3 | 1.65/4.75 | 3204 | 0.0408 |
-| 8 | 6/2 | 1.4/4.15 | 3162 | 0.0314 |
-
-The re-run of the chosen point gave the schematic figures in the following table.
+The re-run of the chosen point on its plain netlists gave the schematic figures in the following table. With the bands of section 4, the nearest row is voh_drop_v at ss (0.344 V, 0.395 V banded).
 
 | Corner | rise_ns | fall_ns | tplh_ns | tphl_ns | voh_drop_v | vol_v | droop_pct | resonance_mhz | ratio | vss_ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.53 | 2.47 | 3.35 | 3.41 | 0.253 | 0.211 | 1.95 | 395 | 0.085 | 0.129 |
-| ss | 3.25 | 3.27 | 4.26 | 4.40 | 0.376 | 0.341 | 1.36 | 404 | 0.084 | 0.117 |
-| ff | 2.00 | 2.00 | 2.67 | 2.78 | 0.181 | 0.152 | 3.84 | 382 | 0.084 | 0.120 |
+| tt | 2.29 | 2.08 | 3.27 | 3.14 | 0.233 | 0.189 | 2.56 | 409 | 0.080 | 0.114 |
+| ss | 2.98 | 2.79 | 4.14 | 4.04 | 0.344 | 0.302 | 1.84 | 423 | 0.077 | 0.105 |
+| ff | 1.82 | 1.68 | 2.62 | 2.56 | 0.166 | 0.137 | 4.84 | 395 | 0.078 | 0.111 |
+| fast_hot | 2.48 | 2.38 | 3.45 | 3.45 | 0.300 | 0.268 | 2.25 | 423 | 0.084 | 0.114 |
+| slow_cold | 2.48 | 2.14 | 3.67 | 3.35 | 0.224 | 0.168 | 2.80 | 400 | 0.070 | 0.113 |
 
-The DC rows carry no band, and voh_drop_v at ss sits 6 % under its limit, so the extracted layout's rail resistance may take it over. With one unit, the decap_removed fault is expected not to fail droop_pct.
+The fault predictions of `faultpredict.py` for this point are in its `faults` record, and all three of them (Xrp1 bypassed, Xmp1 at half width, Xdecap1 removed) are predicted misses there.

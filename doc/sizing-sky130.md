@@ -1,5 +1,7 @@
 # SKY130 slewpad, first sizing
 
+This is the hand sizing that came before the optimiser, kept for comparison. Its record is `doc/sizing-sky130-hand.json` (with the MIM-only decap unit, as signed off at commit e0eaec3). The committed sizing `designs/sky130/sizing.json` is the optimiser's chosen point (`doc/optimiser.md`, section 7).
+
 ## 1 Output widths
 
 The output widths are set by the DC rows at the ss corner (3.0 V, 125 °C). One ngspice operating point of each thick-oxide device with 3.0 V on the gate and 0.4 V across the channel gave 104.6 µA/µm for sky130_fd_pr__nfet_g5v0d10v5 and 36.0 µA/µm for sky130_fd_pr__pfet_g5v0d10v5 at L = 0.5 µm. An 8 mA load at 0.4 V then needs 77 µm of nfet and 222 µm of pfet. With about 30 % margin for rail resistance and a smaller drop, the totals are Wp = 300 µm and Wn = 100 µm, in N = 5 segments of 12 and 4 fingers of 5 µm.

@@ -10,7 +10,7 @@ The pad edge is integrated in time on the circuit of the edge bench. It holds bo
 
 A device's current per µm comes from the model's run of the whole output device. The transfer table (VDS = vdd) gives the saturated current at each gate voltage. At full gate drive the output curve is (1 + λ·VDS)·tanh(VDS/knee), fitted through the run's currents at VDS = 0.1 V (from Rp), vdd/2 and vdd. At lower gate drive the knee scales with the square root of the saturated current, as in the square law. Each gate node holds the segment's gate capacitance, whose Miller charge the device run counts twice, and Cf, all to its own rail. Rg comes from the resistor run.
 
-The integration uses backward Euler on a fixed 20 ps step, with Newton rounds at each step and halving of any step where Newton does not settle, for at most 2000 steps (40 ns). On five sizings, among them the committed one and the n ladder 0.5 µm variant, a 5 ps step moves the figures by less than 1 %. rise_ns and fall_ns are the times between the first crossings of 10 % and 90 % of vdd at the board node, and tplh_ns and tphl_ns run from the input edge to the first crossing of 50 %, as in the bench. An edge that does not finish within the steps is an error, never a figure. One call of `predict` on cached runs typically takes 0.1 to 0.5 s. The fitted ladder delay of eq. 4 is still reported as stagger_p_ns and stagger_n_ns, and no edge figure uses it.
+The integration uses backward Euler on a fixed 20 ps step, with Newton rounds at each step and halving of any step where Newton does not settle, for at most 2000 steps (40 ns). On five sizings, among them the hand sizing and the n ladder 0.5 µm variant, a 5 ps step moves the figures by less than 1 %. rise_ns and fall_ns are the times between the first crossings of 10 % and 90 % of vdd at the board node, and tplh_ns and tphl_ns run from the input edge to the first crossing of 50 %, as in the bench. An edge that does not finish within the steps is an error, never a figure. One call of `predict` on cached runs typically takes 0.1 to 0.5 s. The fitted ladder delay of eq. 4 is still reported as stagger_p_ns and stagger_n_ns, and no edge figure uses it.
 
 ### 1.2 Supply dI/dt
 
@@ -36,19 +36,19 @@ The dI/dt model leaves out the sag of the die rails through the package, which l
 
 ## 2 Runs
 
-Every figure of sections 3 to 6 comes from one command, which made 24 bench runs (3 workers, one ngspice thread a run), 16 small model runs and 3 sign-off runs in 43 s to 46 s, depending on the load of the machine:
+Every figure of this report is of the hand sizing in `doc/sizing-sky130-hand.json`, which was the committed sizing when the figures were made, with clkout's decap unit of that time (a MOS device under a 30 µm MIM capacitor, not the file's 34 µm MIM-only unit). The figures of sections 3 to 6 come from one command, which then made 24 bench runs (3 workers, one ngspice thread a run), 16 small model runs and 3 sign-off runs in 43 s to 46 s, depending on the load of the machine:
 
 ```
 .venv/bin/python studies/prediction_check/run.py --out /tmp/prediction_check2
 ```
 
-The bench runs are in `/tmp/prediction_check2/bench`, the model runs in `/tmp/prediction_check2/model` (device, chain and resistor decks of each corner, and the resistors of the four ladder variants) and the sign-off runs in `/tmp/pc_tt`, `/tmp/pc_ss` and `/tmp/pc_ff`. The same command writes `prediction_check.png` beside this report and `results.json` in the run folder. It ends with status 1 while any judged figure lies outside the bound of section 3 or any runner figure lies more than 0.5 % from sign-off's.
+The study now reads its base sizing from `doc/sizing-sky130-hand.json` and adds three edge runs of the committed design's own netlists (`designs/sky130`), so the same command makes 27 bench runs. Sign-off runs those netlists too, so the comparison of section 5 is like for like. The bench runs are in `/tmp/prediction_check2/bench`, the model runs in `/tmp/prediction_check2/model` (device, chain and resistor decks of each corner, and the resistors of the four ladder variants) and the sign-off runs in `/tmp/pc_tt`, `/tmp/pc_ss` and `/tmp/pc_ff`. The same command writes `prediction_check.png` beside this report and `results.json` in the run folder. It ends with status 1 while any judged figure lies outside the bound of section 3 or any runner figure lies more than 0.5 % from sign-off's.
 
-The edge deck is `benches/edge.sp` behind `ngspice.header` and `ngspice.parameters` of each corner of `signoff/clkout_sky130.limits.toml`. The bench now instantiates clkout, so the study reads the cell from the bench's xdut line and passes `designs/sky130/slewpad.spice`, `decapunit.spice` and `clkout.spice`, which it first compares with the netlists of `designs/sky130/sizing.json`. The dI/dt deck is `didt_deck` of `studies/segment_saturation/run.py` (the package network, 0 V probes at VDD and VSS, no decap, a largest step of 5 ps) on slewpad alone. Its currents are measured by `measure` of the same study on a 5 ps step inside the windows 4.5 to 29.5 ns and 29.5 to 54.5 ns, which end before the last time point at 55 ns.
+The edge deck is `benches/edge.sp` behind `ngspice.header` and `ngspice.parameters` of each corner of `signoff/clkout_sky130.limits.toml`. The bench now instantiates clkout, so the study reads the cell from the bench's xdut line and passes the netlister's slewpad, decapunit and clkout of the base sizing. The dI/dt deck is `didt_deck` of `studies/segment_saturation/run.py` (the package network, 0 V probes at VDD and VSS, no decap, a largest step of 5 ps) on slewpad alone. Its currents are measured by `measure` of the same study on a 5 ps step inside the windows 4.5 to 29.5 ns and 29.5 to 54.5 ns, which end before the last time point at 55 ns.
 
-Besides the committed sizing at tt, ss and ff, six variants at tt cover the spread that the optimiser screens. Each keeps the total widths of 300 µm (pfet) and 100 µm (nfet). The ladder variants also make the fall and the VSS figure (or the rise and the VDD figure) differ from their counterparts, which the committed sizing keeps nearly equal. The segment-count variants keep their fingers clear of 3.01 to 3.3 µm (section 7). refpad depends on the total widths alone, so its tt runs serve every variant. The variants are listed in the following table.
+Besides the base sizing at tt, ss and ff, six variants at tt cover the spread that the optimiser screens. Each keeps the total widths of 300 µm (pfet) and 100 µm (nfet). The ladder variants also make the fall and the VSS figure (or the rise and the VDD figure) differ from their counterparts, which the base sizing keeps nearly equal. The segment-count variants keep their fingers clear of 3.01 to 3.3 µm (section 7). refpad depends on the total widths alone, so its tt runs serve every variant. The variants are listed in the following table.
 
-| Variant | Change from the committed sizing |
+| Variant | Change from the base sizing |
 |---|---|
 | n ladder 0.5 um | n ladder resistor 0.5 µm (5 µm) |
 | n ladder 15 um | n ladder resistor 15 µm (5 µm) |
@@ -67,10 +67,11 @@ The bench runs are listed in the following table.
 | run_0010, run_0011 | dI/dt on a largest step of 1 ps, slewpad and refpad | tt |
 | run_0012 | dI/dt on a largest step of 1 ps with gear integration, slewpad | tt |
 | run_0013 to run_0024 | edge and dI/dt of each variant, in the order of the variant table | tt |
+| run_0025 to run_0027 | edge, clkout of `designs/sky130` | tt, ss, ff |
 
 ## 3 Model against ngspice
 
-A figure is judged within bound when the model lies within 35 % of ngspice. Rise, fall, tplh, tphl, the VDD and VSS figures and both ratios are judged. refpad's own figures are shown but not judged, because the model leaves out the rail sag that sets them (section 1.2). Beside each error, the study prints for every case the error that the prediction would have if doubled (x2) or halved (x1/2), and the error of its counterpart's prediction in its place (rise and fall, tplh and tphl, VDD and VSS, ratio and vss_ratio). A verdict names each of these that would still lie within the bound. The figures of the committed sizing at tt are listed in the following table.
+A figure is judged within bound when the model lies within 35 % of ngspice. Rise, fall, tplh, tphl, the VDD and VSS figures and both ratios are judged. refpad's own figures are shown but not judged, because the model leaves out the rail sag that sets them (section 1.2). Beside each error, the study prints for every case the error that the prediction would have if doubled (x2) or halved (x1/2), and the error of its counterpart's prediction in its place (rise and fall, tplh and tphl, VDD and VSS, ratio and vss_ratio). A verdict names each of these that would still lie within the bound. The figures of the base sizing at tt are listed in the following table.
 
 | Figure | Model | ngspice | Error % | x2 % | x1/2 % | Swapped % | Verdict |
 |---|---|---|---|---|---|---|---|
@@ -152,13 +153,13 @@ The dI/dt runs also record the current of the output devices alone (inside the c
 | N = 8 | VDD | run_0024 | 15.87 (rise +0.80) | 27.97 (fall +0.86) | 10.14 (rise +1.19) | 15.35 | 17.35 | 6.98 |
 | N = 8 | VSS | run_0024 | 19.83 (rise +0.80) | 32.19 (rise +0.80) | 12.12 (fall +1.22) | 15.35 | 17.35 | 10.10 |
 
-At the committed sizing every port peak lies 0.7 to 1.0 ns after an input edge, at the same moment as the peak of the rest of the cell, and before the output devices turn on. The VDD peak follows the falling input, where the model's turn-off term lies 16 % to 24 % above it. The VSS peak follows the rising input, where the model's turn-off term lies 3 % to 16 % below it. The model gives both ports the larger of the two terms. The rest of the cell lies above the port figure, because the pull devices move the output gates' charge, which returns through the output devices' sources and cancels at the port. The model's first-segment term lies 20 % to 30 % below the output devices' own turn-on at the committed sizing and stays below the turn-off terms at every corner.
+At the base sizing every port peak lies 0.7 to 1.0 ns after an input edge, at the same moment as the peak of the rest of the cell, and before the output devices turn on. The VDD peak follows the falling input, where the model's turn-off term lies 16 % to 24 % above it. The VSS peak follows the rising input, where the model's turn-off term lies 3 % to 16 % below it. The model gives both ports the larger of the two terms. The rest of the cell lies above the port figure, because the pull devices move the output gates' charge, which returns through the output devices' sources and cancels at the port. The model's first-segment term lies 20 % to 30 % below the output devices' own turn-on at the base sizing and stays below the turn-off terms at every corner.
 
 The p ladder and N variants keep the port peaks 0.8 to 1.1 ns after an input edge, where the model's figures are its turn-off terms. These scale with the load of the pull devices, whose number follows N (N = 3: 20.91 mA/ns, N = 8: 17.35 mA/ns). At the n ladder 0.5 µm variant the VSS peak lies 3.4 ns after the falling input, where the nfets' current collapses as the pad reaches VSS, a part that the model leaves out. The model's first-segment term (41.05 mA/ns) lies 43 % above the nfets' own turn-on (28.63 mA/ns). The term takes the predriver as ideal, while ndrv's 12 µm pfet is no longer small against a 1.46 kΩ resistor. Together the two errors leave the VSS figure at +30 %.
 
 ## 5 Runner against sign-off
 
-The runner's edge deck was compared at every corner with these commands, run from the repository:
+Sign-off simulates the committed design, so the runner's side of this comparison runs the same files. Its edge deck carries `designs/sky130/slewpad.spice`, `decapunit.spice` and `clkout.spice`, which the study first compares with the netlists of `designs/sky130/sizing.json`, and differs from the base sizing's edge deck in these cells and its title alone. The comparison is therefore like for like whatever the base sizing is. The runner's edge deck was compared at every corner with these commands, run from the repository:
 
 ```
 signoff sim signoff/clkout_sky130.toml edge --corner tt --schematic --out /tmp/pc_tt
@@ -166,7 +167,7 @@ signoff sim signoff/clkout_sky130.toml edge --corner ss --schematic --out /tmp/p
 signoff sim signoff/clkout_sky130.toml edge --corner ff --schematic --out /tmp/pc_ff
 ```
 
-Sign-off's figures are read from `spec/values.csv` of each folder. The runner's figures (run_0001, run_0004, run_0007) and sign-off's are listed in the following table. They must agree within 0.5 %.
+Sign-off's figures are read from `spec/values.csv` of each folder, and the runner's come from run_0025 to run_0027. In the run of this report the base sizing was the committed design, so the runner's figures below are those of run_0001, run_0004 and run_0007. The runner's figures and sign-off's are listed in the following table. They must agree within 0.5 %.
 
 | Corner | Figure | Runner | Sign-off | Difference % |
 |---|---|---|---|---|
@@ -212,7 +213,7 @@ On a 5 ps derivative step, the 1 ps runs move the figures by at most 5 %, so the
 
 The Miller charge sits on each gate as a capacitance to its rail, so the pad's swing does not couple back into the gates. The gates therefore leave the rail a little later than in ngspice, and tplh reads 6 % to 9 % high in every case. The same lumping hides the coupling that holds the turning-off segments on while the pad moves, which weighs most on a wide device with small pull devices and short ladders.
 
-The decap of clkout is not in the integrated network. Against this study's previous runs on slewpad alone, the committed sizing's edge figures moved by at most 1.6 % (rise at ff, 2.06 ns to 2.09 ns) and the n ladder 0.5 µm variant's fall by 3 % (1.38 ns to 1.42 ns).
+The decap of clkout is not in the integrated network. Against this study's previous runs on slewpad alone, the hand sizing's edge figures moved by at most 1.6 % (rise at ff, 2.06 ns to 2.09 ns) and the n ladder 0.5 µm variant's fall by 3 % (1.38 ns to 1.42 ns).
 
 The netlister draws no Cf, so the model's Cf term, which adds to each gate node, is checked by no run of this study. Every sizing here has Cf = 0.
 

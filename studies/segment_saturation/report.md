@@ -2,7 +2,7 @@
 
 ## 1 Sweep
 
-The study varies the segment count N of the SKY130 slewpad of `designs/sky130/sizing.json` (Wp = 60 fingers and Wn = 20 fingers of 5 µm, L = 0.5 µm, N = 5, ladders of sky130_fd_pr__res_high_po_0p35 of 2 µm on the p side and 5 µm on the n side, Cf = 0). The total pfet and nfet widths stay at 300 µm and 100 µm. N takes the values 1, 2, 3, 4, 5, 6, 8, 10 and 12, and N = 1 is one segment behind one resistor. The predriver, pull devices and refpad are those of the sizing file at every N.
+The study varies the segment count N of the SKY130 slewpad of the hand sizing in `doc/sizing-sky130-hand.json` (Wp = 60 fingers and Wn = 20 fingers of 5 µm, L = 0.5 µm, N = 5, ladders of sky130_fd_pr__res_high_po_0p35 of 2 µm on the p side and 5 µm on the n side, Cf = 0). The total pfet and nfet widths stay at 300 µm and 100 µm. N takes the values 1, 2, 3, 4, 5, 6, 8, 10 and 12, and N = 1 is one segment behind one resistor. The predriver, pull devices and refpad are those of the sizing file at every N. Every figure of this report is of that file's sizing, whose slewpad and refpad netlists were those of the committed `designs/sky130/sizing.json` when the runs were made.
 
 The fingers of each device are spread as evenly as the count allows. Each segment gets ceil(F/N) fingers, where F is the total finger count, and the finger width is set to W/(N·ceil(F/N)) on a 1 nm grid, so it never exceeds 5 µm. The finger width therefore changes for the pfet at N = 8 (4.688 µm) and for the nfet at N = 3, 6, 8 and 12 (4.762 µm and 4.167 µm). The total width then differs from 300 µm and 100 µm by at most 0.032 µm.
 
