@@ -131,8 +131,9 @@ overrun its budget, and low where only a report would be wrong.
      - Units of 2 to 5 pF and a binary-weighted bank stepped by alterparam.
        The unit is MIM alone (PF-5), and the search runs apart from clkout.
      - ``benches/refdroop.sp`` with 2.1 to 2.6 pF units
-       (``doc/decap-sky130.md``), 12 counts of two single-edge transients a
-       corner on the extracted refpad. The times are in ``doc/ci-times.md``.
+       (``doc/decap-sky130.md``), 11 counts of two single-edge transients a
+       corner on the extracted refpad with a bank of 512, 277 to 292 s a
+       corner in the CI run of ``doc/ci-times.md``.
    * - DR-11
      - CI cannot end within 60 minutes on 2 cores.
      - medium
@@ -208,8 +209,9 @@ overrun its budget, and low where only a report would be wrong.
        charge, rounded up to a power of two.
      - ``saaslewpadsizer/refbank.py`` records the bank in ``sizing.json``
        (``refdroop_bank``), and ``benches/make_refdroop.py`` writes it. For
-       the hand sizing with 2.1 pF units, 44.2 pC at ff over 39.4 mV at ss
-       gives 544 units, a bank of 1024.
+       the optimiser's sizing with 2.1 pF units, 43.9 pC at ff over 55.6 mV
+       at ss gives 383 units, a bank of 512, and the search found 73 to 112
+       units in the CI run of ``doc/ci-times.md``.
        ``tests/test_refbank.py`` (the rule just past each power of two, the
        charge against (cload + csig)·VDD) and
        ``tests/test_refdroop.py::test_count_at_each_end_of_the_bank``.
@@ -258,8 +260,8 @@ overrun its budget, and low where only a report would be wrong.
        ``droop.ref_decap_units``, so the search runs inside the droop bench
        (PF-1), as a deck apart from clkout's. A fault that must fail
        droop_pct would re-run it; none is built.
-     - ``benches/refdroop.sp`` prints its count of runs and transients (12
-       and 24 a corner with the bank of 1024).
+     - ``benches/refdroop.sp`` prints its count of runs and transients (11
+       and 22 a corner with the bank of 512).
        ``tests/test_refdroop.py::test_bench_on_stand_ins``.
    * - LR-10
      - The reference rule asks for a stage below the least device width.
