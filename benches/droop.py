@@ -17,8 +17,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from saaslewpadsizer import ngspice  # noqa: E402
+from saaslewpadsizer import ngspice, paramnet  # noqa: E402
 from saaslewpadsizer.ngspice import RunError  # noqa: E402
+from saaslewpadsizer.paramnet import ParamError  # noqa: E402
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
@@ -31,22 +32,9 @@ DECKS = (
 )
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def deck_text(name, header, netlist, extra=""):
     """A bench deck behind the corner's header and the cells, with package.spice found."""
-    path = HERE / f"{name}.sp"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    title, _, body = text.partition("\n")
-    if body.count(".include package.spice") != 1:
-        raise BenchError(f"{path} does not include package.spice once")
-    body = body.replace(".include package.spice", f".include {HERE / 'package.spice'}")
-    return f"{title}\n.include {header}\n.include {netlist}\n{extra}{body}"
+    return f"* droop bench, {name}.sp\n.include {header}\n.include {netlist}\n{extra}{paramnet.bench_text(name)}"
 
 
 def optional(folder, names):
@@ -62,7 +50,7 @@ def optional(folder, names):
 
 
 def run(header, netlist, folder, kit="sky130"):
-    """Every figure of the three decks; a RunError or BenchError when a run fails."""
+    """Every figure of the three decks; a RunError or ParamError when a run or a deck fails."""
     folder = Path(folder)
     figures = {}
     for name, needed, maybe in DECKS:
@@ -82,7 +70,7 @@ def main():
         return 2
     try:
         figures = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
-    except (RunError, BenchError) as error:
+    except (RunError, ParamError) as error:
         print(f"droop.py: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

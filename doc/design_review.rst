@@ -340,9 +340,10 @@ the following table in the same form.
      - ``studies/prediction_check/report.md``.
    * - PF-5
      - The stacked MOS and MIM unit made the extracted bank too heavy: each
-       unit held 21 transistors and, with "rc", about 1,170 wiring resistors,
-       and the first transient of a 511-unit bank with "c" extraction had not
-       ended after 5 minutes on one core.
+       unit held 21 transistors and, with "rc", 1,167 wiring resistors, and
+       the first transient of a 511-unit bank with "c" extraction had not
+       ended after 5 minutes on one core (the runs on commit 1f150de named in
+       ``doc/decap-sky130.md``, section 1).
      - medium
      - The unit is one 34 µm × 34 µm cap_mim_m3_1, extracted with "c" as
        architecture section 6 allows for a unit without MOS. It gives about

@@ -34,17 +34,11 @@ def _finite(value):
 
 
 def choose(values):
-    """Element with the greatest value; a tie keeps the first."""
-    if not values:
-        raise FaultError("no elements to choose from")
-    for name, value in values.items():
-        if not _finite(value):
-            raise FaultError(f"element {name}: {value!r} is not a finite number")
-    chosen = None
-    for name, value in values.items():
-        if chosen is None or value > values[chosen]:
-            chosen = name
-    return chosen
+    """Element with the greatest value; a tie keeps the first (model.worst_corner's rule)."""
+    try:
+        return model.worst_corner(values, greatest=True)
+    except model.ModelError as error:
+        raise FaultError(f"choosing an element: {error}") from None
 
 
 def row_of(spec, name):
@@ -58,17 +52,14 @@ def row_of(spec, name):
 
 def judge(row, values):
     """The corner farthest past the row's limit, and whether any corner fails it."""
-    if not values:
-        raise FaultError(f"no corners to judge {row.name} on")
-    for corner, value in values.items():
-        if not _finite(value):
-            raise FaultError(f"{row.name} at {corner}: {value!r} is not a finite number")
+    try:
+        corner = model.worst_corner(values, greatest=row.max is not None)
+    except model.ModelError as error:
+        raise FaultError(f"{row.name}: {error}") from None
     if row.max is not None:
-        corner = max(values, key=lambda name: values[name])
         failed = values[corner] > row.max
         limit = {"max": row.max}
     else:
-        corner = min(values, key=lambda name: values[name])
         failed = values[corner] < row.min
         limit = {"min": row.min}
     return {"verdict": "caught" if failed else "predicted miss", "corner": corner,

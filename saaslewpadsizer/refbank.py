@@ -13,7 +13,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import model, netlist, ngspice, spec as specs
+from . import model, netlist, ngspice, paramnet, spec as specs
 from .droop import unit_deck
 from .kits import KitError
 from .ngspice import ROOT, RunError
@@ -84,9 +84,7 @@ print refpad_rise_pc refpad_fall_pc
 def clkdroop_deck(spec, corner, cells):
     """clkdroop.sp behind the corner's header and the given cells."""
     corner = spec.corner(corner) if isinstance(corner, str) else corner
-    text = (BENCHES / "clkdroop.sp").read_text()
-    body = text.split("\n", 1)[1].replace(".include package.spice", f".include {BENCHES / 'package.spice'}")
-    return _head(spec, corner, "clkout settled-edge droop") + cells + body
+    return _head(spec, corner, "clkout settled-edge droop") + cells + paramnet.bench_text("clkdroop")
 
 
 # ==========================================================================
@@ -172,7 +170,7 @@ def main(argv=None):
         path = Path(arguments.sizing)
         sizing = netlist.load_sizing(path)
         found = record(simulate(spec, sizing, arguments.runs, arguments.workers))
-    except (specs.SpecError, netlist.SizingError, KitError, BankError, RunError, OSError) as error:
+    except (specs.SpecError, netlist.SizingError, KitError, BankError, RunError, paramnet.ParamError, OSError) as error:
         print(f"refbank: {error}", file=sys.stderr)
         return 2
     sizing["refdroop_bank"] = found

@@ -4,7 +4,7 @@
 
 `decapunit` (ports VDD, VSS) is one sky130_fd_pr__cap_mim_m3_1 of 34 µm × 34 µm, with its top plate (met4) on VDD and its bottom plate (met3) on VSS. The kit's MIM model takes w and l in µm and adds 0.15 µm to each of them at the nominal corner. The dimensions are held in `designs/sky130/sizing.json` under `decapunit` (`mim_w_um` and `mim_l_um`). The plate with its 0.14 µm met3 surround (capm.3) and a 1 µm edge makes a footprint of 36 µm × 36 µm, or 1296 µm².
 
-The first unit was a thick-oxide nfet capacitor (20 fingers of 12 µm × 2.5 µm) under a 30 µm × 30 µm MIM, 3.6 pF in 1121 µm². It was replaced because the equal-droop search simulates refpad with a bank of hundreds of extracted units (architecture section 3). With "rc" extraction each such unit held 21 transistors and about 1,170 wiring resistors, and the first transient of a 511-unit bank with "c" extraction, 21 transistors a unit, had not ended after 5 minutes on one core. A MIM-only unit is one capacitor, the only unit for which the plan allows "c" extraction, and refpad's single-edge transient with its bank of 511 extracted units took about 13 s in the CI run of `doc/ci-times.md`. The unit gives about 44 % less capacitance per µm² than the stacked one (finding PF-5 of `doc/design_review.rst`).
+The first unit was a thick-oxide nfet capacitor (20 fingers of 12 µm × 2.5 µm) under a 30 µm × 30 µm MIM, 3.6 pF in 1121 µm². It was replaced because the equal-droop search simulates refpad with a bank of hundreds of extracted units (architecture section 3). With "rc" extraction each such unit held 21 transistors and 1,167 wiring resistors (`build/signoff/clkout_sky130/netlists/decapunit.spice` of sign-off's run on commit 1f150de), and the first transient of a 511-unit bank with "c" extraction, 21 transistors a unit, had not ended after 5 minutes on one core (`signoff sim signoff/clkout_sky130.toml refdroop --corner tt` in a copy of commit 1f150de with decapunit on "c" and the refdroop deck as a bench, stopped after 5 minutes). A MIM-only unit is one capacitor, the only unit for which the plan allows "c" extraction, and refpad's single-edge transient with its bank of 511 extracted units took about 13 s in the CI run of `doc/ci-times.md`. The unit gives about 44 % less capacitance per µm² than the stacked one (finding PF-5 of `doc/design_review.rst`).
 
 The kit's own MIM generator stops at 30 µm a side, while no rule of Magic's or KLayout's deck limits the plate's size. The 34 µm plate keeps every corner above 2 pF, and sign-off's drc and lvs of `decapunit` pass with it.
 

@@ -118,7 +118,7 @@ The figures of this section come from one run of the following command on 3 work
 .venv/bin/python -m saaslewpadsizer size signoff/clkout_sky130.limits.toml --out designs/sky130/sizing.json
 ```
 
-It used 330 of the 400 runs (275 for the search, 40 for the fault predictions, 15 for the equal-droop bank of `saaslewpadsizer/refbank.py`) and 19.5 core-minutes of ngspice. It saw 390 candidates and simulated 385 of them. 168 were infeasible, the 5 that the model screen dropped among them. No run failed, and one candidate failed inside its batch (section 2). The decap unit measured at most 2.62 pF (ss), which allows 64 units below the 243 pF resonance bound. The charge rule gives 115 pF (44 units) as the starting value, and one unit holds the droop row at every N. An earlier run of the same search, before the bank's runs were added to the reserve, chose the same point with the same best candidate of each N.
+It used 330 of the 400 runs (275 for the search, 40 for the fault predictions, 15 for the equal-droop bank of `saaslewpadsizer/refbank.py`) and 19.5 core-minutes of ngspice. It saw 390 candidates and simulated 385 of them. 168 were infeasible, the 5 that the model screen dropped among them. No run failed, and one candidate failed inside its batch (section 2). The decap unit measured at most 2.62 pF (ss), which allows 64 units below the 243 pF resonance bound. The charge rule gives 115 pF (44 units) as the starting value, and one unit holds the droop row at every N. An earlier run of the same command into `/tmp/sized/sizing.json`, before the bank's runs were added to the reserve, chose the same point with the same best candidate of each N.
 
 The best candidate of each N is listed in the following table.
 
