@@ -8,7 +8,7 @@ KIT    ?= sky130
 SOURCES = $(wildcard saaslewpadsizer/*.py)
 LAYOUT  = $(wildcard saaslewpadsizer/layout/*.py)
 
-.PHONY: all setup netlists layouts decks guardring test signoff size clean
+.PHONY: all setup netlists layouts decks guardring test signoff refpair size clean
 
 all: netlists layouts decks
 
@@ -81,10 +81,15 @@ guardring: layouts
 # --------------------------------------------------------------------------
 
 test: .venv/done all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 signoff: all
 	signoff run signoff/clkout_$(KIT).toml
+
+# one full equal-droop search on the extracted cells, whose pair (M - 1, M)
+# of each corner the refdroop bench simulates first
+refpair: all
+	$(PYTHON) -m saaslewpadsizer.refpair signoff/clkout_$(KIT).toml
 
 # the main job: least-area sizing of the default pin specification, then
 # the layouts and decks of the new sizing

@@ -13,14 +13,15 @@ cload_slew board_slew 0 {cload}
 cload_ref  board_ref  0 {cload}
 
 * input from each die VSS, one rising and one falling edge
-* The edges are 15 ns apart rather than half a clock period, which is enough for
-* either cell's edge to end at ss and keeps the extracted runs short.
-.param tedge={tin/0.8} thalf=15n tstop={5n+2*thalf}
-vin_slew in_slew vss_slew pulse(0 {vdd} 5n {tedge} {tedge} {thalf-tedge} {2*thalf})
-vin_ref  in_ref  vss_ref  pulse(0 {vdd} 5n {tedge} {tedge} {thalf-tedge} {2*thalf})
+* The edges are 12 ns apart rather than half a clock period. The latest peak of
+* the extracted cells comes 7 ns after its input edge (slewpad at ss), and the
+* rails start settled from the operating point, so the first edge is at 2 ns.
+.param tedge={tin/0.8} thalf=12n tstop={2n+2*thalf}
+vin_slew in_slew vss_slew pulse(0 {vdd} 2n {tedge} {tedge} {thalf-tedge} {2*thalf})
+vin_ref  in_ref  vss_ref  pulse(0 {vdd} 2n {tedge} {tedge} {thalf-tedge} {2*thalf})
 
 * edge windows from 0.5 ns before each input edge
-.csparam rise_start={4.5n} fall_start={4.5n+thalf} fall_end={4.5n+2*thalf}
+.csparam rise_start={1.5n} fall_start={1.5n+thalf} fall_end={1.5n+2*thalf}
 
 * probes at the ports, no decap
 vslew_vdd vdd_slew port_vdd_slew 0

@@ -110,10 +110,11 @@ REF_HEAD = """\
 
 * bank size and where it comes from: {source}.
 * The groups below hold bank_units - 1 units, so M = bank_units - 1 is the whole bank.
-* clkout_droop_mv, the droop to match, is given by the deck's runner from clkdroop.sp.
+* The deck's runner gives clkout_droop_mv, the droop to match, from clkdroop.sp, and
+* recorded, the count M of the recorded pair (M - 1, M), or 0 where there is none.
 .param bank_units={units}
 .param M=0
-.csparam bank={{bank_units}} target={{clkout_droop_mv}}
+.csparam bank={{bank_units}} target={{clkout_droop_mv}} recorded={{recorded}}
 
 * 1 A between refpad's die rails, in the ac run only
 iprobe_ref vdd_ref vss_ref dc 0 ac 1
@@ -128,7 +129,8 @@ REF_CONTROL = """
 .control
 set num_threads=1
 
-* bank bits, and the bound of two counts for the bracket and one a bank bit
+* bank bits, and the bound of two counts for the bracket, one a bank bit
+* and two for a recorded pair
 let bits = 0
 let size = 1
 while size lt bank
@@ -142,8 +144,11 @@ let high = -1
 let low_droop = 0
 let high_droop = 0
 let runs = 0
+let searched = 0
 let transients = 0
 let next = 0
+let pair = 0
+let from_record = 0
 let edge = 0
 let level = 1
 let rise_droop = 0
@@ -151,6 +156,7 @@ let fall_droop = 0
 let droop = 0
 let holds = 0
 let reached = 0
+let first = 0
 if size ne bank or bank lt 2
   echo refdroop: bank_units $&bank is not a power of two from 2 so no count is given
   let next = -1
@@ -159,9 +165,19 @@ if target le 0
   echo refdroop: clkout_droop_mv $&target is not above zero so no count is given
   let next = -1
 end
+if next ge 0 and recorded ge 1 and recorded le top
+  let pair = 1
+  let limit = limit + 2
+  let first = recorded - 1
+  let next = first
+end
+if next ge 0 and recorded ne 0 and pair eq 0
+  echo refdroop: the recorded count $&recorded is outside the bank of $&top units so the full search runs
+end
 
-* M = 0, then the whole bank, then one bisection step a bank bit; each
-* count is simulated on a rising and a falling edge
+* the recorded pair M - 1 and M first where there is one, else M = 0, then
+* the whole bank, then one bisection step a bank bit; each count is
+* simulated on a rising and a falling edge
 while next ge 0 and runs lt limit
   let runs = runs + 1
   let edge = 0
@@ -201,33 +217,59 @@ while next ge 0 and runs lt limit
     else
       echo refdroop: run $&runs M $&next refpad droops $&rise_mv mV rising $&fall_mv mV falling and fails
     end
-    if runs eq 1 and holds
-      echo refdroop: refpad with no bank unit droops no more than clkout so no count is given
-      let next = -1
-    end
-    if runs eq 2 and not holds
-      echo refdroop: refpad with the whole bank of $&top units droops more than clkout so no count is given
-      let next = -1
-      let high = -1
-    end
   end
 
-  * bracket, then bisection
-  if next ge 0
-    if holds
-      let high = next
-      let high_droop = droop
-    else
+  * recorded pair: M - 1 must fail and M hold, else the full search
+  if next ge 0 and pair eq 1
+    if next eq first and not holds
       let low = next
       let low_droop = droop
-    end
-    if runs eq 1
-      let next = top
+      let next = recorded
     else
-      let next = floor((low + high)/2)
+      if next eq recorded and holds
+        let high = next
+        let high_droop = droop
+        let from_record = 1
+        let next = -1
+      else
+        echo refdroop: the recorded pair M $&first and $&recorded does not straddle clkout's droop so the record is stale and the full search runs
+        let pair = 2
+        let low = -1
+        let high = -1
+        let next = 0
+      end
     end
-    if runs ge 2 and high - low le 1
-      let next = -1
+  else
+    if next ge 0
+      let searched = searched + 1
+      if searched eq 1 and holds
+        echo refdroop: refpad with no bank unit droops no more than clkout so no count is given
+        let next = -1
+      end
+      if searched eq 2 and not holds
+        echo refdroop: refpad with the whole bank of $&top units droops more than clkout so no count is given
+        let next = -1
+        let high = -1
+      end
+    end
+
+    * bracket, then bisection
+    if next ge 0
+      if holds
+        let high = next
+        let high_droop = droop
+      else
+        let low = next
+        let low_droop = droop
+      end
+      if searched eq 1
+        let next = top
+      else
+        let next = floor((low + high)/2)
+      end
+      if searched ge 2 and high - low le 1
+        let next = -1
+      end
     end
   end
 end
@@ -236,11 +278,13 @@ end
 let bank_units = bank
 let refdroop_runs = runs
 let refdroop_transients = transients
-print bank_units refdroop_runs refdroop_transients
+let refdroop_recorded = from_record
+print bank_units refdroop_runs refdroop_transients refdroop_recorded
 if low ge 0 and high - low eq 1 and 1000*low_droop gt target and 1000*high_droop le target
   let ref_decap_units = high
   let refpad_droop_mv = 1000*high_droop
-  print ref_decap_units refpad_droop_mv
+  let refpad_below_mv = 1000*low_droop
+  print ref_decap_units refpad_droop_mv refpad_below_mv
 
   * supply impedance of refpad with its units, 1 MHz to 3 GHz
   destroy all

@@ -2,7 +2,9 @@
 # test_refdroop.py  refdroop bench on current-pulse stand-in cells
 # ==========================================================================
 
+import csv
 import importlib.util
+import json
 import math
 import os
 import re
@@ -11,12 +13,13 @@ import sys
 
 import pytest
 
-from saaslewpadsizer import ngspice, spec
+from saaslewpadsizer import ngspice, paramnet, refpair, spec
 from saaslewpadsizer.ngspice import RunError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 LIMITS = os.path.join(ROOT, "signoff", "clkout_sky130.limits.toml")
+CONFIG = os.path.join(ROOT, "signoff", "clkout_sky130.toml")
 
 # stand-in cells
 UNIT   = 4e-12     # decapunit, F
@@ -30,9 +33,9 @@ loader = importlib.util.spec_from_file_location("make_refdroop", os.path.join(BE
 make_refdroop = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(make_refdroop)
 
-loader = importlib.util.spec_from_file_location("droop_bench", os.path.join(BENCHES, "droop.py"))
-droop_bench = importlib.util.module_from_spec(loader)
-loader.loader.exec_module(droop_bench)
+loader = importlib.util.spec_from_file_location("refdroop_bench", os.path.join(BENCHES, "refdroop.py"))
+refdroop_bench = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(refdroop_bench)
 
 
 # ==========================================================================
@@ -73,10 +76,11 @@ def files(folder, cells, corner="tt"):
     return header, netlist
 
 
-def simulate(folder, cells, text=None, corner="tt", target=None):
-    """The refdroop deck alone against a given clkout droop in mV."""
+def simulate(folder, cells, text=None, corner="tt", target=None, recorded=0):
+    """The refdroop deck alone against a given clkout droop in mV, with a recorded count M."""
     header, netlist = files(folder, cells, corner)
     extra = "" if target is None else f".param clkout_droop_mv={target:.6g}\n"
+    extra += "" if recorded is None else f".param recorded={recorded}\n"
     body = (text if text is not None else deck()).split("\n", 1)[1]
     body = body.replace(".include package.spice", f".include {os.path.join(BENCHES, 'package.spice')}")
     whole = f"* refdroop on stand-ins\n.include {header}\n.include {netlist}\n{extra}{body}"
@@ -87,7 +91,7 @@ def simulate(folder, cells, text=None, corner="tt", target=None):
 def clkout_droop(folder, cells, corner="tt"):
     """clkout's settled-edge droop in mV from the committed clkdroop.sp."""
     header, netlist = files(folder, cells, corner)
-    text = droop_bench.deck_text("clkdroop", header, netlist)
+    text = refdroop_bench.deck_text("clkdroop", header, netlist)
     return ngspice.run(text, folder, ["clkout_droop_mv"], kit="sky130")["clkout_droop_mv"]
 
 
@@ -103,10 +107,10 @@ def runs(log):
             for number, count, rise, fall, verdict in re.findall(pattern, log)]
 
 
-def search(tmp_path, clkout, refpad, text=None):
+def search(tmp_path, clkout, refpad, text=None, recorded=0):
     cells = unit() + cell("clkout", **clkout) + cell("refpad", **refpad)
     target = clkout_droop(tmp_path / "clkdroop", cells)
-    return simulate(tmp_path / "search", cells, text, target=target)
+    return simulate(tmp_path / "search", cells, text, target=target, recorded=recorded)
 
 
 # ==========================================================================
@@ -157,13 +161,15 @@ def test_known_count(tmp_path):
     assert figure(log, "refpad_droop_mv") == pytest.approx(dict((count, droop) for _, count, droop, _ in done)[5])
 
 
+@pytest.mark.parametrize("recorded", (0, 5))
 @pytest.mark.parametrize("clkout, refpad", [
     ({"rise": CHARGE/4, "fall": CHARGE, "units": 4.5}, {"rise": CHARGE, "fall": CHARGE/4}),
     ({"rise": CHARGE, "fall": CHARGE/4, "units": 4.5}, {"rise": CHARGE/4, "fall": CHARGE}),
 ])
-def test_worst_edge_of_each_cell(tmp_path, clkout, refpad):
-    log = search(tmp_path, clkout, refpad)
+def test_worst_edge_of_each_cell(tmp_path, clkout, refpad, recorded):
+    log = search(tmp_path, clkout, refpad, recorded=recorded)
     assert figure(log, "ref_decap_units") == 5
+    assert figure(log, "refdroop_recorded") == (recorded > 0)
 
 
 @pytest.mark.parametrize("units, expected", [(0.5, 1), (BANK - 1.5, BANK - 1)])
@@ -286,58 +292,243 @@ def test_garbled_bank_size(tmp_path):
 
 
 # ==========================================================================
-# The droop bench as sign-off runs it
+# Recorded pair
 # ==========================================================================
+
+def test_recorded_pair_decides(tmp_path):
+    log = search(tmp_path, {"units": 4.5}, {}, recorded=5)
+    assert figure(log, "ref_decap_units") == 5
+    assert figure(log, "refdroop_recorded") == 1
+    assert figure(log, "refdroop_runs") == 2
+    assert [(count, verdict) for _, count, _, verdict in runs(log)] == [(4, "fails"), (5, "holds")]
+    assert figure(log, "refpad_below_mv") > figure(log, "refpad_droop_mv")
+
+
+@pytest.mark.parametrize("recorded, simulated", [
+    (3, [(2, "fails"), (3, "fails")]),    # pair below the count: M holds no more
+    (8, [(7, "holds")]),                  # pair above it: M - 1 holds already
+])
+def test_pair_that_does_not_straddle_falls_back(tmp_path, recorded, simulated):
+    log = search(tmp_path, {"units": 4.5}, {}, recorded=recorded)
+    assert "the record is stale and the full search runs" in log
+    assert figure(log, "ref_decap_units") == 5
+    assert figure(log, "refdroop_recorded") == 0
+    done = runs(log)
+    assert [(count, verdict) for _, count, _, verdict in done[:len(simulated)]] == simulated
+    # the full search after the pair starts again at its bracket
+    assert [count for _, count, _, _ in done[len(simulated):len(simulated) + 2]] == [0, BANK - 1]
+    assert figure(log, "refdroop_runs") == len(simulated) + 2 + math.log2(BANK)
+
+
+@pytest.mark.parametrize("recorded", (BANK, -3))
+def test_recorded_count_outside_the_bank_falls_back(tmp_path, recorded):
+    log = search(tmp_path, {"units": 4.5}, {}, recorded=recorded)
+    assert "outside the bank" in log
+    assert figure(log, "ref_decap_units") == 5
+    assert figure(log, "refdroop_recorded") == 0
+    assert figure(log, "refdroop_runs") == 2 + math.log2(BANK)
+
+
+def test_deck_without_recorded_count_fails(tmp_path):
+    with pytest.raises(RunError, match="recorded"):
+        simulate(tmp_path, unit() + cell("refpad"), target=50.0, recorded=None)
+
+
+def record_file(folder, corners, bank=BANK):
+    path = folder / "record.json"
+    path.write_text(json.dumps({"generated_by": "test", "bank_units": bank, "corners": corners}))
+    return path
+
+
+def test_record_read(tmp_path):
+    path = record_file(tmp_path, {"tt": {"low": 4, "high": 5}, "ss": {"low": 6, "high": 7}})
+    assert refpair.recorded(path, "tt", BANK)[0] == 5
+    assert refpair.recorded(path, "ss", BANK)[0] == 7
+
+
+@pytest.mark.parametrize("corners, bank, says", [
+    ({"ss": {"low": 4, "high": 5}}, BANK, "no pair for corner tt"),
+    ({"tt": {"low": 4, "high": 5}}, 2 * BANK, "stale"),
+    ({"tt": {"low": 3, "high": 5}}, BANK, "garbled"),
+    ({"tt": {"low": 5, "high": 4}}, BANK, "garbled"),
+    ({"tt": {"low": "4", "high": "5"}}, BANK, "garbled"),
+    ({"tt": {"low": 4.0, "high": 5.0}}, BANK, "garbled"),
+    ({"tt": {"low": -1, "high": 0}}, BANK, "garbled"),
+    ({"tt": {"low": BANK - 1, "high": BANK}}, BANK, "garbled"),
+    ({"tt": [4, 5]}, BANK, "garbled"),
+    ([4, 5], BANK, "no corners table"),
+])
+def test_record_refused(tmp_path, corners, bank, says):
+    count, note = refpair.recorded(record_file(tmp_path, corners, bank), "tt", BANK)
+    assert count == 0
+    assert says in note and "full search runs" in note
+
+
+@pytest.mark.parametrize("text, says", [(None, "cannot be read"), ("{tt: 5", "not JSON"), ("", "not JSON")])
+def test_record_missing_or_not_json(tmp_path, text, says):
+    path = tmp_path / "record.json"
+    if text is not None:
+        path.write_text(text)
+    count, note = refpair.recorded(path, "tt", BANK)
+    assert count == 0 and says in note
+
+
+def test_no_record_given():
+    assert refpair.recorded("none", "tt", BANK)[0] == 0
+
+
+def values_csv(folder, rows):
+    path = folder / "values.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value"])
+        writer.writerows(rows)
+    return path
+
+
+def test_searched_counts(tmp_path):
+    path = values_csv(tmp_path, [("ref_decap_units", "tt", "92"), ("droop_pct", "tt", "2.4"),
+                                 ("ref_decap_units", "ss", "112")])
+    assert refpair.searched(path) == {"tt": 92, "ss": 112}
+
+
+@pytest.mark.parametrize("rows, says", [
+    ([("droop_pct", "tt", "2.4")], "holds no ref_decap_units"),
+    ([("ref_decap_units", "tt", "many")], "not a number"),
+    ([("ref_decap_units", "tt", "92.5")], "not a count"),
+    ([("ref_decap_units", "tt", "0")], "not a count"),
+])
+def test_searched_refused(tmp_path, rows, says):
+    with pytest.raises(refpair.PairError, match=says):
+        refpair.searched(values_csv(tmp_path, rows))
+
+
+def test_searched_missing_file(tmp_path):
+    with pytest.raises(refpair.PairError, match="cannot read"):
+        refpair.searched(tmp_path / "values.csv")
+
+
+def test_written_record_reads_back(tmp_path):
+    out = tmp_path / "record.json"
+    refpair.write("signoff/clkout_sky130.toml", out, {"tt": 92, "ss": 112}, 512, "refpair test")
+    record = json.loads(out.read_text())
+    assert record["generated_by"] == "refpair test"
+    assert record["corners"]["tt"] == {"low": 91, "high": 92}
+    assert refpair.recorded(out, "ss", 512)[0] == 112
+
+
+def test_committed_record_matches_the_deck():
+    path = refpair.config_record(CONFIG)
+    with open(os.path.join(ROOT, path)) as handle:
+        record = json.load(handle)
+    assert record["generated_by"].startswith(refpair.GENERATOR)
+    assert record["bank_units"] == refdroop_bench.bank_units()
+    names = [corner.name for corner in spec.with_project_corners(spec.load(LIMITS), CONFIG).corners]
+    for corner in names:
+        assert refpair.recorded(os.path.join(ROOT, path), corner, record["bank_units"])[0] >= 1, corner
+
+
+# ==========================================================================
+# The benches as sign-off runs them
+# ==========================================================================
+
+REFDROOP_FIGURES = {"clkout_rise_mv", "clkout_fall_mv", "clkout_droop_mv", "bank_units", "refdroop_runs",
+                    "refdroop_transients", "refdroop_recorded", "ref_decap_units", "refpad_droop_mv",
+                    "refpad_below_mv", "ref_resonance_mhz"}
+
+
+def environment(tmp_path, cells, corner="tt"):
+    header, netlist = files(tmp_path / "given", cells, corner)
+    return dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                SIGNOFF_DIR=str(tmp_path / "runs"), SIGNOFF_CORNER=corner)
+
+
+def bench_command(env, *arguments):
+    return subprocess.run([sys.executable, os.path.join(BENCHES, "refdroop.py"), *arguments], env=env,
+                          capture_output=True, text=True, cwd=ROOT)
+
 
 def test_bench_on_stand_ins(tmp_path):
     cells = unit() + cell("clkout", units=4.5) + cell("refpad")
     header, netlist = files(tmp_path / "given", cells)
-    found = droop_bench.run(header, netlist, tmp_path / "runs")
+    found, said = refdroop_bench.run(header, netlist, tmp_path / "runs")
+    assert set(found) == REFDROOP_FIGURES
     assert found["ref_decap_units"] == 5
     assert found["bank_units"] == make_refdroop.committed()[0].count("xbank") + 1
     assert found["refdroop_runs"] == 2 + math.log2(found["bank_units"])
     assert found["refdroop_transients"] == 2 * found["refdroop_runs"]
-    assert found["droop_pct"] > 0
+    assert found["refdroop_recorded"] == 0
     assert found["clkout_droop_mv"] == max(found["clkout_rise_mv"], found["clkout_fall_mv"])
+
+
+def test_bench_on_its_recorded_pair(tmp_path):
+    cells = unit() + cell("clkout", units=4.5) + cell("refpad")
+    header, netlist = files(tmp_path / "given", cells)
+    found, said = refdroop_bench.run(header, netlist, tmp_path / "runs", count=5)
+    assert found["ref_decap_units"] == 5
+    assert found["refdroop_recorded"] == 1 and found["refdroop_runs"] == 2
+    assert not said
 
 
 def test_bench_without_count(tmp_path):
     # refpad draws no more than clkout: the bracket fails and the row gets no figure
     cells = unit() + cell("clkout") + cell("refpad", rise=0.9*CHARGE, fall=0.9*CHARGE)
     header, netlist = files(tmp_path / "given", cells)
-    found = droop_bench.run(header, netlist, tmp_path / "runs")
+    found, said = refdroop_bench.run(header, netlist, tmp_path / "runs")
     assert "ref_decap_units" not in found and "ref_resonance_mhz" not in found
     assert found["refdroop_runs"] == 1
+    assert any("droops no more than clkout" in line for line in said)
 
 
-def test_bench_command(tmp_path):
-    cells = unit() + cell("clkout", units=4.5) + cell("refpad")
+def test_droop_deck_prints_its_own_figure(limits, tmp_path):
+    # the clocked deck runs alone and prints droop_pct only
+    cells = unit() + cell("clkout", units=4.5)
     header, netlist = files(tmp_path / "given", cells)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(tmp_path / "runs"))
-    done = subprocess.run([sys.executable, os.path.join(BENCHES, "droop.py")], env=environment,
-                          capture_output=True, text=True, cwd=ROOT)
+    text = f"* droop alone\n.include {header}\n.include {netlist}\n" + paramnet.bench_text("droop")
+    ngspice.run(text, tmp_path / "droop", ["droop_pct"], kit="sky130")
+    log = (tmp_path / "droop" / "run.log").read_text()
+    printed = set(re.findall(r"(?m)^(\w+)\s+=\s+\S+$", log))
+    assert printed == {"droop_pct"}
+
+
+def test_bench_command_on_a_record(tmp_path):
+    cells = unit() + cell("clkout", units=4.5) + cell("refpad")
+    record = record_file(tmp_path, {"tt": {"low": 4, "high": 5}}, refdroop_bench.bank_units())
+    done = bench_command(environment(tmp_path, cells), "--record", str(record))
     assert done.returncode == 0, done.stderr
     assert figure(done.stdout, "ref_decap_units") == 5
-    assert figure(done.stdout, "droop_pct") > 0
+    assert figure(done.stdout, "refdroop_recorded") == 1
+    assert figure(done.stdout, "droop_pct") is None
+    assert "recorded pair M 4 and 5 for corner tt" in done.stdout
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "cannot be read"),
+    ("not a record", "not JSON"),
+    ('{"bank_units": 512, "corners": {"tt": {"low": 1, "high": 2}}}', "stale"),
+])
+def test_bench_command_falls_back_to_the_full_search(tmp_path, text, says):
+    cells = unit() + cell("clkout", units=4.5) + cell("refpad")
+    record = tmp_path / "record.json"
+    if text is not None:
+        record.write_text(text)
+    done = bench_command(environment(tmp_path, cells), "--record", str(record))
+    assert done.returncode == 0, done.stderr
+    assert says in done.stdout
+    assert figure(done.stdout, "ref_decap_units") == 5
+    assert figure(done.stdout, "refdroop_recorded") == 0
 
 
 def test_bench_command_without_environment(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, os.path.join(BENCHES, "droop.py")], env=environment,
-                          capture_output=True, text=True, cwd=ROOT)
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = bench_command(env)
     assert done.returncode == 2
     assert "SIGNOFF_HEADER" in done.stderr
 
 
 def test_bench_command_with_a_failed_run(tmp_path):
     # no refpad among the cells: the search's run fails and so does the command
-    cells = unit() + cell("clkout", units=4.5)
-    header, netlist = files(tmp_path / "given", cells)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(tmp_path / "runs"))
-    done = subprocess.run([sys.executable, os.path.join(BENCHES, "droop.py")], env=environment,
-                          capture_output=True, text=True, cwd=ROOT)
+    done = bench_command(environment(tmp_path, unit() + cell("clkout", units=4.5)))
     assert done.returncode == 1
     assert "unknown subckt" in done.stderr
     assert figure(done.stdout, "ref_decap_units") is None
