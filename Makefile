@@ -81,7 +81,7 @@ guardring: layouts
 # --------------------------------------------------------------------------
 
 test: .venv/done all
-	$(PYTHON) -m pytest -q -n auto tests
+	$(PYTHON) -m pytest -q -n auto --dist loadfile tests
 
 signoff: all
 	signoff run signoff/clkout_$(KIT).toml
