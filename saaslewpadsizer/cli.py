@@ -83,11 +83,29 @@ def main(argv=None):
     verb.set_defaults(run=_size)
 
     args = parser.parse_args(argv)
-    from .optimise import OptimiseError
+    from .droop import DroopError
+    from .faultpredict import FaultError
+    from .model import ModelError
+    from .ngspice import RunError
+    from .optimise import OptimiseError, OptimiseInputError
+    from .paramnet import ParamError
+    from .refbank import BankError
     from .spec import SpecError
+
+    # bad input ends with status 2, a failed run with 1, each on one line
+    bad_input = (SpecError, KitError, netlist.SizingError, netlist.OutputError, ParamError, OptimiseInputError)
+    failed_run = (RunError, OptimiseError, ModelError, DroopError, FaultError, BankError)
     try:
         args.run(args)
-    except (KitError, netlist.SizingError, netlist.OutputError, OptimiseError, SpecError) as error:
-        print(f"saaslewpadsizer: {error}", file=sys.stderr)
+    except bad_input as error:
+        print(f"saaslewpadsizer: {_line(error)}", file=sys.stderr)
         return 2
+    except failed_run as error:
+        print(f"saaslewpadsizer: {_line(error)}", file=sys.stderr)
+        return 1
     return 0
+
+
+def _line(error):
+    """An error's message on one line."""
+    return " ".join(str(error).split()) or type(error).__name__

@@ -38,8 +38,10 @@ def load_sizing(path):
             sizing = json.load(handle)
     except FileNotFoundError:
         raise SizingError(f"{path}: no such sizing file")
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not JSON ({error})")
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read the sizing file ({error.strerror or error})")
     return sizing
 
 

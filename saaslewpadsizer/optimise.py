@@ -94,6 +94,10 @@ class OptimiseError(RuntimeError):
     pass
 
 
+class OptimiseInputError(OptimiseError):
+    """A bound or sizing form that the search cannot start from."""
+
+
 class OutOfRuns(RuntimeError):
     pass
 
@@ -925,10 +929,10 @@ def template_for(kit):
 
 def _check_template(template, spec):
     if template.get("kit") != spec.kit:
-        raise OptimiseError(f"the sizing form is for kit {template.get('kit')!r}, the specification for '{spec.kit}'")
+        raise OptimiseInputError(f"the sizing form is for kit {template.get('kit')!r}, the specification for '{spec.kit}'")
     for key in ("length_um", "p_ladder", "n_ladder", "predriver", "decapunit"):
         if key not in template:
-            raise OptimiseError(f"the sizing form has no '{key}'")
+            raise OptimiseInputError(f"the sizing form has no '{key}'")
     low, high = FINGER_HOLE_UM
     if low <= FINGER_UM <= high:
         raise OptimiseError(f"finger width {FINGER_UM} um is inside {low} to {high} um")
@@ -960,7 +964,7 @@ def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKER
     its netlists beside it; no file on failure."""
     find_kit(spec.kit)
     if isinstance(max_runs, bool) or not isinstance(max_runs, int) or not 1 <= max_runs <= MAX_RUNS:
-        raise OptimiseError(f"--max-runs must be a count from 1 to {MAX_RUNS}, not {max_runs!r}")
+        raise OptimiseInputError(f"--max-runs must be a count from 1 to {MAX_RUNS}, not {max_runs!r}")
     spec = with_config_corners(spec, config or config_for(spec.kit))
     template = template if template is not None else template_for(spec.kit)
     _check_template(template, spec)

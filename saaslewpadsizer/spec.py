@@ -19,6 +19,12 @@ PASSIVES  = {"sky130": ("low", "high"), "sg13g2": ("bcs", "wcs")}
 TYPICAL   = "typ"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# corner parameters of the pin and its network, each with its sign
+POSITIVE     = ("cload", "iload", "tin", "fclk", "fband", "rvdd", "lvdd", "rvss", "lvss", "rsig", "lsig",
+                "rdie", "xr1", "xl1", "xc1", "xc0", "xcl")
+NOT_NEGATIVE = ("cpkg", "csig", "cdie")
+ABSOLUTE_ZERO_C = -273.15
+
 TOP_KEYS    = {"kind", "kit", "corner", "spec", "goal"}
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "params"}
 ROW_KEYS    = {"name", "figure", "min", "max", "samples", "stretch", "unit", "about", "cell"}
@@ -137,6 +143,8 @@ def _corner(entry, kit, where):
     if vdd <= 0:
         raise SpecError(f"{where}.vdd: {vdd} is not a positive supply")
     temp = _number(_need(entry, "temp", where), f"{where}.temp")
+    if temp <= ABSOLUTE_ZERO_C:
+        raise SpecError(f"{where}.temp: {temp} is not above absolute zero")
 
     passives = {}
     for part in ("res", "cap"):
@@ -154,9 +162,27 @@ def _corner(entry, kit, where):
     for key, value in _table(_need(entry, "params", where), f"{where}.params").items():
         if not re.fullmatch(r"[A-Za-z]\w*", key) or key.lower() in ("vdd", "temp"):
             raise SpecError(f"{where}.params.{key}: not a parameter name")
+        if key not in POSITIVE + NOT_NEGATIVE:
+            raise SpecError(f"{where}.params.{key}: unknown corner parameter")
         params[key] = _number(value, f"{where}.params.{key}")
+    _physical(params, where)
 
     return Corner(name, process, vdd, temp, passives["res"], passives["cap"], params)
+
+
+def _physical(params, where):
+    """Every parameter of the network present, each with its sign, and fband above fclk."""
+    for key in POSITIVE + NOT_NEGATIVE:
+        if key not in params:
+            raise SpecError(f"{where}.params: missing key '{key}'")
+    for key in POSITIVE:
+        if params[key] <= 0:
+            raise SpecError(f"{where}.params.{key}: {params[key]!r} is not above zero")
+    for key in NOT_NEGATIVE:
+        if params[key] < 0:
+            raise SpecError(f"{where}.params.{key}: {params[key]!r} is negative")
+    if params["fband"] <= params["fclk"]:
+        raise SpecError(f"{where}.params.fband: {params['fband']!r} is not above fclk ({params['fclk']!r})")
 
 
 def _row(entry, where):

@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import os
+import re
 
 import pytest
 
@@ -53,7 +54,8 @@ def test_corner_by_name():
 
 def test_least_case():
     found = spec.load(os.path.join(CASES, "least.toml"))
-    assert found.corner("tt").params == {"cload": 10e-12}
+    assert found.corner("tt").params["cload"] == 10e-12
+    assert set(found.corner("tt").params) == set(spec.POSITIVE + spec.NOT_NEGATIVE)
     assert found.goals == ()
 
 
@@ -86,3 +88,94 @@ def test_missing_file():
     path = os.path.join(CASES, "absent.toml")
     with pytest.raises(SpecError, match="no such limits file"):
         spec.load(path)
+
+
+# --------------------------------------------------------------------------
+# Corner parameters, each just past and just inside its bound
+# --------------------------------------------------------------------------
+
+LEAST = open(os.path.join(CASES, "least.toml")).read()
+
+
+def with_value(tmp_path, key, value):
+    text, count = re.subn(rf"(?m)^{key}\s*=.*$", f"{key} = {value}", LEAST)
+    assert count == 1, key
+    path = tmp_path / f"{key}.toml"
+    path.write_text(text)
+    return str(path)
+
+
+def without(tmp_path, key):
+    text, count = re.subn(rf"(?m)^{key}\s*=.*\n", "", LEAST)
+    assert count == 1, key
+    path = tmp_path / f"no_{key}.toml"
+    path.write_text(text)
+    return str(path)
+
+
+@pytest.mark.parametrize("key", [key for key in spec.POSITIVE if key != "fband"])
+def test_positive_key_at_its_bound(tmp_path, key):
+    with pytest.raises(SpecError, match=rf"corner tt\.params\.{key}: 0 is not above zero") as caught:
+        spec.load(with_value(tmp_path, key, "0"))
+    assert str(caught.value).startswith(str(tmp_path))
+    assert spec.load(with_value(tmp_path, key, "1e-30")).corner("tt").params[key] == 1e-30
+
+
+@pytest.mark.parametrize("key", spec.NOT_NEGATIVE)
+def test_not_negative_key_at_its_bound(tmp_path, key):
+    with pytest.raises(SpecError, match=rf"corner tt\.params\.{key}: -1e-30 is negative"):
+        spec.load(with_value(tmp_path, key, "-1e-30"))
+    assert spec.load(with_value(tmp_path, key, "0")).corner("tt").params[key] == 0
+
+
+def test_negative_load_is_refused(tmp_path):
+    with pytest.raises(SpecError, match=r"corner tt\.params\.cload: -1e-11 is not above zero"):
+        spec.load(with_value(tmp_path, "cload", "-10e-12"))
+
+
+def test_fband_must_lie_above_fclk(tmp_path):
+    with pytest.raises(SpecError, match=r"corner tt\.params\.fband: 20000000\.0 is not above fclk"):
+        spec.load(with_value(tmp_path, "fband", "20e6"))
+    assert spec.load(with_value(tmp_path, "fband", "20.00001e6")).corner("tt").params["fband"] > 20e6
+    with pytest.raises(SpecError, match=r"fband: 0 is not above zero"):
+        spec.load(with_value(tmp_path, "fband", "0"))
+
+
+@pytest.mark.parametrize("key", spec.POSITIVE + spec.NOT_NEGATIVE)
+def test_missing_parameter(tmp_path, key):
+    with pytest.raises(SpecError, match=rf"corner tt\.params: missing key '{key}'"):
+        spec.load(without(tmp_path, key))
+
+
+@pytest.mark.parametrize("value", ['"5n"', "true", "nan", "inf", "-inf"])
+def test_parameter_not_a_finite_number(tmp_path, value):
+    with pytest.raises(SpecError, match=r"corner tt\.params\.tin: .* is not a number"):
+        spec.load(with_value(tmp_path, "tin", value))
+
+
+def test_unknown_parameter(tmp_path):
+    path = tmp_path / "extra.toml"
+    path.write_text(LEAST.replace("cload = 10e-12\n", "cload = 10e-12\ncloaad = 10e-12\n"))
+    with pytest.raises(SpecError, match=r"corner tt\.params\.cloaad: unknown corner parameter"):
+        spec.load(str(path))
+
+
+@pytest.mark.parametrize("temp, refused", [(-273.15, True), (-273.0, False)])
+def test_temperature_above_absolute_zero(tmp_path, temp, refused):
+    path = tmp_path / "cold.toml"
+    path.write_text(LEAST.replace("temp    = 27\n", f"temp    = {temp}\n"))
+    if refused:
+        with pytest.raises(SpecError, match=r"corner tt\.temp: -273\.15 is not above absolute zero"):
+            spec.load(str(path))
+    else:
+        assert spec.load(str(path)).corner("tt").temp == temp
+
+
+def test_project_corner_is_checked(tmp_path):
+    config = tmp_path / "config.toml"
+    text = open(os.path.join(ROOT, "signoff", "clkout_sky130.toml")).read()
+    text = text.replace('include = "signoff/clkout_sky130.limits.toml"',
+                        f'include = "{limits("sky130")}"').replace("rdie  = 0.5", "rdie  = -0.5", 1)
+    config.write_text(text)
+    with pytest.raises(SpecError, match=r"config\.toml: corner fast_hot\.params\.rdie: -0\.5 is not above zero"):
+        spec.with_project_corners(spec.load(limits("sky130")), config)

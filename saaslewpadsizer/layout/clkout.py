@@ -14,7 +14,7 @@ import klayout.db as kdb
 import laygo2
 import numpy as np
 
-from ..netlist import decap_units
+from ..netlist import SizingError, decap_units
 from . import decapunit, export, slewpad
 from .decapunit import UNIT_GRID, Sheet
 
@@ -40,12 +40,12 @@ def _bus(design, net):
     """The met4 rectangle under slewpad's label of net."""
     labels = [pin for pin in design.pins.values() if pin.netname == net and pin.layer[0] == "met4"]
     if not labels:
-        raise ValueError(f"slewpad has no met4 label {net}")
+        raise SizingError(f"slewpad has no met4 label {net}")
     center = export._box(labels[0]).center()
     buses = [export._box(rect) for rect in design.rects.values()
              if list(rect.layer) == ["met4", "drawing"] and export._box(rect).contains(center)]
     if not buses:
-        raise ValueError(f"slewpad's {net} label lies on no met4 bus")
+        raise SizingError(f"slewpad's {net} label lies on no met4 bus")
     return max(buses, key=lambda box: box.area())
 
 

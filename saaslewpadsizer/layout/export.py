@@ -9,6 +9,7 @@ import laygo2
 import numpy as np
 from laygo2.util.transform import Mt
 
+from ..netlist import OutputError
 from .sky130 import LAYERS
 
 LABEL_SIZE = 0.2   # um
@@ -68,6 +69,9 @@ def write(design, path, cell_name):
         top.shapes(index).clear()
         top.shapes(index).insert(region)
 
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    layout.write(path)
+    try:
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        layout.write(path)
+    except (OSError, RuntimeError) as error:
+        raise OutputError(f"cannot write {path}: {error}") from None
     return top.dbbox()

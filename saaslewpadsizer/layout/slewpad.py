@@ -262,7 +262,7 @@ def _spread(wanted, low, pitch, high):
     for index in range(len(slots) - 1, -1, -1):
         slots[index] = min(slots[index], top - (len(slots) - 1 - index))
     if slots and slots[0] < 0:
-        raise ValueError("slice 0 trunks overflow into slice 1")
+        raise SizingError("the sizing cannot be drawn: slice 0 trunks overflow into slice 1")
     return [low + slot * pitch for slot in slots]
 
 
