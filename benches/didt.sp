@@ -31,8 +31,9 @@ vref_vss  port_vss_ref  vss_ref  0
 xslew in_slew pad_slew port_vdd_slew port_vss_slew slewpad
 xref  in_ref  pad_ref  port_vdd_ref  port_vss_ref  refpad
 
-* currents are read on a 5 ps grid from steps of at most 20 ps
-.tran 5p {tstop} 0 20p
+* Currents are read on a 5 ps grid from steps of at most 25 ps, which moved the
+* extracted ratios by under 0.4 % from 20 ps at tt and ss.
+.tran 5p {tstop} 0 25p
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@ Design review findings
 1 Findings and their cover
 ==========================
 
-The plan's review findings (DR-1 to DR-13, LR-1 to LR-11) and the cases of the
+The plan's review findings (DR-1 to DR-13, LR-1 to LR-13 and LR-17) and the cases of the
 second review of the plan (issue 6, cases 1 to 3) are listed in the following
 table. Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A row whose part is not built yet
@@ -132,13 +132,17 @@ overrun its budget, and low where only a report would be wrong.
        The unit is MIM alone (PF-5), and the search runs apart from clkout.
      - ``benches/refdroop.sp`` with 2.1 to 2.6 pF units
        (``doc/decap-sky130.md``), 11 counts of two single-edge transients a
-       corner on the extracted refpad with a bank of 512, 277 to 292 s a
-       corner in the CI run of ``doc/ci-times.md``.
+       corner on the extracted refpad with a bank of 512, 286 to 330 s a
+       corner in the full search of ``make refpair``, and 49 to 64 s a
+       corner on the recorded pair in the CI run of ``doc/ci-times.md``
+       (LR-12).
    * - DR-11
      - CI cannot end within 60 minutes on 2 cores.
      - medium
-     - Budgets in core-minutes, the edge bench on a 20 ps largest step, and
-       the measured times recorded at each landing.
+     - Budgets in core-minutes, the edge bench on a 20 ps largest step, the
+       didt bench on 25 ps, the equal-droop search on its recorded pair
+       (LR-12), and the measured times recorded at each landing. The spec
+       benches are still 5.4 core-minutes over their line of 38.
      - ``doc/ci-times.md``, from the landing's ``.ci/run``.
    * - DR-12
      - Differential evolution over 21 variables needs about 4,700 runs.
@@ -255,14 +259,15 @@ overrun its budget, and low where only a report would be wrong.
    * - LR-9
      - The equal-droop search overruns the bench and fault budgets.
      - medium
-     - The search is bounded by two counts plus one a bank bit a corner, each
-       count simulated on two single-edge transients. The locked row reads
-       ``droop.ref_decap_units``, so the search runs inside the droop bench
-       (PF-1), as a deck apart from clkout's. A fault that must fail
-       droop_pct would re-run it; none is built.
+     - The search is bounded by two counts plus one a bank bit a corner, and
+       two more for a recorded pair, each count simulated on two
+       single-edge transients. refdroop is its own bench (LR-13), which no
+       fault runs.
      - ``benches/refdroop.sp`` prints its count of runs and transients (11
-       and 22 a corner with the bank of 512).
-       ``tests/test_refdroop.py::test_bench_on_stand_ins``.
+       and 22 a corner for the full search with the bank of 512, 2 and 4 on
+       the recorded pair), and ``refdroop_recorded``.
+       ``tests/test_refdroop.py::test_bench_on_stand_ins`` and
+       ``test_bench_on_its_recorded_pair``.
    * - LR-10
      - The reference rule asks for a stage below the least device width.
      - medium
@@ -281,6 +286,45 @@ overrun its budget, and low where only a report would be wrong.
        ``tests/test_optimise.py::test_screen_equals_the_model_on_its_own_runs``
        and the ``binding_corners`` and ``runs`` of the ``search`` record in
        ``designs/sky130/sizing.json``.
+   * - LR-12
+     - The spec benches took 60 core-minutes against 38, 28 of them in the
+       equal-droop search with its 11 counts a corner.
+     - medium
+     - The refdroop bench first simulates the pair (M - 1, M) that
+       ``signoff/refdroop_sky130.json`` records for the corner from one full
+       search on the extracted cells (``make refpair``). Where M - 1 fails
+       and M holds it gives M, else it says that the record is stale and runs
+       the bracket and bisection. A missing or garbled record falls back to
+       the full search, never to the record's figure. The didt edges are
+       12 ns apart from 2 ns, and the single-edge transients end 30 ns after
+       their edge.
+     - ``tests/test_refdroop.py``: ``test_recorded_pair_decides``,
+       ``test_pair_that_does_not_straddle_falls_back`` (a pair below and one
+       above the count), ``test_recorded_count_outside_the_bank_falls_back``,
+       ``test_record_refused``, ``test_record_missing_or_not_json`` and
+       ``test_bench_command_falls_back_to_the_full_search``. The measured
+       times are in ``doc/ci-times.md``.
+   * - LR-13
+     - A fault that names spec:droop_pct would re-run the equal-droop search
+       at every corner.
+     - medium
+     - The locked row reads ``refdroop.ref_decap_units``. ``droop`` is the
+       clocked deck ``benches/droop.sp`` alone, and ``refdroop`` is the
+       command ``benches/refdroop.py`` with clkout, refpad and decapunit as its
+       cells.
+     - ``signoff/clkout_sky130.toml``,
+       ``tests/test_refdroop.py::test_droop_deck_prints_its_own_figure`` and
+       ``test_bench_on_stand_ins``, which hold each bench to its own
+       figures, and the rows droop_pct and ref_decap_units of ``signoff run
+       signoff/clkout_sky130.toml``.
+   * - LR-17
+     - A core-minute total does not bound the wall time of the serial steps:
+       pytest alone before sign-off.
+     - low
+     - pytest runs on every core with pytest-xdist, each test file on one
+       worker so that its module fixtures run once (``make test``), and the
+       serial steps are recorded in wall minutes.
+     - ``doc/ci-times.md``, from the ``.ci/run`` of the landing.
 
 2 Findings of the project
 =========================
@@ -298,20 +342,14 @@ the following table in the same form.
      - Fix or reason for none
      - Test or run
    * - PF-1
-     - The locked row ``ref_decap_units`` reads ``droop.ref_decap_units``,
+     - The locked row ``ref_decap_units`` read ``droop.ref_decap_units``,
        while the plan keeps the equal-droop search in its own bench
        (LR-9).
      - medium
-     - The droop bench is a command of sign-off, ``benches/droop.py``, with
-       clkout, refpad and decapunit as its cells. It runs three decks, each
-       its own ngspice run: ``droop.sp`` (droop_pct on the clock),
-       ``clkdroop.sp`` (clkout's settled single edges) and ``refdroop.sp``
-       (refpad with its bank, against clkout's figure). No transient of the
-       search holds clkout.
-     - ``tests/test_refdroop.py::test_bench_on_stand_ins``,
-       ``test_bench_command`` and ``test_bench_command_with_a_failed_run``,
-       and the rows ``droop_pct`` and ``ref_decap_units`` of ``signoff run
-       signoff/clkout_sky130.toml``.
+     - The droop bench was a command that ran the clocked deck and the
+       search. Replaced by LR-13, once the locked row read
+       ``refdroop.ref_decap_units``.
+     - As LR-13.
    * - PF-2
      - ngspice drops an element line that it cannot read with a warning and
        simulates without it. A clkout with such a line gave 497 MHz in the

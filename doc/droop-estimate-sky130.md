@@ -15,7 +15,7 @@ The estimate figures come from one command, which made 12 runs in 4.2 s with one
     --corners tt,ss,ff --decap 0 --units 1 --out /tmp/droop_estimate_1unit
 ```
 
-The bench figures come from sign-off's simulation of the droop bench on the schematic netlists. The bench is the command `benches/droop.py`, whose first deck `benches/droop.sp` clocks clkout and prints droop_pct. Its other two decks run the equal-droop search, whose figures are not used here. droop_pct is read from each corner's `command.log`. The run took 6.3 s for the three corners.
+The bench figures come from sign-off's simulation of the droop bench on the schematic netlists. At the time of that run the bench was the command `benches/droop.py`, whose first deck `benches/droop.sp` clocks clkout and prints droop_pct, and whose other two decks ran the equal-droop search, whose figures are not used here. droop_pct was read from each corner's `command.log`. The run took 6.3 s for the three corners. The droop bench is now `benches/droop.sp` alone, so the same command runs that deck and no search.
 
 ```
 signoff sim signoff/clkout_sky130.toml droop --corner tt,ss,ff --schematic --samples 0 -j 3 --out /tmp/droop_bench_1unit
