@@ -25,6 +25,8 @@ The command line is `python -m saaslewpadsizer`, as listed in the following tabl
 | layout SIZING --cell CELL --out GDS | draws one of the four cells from the sizing and writes its GDS |
 | size [LIMITS] [--out SIZING] [--config TOML] [--max-runs N] [--workers N] | least-area sizing of clkout; writes the sizing and the netlists beside it (default `designs/<kit>/sizing.json`) |
 
+The pin specification is checked when it is read: every corner parameter of the pin and its network must be there, finite and of its sign, and fband must lie above fclk. An input that the tool cannot use ends the command with one line on standard error and status 2, and a failed run with one line and status 1.
+
 The Makefile builds every netlist under `designs/<kit>/` and every GDS under `build/<kit>/gds/` for `KIT=sky130` (the default), and `make guardring` runs the guard-ring rule script `rules/guardring.py` on each built GDS.
 
 ## 4 Benches and studies
