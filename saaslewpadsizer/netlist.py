@@ -19,9 +19,13 @@ FEEDBACK    = {"p_um": 2.0, "n_um": 1.0}  # inverters sensing the output gates
 # decoupling
 MOS_KEYS    = ("mos_w_um", "mos_l_um", "mos_fingers")
 MIM_KEYS    = ("mim_w_um", "mim_l_um")
-MIM         = {"sky130": {"device": "sky130_fd_pr__cap_mim_m3_1", "least_um": 2.0, "most_um": 50.0}}
+MIM         = {"sky130": {"device": "sky130_fd_pr__cap_mim_m3_1", "least_um": 2.0, "most_um": 50.0,
+                          "f_per_um2": 2e-15, "grow_um": 0.15}}
 UNITS_LEAST = 1
 UNITS_MOST  = 64
+
+# ladder Cf, square MIM of these sides from each gate node to its segment's source rail
+CF_SIDES_UM = {"sky130": (4.0, 6.0, 8.0, 11.0, 16.0)}
 
 
 class SizingError(ValueError):
@@ -83,6 +87,10 @@ class Writer:
         self.mos(name + "p", "p", out, source, "VDD", "VDD", size["p_um"])
         self.mos(name + "n", "n", out, source, "VSS", "VSS", size["n_um"])
 
+    def mim(self, name, top, bottom, side):
+        device = MIM[self.kit.name]["device"]
+        self.lines.append(f"X{name} {top} {bottom} {device} w={_um(side)} l={_um(side)}")
+
     def resistor(self, name, first, second, length):
         self.lines.append(
             f"X{name} {first} {second} VSS {self.kit.resistor} l={_um(length)}")
@@ -136,6 +144,34 @@ def _head(cell, text, ports="IN PAD VDD VSS"):
     ]
 
 
+def mim_nominal_ff(kit_name, width_um, length_um):
+    """Typical capacitance of a MIM device, fF, from the kit's area density and edge growth."""
+    rule = MIM[kit_name]
+    return rule["f_per_um2"] * (width_um + rule["grow_um"]) * (length_um + rule["grow_um"]) * 1e15
+
+
+def cf_drawn(kit_name):
+    """Drawn ladder Cf values of a kit, nominal fF to the MIM side in um, zero first."""
+    drawn = {0.0: None}
+    for side in CF_SIDES_UM.get(kit_name, ()):
+        drawn[round(mim_nominal_ff(kit_name, side, side), 1)] = side
+    return drawn
+
+
+def cf_side(sizing, kind):
+    """MIM side of a ladder's Cf in um, or None for none; a Cf that is not drawn is refused."""
+    kit_name = sizing.get("kit", "")
+    value = lookup(sizing, f"{kind}_ladder", "cf_fF")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+        raise SizingError(f"sizing {kind}_ladder.cf_fF must be zero or a drawn value, not {value!r}")
+    drawn = cf_drawn(kit_name)
+    if value not in drawn:
+        values = ", ".join(f"{choice:g}" for choice in drawn)
+        raise SizingError(f"sizing {kind}_ladder.cf_fF {value:g} fF cannot be drawn: kit {kit_name} draws "
+                          f"{values} fF")
+    return drawn[value]
+
+
 def _count(sizing, key, least, most):
     value = _value(sizing, key)
     if not float(value).is_integer() or not least <= value <= most:
@@ -168,15 +204,22 @@ def slewpad_lines(sizing):
     pull_up = _value(sizing, "pull_up_um")
     pull_down = _value(sizing, "pull_down_um")
 
-    # gate ladders with common turn-off
+    pcf = cf_side(sizing, "p")
+    ncf = cf_side(sizing, "n")
+
+    # gate ladders with common turn-off, and Cf from each gate to its source rail
     for index in range(1, segments + 1):
         before = "pdrv" if index == 1 else f"pg{index - 1}"
         writer.resistor(f"rp{index}", before, f"pg{index}", prg)
         writer.mos(f"mpu{index}", "p", f"pg{index}", "pen", "VDD", "VDD", pull_up)
+        if pcf:
+            writer.mim(f"cfp{index}", f"pg{index}", "VDD", pcf)
     for index in range(1, segments + 1):
         before = "ndrv" if index == 1 else f"ng{index - 1}"
         writer.resistor(f"rn{index}", before, f"ng{index}", nrg)
         writer.mos(f"mpd{index}", "n", f"ng{index}", "yb", "VSS", "VSS", pull_down)
+        if ncf:
+            writer.mim(f"cfn{index}", f"ng{index}", "VSS", ncf)
 
     # output segments
     for index in range(1, segments + 1):

@@ -37,8 +37,9 @@ UNIT_STEPS = (1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 16, 20, 24, 32, 40, 48, 64)
 FINGER_HOLE_UM = (3.0, 3.3)
 
 # differential evolution, one a segment count
-POPSIZE     = 2             # times the five variables
+POPSIZE     = 2             # times the variables
 GENERATIONS = 4
+BASE_VARIABLES = 5          # fingers, ladders and unit step, before any Cf
 SEED        = 1000          # plus N
 
 # Extracted over schematic figures of the hand sizing at ss (CI sign-off run); a figure
@@ -100,6 +101,32 @@ class OptimiseInputError(OptimiseError):
 
 class OutOfRuns(RuntimeError):
     pass
+
+
+# ==========================================================================
+# Run bound
+# ==========================================================================
+
+def generations(variables, corners):
+    """maxiter of a segment count's search: GENERATIONS, fewer where a Cf variable would
+    take the count past its share of the kit's runs, and at least one."""
+    share = (MAX_RUNS - corners * len(BENCHES)) // len(SEGMENTS)
+    return max(1, min(GENERATIONS, share // (POPSIZE * variables) - 1))
+
+
+def stated_bound(variables, corners):
+    """(maxiter + 1) x popsize x variables for each segment count, plus one finalist
+    group's runs at every corner; variables maps N to its search's variable count."""
+    maxiter = {segments: generations(count, corners) for segments, count in variables.items()}
+    per_count = {segments: (maxiter[segments] + 1) * POPSIZE * count for segments, count in variables.items()}
+    finalists = corners * len(BENCHES)
+    return {"formula": "(maxiter + 1) x popsize x variables a segment count, plus the finalists' runs at "
+                       "every corner",
+            "popsize": POPSIZE,
+            "maxiter": {str(segments): value for segments, value in maxiter.items()},
+            "variables": {str(segments): count for segments, count in variables.items()},
+            "per_segment_count": {str(segments): runs for segments, runs in per_count.items()},
+            "finalist_runs": finalists, "total": sum(per_count.values()) + finalists, "max_runs": MAX_RUNS}
 
 
 # ==========================================================================
@@ -189,13 +216,16 @@ class Candidate:
     p_ladder_um: float
     n_ladder_um: float
     units: int
+    p_cf_ff: float = 0.0
+    n_cf_ff: float = 0.0
     runs: dict = field(default_factory=dict)       # (corner, bench) -> figures or error text
     area_um2: float = math.inf
     screened: str = ""                             # why the model screen dropped it
     objective: float = math.nan
 
     def key(self):
-        return (self.segments, self.p_fingers, self.n_fingers, self.p_ladder_um, self.n_ladder_um, self.units)
+        return (self.segments, self.p_fingers, self.n_fingers, self.p_ladder_um, self.n_ladder_um, self.units,
+                self.p_cf_ff, self.n_cf_ff)
 
     def sizing(self, template):
         sizing = copy.deepcopy(template)
@@ -204,8 +234,8 @@ class Candidate:
         sizing["segments"] = self.segments
         sizing["pfet_segment"] = {"finger_um": FINGER_UM, "fingers": self.p_fingers}
         sizing["nfet_segment"] = {"finger_um": FINGER_UM, "fingers": self.n_fingers}
-        sizing["p_ladder"] = dict(template["p_ladder"], resistor_um=self.p_ladder_um)
-        sizing["n_ladder"] = dict(template["n_ladder"], resistor_um=self.n_ladder_um)
+        sizing["p_ladder"] = dict(template["p_ladder"], resistor_um=self.p_ladder_um, cf_fF=self.p_cf_ff)
+        sizing["n_ladder"] = dict(template["n_ladder"], resistor_um=self.n_ladder_um, cf_fF=self.n_cf_ff)
         sizing["decap_units"] = self.units
         return sizing
 
@@ -227,7 +257,8 @@ class Candidate:
 
     def record(self):
         return {"segments": self.segments, "pfet_fingers": self.p_fingers, "nfet_fingers": self.n_fingers,
-                "p_ladder_um": self.p_ladder_um, "n_ladder_um": self.n_ladder_um, "decap_units": self.units,
+                "p_ladder_um": self.p_ladder_um, "n_ladder_um": self.n_ladder_um,
+                "p_cf_fF": self.p_cf_ff, "n_cf_fF": self.n_cf_ff, "decap_units": self.units,
                 "area_um2": _rounded(self.area_um2, 2), "peak_didt_a_per_ns_ff": _rounded(self.peak_didt())}
 
 
@@ -437,6 +468,9 @@ class Search:
         self.unit_steps = list(UNIT_STEPS)
         self.unit_f = None
         self.decap = {}
+        self.cf_steps = sorted(netlist.cf_drawn(spec.kit))
+        self.cf = {}                 # N -> side -> (enters the search, reason)
+        self.variables = {}          # N -> variables of its scipy search
 
     # ----------------------------------------------------------------------
     # Runs and judging
@@ -677,10 +711,45 @@ class Search:
     # ----------------------------------------------------------------------
 
     def candidate(self, segments, column):
+        """The candidate of one scipy column: fingers, ladder indices, unit step, then a Cf
+        index for each ladder whose Cf enters the search at this N."""
         values = [int(round(value)) for value in column]
+        cf = {"p": 0.0, "n": 0.0}
+        extra = iter(values[5:])
+        for side in "pn":
+            if self.cf.get(segments, {}).get(side, (False, ""))[0]:
+                cf[side] = self.cf_steps[next(extra)]
         found = Candidate(segments, values[0], values[1], self.grid[values[2]], self.grid[values[3]],
-                          self.unit_steps[values[4]])
+                          self.unit_steps[values[4]], cf["p"], cf["n"])
         return self.archive.setdefault(found.key(), found)
+
+    def cf_decision(self, segments, fingers, ladders):
+        """For each ladder, whether its Cf enters the search at N and why. It enters only
+        where the screen still passes the longest drawn Rg, so that Rg alone cannot reach
+        the longest stagger that the edge rows allow."""
+        top = len(self.grid) - 1
+        longest = Candidate(segments, fingers["p"], fingers["n"], self.grid[top], self.grid[top], 1)
+        bound = Candidate(segments, fingers["p"], fingers["n"], self.grid[ladders["p"]], self.grid[ladders["n"]], 1)
+        most, need = self.predict(longest) or {}, self.predict(bound) or {}
+        found = {}
+        for side in "pn":
+            most_ns, need_ns = most.get(f"stagger_{side}_ns"), need.get(f"stagger_{side}_ns")
+            stagger = (f"{most_ns:.2f} ns" if _finite(most_ns) else "no model figure")
+            if ladders[side] >= top:
+                found[side] = (len(self.cf_steps) > 1,
+                               f"the longest drawn Rg of {self.grid[top]:g} um gives {stagger} of stagger at ss and "
+                               "the edge rows allow more, so Cf enters the search"
+                               + ("" if len(self.cf_steps) > 1 else ", but the kit draws no Cf"))
+            elif _finite(most_ns) and _finite(need_ns) and need_ns > 0:
+                found[side] = (False,
+                               f"Rg of {self.grid[ladders[side]]:g} um reaches the longest stagger that the edge rows "
+                               f"allow at ss ({need_ns:.2f} ns), and the longest drawn {self.grid[top]:g} um gives "
+                               f"{most_ns:.2f} ns, {most_ns / need_ns:.1f} times that, so Cf stays zero")
+            else:
+                found[side] = (False, f"Rg of {self.grid[ladders[side]]:g} um reaches the longest stagger that the "
+                                      f"edge rows allow at ss, short of the longest drawn {self.grid[top]:g} um, "
+                                      "so Cf stays zero")
+        return found
 
     def dc_figures(self, candidate):
         tables = self.dc_table[candidate.segments]
@@ -744,9 +813,15 @@ class Search:
         self.log(f"N {segments}: DC fingers {fingers['p']}/{fingers['n']}, model ladders up to "
                  f"{self.grid[ladders['p']]:g}/{self.grid[ladders['n']]:g} um")
 
+        self.cf[segments] = self.cf_decision(segments, fingers, ladders)
         bounds = [(fingers["p"], fingers["p"] + FINGER_ROOM), (fingers["n"], fingers["n"] + FINGER_ROOM),
                   (0, max(ladders["p"], 1)), (0, max(ladders["n"], 1)), (0, max(len(self.unit_steps) - 1, 1))]
         first = [fingers["p"], fingers["n"], ladders["p"], ladders["n"], start_step]
+        for side in "pn":
+            if self.cf[segments][side][0]:
+                bounds.append((0, len(self.cf_steps) - 1))
+                first.append(0)
+        self.variables[segments] = len(bounds)
 
         def objective(columns):
             columns = numpy.atleast_2d(numpy.asarray(columns).T).T
@@ -755,7 +830,8 @@ class Search:
             return numpy.array([candidate.objective for candidate in found])
 
         differential_evolution(objective, bounds, integrality=[True] * len(bounds), vectorized=True,
-                               updating="deferred", popsize=POPSIZE, maxiter=GENERATIONS, seed=SEED + segments,
+                               updating="deferred", popsize=POPSIZE,
+                               maxiter=generations(len(bounds), len(self.corners)), seed=SEED + segments,
                                polish=False, init="latinhypercube", x0=first)
         self.sweep(segments, ladders, keep)
 
@@ -772,10 +848,16 @@ class Search:
         for step in range(1, SWEEP + 1):
             index = {side: start[side] + round(max(0, ladders[side] - start[side]) * step / SWEEP) for side in "pn"}
             points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, index["p"], index["n"],
-                                                    self.unit_steps.index(base.units)]))
+                                                    self.unit_steps.index(base.units)] + self.cf_columns(base)))
         for step in range(max(0, self.unit_steps.index(base.units) - SWEEP), self.unit_steps.index(base.units)):
-            points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, start["p"], start["n"], step]))
+            points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, start["p"], start["n"], step]
+                                         + self.cf_columns(base)))
         self.evaluate(segments, points, keep)
+
+    def cf_columns(self, candidate):
+        """The Cf indices of a candidate in the order of its N's scipy columns."""
+        return [self.cf_steps.index(getattr(candidate, f"{side}_cf_ff")) for side in "pn"
+                if self.cf.get(candidate.segments, {}).get(side, (False, ""))[0]]
 
     # ----------------------------------------------------------------------
     # Whole search
@@ -798,6 +880,9 @@ class Search:
         if self.max_runs < self.reserve() + SEARCH_LEAST:
             raise OutOfRuns(f"the run bound of {self.max_runs} leaves fewer than {SEARCH_LEAST} runs for the search "
                             f"beside the {self.reserve()} kept for the finalists, the re-run and the faults")
+        planned = stated_bound({segments: BASE_VARIABLES for segments in SEGMENTS}, len(self.corners))
+        if planned["total"] > MAX_RUNS:
+            raise OptimiseInputError(f"the stated run bound of {planned['total']} runs passes the kit's {MAX_RUNS}")
         start_step = self.decap_range()
         self.tools.prepare_screen(self.template, self.grid)
 
@@ -993,6 +1078,9 @@ def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKER
         # the screen's scaled device figures must not reach later model calls
         model.clear_cache()
     sizing = chosen.sizing(template)
+    for side in "pn":
+        entered, reason = search.cf.get(chosen.segments, {}).get(side, (False, "no Cf decision was made"))
+        sizing[f"{side}_ladder"]["cf_reason"] = reason
 
     # DR-8 fault predictions, under sizing["faults"]
     searched = tools.runs
@@ -1044,6 +1132,8 @@ def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKER
         "stagger_ns_ss": stagger,
         "figures": {corner: {bench: chosen.runs[(corner, bench)] for bench in BENCHES} for corner in search.corners},
         "best_of_each_n": best,
+        "run_bound": stated_bound({segments: search.variables.get(segments, BASE_VARIABLES)
+                                   for segments in SEGMENTS}, len(search.corners)),
         "stopped": {str(segments): reason for segments, reason in search.stopped.items()},
         "runs_folder": str(scratch) if scratch else None,
     }

@@ -530,3 +530,79 @@ def test_chosen_point_against_signoff_sim_at_every_corner(tmp_path):
                                 if request[:2] == (row.bench, corner)][0]]
             assert not isinstance(figures, Exception), figures
             assert figures[row.figure] == pytest.approx(signed[row.name], rel=0.005), (row.name, corner)
+
+
+# --------------------------------------------------------------------------
+# Ladder Cf and the stated run bound
+# --------------------------------------------------------------------------
+
+def fake_search(tools=None):
+    return optimise.Search(full(), template(), tools or FakeTools(), 400, log=lambda text: None)
+
+
+def test_cf_stays_zero_when_the_longest_resistor_exceeds_the_need():
+    search = fake_search()
+    top = len(search.grid) - 1
+    decided = search.cf_decision(3, {"p": 10, "n": 4}, {"p": top - 1, "n": top - 100})
+    for side in "pn":
+        entered, reason = decided[side]
+        assert not entered
+        assert "so Cf stays zero" in reason
+    # the fake's stagger is 0.3 um/ns a um of p ladder, so 12 um over 11.95 um
+    assert f"{12.0 / 11.95:.1f} times that" in decided["p"][1]
+    assert f"{12.0 / search.grid[top - 100]:.1f} times that" in decided["n"][1]
+
+
+def test_cf_enters_when_the_longest_resistor_falls_short():
+    search = fake_search()
+    top = len(search.grid) - 1
+    decided = search.cf_decision(3, {"p": 10, "n": 4}, {"p": top, "n": top - 1})
+    assert decided["p"][0] and "so Cf enters the search" in decided["p"][1]
+    assert not decided["n"][0]
+
+
+def test_cf_indices_follow_the_entering_ladders():
+    search = fake_search()
+    search.cf[3] = {"p": (True, ""), "n": (False, "")}
+    found = search.candidate(3, [10, 4, 5, 6, 0, 2])
+    assert (found.p_cf_ff, found.n_cf_ff) == (search.cf_steps[2], 0.0)
+    assert search.cf_columns(found) == [2]
+    sizing = found.sizing(template())
+    assert sizing["p_ladder"]["cf_fF"] == search.cf_steps[2]
+    assert netlist.cf_side(sizing, "p") == netlist.CF_SIDES_UM["sky130"][1]
+    assert netlist.cf_side(sizing, "n") is None
+
+
+def test_stated_bound_of_each_segment_count():
+    bound = optimise.stated_bound({segments: 5 for segments in optimise.SEGMENTS}, len(CORNERS))
+    assert bound["per_segment_count"]["2"] == (4 + 1) * 2 * 5 == 50
+    assert bound["finalist_runs"] == 25
+    assert bound["total"] == 7 * 50 + 25 == 375 <= 400
+
+
+@pytest.mark.parametrize("variables, maxiter, runs", [(6, 3, 48), (7, 2, 42)])
+def test_a_cf_variable_shortens_its_search(variables, maxiter, runs):
+    # a share of (400 - 25) // 7 = 53 runs a segment count
+    bound = optimise.stated_bound({**{segments: 5 for segments in optimise.SEGMENTS}, 4: variables}, len(CORNERS))
+    assert bound["maxiter"]["4"] == maxiter and bound["maxiter"]["3"] == 4
+    assert bound["per_segment_count"]["4"] == runs
+    every = optimise.stated_bound({segments: variables for segments in optimise.SEGMENTS}, len(CORNERS))
+    assert every["total"] == 7 * runs + 25 <= 400
+
+
+def test_stated_bound_past_the_kit_refused_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "POPSIZE", 6)
+    tools = FakeTools()
+    with pytest.raises(optimise.OptimiseInputError, match="stated run bound of 445 runs"):
+        run_size(tmp_path, tools)
+    assert tools.runs == 0
+
+
+def test_sizing_records_the_bound_and_each_cf_reason(tmp_path):
+    out, sizing = run_size(tmp_path, FakeTools())
+    record = sizing["search"]["run_bound"]
+    assert record["total"] <= record["max_runs"] == 400
+    assert set(record["variables"]) == {str(segments) for segments in optimise.SEGMENTS}
+    for side in "pn":
+        assert sizing[f"{side}_ladder"]["cf_reason"]
+        netlist.cf_side(sizing, side)
