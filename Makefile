@@ -36,6 +36,9 @@ designs/%/refpad.spice: designs/%/sizing.json $(SOURCES) .venv/done
 designs/%/decapunit.spice: designs/%/sizing.json $(SOURCES) .venv/done
 	$(PYTHON) -m saaslewpadsizer netlist $< --cells decapunit
 
+designs/%/decaptile.spice: designs/%/sizing.json $(SOURCES) .venv/done
+	$(PYTHON) -m saaslewpadsizer netlist $< --cells decaptile
+
 designs/%/clkout.spice: designs/%/sizing.json $(SOURCES) .venv/done
 	$(PYTHON) -m saaslewpadsizer netlist $< --cells clkout
 
@@ -47,6 +50,9 @@ build/%/gds/refpad.gds: designs/%/sizing.json $(SOURCES) $(LAYOUT) .venv/done
 
 build/%/gds/decapunit.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 	$(PYTHON) -m saaslewpadsizer layout $< --cell decapunit --out $@
+
+build/%/gds/decaptile.gds: designs/%/sizing.json $(LAYOUT) .venv/done
+	$(PYTHON) -m saaslewpadsizer layout $< --cell decaptile --out $@
 
 build/%/gds/clkout.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 	$(PYTHON) -m saaslewpadsizer layout $< --cell clkout --out $@
@@ -60,16 +66,16 @@ benches/clkdroop.sp: benches/refdroop.sp
 decks: benches/refdroop.sp benches/clkdroop.sp
 
 netlists: designs/$(KIT)/slewpad.spice designs/$(KIT)/refpad.spice designs/$(KIT)/decapunit.spice \
-          designs/$(KIT)/clkout.spice
+          designs/$(KIT)/decaptile.spice designs/$(KIT)/clkout.spice
 
 layouts: build/$(KIT)/gds/slewpad.gds build/$(KIT)/gds/refpad.gds build/$(KIT)/gds/decapunit.gds \
-         build/$(KIT)/gds/clkout.gds
+         build/$(KIT)/gds/decaptile.gds build/$(KIT)/gds/clkout.gds
 
 # --------------------------------------------------------------------------
 # Own rule script on every built cell of the kit
 # --------------------------------------------------------------------------
 
-# decapunit is MIM alone, with no transistor to ring
+# decapunit and decaptile are MIM alone, with no transistor to ring
 GUARDED = slewpad refpad clkout
 
 guardring: layouts

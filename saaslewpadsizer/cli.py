@@ -42,14 +42,14 @@ def _size(args):
     search = sizing["search"]
     print(f"chosen: N {sizing['segments']}, fingers {sizing['pfet_segment']['fingers']}/"
           f"{sizing['nfet_segment']['fingers']}, ladders {sizing['p_ladder']['resistor_um']:g}/"
-          f"{sizing['n_ladder']['resistor_um']:g} um, {sizing['decap_units']} units, {search['area_um2']:.0f} um2, "
+          f"{sizing['n_ladder']['resistor_um']:g} um, {sizing['decap_tiles']} units, {search['area_um2']:.0f} um2, "
           f"peak dI/dt {search['peak_didt_a_per_ns_ff']} A/ns at ff")
     for best in search["best_of_each_n"]:
         if "dropped" in best:
             print(f"  N {best['segments']}: {best['dropped']}")
         else:
             print(f"  N {best['segments']}: fingers {best['pfet_fingers']}/{best['nfet_fingers']}, ladders "
-                  f"{best['p_ladder_um']:g}/{best['n_ladder_um']:g} um, {best['decap_units']} units, "
+                  f"{best['p_ladder_um']:g}/{best['n_ladder_um']:g} um, {best['decap_tiles']} units, "
                   f"{best['area_um2']} um2, peak dI/dt {best['peak_didt_a_per_ns_ff']} A/ns at ff")
     print(f"{search['runs']} of {search['max_runs']} runs ({search['fault_runs']} for the fault predictions), "
           f"{search['core_minutes']:.1f} ngspice core-minutes, "

@@ -204,43 +204,44 @@ def capture_deck(spec, corner, netlists, currents_path):
 
 def decap_removed(spec, sizing, runner, corners, folder):
     row = row_of(spec, "droop_pct")
-    units = netlist.decap_units(sizing)
+    tiles = netlist.decap_tiles(sizing)
     cells = folder / "cells"
     cells.mkdir(parents=True, exist_ok=True)
     paths = {}
-    for cell in ("slewpad", "decapunit"):
+    for cell in ("slewpad", "decaptile"):
         paths[cell] = cells / f"{cell}.spice"
         paths[cell].write_text("\n".join(netlist.cell_lines(sizing, cell)))
 
-    # slewpad alone on the package, and the unit's capacitance
+    # slewpad alone on the package, and the tile's capacitance
     jobs = []
     for corner in corners:
         path = (folder / f"currents_{corner}.txt").resolve()
         if path.exists():
             path.unlink()
         jobs.append((f"capture {corner}", capture_deck(spec, corner, [paths["slewpad"]], path), ("droop_pct",)))
-        jobs.append((f"unit {corner}", droop.unit_deck(spec, corner, [paths["decapunit"]]), ("unit_pf",)))
+        jobs.append((f"tile {corner}", droop.unit_deck(spec, corner, [paths["decaptile"]], "decaptile"),
+                     ("unit_pf",)))
     results = _run(runner, jobs, "droop")
 
-    jobs, unit_pf = [], {}
+    jobs, tile_pf = [], {}
     for corner in corners:
         currents = droop.read_currents(folder / f"currents_{corner}.txt", results[f"capture {corner}"]["droop_pct"])
-        unit_pf[corner] = results[f"unit {corner}"]["unit_pf"]
-        if not unit_pf[corner] > 0:
-            raise FaultError(f"decapunit measured {unit_pf[corner]} pF at {corner}")
+        tile_pf[corner] = results[f"tile {corner}"]["unit_pf"]
+        if not tile_pf[corner] > 0:
+            raise FaultError(f"decaptile measured {tile_pf[corner]} pF at {corner}")
         jobs.append((f"removed {corner}", droop.estimate_deck(spec, corner, currents, 0.0), ("droop_pct",)))
-        jobs.append((f"intact {corner}", droop.estimate_deck(spec, corner, currents, units * unit_pf[corner] * 1e-12),
+        jobs.append((f"intact {corner}", droop.estimate_deck(spec, corner, currents, tiles * tile_pf[corner] * 1e-12),
                      ("droop_pct",)))
     results = _run(runner, jobs, "droop estimate")
 
     removed = {corner: results[f"removed {corner}"]["droop_pct"] for corner in corners}
     return {
         "row": row.name,
-        "element": f"Xdecap1..Xdecap{units}",
-        "reason": "every decapunit instance of clkout",
-        "patch": f"Xdecap1 to Xdecap{units} removed",
+        "element": f"Xdecap1..Xdecap{tiles}",
+        "reason": "every decaptile instance of clkout",
+        "patch": f"Xdecap1 to Xdecap{tiles} removed",
         "intact": {"droop_pct": _by_corner({corner: results[f"intact {corner}"]["droop_pct"] for corner in corners}),
-                   "decap_pf": _by_corner({corner: units * unit_pf[corner] for corner in corners})},
+                   "decap_pf": _by_corner({corner: tiles * tile_pf[corner] for corner in corners})},
         "faulted": {"droop_pct": _by_corner(removed)},
         **judge(row, removed),
     }

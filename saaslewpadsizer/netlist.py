@@ -8,7 +8,7 @@ import os
 from .kits import kit as find_kit
 
 GENERATOR = "saaslewpadsizer netlist"
-CELLS = ("slewpad", "refpad", "decapunit", "clkout")
+CELLS = ("slewpad", "refpad", "decapunit", "decaptile", "clkout")
 
 # reference chains
 STAGE_RATIO = 4                           # gate width, stage over stage before it
@@ -23,6 +23,9 @@ MIM         = {"sky130": {"device": "sky130_fd_pr__cap_mim_m3_1", "least_um": 2.
                           "f_per_um2": 2e-15, "grow_um": 0.15}}
 UNITS_LEAST = 1
 UNITS_MOST  = 64
+
+# sides of clkout's own decap tile, square MIM alone
+TILE_SIDES_UM = {"sky130": (10.0, 14.0, 20.0, 26.0, 34.0)}
 
 # ladder Cf, square MIM of these sides from each gate node to its segment's source rail
 CF_SIDES_UM = {"sky130": (4.0, 6.0, 8.0, 11.0, 16.0)}
@@ -358,6 +361,32 @@ def decap_parts(sizing, kit):
     return parts
 
 
+def tile_side(sizing):
+    """Side of clkout's decap tile in um, one of the kit's list."""
+    kit_name = sizing.get("kit", "")
+    side = lookup(sizing, "decaptile", "side_um")
+    sides = TILE_SIDES_UM.get(kit_name, ())
+    if isinstance(side, bool) or not isinstance(side, (int, float)) or side not in sides:
+        listed = ", ".join(f"{choice:g}" for choice in sides) or "none"
+        raise SizingError(f"sizing decaptile.side_um must be one of {listed} um for kit {kit_name}, not {side!r}")
+    return float(side)
+
+
+def tile_sizing(sizing):
+    """The sizing with the decap tile in the place of decapunit, for the unit's generators."""
+    side = tile_side(sizing)
+    return dict(sizing, decapunit={"mim_w_um": side, "mim_l_um": side})
+
+
+def decaptile_lines(sizing):
+    kit = find_kit(sizing.get("kit", ""))
+    side = tile_side(sizing)
+    device = MIM[kit.name]["device"]
+    text = f"kit {kit.name}, decap tile of clkout, {device} of {_um(side)} um"
+    return (_head("decaptile", text, "VDD VSS") + [f"Xmim VDD VSS {device} w={_um(side)} l={_um(side)}"]
+            + [".ends", ""])
+
+
 def decapunit_lines(sizing):
     kit = find_kit(sizing.get("kit", ""))
     parts = decap_parts(sizing, kit)
@@ -386,20 +415,20 @@ def decapunit_lines(sizing):
 # clkout
 # ==========================================================================
 
-def decap_units(sizing):
-    return _count(sizing, "decap_units", UNITS_LEAST, UNITS_MOST)
+def decap_tiles(sizing):
+    return _count(sizing, "decap_tiles", UNITS_LEAST, UNITS_MOST)
 
 
 def clkout_lines(sizing):
     kit = find_kit(sizing.get("kit", ""))
-    units = decap_units(sizing)
-    decap_parts(sizing, kit)
+    units = decap_tiles(sizing)
+    tile_side(sizing)
 
     # Repeated instances, because ngspice can drop m= on a subcircuit.
     lines = ["Xslewpad IN PAD VDD VSS slewpad"]
-    lines += [f"Xdecap{index} VDD VSS decapunit" for index in range(1, units + 1)]
+    lines += [f"Xdecap{index} VDD VSS decaptile" for index in range(1, units + 1)]
 
-    text = f"kit {kit.name}, slewpad and {units} decapunit cells, each defined in its own file"
+    text = f"kit {kit.name}, slewpad and {units} decaptile cells, each defined in its own file"
     return _head("clkout", text) + lines + [".ends", ""]
 
 
@@ -414,6 +443,8 @@ def cell_lines(sizing, cell):
         return refpad_lines(sizing)
     if cell == "decapunit":
         return decapunit_lines(sizing)
+    if cell == "decaptile":
+        return decaptile_lines(sizing)
     if cell == "clkout":
         return clkout_lines(sizing)
     raise SizingError(f"unknown cell '{cell}': the netlister writes {', '.join(CELLS)}")

@@ -236,7 +236,7 @@ class Candidate:
         sizing["nfet_segment"] = {"finger_um": FINGER_UM, "fingers": self.n_fingers}
         sizing["p_ladder"] = dict(template["p_ladder"], resistor_um=self.p_ladder_um, cf_fF=self.p_cf_ff)
         sizing["n_ladder"] = dict(template["n_ladder"], resistor_um=self.n_ladder_um, cf_fF=self.n_cf_ff)
-        sizing["decap_units"] = self.units
+        sizing["decap_tiles"] = self.units
         return sizing
 
     def value(self, corner, row):
@@ -258,7 +258,7 @@ class Candidate:
     def record(self):
         return {"segments": self.segments, "pfet_fingers": self.p_fingers, "nfet_fingers": self.n_fingers,
                 "p_ladder_um": self.p_ladder_um, "n_ladder_um": self.n_ladder_um,
-                "p_cf_fF": self.p_cf_ff, "n_cf_fF": self.n_cf_ff, "decap_units": self.units,
+                "p_cf_fF": self.p_cf_ff, "n_cf_fF": self.n_cf_ff, "decap_tiles": self.units,
                 "area_um2": _rounded(self.area_um2, 2), "peak_didt_a_per_ns_ff": _rounded(self.peak_didt())}
 
 
@@ -429,14 +429,15 @@ class Tools:
         return area_um2(sizing, "clkout")
 
     def unit_pf(self, sizing, corner):
+        """Capacitance of the sizing's decap tile at the corner, pF."""
         folder = self.root / "cells"
         folder.mkdir(parents=True, exist_ok=True)
-        path = folder / "decapunit.spice"
-        path.write_text("\n".join(netlist.cell_lines(sizing, "decapunit")))
+        path = folder / "decaptile.spice"
+        path.write_text("\n".join(netlist.cell_lines(sizing, "decaptile")))
         from .droop import unit_deck
-        ((_, found),) = self.run([("unit", unit_deck(self.spec, corner, [path]), ("unit_pf",))])
+        ((_, found),) = self.run([("unit", unit_deck(self.spec, corner, [path], "decaptile"), ("unit_pf",))])
         if isinstance(found, Exception):
-            raise OptimiseError(f"decapunit capacitance at {corner}: {found}")
+            raise OptimiseError(f"decaptile capacitance at {corner}: {found}")
         return found["unit_pf"]
 
 

@@ -36,10 +36,10 @@ RULES = {
 
 # bench, cells and printed figures
 BENCHES = {
-    "edge":  (("slewpad", "decapunit", "clkout"), ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")),
-    "dc":    (("slewpad", "decapunit", "clkout"), ("voh_drop_v", "vol_v")),
-    "droop": (("slewpad", "decapunit", "clkout"), ("droop_pct",)),
-    "pdn":   (("slewpad", "decapunit", "clkout"), ("resonance_mhz",)),
+    "edge":  (("slewpad", "decaptile", "clkout"), ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")),
+    "dc":    (("slewpad", "decaptile", "clkout"), ("voh_drop_v", "vol_v")),
+    "droop": (("slewpad", "decaptile", "clkout"), ("droop_pct",)),
+    "pdn":   (("slewpad", "decaptile", "clkout"), ("resonance_mhz",)),
     "didt":  (("slewpad", "refpad"), ("slew_vdd_didt", "slew_vss_didt", "ref_vdd_didt", "ref_vss_didt",
                                       "ratio", "vss_ratio")),
 }
@@ -102,15 +102,15 @@ def parameterise(lines, rules):
 
 
 def clkout_lines(units_most):
-    """clkout with units_most repeated decapunit instances, unit i joined through
+    """clkout with units_most repeated decaptile instances, tile i joined through
     1 mOhm when opt_units >= i and 1 TOhm otherwise."""
     if isinstance(units_most, bool) or not isinstance(units_most, int) or units_most < 1:
         raise ParamError(f"unit count must be a whole number of at least 1, not {units_most!r}")
-    lines = [f"* clkout for the optimiser, up to {units_most} decapunit cells joined by {PREFIX}units",
+    lines = [f"* clkout for the optimiser, up to {units_most} decaptile cells joined by {PREFIX}units",
              "", ".subckt clkout IN PAD VDD VSS", "Xslewpad IN PAD VDD VSS slewpad"]
     for index in range(1, units_most + 1):
         lines += [f"Rjoin{index} VDD unit{index} {{({PREFIX}units >= {index}) ? {JOINED} : {APART}}}",
-                  f"Xdecap{index} unit{index} VSS decapunit"]
+                  f"Xdecap{index} unit{index} VSS decaptile"]
     return lines + [".ends", ""]
 
 
@@ -119,7 +119,7 @@ def cells(sizing, names, units_most):
     text, values = [], {}
     for name in names:
         if name == "clkout":
-            units = netlist.decap_units(sizing)
+            units = netlist.decap_tiles(sizing)
             if units > units_most:
                 raise ParamError(f"{units} decap units, above the {units_most} of the parameterised clkout")
             text += clkout_lines(units_most)

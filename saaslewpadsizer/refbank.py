@@ -135,7 +135,7 @@ def simulate(spec, sizing, folder, workers=3, corners=None, runner=None):
         corner = spec.corner(name)
         jobs.append(((name, "charge"), charge_deck(spec, corner, _cells(sizing, ["refpad"])),
                      ("refpad_rise_pc", "refpad_fall_pc")))
-        jobs.append(((name, "droop"), clkdroop_deck(spec, corner, _cells(sizing, ["slewpad", "decapunit", "clkout"])),
+        jobs.append(((name, "droop"), clkdroop_deck(spec, corner, _cells(sizing, ["slewpad", "decaptile", "clkout"])),
                      ("clkout_droop_mv",)))
         cells = Path(folder) / "bank_cells"
         cells.mkdir(parents=True, exist_ok=True)

@@ -39,7 +39,7 @@ def run(bench, cells, folder, figures):
 
 def real_cells():
     return "\n".join(f".include {os.path.join(DESIGNS, cell)}.spice"
-                     for cell in ("slewpad", "decapunit", "clkout"))
+                     for cell in ("slewpad", "decaptile", "clkout"))
 
 
 # ==========================================================================
@@ -134,12 +134,12 @@ def test_pdn_of_the_real_block(tmp_path):
     params = tt().params
     folder = tmp_path / "unit"
     deck = "\n".join([
-        "* decapunit at tt",
+        "* decaptile at tt",
         ngspice.header(spec.load(LIMITS), tt()),
         ngspice.parameters(tt()),
-        f".include {os.path.join(DESIGNS, 'decapunit.spice')}",
+        f".include {os.path.join(DESIGNS, 'decaptile.spice')}",
         "vunit unit 0 dc {vdd} ac 1",
-        "xunit unit 0 decapunit",
+        "xunit unit 0 decaptile",
         ".control",
         "set num_threads=1",
         "ac dec 1 1e6 1e7",
@@ -150,7 +150,7 @@ def test_pdn_of_the_real_block(tmp_path):
         ".end",
     ])
     unit = ngspice.run(deck, folder, ["unit_f0"], kit="sky130")["unit_f0"]
-    units = netlist.decap_units(netlist.load_sizing(os.path.join(DESIGNS, "sizing.json")))
+    units = netlist.decap_tiles(netlist.load_sizing(os.path.join(DESIGNS, "sizing.json")))
 
     found = run("pdn", real_cells(), tmp_path / "pdn", PDN_FIGURES)
 

@@ -264,7 +264,7 @@ def edge_deck(limits, sizing, element=None):
     with open(os.path.join(ROOT, "benches", "edge.sp")) as handle:
         body = handle.read().split("\n", 1)[1]
     body = body.replace(".include package.spice", f".include {os.path.join(ROOT, 'benches', 'package.spice')}")
-    cells = lines + netlist.cell_lines(sizing, "decapunit") + netlist.cell_lines(sizing, "clkout")
+    cells = lines + netlist.cell_lines(sizing, "decaptile") + netlist.cell_lines(sizing, "clkout")
     return "\n".join([f"* edge check, {element or 'intact'}", ngspice.header(limits, "tt"),
                       ngspice.parameters(limits.corner("tt")), *cells, body])
 
@@ -311,7 +311,7 @@ def test_prediction_held(committed):
     assert half["faulted"]["voh_drop_v"]["tt"] > half["intact"]["voh_drop_v"]["tt"]
 
     removed = faults["decap_removed"]
-    assert removed["element"] == f"Xdecap1..Xdecap{committed['sizing']['decap_units']}"
+    assert removed["element"] == f"Xdecap1..Xdecap{committed['sizing']['decap_tiles']}"
     assert removed["faulted"]["droop_pct"]["tt"] == pytest.approx(committed["estimate"], rel=1e-3)
 
     # model, capture, unit and two estimates, all through the runner

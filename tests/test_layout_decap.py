@@ -43,7 +43,7 @@ def with_unit(unit=None, units=None):
     if unit is not None:
         sizing["decapunit"] = unit
     if units is not None:
-        sizing["decap_units"] = units
+        sizing["decap_tiles"] = units
     return sizing
 
 
@@ -137,7 +137,7 @@ def test_guard_ring_script_finds_no_transistor_in_a_mim_unit(built):
 def test_clkout_holds_one_capm_a_unit(built):
     sizing = load()
     assert built("decapunit").region(CAPM).count() == 1
-    assert built("clkout").region(CAPM).count() == sizing["decap_units"]
+    assert built("clkout").region(CAPM).count() == sizing["decap_tiles"]
 
 
 def test_capm_follows_mim_size(built):
@@ -150,7 +150,7 @@ def test_clkout_holds_slewpad_and_unit_devices(built):
     whole, driver, unit = built("clkout").gates(), built("slewpad").gates(), built("decapunit").gates()
     inside = whole & kdb.Region(built("slewpad").top.bbox())
     assert (inside ^ driver).is_empty()
-    assert (whole - inside).count() == load()["decap_units"] * unit.count()
+    assert (whole - inside).count() == load()["decap_tiles"] * unit.count()
 
 
 def test_unit_gates_follow_sizing(built):
@@ -256,12 +256,11 @@ def test_plan_is_least_over_finger_counts():
     assert chosen.width * chosen.height == min(unit.width * unit.height for unit in areas)
 
 
-@pytest.mark.parametrize("unit, rows", [
-    ({"mos_w_um": 12, "mos_l_um": 2.5, "mos_fingers": 20, "mim_w_um": 30, "mim_l_um": 30}, 1),
-    ({"mos_w_um": 2, "mos_l_um": 0.5, "mos_fingers": 3, "mim_w_um": 30, "mim_l_um": 12}, 2),
-])
-def test_array_rows_of_least_area(unit, rows):
-    floor = clkout.floorplan(with_unit(unit, units=5))
+@pytest.mark.parametrize("side, rows", [(34.0, 1), (10.0, 2)])
+def test_array_rows_of_least_area(side, rows):
+    sizing = with_unit(units=5)
+    sizing["decaptile"] = {"side_um": side}
+    floor = clkout.floorplan(sizing)
     chosen = floor.outline.area()
     assert floor.rows == rows
     others = [floor.arrange(count).area() for count in range(1, 6)]
@@ -318,7 +317,7 @@ def test_unit_count_limit():
     (lambda unit: unit.update(mim_w_um=-30), "positive number"),
     (lambda unit: unit.clear(), "neither"),
 ])
-@pytest.mark.parametrize("cell", ["decapunit", "clkout"])
+@pytest.mark.parametrize("cell", ["decapunit"])
 def test_garbled_unit_fails(tmp_path, change, message, cell):
     unit = copy.deepcopy(STACKED)
     change(unit)
@@ -338,3 +337,41 @@ def test_garbled_unit_fails(tmp_path, change, message, cell):
 def test_missing_unit_fails(sizing, message):
     with pytest.raises(SizingError, match=message):
         area_um2(sizing, "decapunit")
+
+
+@pytest.mark.parametrize("tile", [{"side_um": 12.0}, {"side_um": "34"}, {}, None])
+@pytest.mark.parametrize("cell", ["decaptile", "clkout"])
+def test_garbled_tile_fails(tmp_path, tile, cell):
+    sizing = load()
+    if tile is None:
+        del sizing["decaptile"]
+    else:
+        sizing["decaptile"] = tile
+    with pytest.raises(SizingError, match="decaptile"):
+        build(sizing, cell, str(tmp_path / "garbled.gds"))
+    with pytest.raises(SizingError, match="decaptile"):
+        area_um2(sizing, cell)
+    assert not os.path.exists(tmp_path / "garbled.gds")
+
+
+@pytest.mark.parametrize("side", [10.0, 20.0, 34.0])
+def test_tile_is_the_unit_generator_at_its_side(tmp_path, side):
+    sizing = load()
+    sizing["decaptile"] = {"side_um": side}
+    width, height = build(sizing, "decaptile", str(tmp_path / "tile.gds"))
+    assert width * height == pytest.approx(area_um2(sizing, "decaptile"))
+    assert width == pytest.approx(side + 2 * decapunit.MIM_EDGE / 1000, abs=0.1)
+    tile = Built(str(tmp_path / "tile.gds"))
+    assert tile.top.name == "decaptile"
+    assert tile.region(CAPM).area() == pytest.approx(round(side * 1000) ** 2, rel=1e-6)
+
+
+def test_clkout_holds_its_tiles(tmp_path):
+    sizing = load()
+    sizing["decaptile"] = {"side_um": 14.0}
+    sizing["decap_tiles"] = 3
+    build(sizing, "clkout", str(tmp_path / "clkout.gds"))
+    capm = Built(str(tmp_path / "clkout.gds")).region(CAPM)
+    assert capm.count() == 3
+    assert capm.area() == pytest.approx(3 * 14000 ** 2, rel=1e-6)
+

@@ -381,13 +381,13 @@ def own_instances(lines):
 
 
 @pytest.mark.parametrize("units", [1, 3, 8, 64])
-def test_clkout_repeats_the_unit(units):
+def test_clkout_repeats_the_tile(units):
     data = sizing()
-    data["decap_units"] = units
+    data["decap_tiles"] = units
     lines = netlist.clkout_lines(data)
     assert ".subckt clkout IN PAD VDD VSS" in lines
     assert own_instances(lines) == (["Xslewpad IN PAD VDD VSS slewpad"]
-                                    + [f"Xdecap{index} VDD VSS decapunit" for index in range(1, units + 1)])
+                                    + [f"Xdecap{index} VDD VSS decaptile" for index in range(1, units + 1)])
 
 
 def test_committed_clkout_has_the_sized_count():
@@ -395,7 +395,32 @@ def test_committed_clkout_has_the_sized_count():
     with open(os.path.join(ROOT, "designs", "sky130", "clkout.spice")) as handle:
         committed = handle.read().split("\n")
     for lines in (netlist.clkout_lines(data), committed):
-        assert sum(line.endswith(" decapunit") for line in lines) == data["decap_units"]
+        assert sum(line.endswith(" decaptile") for line in lines) == data["decap_tiles"]
+
+
+@pytest.mark.parametrize("side", netlist.TILE_SIDES_UM["sky130"])
+def test_decaptile_is_one_mim_of_its_side(side):
+    data = sizing()
+    data["decaptile"] = {"side_um": side}
+    lines = netlist.cell_lines(data, "decaptile")
+    assert ".subckt decaptile VDD VSS" in lines
+    devices = [line for line in lines if line.startswith("X")]
+    assert devices == [f"Xmim VDD VSS sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
+    # the unit that refdroop counts stays the 34 um square
+    assert "w=34 l=34" in "\n".join(netlist.cell_lines(data, "decapunit"))
+
+
+@pytest.mark.parametrize("side", [9.99, 12.0, 34.01, 50.0, 0, -10.0, "34", True, None])
+def test_tile_side_off_the_list_refused(side):
+    data = sizing()
+    if side is None:
+        del data["decaptile"]
+    else:
+        data["decaptile"] = {"side_um": side}
+    with pytest.raises(netlist.SizingError, match="decaptile"):
+        netlist.cell_lines(data, "decaptile")
+    with pytest.raises(netlist.SizingError, match="decaptile"):
+        netlist.clkout_lines(data)
 
 
 def test_no_multiplier_on_own_subcircuits():
@@ -408,21 +433,21 @@ def test_no_multiplier_on_own_subcircuits():
 def test_clkout_refuses_garbled_count(units):
     data = sizing()
     if units is None:
-        del data["decap_units"]
+        del data["decap_tiles"]
     else:
-        data["decap_units"] = units
-    with pytest.raises(netlist.SizingError, match="decap_units"):
+        data["decap_tiles"] = units
+    with pytest.raises(netlist.SizingError, match="decap_tiles"):
         netlist.clkout_lines(data)
 
 
-def test_clkout_refuses_a_garbled_unit():
+def test_clkout_refuses_a_garbled_tile():
     data = sizing()
-    data["decapunit"] = {}
-    with pytest.raises(netlist.SizingError, match="decapunit"):
+    data["decaptile"] = {}
+    with pytest.raises(netlist.SizingError, match="decaptile"):
         netlist.clkout_lines(data)
 
 
-@pytest.mark.parametrize("cell", ["decapunit", "clkout"])
+@pytest.mark.parametrize("cell", ["decapunit", "decaptile", "clkout"])
 def test_new_cells_refuse_nokit(cell):
     data = sizing()
     data["kit"] = "nokit"
@@ -431,6 +456,6 @@ def test_new_cells_refuse_nokit(cell):
 
 
 def test_cli_writes_decapunit_and_clkout(tmp_path):
-    assert cli.main(["netlist", SIZING, "--cells", "decapunit", "clkout", "--out", str(tmp_path)]) == 0
-    for cell in ("decapunit", "clkout"):
+    assert cli.main(["netlist", SIZING, "--cells", "decapunit", "decaptile", "clkout", "--out", str(tmp_path)]) == 0
+    for cell in ("decapunit", "decaptile", "clkout"):
         assert (tmp_path / f"{cell}.spice").read_text() == "\n".join(netlist.cell_lines(sizing(), cell))

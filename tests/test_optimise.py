@@ -102,7 +102,7 @@ class FakeTools:
         for bench, corner, sizings, plain, note in requests:
             results = []
             for sizing in sizings:
-                assert sizing["decap_units"] <= units_most
+                assert sizing["decap_tiles"] <= units_most
                 self.simulated.append((bench, corner, json.dumps(sizing, sort_keys=True)))
                 result = self.bench(sizing, corner, bench)
                 if isinstance(result, Exception):
@@ -127,7 +127,7 @@ class FakeTools:
 
     def area(self, sizing):
         fingers = sizing["pfet_segment"]["fingers"] + sizing["nfet_segment"]["fingers"]
-        return 1000 + 100 * sizing["segments"] + 10 * fingers * sizing["segments"] + 1000 * sizing["decap_units"]
+        return 1000 + 100 * sizing["segments"] + 10 * fingers * sizing["segments"] + 1000 * sizing["decap_tiles"]
 
     def unit_pf(self, sizing, corner):
         self._spend(1)
@@ -293,7 +293,7 @@ def test_search_writes_every_key_the_record_and_the_netlists(tmp_path):
         assert entry["area_um2"] > 0 and entry["peak_didt_a_per_ns_ff"] > 0
     assert written["pfet_segment"]["finger_um"] == 5.0
     assert 0.55 <= written["p_ladder"]["resistor_um"] <= 12
-    assert 1 <= written["decap_units"] <= record["decap"]["ceiling_units"]
+    assert 1 <= written["decap_tiles"] <= record["decap"]["ceiling_units"]
     assert record["decap"]["charge_rule_units"] >= 1
     for cell in netlist.CELLS:
         assert (tmp_path / f"{cell}.spice").read_text() == "\n".join(netlist.cell_lines(written, cell))
@@ -304,7 +304,7 @@ def test_least_area_among_feasible_and_two_percent_rule(tmp_path):
     best = [entry for entry in sizing["search"]["best_of_each_n"] if "area_um2" in entry]
     least = min(entry["area_um2"] for entry in best)
     assert sizing["search"]["area_um2"] <= least * (1 + optimise.TIE_SHARE)
-    assert sizing["decap_units"] == 1
+    assert sizing["decap_tiles"] == 1
 
 
 def test_failed_run_and_missing_figure_counted_and_not_chosen(tmp_path):
@@ -397,7 +397,7 @@ def test_heavy_load_charge_rule_above_ceiling_is_not_refused(tmp_path):
     # droop holds from 3 units on
     def bench(sizing, corner, name):
         if name == "droop":
-            return {"droop_pct": 25.0 / sizing["decap_units"]}
+            return {"droop_pct": 25.0 / sizing["decap_tiles"]}
         return plain(sizing, corner, name)
 
     tools.bench = bench
@@ -405,7 +405,7 @@ def test_heavy_load_charge_rule_above_ceiling_is_not_refused(tmp_path):
     decap = sizing["search"]["decap"]
     assert decap["charge_rule_above_ceiling"]
     assert decap["charge_rule_units"] > decap["ceiling_units"]
-    assert 3 <= sizing["decap_units"] <= decap["ceiling_units"]
+    assert 3 <= sizing["decap_tiles"] <= decap["ceiling_units"]
 
 
 @pytest.mark.parametrize("bound", [5, 40, 131])

@@ -29,7 +29,7 @@ def candidate(area, rise=3.0, resonance=400.0, segments=2, p_fingers=26):
 
 def record(area, segments=2):
     return {"segments": segments, "pfet_fingers": 26, "nfet_fingers": 10, "p_ladder_um": 6.25,
-            "n_ladder_um": 6.25, "decap_units": 1, "area_um2": area, "peak_didt_a_per_ns_ff": 0.03}
+            "n_ladder_um": 6.25, "decap_tiles": 1, "area_um2": area, "peak_didt_a_per_ns_ff": 0.03}
 
 
 def canned():

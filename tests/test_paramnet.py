@@ -89,7 +89,7 @@ def test_clkout_joins_each_unit_through_a_resistor():
 
 
 def test_units_above_the_parameterised_clkout_refused():
-    sizing = dict(template(), decap_units=9)
+    sizing = dict(template(), decap_tiles=9)
     with pytest.raises(paramnet.ParamError, match="9 decap units"):
         paramnet.cells(sizing, ("slewpad", "decapunit", "clkout"), 8)
     _, values = paramnet.cells(sizing, ("slewpad", "decapunit", "clkout"), 9)
@@ -174,9 +174,9 @@ def test_failed_measure_fails_its_candidate_alone(tmp_path):
 
 def test_batched_figures_equal_single_runs(tmp_path, limits):
     full = optimise.with_config_corners(limits, os.path.join(ROOT, "signoff", "clkout_sky130.toml"))
-    first = dict(copy.deepcopy(template()), decap_units=1)
+    first = dict(copy.deepcopy(template()), decap_tiles=1)
     second = copy.deepcopy(template())
-    second["decap_units"] = 3
+    second["decap_tiles"] = 3
     second["pfet_segment"]["fingers"] = 10
     runner = paramnet.Runner(tmp_path, 3, 10, "sky130")
     for bench in ("dc", "pdn"):

@@ -185,7 +185,7 @@ def test_edge_cell_refuses(text, message):
 def test_edge_lines_hold_every_part():
     sizing = hand()
     lines = study.edge_lines(sizing, "clkout", committed=False)
-    for cell in ("slewpad", "decapunit", "clkout"):
+    for cell in ("slewpad", "decaptile", "clkout"):
         assert sum(line.startswith(f".subckt {cell} ") for line in lines) == 1
     assert study.edge_lines(sizing, "slewpad", committed=False) == netlist.cell_lines(sizing, "slewpad")
 

@@ -6,8 +6,8 @@ from ..netlist import SizingError
 from . import clkout, decapunit, export, refpad, slewpad
 
 CELLS = {"slewpad": slewpad.design, "refpad": refpad.design, "decapunit": decapunit.design,
-         "clkout": clkout.design}
-OUTLINES = {"decapunit": decapunit.outline, "clkout": clkout.outline}
+         "decaptile": decapunit.tile_design, "clkout": clkout.design}
+OUTLINES = {"decapunit": decapunit.outline, "decaptile": decapunit.tile_outline, "clkout": clkout.outline}
 
 
 def build(sizing: dict, cell: str, gds_path: str):

@@ -14,7 +14,7 @@ import klayout.db as kdb
 import laygo2
 import numpy as np
 
-from ..netlist import SizingError, decap_units
+from ..netlist import SizingError, decap_tiles, tile_sizing
 from . import decapunit, export, slewpad
 from .decapunit import UNIT_GRID, Sheet
 
@@ -90,7 +90,7 @@ class Floor:
 
 def floorplan(sizing):
     """slewpad and the array rows of least total area."""
-    unit, count = decapunit.plan(sizing), decap_units(sizing)
+    unit, count = decapunit.plan(tile_sizing(sizing)), decap_tiles(sizing)
     drawn = slewpad.design(sizing)
     floor = Floor(drawn, unit, count, _bus(drawn, "VDD"), _bus(drawn, "VSS"), extent(drawn))
     floor.left = _round_up(floor.bounds.right + GAP + STRIP)

@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from ..kits import kit as find_kit
-from ..netlist import SizingError, decap_parts
+from ..netlist import SizingError, decap_parts, tile_sizing
 from . import sky130
 from .sky130 import snap
 from .slewpad import Canvas
@@ -304,3 +304,14 @@ def design(sizing):
 def outline(sizing):
     unit = plan(sizing)
     return kdb.Box(0, 0, unit.width, unit.height)
+
+
+# clkout's own tile is the unit's MIM alone at the tile's side
+def tile_design(sizing):
+    canvas = Canvas("decaptile")
+    draw(canvas, plan(tile_sizing(sizing)), 0, 0)
+    return canvas.design
+
+
+def tile_outline(sizing):
+    return outline(tile_sizing(sizing))

@@ -33,12 +33,12 @@ CROSSINGS = {
 
 # bench: cells, printed figures
 BENCH_CELLS = {
-    "edge":  (("slewpad", "decapunit", "clkout"), ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")),
+    "edge":  (("slewpad", "decaptile", "clkout"), ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")),
     "didt":  (("slewpad", "refpad"), ("slew_vdd_didt", "slew_vss_didt", "ref_vdd_didt", "ref_vss_didt",
                                       "ratio", "vss_ratio")),
-    "dc":    (("slewpad", "decapunit", "clkout"), ("voh_drop_v", "vol_v")),
-    "droop": (("slewpad", "decapunit", "clkout"), ("droop_pct",)),
-    "pdn":   (("slewpad", "decapunit", "clkout"), ("resonance_mhz",)),
+    "dc":    (("slewpad", "decaptile", "clkout"), ("voh_drop_v", "vol_v")),
+    "droop": (("slewpad", "decaptile", "clkout"), ("droop_pct",)),
+    "pdn":   (("slewpad", "decaptile", "clkout"), ("resonance_mhz",)),
 }
 
 MAX_RUNS = len(BENCH_CELLS) * (len(CROSSINGS) + len(LOCKED))

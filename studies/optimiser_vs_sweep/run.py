@@ -394,7 +394,7 @@ def read_figures(path):
 
 def describe(record):
     return (f"N {record['segments']}, fingers {record['pfet_fingers']}/{record['nfet_fingers']}, "
-            f"ladders {record['p_ladder_um']:g}/{record['n_ladder_um']:g} um, {record['decap_units']} units")
+            f"ladders {record['p_ladder_um']:g}/{record['n_ladder_um']:g} um, {record['decap_tiles']} units")
 
 
 def summary(figures):

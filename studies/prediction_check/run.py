@@ -185,7 +185,7 @@ def schematic(sizing, cell):
 
 
 # cells behind each cell that the edge bench may instantiate, in deck order
-EDGE_PARTS = {"slewpad": ("slewpad",), "clkout": ("slewpad", "decapunit", "clkout")}
+EDGE_PARTS = {"slewpad": ("slewpad",), "clkout": ("slewpad", "decaptile", "clkout")}
 
 
 def edge_cell(text=None):
