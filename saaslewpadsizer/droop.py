@@ -155,6 +155,27 @@ def estimate_deck(spec, corner, currents, decap_f):
     return "\n".join(lines)
 
 
+def estimate_batch_deck(spec, corner, currents, capacitances):
+    """One deck that estimates the droop for each decap capacitance in turn, through
+    alterparam, for paramnet's batch runner."""
+    from .paramnet import PREFIX, deck
+    values = list(capacitances)
+    if not values or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                         or not math.isfinite(value) or value <= 0 for value in values):
+        raise DroopError(f"each decap of a batch must be a capacitance above 0 F, not {values!r}")
+    text = estimate_deck(spec, corner, currents, 1e-12)
+    lines = text.split("\n")
+    placed = [index for index, line in enumerate(lines) if line.startswith("cdecap vddd vssd ")]
+    control = lines.index(".control")
+    if len(placed) != 1:
+        raise DroopError("the estimate deck has no single decap line")
+    lines[placed[0]] = f"cdecap vddd vssd {{{PREFIX}decap}}"
+    body = "\n".join(lines[1:control])
+    steps = [line for line in lines[control + 1:] if line not in (".endc", ".end", "", "set num_threads=1")]
+    return deck(f"droop estimate, {_corner(spec, corner).name}, {len(values)} decaps", "", "", body, steps,
+                [{f"{PREFIX}decap": value} for value in values])
+
+
 def estimate(spec, corner, currents, decap_f, folder):
     """Predicted droop_pct of the cell's currents with decap_f between the die rails."""
     return run(estimate_deck(spec, corner, currents, decap_f), folder, ("droop_pct",))["droop_pct"]

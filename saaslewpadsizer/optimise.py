@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy
 from scipy.optimize import differential_evolution
 
-from . import faultpredict, model, netlist, paramnet, refbank
+from . import droop, faultpredict, model, netlist, paramnet, refbank
 from . import spec as limits_file
 from .kits import kit as find_kit
 from .ngspice import ROOT, BudgetError, RunError
@@ -83,6 +83,7 @@ DC_ROUNDS     = 3
 FINALISTS     = 3           # of one N, in one batch a bench and corner
 FINAL_GROUPS  = 2           # finalist batches kept in the run reserve
 FAULT_RUNS    = 40          # kept for the fault predictions (36 for the SKY130 run)
+TILE_RUNS     = 20          # kept for the tile side: unit, capture and estimate runs, one ff run a side
 BANK_RUNS     = 3           # a corner, kept for the refdroop bank (refbank.simulate)
 SEARCH_LEAST  = 20          # runs the search needs at the least
 TIE_MOST      = 8           # candidates of one N in its dI/dt batch at ff
@@ -218,6 +219,7 @@ class Candidate:
     units: int
     p_cf_ff: float = 0.0
     n_cf_ff: float = 0.0
+    tile_um: float | None = None                   # side of the decap tile, the template's when None
     runs: dict = field(default_factory=dict)       # (corner, bench) -> figures or error text
     area_um2: float = math.inf
     screened: str = ""                             # why the model screen dropped it
@@ -225,7 +227,7 @@ class Candidate:
 
     def key(self):
         return (self.segments, self.p_fingers, self.n_fingers, self.p_ladder_um, self.n_ladder_um, self.units,
-                self.p_cf_ff, self.n_cf_ff)
+                self.p_cf_ff, self.n_cf_ff, self.tile_um)
 
     def sizing(self, template):
         sizing = copy.deepcopy(template)
@@ -237,6 +239,8 @@ class Candidate:
         sizing["p_ladder"] = dict(template["p_ladder"], resistor_um=self.p_ladder_um, cf_fF=self.p_cf_ff)
         sizing["n_ladder"] = dict(template["n_ladder"], resistor_um=self.n_ladder_um, cf_fF=self.n_cf_ff)
         sizing["decap_tiles"] = self.units
+        if self.tile_um is not None:
+            sizing["decaptile"] = {"side_um": self.tile_um}
         return sizing
 
     def value(self, corner, row):
@@ -259,6 +263,7 @@ class Candidate:
         return {"segments": self.segments, "pfet_fingers": self.p_fingers, "nfet_fingers": self.n_fingers,
                 "p_ladder_um": self.p_ladder_um, "n_ladder_um": self.n_ladder_um,
                 "p_cf_fF": self.p_cf_ff, "n_cf_fF": self.n_cf_ff, "decap_tiles": self.units,
+                "tile_um": self.tile_um,
                 "area_um2": _rounded(self.area_um2, 2), "peak_didt_a_per_ns_ff": _rounded(self.peak_didt())}
 
 
@@ -428,6 +433,33 @@ class Tools:
         from .layout import area_um2
         return area_um2(sizing, "clkout")
 
+    def currents(self, sizing, corners):
+        """slewpad's port currents on the package at each corner, one capture run a corner."""
+        folder = self.root / "tile"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "slewpad.spice"
+        path.write_text("\n".join(netlist.cell_lines(sizing, "slewpad")))
+        jobs = []
+        for corner in corners:
+            written = (folder / f"currents_{corner}.txt").resolve()
+            if written.exists():
+                written.unlink()
+            jobs.append((corner, faultpredict.capture_deck(self.spec, corner, [path], written), ("droop_pct",)))
+        found = {}
+        for corner, result in self.run(jobs):
+            if isinstance(result, Exception):
+                raise OptimiseError(f"current capture at {corner}: {result}")
+            found[corner] = droop.read_currents(folder / f"currents_{corner}.txt", result["droop_pct"])
+        return found
+
+    def estimates(self, currents, capacitances):
+        """Estimated droop_pct of each corner's currents with each of its capacitances,
+        one batch run a corner; a failed estimate is its RunError."""
+        jobs = [paramnet.Job(corner, droop.estimate_batch_deck(self.spec, corner, currents[corner], values),
+                             ("droop_pct",), len(values)) for corner, values in capacitances.items()]
+        return {corner: [found.get("droop_pct") if isinstance(found, dict) else found for found in result]
+                for corner, result in self.runner.run(jobs)}
+
     def unit_pf(self, sizing, corner):
         """Capacitance of the sizing's decap tile at the corner, pF."""
         folder = self.root / "cells"
@@ -448,7 +480,12 @@ class Tools:
 class Search:
     def __init__(self, spec, template, tools, max_runs, log=print):
         self.spec = spec
-        self.template = template
+
+        # the search steps through tiles of the largest side, the densest, and the side
+        # is chosen for the chosen point
+        self.tile_sides = netlist.TILE_SIDES_UM[spec.kit]
+        self.search_tile = max(self.tile_sides)
+        self.template = dict(template, decaptile={"side_um": self.search_tile})
         self.tools = tools
         self.max_runs = max_runs
         self.log = log
@@ -468,6 +505,8 @@ class Search:
         self.units_most = UNITS_MOST
         self.unit_steps = list(UNIT_STEPS)
         self.unit_f = None
+        self.tile_pf = {}            # corner -> search tile's capacitance, pF
+        self.tile = {}
         self.decap = {}
         self.cf_steps = sorted(netlist.cf_drawn(spec.kit))
         self.cf = {}                 # N -> side -> (enters the search, reason)
@@ -483,7 +522,7 @@ class Search:
     def reserve(self):
         """Runs kept back for the dI/dt runs at ff, the finalists, the chosen point's re-run and the faults."""
         final = len(self.corners) * len(BENCHES)
-        return final * (FINAL_GROUPS + 1) + len(SEGMENTS) + FAULT_RUNS + self.bank_runs()
+        return final * (FINAL_GROUPS + 1) + len(SEGMENTS) + FAULT_RUNS + TILE_RUNS + self.bank_runs()
 
     def simulate(self, requests, plain=False, keep=0):
         """Runs the requests (bench, corner, candidates, note) when they fit the bound
@@ -529,7 +568,8 @@ class Search:
     # ----------------------------------------------------------------------
 
     def decap_range(self):
-        unit_f = max(self.tools.unit_pf(self.template, corner) for corner in ("tt", "ss", "ff")) * 1e-12
+        self.tile_pf = {corner: self.tools.unit_pf(self.template, corner) for corner in ("tt", "ss", "ff")}
+        unit_f = max(self.tile_pf.values()) * 1e-12
         ceiling_corner, ceiling_f = model.decap_ceiling_worst(self.spec)
         most = min(UNITS_MOST, math.floor(ceiling_f / unit_f))
         if most < 1:
@@ -659,15 +699,17 @@ class Search:
                 excess += max(0.0, value * row.band / (row.high * (1 + SCREEN_MARGIN)) - 1)
         return excess
 
-    def resonance_excess(self, candidate):
-        """Model resonance with the candidate's units at each resonance row's binding corner."""
+    def resonance_excess(self, candidate, decap_f=None):
+        """Model resonance with the candidate's units, or with decap_f, at each resonance
+        row's binding corner."""
+        decap_f = candidate.units * self.unit_f if decap_f is None else decap_f
         excess = 0.0
         for row in self.rows:
             if row.figure != "resonance_mhz" or row.low is None:
                 continue
             corner = self.spec.corner(self.binding[row.name])
             inductance = corner.params["lvdd"] + corner.params["lvss"]
-            mhz = model.resonance_hz(inductance, corner.params["cdie"] + candidate.units * self.unit_f) / 1e6
+            mhz = model.resonance_hz(inductance, corner.params["cdie"] + decap_f) / 1e6
             excess += max(0.0, row.low * (1 - SCREEN_MARGIN) * row.band / mhz - 1)
         return excess
 
@@ -936,7 +978,7 @@ class Search:
                         if (bench, corner) == ("dc", DC_CORNER)
                         or not all(isinstance(candidate.runs.get((corner, bench)), dict) for candidate in group)]
             try:
-                self.simulate(requests, keep=final + FAULT_RUNS + self.bank_runs())
+                self.simulate(requests, keep=final + FAULT_RUNS + TILE_RUNS + self.bank_runs())
             except OutOfRuns as error:
                 self.log(f"finalists stopped, {error}")
                 break
@@ -944,6 +986,7 @@ class Search:
             chosen = choose(self.finalists, self.rows, self.corners)
         if chosen is None:
             raise OptimiseError("no finalist meets every row at every corner: " + self._summary(self.finalists))
+        chosen = self.choose_tile(chosen)
 
         # the chosen point again, on the plain netlists in fresh folders
         again = Candidate(*chosen.key())
@@ -953,6 +996,91 @@ class Search:
         if again.excess(self.rows, self.corners) > 0:
             raise OptimiseError("the chosen point fails its re-run: " + self._summary([again]))
         return again
+
+    # ----------------------------------------------------------------------
+    # Tile side of the chosen point
+    # ----------------------------------------------------------------------
+
+    def tile_share(self, side):
+        """Tile capacitance over the search tile's, from the MIM area with its edge growth."""
+        grow = netlist.MIM[self.spec.kit]["grow_um"]
+        return ((side + grow) / (self.search_tile + grow)) ** 2
+
+    def tile_counts(self, chosen):
+        """Counts of each side to estimate: one tile, and the count of the chosen point's
+        capacitance."""
+        counts = {}
+        for side in self.tile_sides:
+            same = min(self.units_most_of(side), math.ceil(chosen.units / self.tile_share(side) - 1e-9))
+            counts[side] = sorted({1, max(1, same)})
+        return counts
+
+    def units_most_of(self, side):
+        """Most tiles of a side under the resonance bound, and at most UNITS_MOST."""
+        if "ceiling_pf" not in self.decap:
+            return UNITS_MOST
+        largest = max(self.tile_pf.values()) * self.tile_share(side)
+        return min(UNITS_MOST, max(1, math.floor(self.decap["ceiling_pf"] / largest)))
+
+    def tile_least(self, side, counts, estimated):
+        """Least count of a side whose estimated droop meets the droop rows at every corner and
+        whose capacitance keeps the model resonance in the band, or None."""
+        rows = [row for row in self.rows if row.bench == "droop"]
+        for count in counts:
+            values = estimated[(side, count)]
+            if all(shortfall(row, values.get(corner)) == 0 for row in rows for corner in self.corners) \
+                    and self.resonance_excess(None, count * max(self.tile_pf.values()) * 1e-12
+                                              * self.tile_share(side)) == 0:
+                return count
+        return None
+
+    def choose_tile(self, chosen):
+        """The chosen point with the tile side of least clkout area: for each side its least
+        count by the droop estimate at every corner, then one ff droop run a side."""
+        for corner in self.corners:
+            if corner not in self.tile_pf:
+                self.tile_pf[corner] = self.tools.unit_pf(self.template, corner)
+        counts = self.tile_counts(chosen)
+        pairs = [(side, count) for side in self.tile_sides for count in counts[side]]
+        currents = self.tools.currents(chosen.sizing(self.template), self.corners)
+        capacitances = {corner: [count * self.tile_pf[corner] * 1e-12 * self.tile_share(side)
+                                 for side, count in pairs] for corner in self.corners}
+        found = self.tools.estimates(currents, capacitances)
+        estimated = {pair: {corner: found[corner][index] for corner in self.corners}
+                     for index, pair in enumerate(pairs)}
+
+        group = []
+        for side in self.tile_sides:
+            count = self.tile_least(side, counts[side], estimated)
+            if count is None:
+                continue
+            option = Candidate(*chosen.key()[:5], count, chosen.p_cf_ff, chosen.n_cf_ff, side)
+            option.area_um2 = self.tools.area(option.sizing(self.template))
+            group.append(option)
+        self.simulate([("droop", DIDT_CORNER, group, "tile sides")], plain=True,
+                      keep=FAULT_RUNS + self.bank_runs() + len(self.corners) * len(BENCHES))
+        rows = [row for row in self.rows if row.bench == "droop"]
+        holding = [option for option in group
+                   if all(shortfall(row, option.value(DIDT_CORNER, row)) == 0 for row in rows)]
+
+        self.tile = {"search_side_um": self.search_tile, "estimated_pct": {
+            f"{side:g} um x {count}": {corner: _rounded(value, 4) for corner, value in values.items()
+                                       if _finite(value)} for (side, count), values in estimated.items()},
+            "ff_droop_pct": {f"{option.tile_um:g} um x {option.units}": _rounded(option.value(DIDT_CORNER, rows[0]), 4)
+                             for option in group} if rows else {},
+            "area_um2": {f"{option.tile_um:g} um x {option.units}": _rounded(option.area_um2, 2) for option in group}}
+        if not holding:
+            self.tile["reason"] = "no side's estimate and ff run held the droop rows, so the search tile stays"
+            kept = Candidate(*chosen.key()[:8], self.search_tile)
+            kept.area_um2, kept.runs = chosen.area_um2, chosen.runs
+            return kept
+        best = min(holding, key=lambda option: (option.area_um2, -option.tile_um))
+        self.tile["side_um"], self.tile["tiles"] = best.tile_um, best.units
+        self.tile["reason"] = (f"{best.units} tile{'s' if best.units > 1 else ''} of {best.tile_um:g} um, the least "
+                               f"clkout area among the sides whose estimate holds the droop rows at every corner and "
+                               f"whose ff droop run holds them")
+        self.log(f"decap tile: {self.tile['reason']}, {best.area_um2:.0f} um2")
+        return best
 
     def binding_didt(self):
         return next((self.binding[row.name] for row in self.rows if row.figure == "ratio"), DIDT_CORNER)
@@ -1128,6 +1256,7 @@ def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKER
         "binding_corners": dict(search.binding),
         "corners": list(search.corners),
         "decap": search.decap,
+        "decap_tile": search.tile,
         "area_um2": _rounded(chosen.area_um2, 2),
         "peak_didt_a_per_ns_ff": _rounded(chosen.peak_didt()),
         "stagger_ns_ss": stagger,

@@ -9,7 +9,7 @@ import os
 import numpy as np
 import pytest
 
-from saaslewpadsizer import droop, ngspice
+from saaslewpadsizer import droop, ngspice, paramnet
 from saaslewpadsizer.droop import Currents, DroopError
 from saaslewpadsizer.ngspice import RunError
 
@@ -164,3 +164,31 @@ def test_command_line_refuses_bad_input(tmp_path, capsys):
     assert droop.main(["slewpad.spice", "--out", str(tmp_path / "full")]) == 1
     assert droop.main(["slewpad.spice", "--decap", "30p", "--out", str(tmp_path / "new")]) == 1
     assert "not empty" in capsys.readouterr().err
+
+
+# ==========================================================================
+# Estimates of many decaps in one batch run
+# ==========================================================================
+
+def pulse_currents():
+    time = np.linspace(0, 80 * NS, 400)
+    drawn = 0.05 * np.exp(-((time - 20 * NS) / (2 * NS)) ** 2 / 2)
+    return Currents(time, drawn, drawn, np.zeros(len(time)))
+
+
+def test_batch_equals_single_estimates(limits, tmp_path):
+    # 10 pF and 100 pF give unequal droops in both orders of the batch
+    currents = pulse_currents()
+    single = [droop.estimate(limits, "ff", currents, value, tmp_path / f"single_{index}")
+              for index, value in enumerate((10e-12, 100e-12))]
+    assert single[0] != pytest.approx(single[1], rel=0.05)
+    for values, expected in (((10e-12, 100e-12), single), ((100e-12, 10e-12), single[::-1])):
+        text = droop.estimate_batch_deck(limits, "ff", currents, values)
+        found = paramnet.run_batch(text, tmp_path / f"batch_{values[0]:g}", len(values), ("droop_pct",), "sky130")
+        assert [result["droop_pct"] for result in found] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [(), (0.0,), (-1e-12,), (math.inf,), ("10p",), (True,)])
+def test_batch_refuses_bad_decaps(limits, values):
+    with pytest.raises(DroopError, match="above 0 F"):
+        droop.estimate_batch_deck(limits, "tt", pulse_currents(), values)

@@ -127,7 +127,21 @@ class FakeTools:
 
     def area(self, sizing):
         fingers = sizing["pfet_segment"]["fingers"] + sizing["nfet_segment"]["fingers"]
-        return 1000 + 100 * sizing["segments"] + 10 * fingers * sizing["segments"] + 1000 * sizing["decap_tiles"]
+        tile = (sizing["decaptile"]["side_um"] / 34.0) ** 2
+        return 1000 + 100 * sizing["segments"] + 10 * fingers * sizing["segments"] + 1000 * tile * sizing["decap_tiles"]
+
+    # the tile side's droop estimate, by the decap's capacitance in F; replace to steer the choice
+    def estimate(self, corner, decap_f):
+        return 3.0
+
+    def currents(self, sizing, corners):
+        self._spend(len(corners))
+        return {corner: None for corner in corners}
+
+    def estimates(self, currents, capacitances):
+        self._spend(len(capacitances))
+        self.estimated = capacitances
+        return {corner: [self.estimate(corner, value) for value in values] for corner, values in capacitances.items()}
 
     def unit_pf(self, sizing, corner):
         self._spend(1)
@@ -438,13 +452,10 @@ def test_run_bound_outside_one_to_four_hundred_refused(tmp_path, bound):
 def test_final_rerun_that_fails_writes_nothing(tmp_path):
     tools = FakeTools()
     plain = tools.bench
-    seen = {}
 
-    # every point holds until its plain re-run
+    # every point holds but the chosen one, whose tile side the search never ran at slow_cold
     def bench(sizing, corner, name):
-        key = (json.dumps(sizing, sort_keys=True), corner, name)
-        seen[key] = seen.get(key, 0) + 1
-        if seen[key] > 1 and name == "edge" and corner == "slow_cold":
+        if sizing["decaptile"]["side_um"] != 34.0 and name == "edge" and corner == "slow_cold":
             return RunError("ngspice: Timestep too small")
         return plain(sizing, corner, name)
 
@@ -606,3 +617,72 @@ def test_sizing_records_the_bound_and_each_cf_reason(tmp_path):
     for side in "pn":
         assert sizing[f"{side}_ladder"]["cf_reason"]
         netlist.cf_side(sizing, side)
+
+
+# --------------------------------------------------------------------------
+# Tile side of the chosen point
+# --------------------------------------------------------------------------
+
+def tile_capacitance(side, count, unit_pf=4.0):
+    return count * unit_pf * 1e-12 * fake_search().tile_share(side)
+
+
+def test_tile_of_least_area_when_every_side_holds(tmp_path):
+    tools = FakeTools()
+    out, sizing = run_size(tmp_path, tools)
+    assert sizing["decaptile"] == {"side_um": 10.0}
+    assert sizing["decap_tiles"] == 1
+    record = sizing["search"]["decap_tile"]
+    assert record["side_um"] == 10.0 and record["tiles"] == 1 and "least clkout area" in record["reason"]
+    assert set(record["ff_droop_pct"]) == {f"{side:g} um x 1" for side in netlist.TILE_SIDES_UM["sky130"]}
+    # one tile of each side and the chosen capacitance of each, all in one batch a corner
+    search = fake_search()
+    counts = {side: sorted({1, math.ceil(1 / search.tile_share(side) - 1e-9)}) for side in search.tile_sides}
+    assert all(len(values) == sum(map(len, counts.values())) for values in tools.estimated.values())
+    assert set(tools.estimated) == set(CORNERS)
+
+
+@pytest.mark.parametrize("failing, chosen", [(10.0, 14.0), (14.0, 10.0)])
+def test_tile_side_with_unequal_estimates_in_both_orders(tmp_path, failing, chosen):
+    tools = FakeTools()
+    bad = tile_capacitance(failing, 1)
+    tools.estimate = lambda corner, decap_f: 9.5 if math.isclose(decap_f, bad, rel_tol=1e-9) else 3.0
+    out, sizing = run_size(tmp_path, tools)
+    assert sizing["decaptile"]["side_um"] == chosen
+    assert sizing["search"]["decap_tile"]["estimated_pct"][f"{failing:g} um x 1"]["ff"] == 9.5
+
+
+@pytest.mark.parametrize("failing, chosen", [(10.0, 14.0), (14.0, 10.0)])
+def test_tile_side_whose_ff_run_fails_is_passed_over(tmp_path, failing, chosen):
+    tools = FakeTools()
+    plain = tools.bench
+
+    def bench(sizing, corner, name):
+        if name == "droop" and sizing["decaptile"]["side_um"] == failing:
+            return {"droop_pct": 9.2}
+        return plain(sizing, corner, name)
+
+    tools.bench = bench
+    out, sizing = run_size(tmp_path, tools)
+    assert sizing["decaptile"]["side_um"] == chosen
+    assert sizing["search"]["decap_tile"]["ff_droop_pct"][f"{failing:g} um x 1"] == 9.2
+
+
+def test_no_side_holding_keeps_the_search_tile(tmp_path):
+    tools = FakeTools()
+    tools.estimate = lambda corner, decap_f: 12.0
+    out, sizing = run_size(tmp_path, tools)
+    assert sizing["decaptile"]["side_um"] == 34.0
+    assert "search tile stays" in sizing["search"]["decap_tile"]["reason"]
+
+
+def test_tile_counts_one_and_the_same_capacitance():
+    search = fake_search()
+    search.tile_pf = {"tt": 4.0}
+    found = search.tile_counts(Candidate(3, 10, 4, 2.0, 5.0, 3))
+    assert found[34.0] == [1, 3]
+    share = search.tile_share(10.0)
+    assert share == pytest.approx((10.15 / 34.15) ** 2)
+    assert found[10.0] == [1, math.ceil(3 / share)]
+    assert search.tile_counts(Candidate(3, 10, 4, 2.0, 5.0, 1))[10.0] == [1, math.ceil(1 / share)]
+    assert search.tile_counts(Candidate(3, 10, 4, 2.0, 5.0, 1))[34.0] == [1]
