@@ -527,7 +527,7 @@ class Search:
     def simulate(self, requests, plain=False, keep=0):
         """Runs the requests (bench, corner, candidates, note) when they fit the bound
         less keep; stores each candidate's figures or error text."""
-        sized = [(bench, corner, [candidate.sizing(self.template) for candidate in group], plain, note)
+        sized = [(bench, corner, [self.searched_sizing(candidate) for candidate in group], plain, note)
                  for bench, corner, group, note in requests if group]
         if not sized:
             return
@@ -537,6 +537,15 @@ class Search:
                             f"({self.tools.runs} used, {keep} kept back)")
         results = self.tools.batch(sized, self.units_most)
         self._store([request for request in requests if request[2]], results)
+
+    def searched_sizing(self, candidate):
+        """The candidate's sizing, each ladder whose Cf its N searches marked, so that the
+        parameterised netlists of that N share one shape."""
+        sizing = candidate.sizing(self.template)
+        for side in "pn":
+            if self.cf.get(candidate.segments, {}).get(side, (False, ""))[0]:
+                sizing[f"{side}_ladder"]["cf_searched"] = True
+        return sizing
 
     def _store(self, requests, results):
         for (bench, corner, group, _), found in zip(requests, results):

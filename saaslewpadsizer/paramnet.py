@@ -2,6 +2,7 @@
 # paramnet.py  parameterised netlists and batched bench decks
 # ==========================================================================
 
+import copy
 import os
 import re
 import subprocess
@@ -114,11 +115,50 @@ def clkout_lines(units_most):
     return lines + [".ends", ""]
 
 
+def searched_cf(sizing):
+    """slewpad's lines for a sizing whose ladder Cf is a search variable, and the Cf values.
+
+    Every candidate of such a search shares one netlist shape: each Cf MIM is written at
+    the side opt_pcf or opt_ncf (the kit's least side where it is zero) and joined to its
+    gate node through 1 mOhm when the side is above zero and 1 TOhm otherwise, as the
+    optimiser's clkout joins its tiles."""
+    widest = copy.deepcopy(sizing)
+    values = {}
+    kit = sizing.get("kit", "")
+    drawn = netlist.cf_drawn(kit)
+    least = netlist.MIM[kit]["least_um"] if kit in netlist.MIM else 0
+    for side in "pn":
+        ladder = widest.get(f"{side}_ladder", {})
+        if isinstance(ladder, dict) and ladder.pop("cf_searched", False):
+            values[side] = float(netlist.cf_side(sizing, side) or 0.0)
+            ladder["cf_fF"] = max(drawn)
+    lines = []
+    for line in netlist.cell_lines(widest, "slewpad"):
+        words = line.split()
+        kind = words[0][3] if words and re.fullmatch(r"Xcf[pn]\d+", words[0]) else None
+        if kind not in values:
+            lines.append(line)
+            continue
+        name = f"{PREFIX}{kind}cf"
+        joined = f"{words[0][1:]}_join"
+        size = f"{{max({name}, {least:g})}}"
+        lines.append(f"R{words[0][1:]} {words[1]} {joined} {{({name} > 0) ? {JOINED} : {APART}}}")
+        lines.append(" ".join([words[0], joined, *words[2:4], f"w={size}", f"l={size}"]))
+    return lines, {f"{PREFIX}{side}cf": value for side, value in values.items()}
+
+
 def cells(sizing, names, units_most):
     """Netlist text of the cells with .param sizes, and the values of this sizing."""
     text, values = [], {}
     for name in names:
-        if name == "clkout":
+        if name == "slewpad" and any(isinstance(sizing.get(f"{side}_ladder"), dict)
+                                     and sizing[f"{side}_ladder"].get("cf_searched") for side in "pn"):
+            lines, found = searched_cf(sizing)
+            lines, more = parameterise(lines, RULES[name])
+            text += [line for line in lines if not line.startswith("*")]
+            values.update(found)
+            values.update(more)
+        elif name == "clkout":
             units = netlist.decap_tiles(sizing)
             if units > units_most:
                 raise ParamError(f"{units} decap units, above the {units_most} of the parameterised clkout")

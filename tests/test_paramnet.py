@@ -189,3 +189,45 @@ def test_batched_figures_equal_single_runs(tmp_path, limits):
             assert batched[0][figure] == pytest.approx(alone_first[figure], rel=1e-6)
             assert batched[1][figure] == pytest.approx(alone_second[figure], rel=1e-6)
         assert batched[0] != batched[1]
+
+
+# --------------------------------------------------------------------------
+# Ladder Cf as a search variable
+# --------------------------------------------------------------------------
+
+def searched(cf_ff):
+    sizing = copy.deepcopy(template())
+    sizing["n_ladder"]["cf_fF"] = cf_ff
+    sizing["n_ladder"]["cf_searched"] = True
+    return sizing
+
+
+def test_searched_cf_shares_one_shape():
+    drawn = sorted(netlist.cf_drawn("sky130"))
+    texts = {paramnet.cells(searched(value), ["slewpad"], 8)[0] for value in drawn}
+    assert len(texts) == 1
+    values = [paramnet.cells(searched(value), ["slewpad"], 8)[1]["opt_ncf"] for value in drawn]
+    assert values == [0.0] + list(netlist.CF_SIDES_UM["sky130"])
+    text = texts.pop()
+    segments = template()["segments"]
+    assert len(re.findall(r"(?m)^Rcfn\d+ ng\d+ cfn\d+_join \{\(opt_ncf > 0\) \? 1m : 1T\}$", text)) == segments
+    assert len(re.findall(r"(?m)^Xcfn\d+ cfn\d+_join VSS sky130_fd_pr__cap_mim_m3_1 w=\{max\(opt_ncf, 2\)\}", text)) \
+        == segments
+    assert "Xcfp" not in text
+
+
+def test_searched_cf_batch_equals_plain_runs(tmp_path, limits):
+    # a zero Cf joined through 1 TOhm and a 75.6 fF one through 1 mOhm, against netlists without
+    # and with the MIM itself
+    full = optimise.with_config_corners(limits, os.path.join(ROOT, "signoff", "clkout_sky130.toml"))
+    first, second = searched(0.0), searched(75.6)
+    runner = paramnet.Runner(tmp_path, 3, 10, "sky130")
+    jobs = paramnet.bench_jobs(full, "tt", "edge", [first, second], 8)
+    assert len(jobs) == 1
+    jobs += [paramnet.Job([index], paramnet.plain_deck(full, "tt", "edge", sizing), optimise.BENCHES["edge"])
+             for index, sizing in enumerate((first, second))]
+    (_, batched), (_, alone_first), (_, alone_second) = runner.run(jobs)
+    for figure in EDGE:
+        assert batched[0][figure] == pytest.approx(alone_first[figure], rel=1e-4)
+        assert batched[1][figure] == pytest.approx(alone_second[figure], rel=1e-4)
+    assert batched[1]["fall_ns"] > batched[0]["fall_ns"]
