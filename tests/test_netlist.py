@@ -459,3 +459,60 @@ def test_cli_writes_decapunit_and_clkout(tmp_path):
     assert cli.main(["netlist", SIZING, "--cells", "decapunit", "decaptile", "clkout", "--out", str(tmp_path)]) == 0
     for cell in ("decapunit", "decaptile", "clkout"):
         assert (tmp_path / f"{cell}.spice").read_text() == "\n".join(netlist.cell_lines(sizing(), cell))
+
+
+# ==========================================================================
+# Ladder Cf
+# ==========================================================================
+
+MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+CF_DRAWN   = [(value, side) for value, side in netlist.cf_drawn("sky130").items() if side]
+
+
+def with_cf(p, n, segments=None):
+    data = sizing()
+    data["p_ladder"]["cf_fF"] = p
+    data["n_ladder"]["cf_fF"] = n
+    if segments:
+        data["segments"] = segments
+    return data
+
+
+@pytest.mark.parametrize("zero", [0, 0.0])
+def test_zero_cf_keeps_the_committed_slewpad(zero):
+    with open(os.path.join(ROOT, "designs", "sky130", "slewpad.spice")) as handle:
+        committed = handle.read().split("\n")
+    assert netlist.slewpad_lines(with_cf(zero, zero)) == committed
+
+
+@pytest.mark.parametrize("value, side", CF_DRAWN)
+def test_cf_writes_one_mim_on_each_gate(value, side):
+    lines = netlist.slewpad_lines(with_cf(value, value, segments=3))
+    size = f"w={side:g} l={side:g}"
+    expected = ([f"Xcfp{index} pg{index} VDD {MIM_DEVICE} {size}" for index in range(1, 4)]
+                + [f"Xcfn{index} ng{index} VSS {MIM_DEVICE} {size}" for index in range(1, 4)])
+    assert sorted(line for line in lines if MIM_DEVICE in line) == sorted(expected)
+
+    # every other line stays as without Cf
+    bare = netlist.slewpad_lines(with_cf(0, 0, segments=3))
+    assert [line for line in lines if MIM_DEVICE not in line] == bare
+
+
+def test_cf_of_one_ladder_leaves_the_other_bare():
+    lines = netlist.slewpad_lines(with_cf(0, 75.6))
+    assert [line.split()[:3] for line in lines if MIM_DEVICE in line] == [["Xcfn1", "ng1", "VSS"],
+                                                                          ["Xcfn2", "ng2", "VSS"]]
+
+
+@pytest.mark.parametrize("value", [521.7, 600, 1.0, 75.5])
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_cf_off_the_list_is_refused(kind, value):
+    data = with_cf(value if kind == "p" else 0, value if kind == "n" else 0)
+    with pytest.raises(netlist.SizingError, match=f"{kind}_ladder.cf_fF {value:g} fF cannot be drawn"):
+        netlist.slewpad_lines(data)
+
+
+@pytest.mark.parametrize("value", [-34.4, -1, "75.6", True, None])
+def test_garbled_cf_is_refused(value):
+    with pytest.raises(netlist.SizingError, match="n_ladder.cf_fF must be zero or a drawn value"):
+        netlist.slewpad_lines(with_cf(0, value))

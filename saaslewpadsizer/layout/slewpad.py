@@ -8,6 +8,9 @@
 # the left holds the predriver; slice k holds output segment k split over
 # rows A and B, its nfet segment in row N and, at its right end, the pull-up
 # and pull-down column whose met3 trunks pg<k> and ng<k> reach the ladders.
+# A nonzero Cf adds a row of cap_mim_m3_1 past its ladder, one a segment,
+# its top plate on the trunk and its bottom plate on a met3 sheet that a
+# met4 strip ties to the supply bus.
 #
 # Layers: met1 columns and gate stubs, met2 tracks and straps, met3 trunks
 # and stripes, met4 supply and PAD buses. refpad.py draws its cell on the
@@ -23,7 +26,7 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 from laygo2.object.grid import PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin
 
-from ..netlist import SizingError, lookup
+from ..netlist import SizingError, cf_side, lookup
 from . import sky130
 from .sky130 import snap
 
@@ -50,6 +53,18 @@ RESISTOR_PAIR = 600     # poly end to poly end of neighbouring resistors
 HVI_MARGIN    = 600
 RES_ROW_PITCH = 1300    # rows of one ladder
 BAR_CENTER    = sky130.GATE_CONTACT + sky130.CONTACT // 2   # gate met1 bar past the row
+RING_LEFT     = sky130.TAP + sky130.NWELL_TAP + HVI_MARGIN  # n tap ring and supply buses
+
+# ladder capacitors
+CF_GAP        = 1000    # capm to capm (capm.2a asks 0.84)
+CF_STRIP      = 2000    # met4 strip from the supply bus to the bottom plate
+CF_BUS        = 300     # strip into the bus
+CF_TAB        = 400     # met4 tab into the top plate
+CF_REACH      = sky130.MIM_TOP + TRUNK_WIDTH // 2           # capm edge to a tab center
+
+# A trunk ends WIRE_END past its via3 center and is unrelated met3 to every
+# capm, which Magic's capm.11 keeps 1.34 um away; 0.1 um more is margin.
+CF_ISLAND     = sky130.MIM_METAL3 + WIRE_END + 100          # capm edge to a trunk end's via3 center
 
 PREDRIVER_ROWS = {
     "A": ["in1p", "in2p", "nandpa", "nandpb", "penp", "ybp"],
@@ -399,7 +414,7 @@ def draw(canvas, devices, floor):
     # X placement
     # ----------------------------------------------------------------------
 
-    ring_left = sky130.TAP + sky130.NWELL_TAP + HVI_MARGIN
+    ring_left = RING_LEFT
     slice0 = ring_left + sky130.TAP + sky130.RING_SPACE
     rows_x = {}
     for row, names in floor.rows.items():
@@ -751,6 +766,103 @@ def draw(canvas, devices, floor):
 
 
 # ==========================================================================
+# Ladder capacitors
+# ==========================================================================
+# x is taken from the first gate trunk of the ladder. Each capm is centered
+# on its trunk where the row leaves room, else pushed right of the one
+# before. A trunk whose capm cannot take it straight jogs on a met2 track
+# to a trunk end clear of the other trunks.
+
+@dataclass
+class CfRow:
+    side:    int            # capm side
+    lefts:   list           # capm left edges
+    islands: list           # trunk end under each capm's tab
+    tracks:  list           # jog track of each trunk, None where it runs straight
+    count:   int            # jog tracks
+
+    def height(self):
+        """Outermost resistor row to the far edge of the bottom plate."""
+        return TRACK_PITCH * (self.count + 1) + CF_ISLAND + self.side + sky130.MIM_BOTTOM
+
+
+def cf_row(side_um, segments, pitch):
+    side = nm(side_um)
+    trunks = [index * pitch for index in range(segments)]
+    lefts = []
+    for x in trunks:
+        left = snap(x - side / 2)
+        lefts.append(left if not lefts else max(left, lefts[-1] + side + CF_GAP))
+
+    islands, jogs = [], {}
+    for index, (x, left) in enumerate(zip(trunks, lefts)):
+        low, high = left + CF_REACH, left + side - CF_REACH
+        nearest = min(max(x, low), high)
+        if abs(nearest - x) < TRUNK_PITCH:
+            islands.append(x)
+            continue
+
+        # the trunk end keeps a trunk pitch from every other trunk
+        others = trunks[:index] + trunks[index + 1:]
+        spots = [nearest] + [other + sign * TRUNK_PITCH for other in others for sign in (-1, 1)]
+        clear = [spot for spot in spots
+                 if low <= spot <= high and all(abs(spot - other) >= TRUNK_PITCH for other in others)]
+        if not clear:
+            raise SizingError(f"the sizing cannot be drawn: no room for the Cf tab of segment {index + 1}")
+        island = min(clear, key=lambda spot: abs(spot - x))
+        islands.append(island)
+        jogs[index] = Segment(f"cf{index + 1}", "cf", min(x, island), max(x, island))
+
+    count = _allocate(list(jogs.values()))
+    tracks = [jogs[index].track if index in jogs else None for index in range(segments)]
+    return CfRow(side, lefts, islands, tracks, count)
+
+
+def draw_cf(canvas, row, prefix, trunk_x, edge, step, bus_edge, trunk_ends, extent):
+    """One ladder's capacitors past its outermost resistor row at edge, step +1 above it, -1 below."""
+    origin = trunk_x[f"{prefix}1"]
+    island_y = edge + step * TRACK_PITCH * (row.count + 1)
+    near = island_y + step * CF_ISLAND
+    bottom = near if step > 0 else near - row.side
+    top = bottom + row.side
+    half = TRUNK_WIDTH // 2
+
+    # capacitors, trunk ends and top plate tabs
+    for index, offset in enumerate(row.lefts):
+        net, left = f"{prefix}{index + 1}", origin + offset
+        trunk = trunk_x[net]
+        canvas.place(sky130.mim, {"w": row.side, "l": row.side}, left, bottom)
+        track = row.tracks[index]
+        if track is None:
+            island = trunk
+            trunk_ends.setdefault(net, []).append(island_y)
+        else:
+            island = origin + row.islands[index]
+            y = edge + step * TRACK_PITCH * (track + 1)
+            trunk_ends.setdefault(net, []).append(y)
+            canvas.wires.append((y, min(trunk, island), max(trunk, island)))
+            canvas.via2 += [(trunk, y), (island, y)]
+            canvas.trunks.append((island, min(y, island_y), max(y, island_y)))
+        canvas.vias("via3", island - half, island_y - half, island + half, island_y + half)
+        reach = min(max(island, left + CF_REACH), left + row.side - CF_REACH)
+        canvas.box("met4", min(island, reach) - half, island_y - step * half,
+                   max(island, reach) + half, near + step * (sky130.MIM_TOP + CF_TAB))
+
+    # bottom plate sheet and its strip to the supply bus
+    strip_right = origin + row.lefts[0] - CF_GAP
+    strip_left = max(RING_LEFT, strip_right - CF_STRIP)
+    if strip_right - strip_left < CF_STRIP // 2:
+        raise SizingError("the sizing cannot be drawn: no room for the Cf supply strip left of the first capm")
+    plate = (strip_left, bottom - sky130.MIM_BOTTOM,
+             origin + row.lefts[-1] + row.side + sky130.MIM_BOTTOM, top + sky130.MIM_BOTTOM)
+    canvas.box("met3", *plate)
+    canvas.vias("via3", strip_left, plate[1], strip_right, plate[3])
+    far = plate[3] if step > 0 else plate[1]
+    canvas.box("met4", strip_left, bus_edge - step * CF_BUS, strip_right, far)
+    extent += [plate[0], plate[2]]
+
+
+# ==========================================================================
 # The cell
 # ==========================================================================
 
@@ -770,7 +882,16 @@ def design(sizing):
         ladder_rows[prefix] = 1 if need <= pitch else 2
         pitch = max(pitch, math.ceil(need / ladder_rows[prefix]))
     pitch = math.ceil(pitch / sky130.GRID) * sky130.GRID
-    rn_y = sky130.RES_RPM + HVI_MARGIN + RES_ROW_PITCH * (ladder_rows["ng"] - 1)
+
+    # Cf rows past the ladders
+    rows = {}
+    for prefix, kind in (("pg", "p"), ("ng", "n")):
+        side = cf_side(sizing, kind)
+        if side:
+            rows[prefix] = cf_row(side, segments, pitch)
+    outer = {prefix: rows[prefix].height() if prefix in rows else sky130.RES_RPM for prefix in ("pg", "ng")}
+    rn_y = outer["ng"] + HVI_MARGIN + RES_ROW_PITCH * (ladder_rows["ng"] - 1)
+    below = rn_y + sky130.RES_RPM + RESISTOR_GAP
 
     def ladders(canvas, trunk_x, nwell_top):
         rp_y = nwell_top + RESISTOR_GAP + sky130.RES_RPM
@@ -798,6 +919,15 @@ def design(sizing):
                 canvas.box(layer, band[0][0][0], min(y, far) - sky130.RES_RPM,
                            max(box[1][0] for box in band), max(y, far) + sky130.RES_RPM)
 
+            # the VDD bus top lies under the n tap ring, the VSS bus bottom over the p tap ring
+            if prefix in rows:
+                if step > 0:
+                    bus_edge = nwell_top - sky130.TAP - sky130.NWELL_TAP - sky130.RING_SPACE
+                else:
+                    bus_edge = below + sky130.TAP + sky130.RING_SPACE
+                draw_cf(canvas, rows[prefix], prefix, trunk_x, far, 1 if step > 0 else -1, bus_edge,
+                        trunk_ends, extent)
+
         # each head takes a via1 on its met1, a met2 run and a via2 onto the trunk
         for net, heads in landings.items():
             trunk = trunk_x[net]
@@ -817,8 +947,8 @@ def design(sizing):
         external=("IN", "pdrv", "ndrv", "VDD", "VSS", "pen", "yb"),
         slices=slices,
         pitch=pitch,
-        below=rn_y + sky130.RES_RPM + RESISTOR_GAP,
-        above=RESISTOR_GAP + 2 * sky130.RES_RPM + RES_ROW_PITCH * (ladder_rows["pg"] - 1) + HVI_MARGIN,
+        below=below,
+        above=RESISTOR_GAP + sky130.RES_RPM + RES_ROW_PITCH * (ladder_rows["pg"] - 1) + outer["pg"] + HVI_MARGIN,
         parts=ladders)
     canvas = Canvas("slewpad")
     draw(canvas, devices, floor)
