@@ -5,7 +5,7 @@ Design review findings
 1 Findings and their cover
 ==========================
 
-The plan's review findings (DR-1 to DR-13, LR-1 to LR-13 and LR-17) and the cases of the
+The plan's review findings (DR-1 to DR-13, LR-1 to LR-15 and LR-17) and the cases of the
 second review of the plan (issue 6, cases 1 to 3) are listed in the following
 table. Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A row whose part is not built yet
@@ -317,6 +317,39 @@ overrun its budget, and low where only a report would be wrong.
        ``test_bench_on_stand_ins``, which hold each bench to its own
        figures, and the rows droop_pct and ref_decap_units of ``signoff run
        signoff/clkout_sky130.toml``.
+   * - LR-14
+     - A smaller decap unit has less capacitance per µm², so making it the
+       unit of the reference's count would inflate area_ratio's
+       denominator with neither driver changed.
+     - high
+     - ``decapunit`` stays the 34 µm MIM square that refdroop counts and
+       area_ratio names, and clkout's own decap is an array of a second
+       cell, ``decaptile``, whose side the sizer chooses from 10, 14, 20, 26
+       and 34 µm.
+     - ``tests/test_netlist.py::test_decaptile_is_one_mim_of_its_side``
+       (decapunit stays 34 µm whatever the tile),
+       ``test_tile_side_off_the_list_refused`` and
+       ``tests/test_layout_decap.py::test_tile_is_the_unit_generator_at_its_side``;
+       ``benches/refdroop.sp`` instantiates decapunit alone.
+   * - LR-15
+     - Three more variables would take the search past its run bound, and
+       a continuous Cf would bring scipy's polish step outside the
+       generation count.
+     - medium
+     - Cf enters a segment count's search only for a ladder whose longest
+       drawn resistor still passes the model screen, as an integral index
+       of drawn values with zero first and no polish. Its MIMs share one
+       netlist shape through joins, so a batch stays one run a bench. The
+       tile side is chosen after the search. The stated bound of each
+       segment count, (maxiter + 1) × popsize × variables, lowers maxiter
+       where a Cf variable enters, and with the finalists' runs it must fit
+       400.
+     - ``tests/test_optimise.py``: ``test_cf_stays_zero_when_the_longest_resistor_exceeds_the_need``,
+       ``test_cf_enters_when_the_longest_resistor_falls_short``,
+       ``test_stated_bound_of_each_segment_count``,
+       ``test_a_cf_variable_shortens_its_search``,
+       ``test_stated_bound_past_the_kit_refused_before_any_run`` and the
+       tile tests; ``tests/test_paramnet.py::test_searched_cf_batch_equals_plain_runs``.
    * - LR-17
      - A core-minute total does not bound the wall time of the serial steps:
        pytest alone before sign-off.

@@ -1,10 +1,10 @@
 # saaslewpadsizer
 
-saaslewpadsizer sizes a segmented, slew-controlled 3.3 V clock-out driver (`slewpad`) with its local decoupling from a pin specification, and writes its netlists and layouts for SKY130 and IHP SG13G2. The driver splits its output transistors into N segments whose gates are fed through a resistor ladder, so the supply current rises in N small steps. The sizing comes from the least-area optimiser (`doc/optimiser.md`), the hand sizing before it is in `doc/sizing-sky130.md`, and the review findings with the tests that cover them are in `doc/design_review.rst`.
+saaslewpadsizer sizes a segmented, slew-controlled 3.3 V clock-out driver (`slewpad`) with its local decoupling from a pin specification, and writes its netlists and layouts for SKY130 and IHP SG13G2. The driver splits its output transistors into N segments whose gates are fed through a resistor ladder, so the supply current rises in N small steps. clkout is slewpad with an array of `decaptile` MIM squares between its rails, and `decapunit`, the 34 µm MIM square, is the unit in which the reference driver `refpad`'s decap is counted. The sizing comes from the least-area optimiser (`doc/optimiser.md`), the hand sizing before it is in `doc/sizing-sky130.md`, and the review findings with the tests that cover them are in `doc/design_review.rst`.
 
 ## 1 Set-up
 
-Two commands do the whole set-up on a fresh machine. The first runs the main job on the default pin specification (`signoff/clkout_sky130.limits.toml`): it builds the environment and runs `saaslewpadsizer size`, which reads the specification and the crossings fast_hot and slow_cold of `signoff/clkout_sky130.toml`, searches the segment count, the pfet and nfet widths, both ladder resistors and the decap unit count for the least clkout area within 400 ngspice runs, and writes `designs/sky130/sizing.json` with the four netlists beside it (about 10 minutes on 3 workers, with a progress line a candidate batch; method and result in `doc/optimiser.md`). It then draws the layouts and writes the equal-droop decks of the new sizing. The second passes the tests.
+Two commands do the whole set-up on a fresh machine. The first runs the main job on the default pin specification (`signoff/clkout_sky130.limits.toml`): it builds the environment and runs `saaslewpadsizer size`, which reads the specification and the crossings fast_hot and slow_cold of `signoff/clkout_sky130.toml`, searches the segment count, the pfet and nfet widths, both ladder resistors (and each ladder's Cf where the longest resistor cannot give the stagger that the edge rows allow) and the decap tile count, then the tile side, for the least clkout area within 400 ngspice runs, and writes `designs/sky130/sizing.json` with the five netlists beside it (about 10 minutes on 3 workers, with a progress line a candidate batch; method and result in `doc/optimiser.md`). It then draws the layouts and writes the equal-droop decks of the new sizing. The second passes the tests.
 
     make size
     make test
@@ -21,8 +21,8 @@ The command line is `python -m saaslewpadsizer`, as listed in the following tabl
 
 | Verb | Does |
 |---|---|
-| netlist SIZING [--cells CELL ...] [--out DIR] | writes the netlists of slewpad, refpad, decapunit and clkout beside the sizing or into DIR |
-| layout SIZING --cell CELL --out GDS | draws one of the four cells from the sizing and writes its GDS |
+| netlist SIZING [--cells CELL ...] [--out DIR] | writes the netlists of slewpad, refpad, decapunit, decaptile and clkout beside the sizing or into DIR |
+| layout SIZING --cell CELL --out GDS | draws one of the five cells from the sizing and writes its GDS |
 | size [LIMITS] [--out SIZING] [--config TOML] [--max-runs N] [--workers N] | least-area sizing of clkout; writes the sizing and the netlists beside it (default `designs/<kit>/sizing.json`) |
 
 The pin specification is checked when it is read: every corner parameter of the pin and its network must be there, finite and of its sign, and fband must lie above fclk. An input that the tool cannot use ends the command with one line on standard error and status 2, and a failed run with one line and status 1.

@@ -2,20 +2,21 @@
 
 ## 1 Method
 
-`saaslewpadsizer size` sizes clkout for the least layout area, taken as `layout.area_um2` of clkout (slewpad and its decap units as the generator places them, drawn without GDS). It reads the locked limits file and the `[[corner]]` tables of the project's configuration, runs one bounded scipy search for each segment count on parameterised netlists, and writes `sizing.json` with the four netlists beside it. Every other key of the sizing form (`designs/<kit>/sizing.json`: predriver, pull devices, ladder width, decapunit) is carried over unchanged. The segments are equal, so the search has no grading parameter. The variables are listed in the following table.
+`saaslewpadsizer size` sizes clkout for the least layout area, taken as `layout.area_um2` of clkout (slewpad and its decap tiles as the generator places them, drawn without GDS). It reads the locked limits file and the `[[corner]]` tables of the project's configuration, runs one bounded scipy search for each segment count on parameterised netlists, and writes `sizing.json` with the four netlists beside it. Every other key of the sizing form (`designs/<kit>/sizing.json`: predriver, pull devices, ladder width, decapunit) is carried over unchanged. decapunit stays the 34 µm MIM square in which refdroop counts the reference's need, and clkout's own decap is an array of `decaptile`, a MIM square of one of the sides 10, 14, 20, 26 and 34 µm. The segments are equal, so the search has no grading parameter. The variables are listed in the following table.
 
 | Variable | Range | Step |
 |---|---|---|
 | N | 2 to 8 | one search each |
 | pfet and nfet fingers of 5 µm per segment | DC least to DC least + 2, each side | 1 |
 | p and n ladder resistor length | 0.55 µm to the model's longest passing length (at most 12 µm) | 0.05 µm |
-| decap units | 1 to the resonance bound of `model.decap_ceiling` (64 at most) | 1 to 8, then 10, 12, 16, 20, 24, 32, 40, 48, 64 |
+| decap tiles of the 34 µm side | 1 to the resonance bound of `model.decap_ceiling` (64 at most) | 1 to 8, then 10, 12, 16, 20, 24, 32, 40, 48, 64 |
+| p and n ladder Cf, only where section 1.4 lets it in | 0 and the kit's drawn MIM values (34.4, 75.6, 132.8, 248.6 and 521.6 fF on SKY130) | one drawn value |
 
 The finger width stays clear of 3.0 to 3.3 µm, where the kit's pfet model draws up to 1.9 times the current per µm. Among the candidates within 2 % of the least area, the one with the least peak slewpad dI/dt at ff (the larger of its VDD and VSS figures of the didt bench) is chosen.
 
 ### 1.1 Ladder length and target stagger
 
-The search keeps the two ladder resistor lengths as its variables, and each length sets its ladder's Rg·Cf and so its target stagger. Rg is the resistance of a 0.35 µm wide sky130_fd_pr__res_high_po_0p35 of that length, from one ngspice run over the whole length grid. Cf is zero in the sizing form, so the node capacitance is the segment's own gate capacitance, the device run's gate charge per µm times the segment width. The target stagger of a side is `model.ladder_delay(N, Rg, C) - model.ladder_delay(1, Rg, C)`, the fitted ladder delay of eq. 4 in the form and coefficient that `studies/ladder_delay/fit.json` names (at present the Elmore form, k·Rg·C·N(N+1)/2 to the last gate). The stagger of both sides at ss is written as `stagger_ns_ss` for the chosen point and for the best candidate of each N.
+The search keeps the two ladder resistor lengths as its variables, and each length sets its ladder's Rg·Cf and so its target stagger. Rg is the resistance of a 0.35 µm wide sky130_fd_pr__res_high_po_0p35 of that length, from one ngspice run over the whole length grid. With a zero Cf the node capacitance is the segment's own gate capacitance, the device run's gate charge per µm times the segment width, and a nonzero Cf adds its nominal value. The target stagger of a side is `model.ladder_delay(N, Rg, C) - model.ladder_delay(1, Rg, C)`, the fitted ladder delay of eq. 4 in the form and coefficient that `studies/ladder_delay/fit.json` names (at present the Elmore form, k·Rg·C·N(N+1)/2 to the last gate). The stagger of both sides at ss is written as `stagger_ns_ss` for the chosen point and for the best candidate of each N.
 
 ### 1.2 Steps
 
@@ -23,18 +24,26 @@ Each N is searched in the following steps.
 
 1. The finger counts start from the model's on-resistance at ss (eq. 2 and 3, with rvdd or rvss and rsig in series and the DC band of section 4). One dc batch at ss holds up to 15 finger pairs around that start. VOH depends on the pfets alone and VOL on the nfets alone, so the batch gives a DC table of both sides, and the least count on each side is the one from which every larger count meets its row. A least count at the edge of the table moves the window for another batch, at most three a segment count.
 2. The model screen of section 1.3 is bisected at the DC fingers for the longest ladder of each side that passes the edge rows. These lengths are the upper ends of the ladder variables.
-3. `scipy.optimize.differential_evolution` searches the five variables with `integrality` on all of them, `vectorized=True`, `updating="deferred"`, `popsize=2` (10 members), `maxiter=4`, `seed` 1000 + N, Latin hypercube start and no polish. The first member is the DC fingers, the model's longest ladders and the unit step nearest the charge rule's count (115 pF, 44 units, capped at the resonance bound). Each population is screened by the model, and the candidates that pass run as one batch for each bench at its binding corner (section 3). The DC figures come from the DC table.
+3. `scipy.optimize.differential_evolution` searches the five variables, and a Cf index for each ladder that section 1.4 lets in, with `integrality` on all of them, `vectorized=True`, `updating="deferred"`, `popsize=2` (10 members for five variables), `maxiter=4`, `seed` 1000 + N, Latin hypercube start and no polish. Where a Cf variable would take a segment count past its share of the stated bound of section 5, maxiter is lowered (3 for six variables, 2 for seven). The first member is the DC fingers, the model's longest ladders and the unit step nearest the charge rule's count (115 pF, 44 units, capped at the resonance bound). Each population is screened by the model, and the candidates that pass run as one batch for each bench at its binding corner (section 3). The DC figures come from the DC table.
 4. The least-area point found is run again as one batch a bench with six longer ladder pairs, up to the model's longest, and with up to six smaller unit counts.
 
 A candidate that meets every row at its binding corner has the objective area × (1 + 0.01 × r), where r is the larger of its ratio and vss_ratio at fast_hot, so that equal areas part by dI/dt while no area step of more than 1 % is undone. Any other candidate has 10⁶ µm² × (1 + its summed shortfall), which is finite. After every N the steps are these:
 
 5. Each N's candidates within 2 % of its own least area (at most eight, by dI/dt at fast_hot) run as one didt batch at ff, and the one with the least peak is that N's best.
 6. The candidates within 2 % of the least area overall, by peak dI/dt at ff and then the rest by area, run at every corner of section 3 as finalists, in groups of up to three of one N (one batch a bench and corner, 19 runs for the first group). The finalists are judged at every corner.
-7. The chosen point is run again at every corner on its plain netlists (`netlist.cell_lines`, one deck a bench and corner, 25 runs, as sign-off's schematic runs) and must meet every row with its band.
+7. The tile side of section 1.5 is chosen, and the chosen point with its tile is run again at every corner on its plain netlists (`netlist.cell_lines`, one deck a bench and corner, 25 runs, as sign-off's schematic runs) and must meet every row with its band.
 8. `saaslewpadsizer/faultpredict.py` gives the DR-8 fault predictions at every corner, written under `faults`.
 9. `saaslewpadsizer/refbank.py` sizes the equal-droop bank of the chosen point by the charge rule (three runs a corner on the schematic cells), written under `refdroop_bank`, from which `benches/make_refdroop.py` writes the search's decks.
 
 This shape departs from a plain differential evolution in three places. The DC rows do not depend on the ladders or the unit count, so one DC table a segment count stands in for a dc run in every generation. The area does not change with ladder lengths below about 8 µm, so a population of ten rarely lands on the ties that the dI/dt rule compares, and step 4 adds them at the cost of one generation. The unit steps grow about 25 % apart above 8 units, so that a population of ten samples small counts, which the droop row usually allows.
+
+### 1.4 Ladder Cf
+
+A ladder's Cf is a square cap_mim_m3_1 from each of its gate nodes to the segments' source rail (VDD for the p ladder, VSS for the n ladder), and the netlister and the layout generator draw it wherever it is nonzero. A value that is not one of the kit's drawn values is refused. Cf enters a segment count's search only for a ladder whose longest drawn resistor (12 µm) still passes the model screen at the DC fingers, because only then can Rg alone not reach the longest stagger that the edge rows allow. It enters as one more integral variable, an index of the drawn values with zero first, and no polish step runs. Otherwise it stays zero, and the reason, with the stagger that the longest resistor gives against the stagger that the edge rows allow, is written as `cf_reason` in each ladder of the sizing.
+
+### 1.5 Tile side
+
+The search steps through tiles of the 34 µm side, the densest. For the chosen point, each side is tried with one tile and with the count that gives the chosen point's capacitance, where a tile's capacitance is the 34 µm tile's, measured at every corner, scaled by its MIM area with the kit's edge growth. slewpad's port currents are captured at every corner (one run a corner), and the droop estimate of `saaslewpadsizer/droop.py` runs every side and count of a corner in one batched deck (one run a corner). The least count of a side whose estimate meets the droop row with its band at every corner, and whose model resonance stays in the band, is then run once on the droop bench at ff. The side of least clkout area whose ff run holds the row is chosen, and the chosen point is re-run with it at every corner (step 7). Where no side holds, the 34 µm tile and the search's count stay.
 
 ### 1.3 Model screen
 
@@ -48,11 +57,11 @@ One deck holds the corner's header (`ngspice.header` and `ngspice.parameters`, a
 |---|---|
 | opt_pfingers, opt_nfingers | m of every pfet and nfet segment (kit devices) |
 | opt_pladder, opt_nladder | l of every p and n ladder resistor |
-| opt_units | decap units joined in clkout |
+| opt_units | decap tiles joined in clkout |
 | opt_ref_pm, opt_ref_nm | m of refpad's output devices |
 | opt_ref_pchainKp_w and the like | w of each device of refpad's tapered chains |
 
-The optimiser's clkout holds as many repeated decapunit instances as the resonance bound allows (64), and unit i is joined to VDD through a resistor of `(opt_units >= i) ? 1m : 1T`. No own subcircuit takes m=. refpad's chain count follows Wp and Wn, so candidates whose netlists differ in anything but the parameters run in separate batches.
+The optimiser's clkout holds as many repeated decaptile instances as the resonance bound allows (64), and tile i is joined to VDD through a resistor of `(opt_units >= i) ? 1m : 1T`. No own subcircuit takes m=. refpad's chain count follows Wp and Wn, so candidates whose netlists differ in anything but the parameters run in separate batches.
 
 ngspice writes its messages and its figures to one stream, so each message lands between the marks of its candidate. A candidate whose section holds an error line, misses a figure or prints one that is not finite fails alone and is counted. An error before the first mark, a missing mark or end mark, or a non-zero exit fails every candidate of the batch. In the run of section 7, the first candidate of one droop batch at ff stopped on "Timestep too small" at 105 ns while its measure still printed droop_pct = 5.52 from the partial transient, and it was counted as failed. The same point also stops on its plain netlist.
 
@@ -89,7 +98,7 @@ The earlier optimiser point had voh_drop_v = 0.376 V at ss on its schematic, whi
 
 ## 5 Runs and failures
 
-The search is bounded by a count of ngspice runs, 400 by default and at most. Every run counts, the small model runs and the fault predictions' runs included. Before each segment count, the runs left after the reserve (three groups of 25 for the finalists and the re-run, seven dI/dt runs at ff, 40 for the fault predictions, three a corner for the equal-droop bank) are shared among the segment counts still to search. A search that would pass its share stops with its candidates kept, and a run bound that leaves fewer than 20 runs for the search is refused at once. A search in which no candidate meets the rows, or whose chosen point fails its re-run, ends with an error and writes no file.
+The search is bounded by a count of ngspice runs, 400 by default and at most. Every run counts, the small model runs and the fault predictions' runs included. The stated bound of a segment count is (maxiter + 1) × popsize × the number of variables, 50 for the five variables, and with one finalist group's 25 corner runs the seven counts state 375 runs, within the kit's 400. A bound past 400 is refused before any run, and the bound of the run is written as `run_bound`. Before each segment count, the runs left after the reserve (three groups of 25 for the finalists and the re-run, seven dI/dt runs at ff, 40 for the fault predictions, 20 for the tile side, three a corner for the equal-droop bank) are shared among the segment counts still to search. A search that would pass its share stops with its candidates kept, and a run bound that leaves fewer than 20 runs for the search is refused at once. A search in which no candidate meets the rows, or whose chosen point fails its re-run, ends with an error and writes no file.
 
 Each batch prints a progress line that names its bench, corner, N, candidates and run, for example `edge at ss, N 3: 10 candidates, run 43 of 400`.
 
@@ -105,7 +114,9 @@ The written file adds a `search` record, whose fields are listed in the followin
 | candidates, simulated, screened_out, infeasible | candidates seen, simulated, dropped by the model, missing a row |
 | guard_band, guard_band_basis, screen_margin | the bands of section 4 and the screen's margin |
 | binding_corners, corners | each row's binding corner, every corner judged |
-| decap | unit capacitance, resonance bound and charge rule in pF and in units |
+| decap | the 34 µm tile's capacitance, resonance bound and charge rule in pF and in tiles |
+| decap_tile | every side and count estimated at every corner, each side's ff droop run and area, and the chosen side with its reason |
+| run_bound | the stated bound of each segment count, its maxiter and variables, the finalists' runs and the total |
 | figures | every bench figure of the re-run at every corner |
 | best_of_each_n | each N's best candidate with its area, peak dI/dt at ff and stagger at ss |
 | stopped, runs_folder | searches cut by the run bound, and the folder of every run |
