@@ -832,7 +832,7 @@ class Search:
             with ThreadPoolExecutor(1) as side:
                 pending = side.submit(self.simulate, requests, False, keep)
                 for candidate in passing:
-                    candidate.area_um2 = self.tools.area(candidate.sizing(self.template))
+                    candidate.area_um2 = self.tools.area(self.area_sizing(candidate))
                 pending.result()
 
         for candidate in passing:
@@ -888,9 +888,9 @@ class Search:
         self.sweep(segments, ladders, keep)
 
     def sweep(self, segments, ladders, keep):
-        """The least-area point of N again with longer ladders up to the model's and with
-        fewer units, in one batch a bench. Ladders below about 8 um leave the area alone,
-        and the tie-break wants the least dI/dt among equal areas."""
+        """The least-area point of N again with longer ladders up to the model's, with fewer
+        units and without its Cf, in one batch a bench. Ladders below about 8 um leave the
+        area alone, and the tie-break wants the least dI/dt among equal areas."""
         found = self.feasible(segments)
         if not found:
             return
@@ -904,6 +904,12 @@ class Search:
         for step in range(max(0, self.unit_steps.index(base.units) - SWEEP), self.unit_steps.index(base.units)):
             points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, start["p"], start["n"], step]
                                          + self.cf_columns(base)))
+
+        # a Cf costs area, so the point is also tried with every searched Cf at zero
+        columns = self.cf_columns(base)
+        if any(columns):
+            points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, start["p"], start["n"],
+                                                    self.unit_steps.index(base.units)] + [0] * len(columns)))
         self.evaluate(segments, points, keep)
 
     def cf_columns(self, candidate):
@@ -1014,6 +1020,20 @@ class Search:
         """Tile capacitance over the search tile's, from the MIM area with its edge growth."""
         grow = netlist.MIM[self.spec.kit]["grow_um"]
         return ((side + grow) / (self.search_tile + grow)) ** 2
+
+    def area_sizing(self, candidate):
+        """The candidate's sizing with its decap as the array of the smallest side that holds
+        the same capacitance in at most UNITS_MOST tiles. The search's area is taken on it,
+        so that a part of slewpad that the tall search tile would hide, a Cf row for one,
+        still costs area, as it will once the tile side is chosen."""
+        sizing = candidate.sizing(self.template)
+        for side in sorted(self.tile_sides):
+            count = math.ceil(candidate.units / self.tile_share(side) - 1e-9)
+            if count <= UNITS_MOST:
+                sizing["decaptile"] = {"side_um": side}
+                sizing["decap_tiles"] = count
+                break
+        return sizing
 
     def tile_counts(self, chosen):
         """Counts of each side to estimate: one tile, and the count of the chosen point's
@@ -1218,6 +1238,9 @@ def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKER
     sizing = chosen.sizing(template)
     for side in "pn":
         entered, reason = search.cf.get(chosen.segments, {}).get(side, (False, "no Cf decision was made"))
+        if entered:
+            value = sizing[f"{side}_ladder"]["cf_fF"]
+            reason += f", which chose {value:g} fF" if value else ", which chose none"
         sizing[f"{side}_ladder"]["cf_reason"] = reason
 
     # DR-8 fault predictions, under sizing["faults"]

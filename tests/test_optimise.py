@@ -686,3 +686,34 @@ def test_tile_counts_one_and_the_same_capacitance():
     assert found[10.0] == [1, math.ceil(3 / share)]
     assert search.tile_counts(Candidate(3, 10, 4, 2.0, 5.0, 1))[10.0] == [1, math.ceil(1 / share)]
     assert search.tile_counts(Candidate(3, 10, 4, 2.0, 5.0, 1))[34.0] == [1]
+
+
+@pytest.mark.parametrize("units, side, tiles", [(1, 10.0, 12), (3, 10.0, 34), (64, 34.0, 64), (12, 20.0, 35)])
+def test_search_area_on_the_smallest_side_of_equal_capacitance(units, side, tiles):
+    search = fake_search()
+    sizing = search.area_sizing(Candidate(3, 10, 4, 2.0, 5.0, units))
+    assert sizing["decaptile"] == {"side_um": side} and sizing["decap_tiles"] == tiles
+    assert tiles * search.tile_share(side) >= units
+    assert (tiles - 1) * search.tile_share(side) < units
+
+
+def test_a_cf_that_the_search_tile_would_hide_costs_area(tmp_path):
+    # the fake's Cf lowers the peak dI/dt and adds 10 % to the area of the smaller tiles alone
+    tools = FakeTools()
+    plain_area, plain_bench = tools.area, tools.bench
+
+    def area(sizing):
+        found = plain_area(sizing)
+        if sizing["decaptile"]["side_um"] < 34.0 and (sizing["p_ladder"]["cf_fF"] or sizing["n_ladder"]["cf_fF"]):
+            found *= 1.1
+        return found
+
+    def bench(sizing, corner, name):
+        found = plain_bench(sizing, corner, name)
+        if name == "didt" and (sizing["p_ladder"]["cf_fF"] or sizing["n_ladder"]["cf_fF"]):
+            found = dict(found, slew_vdd_didt=0.5 * found["slew_vdd_didt"], ratio=0.5 * found["ratio"])
+        return found
+
+    tools.area, tools.bench = area, bench
+    out, sizing = run_size(tmp_path, tools)
+    assert sizing["p_ladder"]["cf_fF"] == 0 and sizing["n_ladder"]["cf_fF"] == 0
