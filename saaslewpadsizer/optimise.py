@@ -272,15 +272,22 @@ def _rounded(value, digits=6):
 
 
 def choose(candidates, rows, corners):
-    """Least area among the candidates that meet every row; within TIE_SHARE of it the
-    least peak dI/dt at ff, then the least area."""
+    """Least area among the candidates that meet every row; within TIE_SHARE of it by
+    tie_key."""
     feasible = [candidate for candidate in candidates
                 if candidate.excess(rows, corners) == 0 and _finite(candidate.area_um2)]
     if not feasible:
         return None
     least = min(candidate.area_um2 for candidate in feasible)
     close = [candidate for candidate in feasible if candidate.area_um2 <= least * (1 + TIE_SHARE)]
-    return min(close, key=lambda candidate: (candidate.peak_didt(), candidate.area_um2))
+    return min(close, key=tie_key)
+
+
+def tie_key(candidate):
+    """Order among candidates within TIE_SHARE of the least area: those without Cf first,
+    because a Cf row costs more area once the small tile is chosen than the search's area
+    shows, then the least peak dI/dt at ff, then the least area."""
+    return (candidate.p_cf_ff + candidate.n_cf_ff > 0, candidate.peak_didt(), candidate.area_um2)
 
 
 # ==========================================================================
@@ -966,7 +973,8 @@ class Search:
         requests = []
         for segments in SEGMENTS:
             tied = sorted(self.ties(self.feasible(segments)), key=lambda candidate: (
-                candidate.peak_didt(self.binding_didt()), candidate.area_um2))[:TIE_MOST]
+                candidate.p_cf_ff + candidate.n_cf_ff > 0, candidate.peak_didt(self.binding_didt()),
+                candidate.area_um2))[:TIE_MOST]
             if tied:
                 requests.append(("didt", DIDT_CORNER, tied, f"N {segments}, ties"))
         self.simulate(requests, keep=self.reserve() - len(SEGMENTS))
@@ -974,12 +982,12 @@ class Search:
             tied = [candidate for candidate in self.ties(self.feasible(segments))
                     if math.isfinite(candidate.peak_didt())]
             if tied:
-                self.best[segments] = min(tied, key=lambda candidate: (candidate.peak_didt(), candidate.area_um2))
+                self.best[segments] = min(tied, key=tie_key)
             elif self.feasible(segments):
                 self.best[segments] = min(self.feasible(segments), key=lambda candidate: candidate.area_um2)
 
         # finalists at every corner, tied ones by peak dI/dt at ff, then the rest by area
-        ordered = sorted(self.ties(everything), key=lambda candidate: (candidate.peak_didt(), candidate.area_um2))
+        ordered = sorted(self.ties(everything), key=tie_key)
         ordered += sorted((candidate for candidate in everything if candidate not in ordered),
                           key=lambda candidate: candidate.area_um2)
         chosen = None

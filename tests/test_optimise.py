@@ -717,3 +717,18 @@ def test_a_cf_that_the_search_tile_would_hide_costs_area(tmp_path):
     tools.area, tools.bench = area, bench
     out, sizing = run_size(tmp_path, tools)
     assert sizing["p_ladder"]["cf_fF"] == 0 and sizing["n_ladder"]["cf_fF"] == 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tie_prefers_no_cf_over_a_lower_didt(reverse):
+    runs = passing_runs(didt=0.03)
+    quiet = passing_runs(didt=0.01)
+    plain = candidate(1000, runs)
+    with_cf = candidate(1010, quiet)
+    with_cf.n_cf_ff = 34.4
+    rows = optimise.limits(full())
+    group = [with_cf, plain][::-1] if reverse else [with_cf, plain]
+    assert optimise.choose(group, rows, CORNERS) is plain
+    # past the tie share the least area wins, Cf or not
+    with_cf.area_um2 = 900
+    assert optimise.choose(group, rows, CORNERS) is with_cf
