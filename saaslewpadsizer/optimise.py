@@ -895,8 +895,8 @@ class Search:
         self.sweep(segments, ladders, keep)
 
     def sweep(self, segments, ladders, keep):
-        """The least-area point of N again with longer ladders up to the model's, with fewer
-        units and without its Cf, in one batch a bench. Ladders below about 8 um leave the
+        """The least-area point of N again with longer ladders up to the model's and with fewer
+        units, each of them also without its Cf, in one batch a bench. Ladders below about 8 um leave the
         area alone, and the tie-break wants the least dI/dt among equal areas."""
         found = self.feasible(segments)
         if not found:
@@ -912,11 +912,14 @@ class Search:
             points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, start["p"], start["n"], step]
                                          + self.cf_columns(base)))
 
-        # a Cf costs area, so the point is also tried with every searched Cf at zero
+        # A Cf costs area, so every point is also tried with each searched Cf at zero. The
+        # twins share the batch's netlist shape and add no run.
         columns = self.cf_columns(base)
         if any(columns):
-            points.append(self.candidate(segments, [base.p_fingers, base.n_fingers, start["p"], start["n"],
-                                                    self.unit_steps.index(base.units)] + [0] * len(columns)))
+            twins = [self.candidate(segments, [point.p_fingers, point.n_fingers, self.grid.index(point.p_ladder_um),
+                                               self.grid.index(point.n_ladder_um), self.unit_steps.index(point.units)]
+                                    + [0] * len(columns)) for point in [base] + points]
+            points += twins
         self.evaluate(segments, points, keep)
 
     def cf_columns(self, candidate):
