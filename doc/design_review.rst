@@ -213,9 +213,9 @@ overrun its budget, and low where only a report would be wrong.
        charge, rounded up to a power of two.
      - ``saaslewpadsizer/refbank.py`` records the bank in ``sizing.json``
        (``refdroop_bank``), and ``benches/make_refdroop.py`` writes it. For
-       the optimiser's sizing with 2.1 pF units, 43.9 pC at ff over 55.6 mV
-       at ss gives 383 units, a bank of 512, and the search found 73 to 112
-       units in the CI run of ``doc/ci-times.md``.
+       the optimiser's sizing with 2.1 pF units, 43.9 pC at ff over 69.8 mV
+       at ss gives 305 units, a bank of 512, and the full search of
+       ``make refpair`` found 54 to 84 units (``signoff/refdroop_sky130.json``).
        ``tests/test_refbank.py`` (the rule just past each power of two, the
        charge against (cload + csig)·VDD) and
        ``tests/test_refdroop.py::test_count_at_each_end_of_the_bank``.
@@ -228,8 +228,8 @@ overrun its budget, and low where only a report would be wrong.
      - ``saaslewpadsizer/droop.py``, compared with ``benches/droop.sp`` in
        ``doc/droop-estimate-sky130.md`` (within 2 % at tt, 28 % high at ff),
        and ``tests/test_droop.py::test_step_into_capacitor``. For the
-       optimiser's sizing it predicts 2.7, 1.9 and 4.8 % of droop without
-       decap at tt, ss and ff (the ``faults`` record of
+       optimiser's sizing it predicts 3.2, 2.4 and 5.9 % of droop without
+       its decap tile at tt, ss and ff (the ``faults`` record of
        ``designs/sky130/sizing.json``), so decap_removed is a listed miss in
        ``signoff/pending``.
    * - LR-7

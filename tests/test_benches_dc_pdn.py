@@ -130,33 +130,32 @@ def test_pdn_takes_the_largest_peak(tmp_path, low_ohms, high_ohms, peak_mhz):
     assert found["resonance_mhz"] == pytest.approx(peak_mhz, rel=STEP + 0.01)
 
 
+def capacitance(tmp_path, name, lines):
+    """Capacitance at 1 MHz from the given lines' node top to ground at tt."""
+    deck = "\n".join([f"* {name} at tt", ngspice.header(spec.load(LIMITS), tt()), ngspice.parameters(tt()),
+                      *lines, "vunit top 0 dc {vdd} ac 1", ".control", "set num_threads=1", "ac dec 1 1e6 1e7",
+                      "let unit_f = abs(imag(i(vunit)))/(2*pi*real(frequency))", "let found_f0 = unit_f[0]",
+                      "print found_f0", ".endc", ".end"])
+    return ngspice.run(deck, tmp_path / name, ["found_f0"], kit="sky130")["found_f0"]
+
+
 def test_pdn_of_the_real_block(tmp_path):
     params = tt().params
-    folder = tmp_path / "unit"
-    deck = "\n".join([
-        "* decaptile at tt",
-        ngspice.header(spec.load(LIMITS), tt()),
-        ngspice.parameters(tt()),
-        f".include {os.path.join(DESIGNS, 'decaptile.spice')}",
-        "vunit unit 0 dc {vdd} ac 1",
-        "xunit unit 0 decaptile",
-        ".control",
-        "set num_threads=1",
-        "ac dec 1 1e6 1e7",
-        "let unit_f = abs(imag(i(vunit)))/(2*pi*real(frequency))",
-        "let unit_f0 = unit_f[0]",
-        "print unit_f0",
-        ".endc",
-        ".end",
-    ])
-    unit = ngspice.run(deck, folder, ["unit_f0"], kit="sky130")["unit_f0"]
-    units = netlist.decap_tiles(netlist.load_sizing(os.path.join(DESIGNS, "sizing.json")))
+    tile = capacitance(tmp_path, "decaptile", [f".include {os.path.join(DESIGNS, 'decaptile.spice')}",
+                                               "xunit top 0 decaptile"])
+    tiles = netlist.decap_tiles(netlist.load_sizing(os.path.join(DESIGNS, "sizing.json")))
+
+    # slewpad's own rails with IN and PAD high and csig at the pad, which outweigh the
+    # committed 10 um tile (0.2 pF)
+    driver = capacitance(tmp_path, "slewpad", [f".include {os.path.join(DESIGNS, 'slewpad.spice')}",
+                                               "xdriver top pad top 0 slewpad", "cpad pad 0 {csig}"])
+    assert driver > tiles * tile
 
     found = run("pdn", real_cells(), tmp_path / "pdn", PDN_FIGURES)
 
-    # slewpad's own rail capacitance and the pad network lower it by about 5 %
+    # the load through lsig and rsig lowers it by a few % more
     inductance = params["lvdd"] + params["lvss"]
-    hand = 1 / (2 * math.pi * math.sqrt(inductance * (params["cdie"] + units * unit))) / 1e6
+    hand = 1 / (2 * math.pi * math.sqrt(inductance * (params["cdie"] + tiles * tile + driver))) / 1e6
     assert found["resonance_mhz"] == pytest.approx(hand, rel=0.1)
     assert found["resonance_mhz"] < hand
 

@@ -26,17 +26,19 @@ The kit's cap_mim_m3_1 is one capacitor. The plates are single squares of met3 a
 
 ## 4 Array in clkout
 
-`clkout` is `slewpad` plus K repeated `decapunit` instances (`Xdecap1` to `XdecapK`), never one instance with m=. K is `decap_units` in `sizing.json`, and the netlister accepts 1 to 64. The optimiser's chosen point has K = 1, 2.33 pF at tt. With it the droop bench gives at most 4.84 % at tt, ss and ff (`doc/droop-estimate-sky130.md`), under the 10 % limit.
+`clkout` is `slewpad` plus K repeated `decaptile` instances (`Xdecap1` to `XdecapK`), never one instance with m=. `decaptile` (ports VDD, VSS) is one cap_mim_m3_1 square, drawn by the same generator as `decapunit` with the same 1 µm edge, of a side that the sizer chooses from 10, 14, 20, 26 and 34 µm (`decaptile.side_um` in `sizing.json`). K is `decap_tiles`, and the netlister accepts 1 to 64. A side off the list is refused. `decapunit` stays the 34 µm square, the kit's densest unit and the unit of the reference's count, because a smaller unit has less capacitance per µm² of footprint (a 10 µm tile holds 0.21 pF at tt in 144 µm², 1.43 fF/µm², against 1.80 fF/µm² for the 34 µm unit) and would inflate the denominator of area_ratio with neither driver changed.
 
-`designs/sky130/clkout.spice` holds only the clkout subcircuit. Sign-off builds a cell's schematic from its own file and takes the subcircuits that it uses from the other cells' files, so `slewpad` and `decapunit` must be listed as cells of the configuration. Each subcircuit then has exactly one definition, and a patch to `slewpad.spice` reaches clkout without a second copy to keep in step. A scratch deck outside sign-off includes `slewpad.spice`, `decapunit.spice` and `clkout.spice`.
+The optimiser's chosen point has K = 1 tile of 10 µm (`doc/optimiser.md`, section 7), 0.21 pF at tt and 0.18 to 0.23 pF over the corners in the runs of that sizing's `faults` record. Every side held the droop row with one tile in that run, and the 10 µm side gives the least clkout area, 1869 µm² against 3222 µm² with the 34 µm tile.
 
-The resonance bound of 243.3 pF (fband = 100 MHz, lvdd + lvss = 10 nH, less cdie) holds 93 units at ss, where the unit is largest, so every K that the netlister accepts lies below it. With K = 1 the hand estimate 1/(2π·√((lvdd + lvss)·(cdie + K·Cunit))) gives 453 MHz at tt, 448 MHz at ss and 458 MHz at ff.
+`designs/sky130/clkout.spice` holds only the clkout subcircuit. Sign-off builds a cell's schematic from its own file and takes the subcircuits that it uses from the other cells' files, so `slewpad` and `decaptile` must be listed as cells of the configuration. Each subcircuit then has exactly one definition, and a patch to `slewpad.spice` reaches clkout without a second copy to keep in step. A scratch deck outside sign-off includes `slewpad.spice`, `decaptile.spice` and `clkout.spice`. `decaptile` is extracted with "c", as `decapunit` is.
+
+The resonance bound of 243.3 pF (fband = 100 MHz, lvdd + lvss = 10 nH, less cdie) holds 93 units of 34 µm at ss, where the unit is largest, so every K that the netlister accepts lies below it.
 
 ## 5 Bench figures
 
 dc solves IN high with iload drawn from the board node and IN low with iload driven into it, each on its own copy of the package, in one operating point. pdn holds IN high and sweeps 200 points a decade from 1 MHz to 3 GHz, so one point is 1.2 % from the next. pdn prints no figure when the largest |Z| lies on the first or last point of the sweep.
 
-The benches were run on the schematic netlists at each corner by the command of section 6 (second part). The results are listed in the following table.
+The benches were run on the schematic netlists at each corner by the command of section 6 (second part), on the sizing before the decap tile (26/10 fingers and one 34 µm unit). The schematic figures of the present sizing are in section 7 of `doc/optimiser.md`. The results are listed in the following table.
 
 | Corner | voh_drop_v (V) | vol_v (V) | resonance_mhz | Hand estimate (MHz) |
 |---|---|---|---|---|

@@ -12,7 +12,7 @@
 | decap tiles of the 34 µm side | 1 to the resonance bound of `model.decap_ceiling` (64 at most) | 1 to 8, then 10, 12, 16, 20, 24, 32, 40, 48, 64 |
 | p and n ladder Cf, only where section 1.4 lets it in | 0 and the kit's drawn MIM values (34.4, 75.6, 132.8, 248.6 and 521.6 fF on SKY130) | one drawn value |
 
-The finger width stays clear of 3.0 to 3.3 µm, where the kit's pfet model draws up to 1.9 times the current per µm. Among the candidates within 2 % of the least area, the one with the least peak slewpad dI/dt at ff (the larger of its VDD and VSS figures of the didt bench) is chosen.
+The finger width stays clear of 3.0 to 3.3 µm, where the kit's pfet model draws up to 1.9 times the current per µm. A candidate's area during the search is that of clkout with its capacitance as an array of the smallest tile side that holds it in at most 64 tiles (12 tiles of 10 µm for one 34 µm tile), because the 34 µm tile is taller than slewpad and would hide a Cf row that costs area once the small tile is chosen. Among the candidates within 2 % of the least area, those without Cf come first, and then the one with the least peak slewpad dI/dt at ff (the larger of its VDD and VSS figures of the didt bench) is chosen.
 
 ### 1.1 Ladder length and target stagger
 
@@ -25,7 +25,7 @@ Each N is searched in the following steps.
 1. The finger counts start from the model's on-resistance at ss (eq. 2 and 3, with rvdd or rvss and rsig in series and the DC band of section 4). One dc batch at ss holds up to 15 finger pairs around that start. VOH depends on the pfets alone and VOL on the nfets alone, so the batch gives a DC table of both sides, and the least count on each side is the one from which every larger count meets its row. A least count at the edge of the table moves the window for another batch, at most three a segment count.
 2. The model screen of section 1.3 is bisected at the DC fingers for the longest ladder of each side that passes the edge rows. These lengths are the upper ends of the ladder variables.
 3. `scipy.optimize.differential_evolution` searches the five variables, and a Cf index for each ladder that section 1.4 lets in, with `integrality` on all of them, `vectorized=True`, `updating="deferred"`, `popsize=2` (10 members for five variables), `maxiter=4`, `seed` 1000 + N, Latin hypercube start and no polish. Where a Cf variable would take a segment count past its share of the stated bound of section 5, maxiter is lowered (3 for six variables, 2 for seven). The first member is the DC fingers, the model's longest ladders and the unit step nearest the charge rule's count (115 pF, 44 units, capped at the resonance bound). Each population is screened by the model, and the candidates that pass run as one batch for each bench at its binding corner (section 3). The DC figures come from the DC table.
-4. The least-area point found is run again as one batch a bench with six longer ladder pairs, up to the model's longest, and with up to six smaller unit counts.
+4. The least-area point found is run again as one batch a bench with six longer ladder pairs, up to the model's longest, and with up to six smaller unit counts. Where it has a Cf, each of these points is also run without it, in the same batch, since the twins share its netlist shape.
 
 A candidate that meets every row at its binding corner has the objective area × (1 + 0.01 × r), where r is the larger of its ratio and vss_ratio at fast_hot, so that equal areas part by dI/dt while no area step of more than 1 % is undone. Any other candidate has 10⁶ µm² × (1 + its summed shortfall), which is finite. After every N the steps are these:
 
@@ -123,45 +123,58 @@ The written file adds a `search` record, whose fields are listed in the followin
 
 ## 7 SKY130 result
 
-The figures of this section come from one run of the following command on 3 workers (`make size`), which took 9.9 minutes of wall time and wrote the committed `designs/sky130/sizing.json`.
+The figures of this section come from one run of the following command on 3 workers, on commit 622f805 in a clone of the repository, which took 9.4 minutes of wall time and wrote the committed `designs/sky130/sizing.json`.
 
 ```
 .venv/bin/python -m saaslewpadsizer size signoff/clkout_sky130.limits.toml --out designs/sky130/sizing.json
 ```
 
-It used 330 of the 400 runs (275 for the search, 40 for the fault predictions, 15 for the equal-droop bank of `saaslewpadsizer/refbank.py`) and 19.5 core-minutes of ngspice. It saw 390 candidates and simulated 385 of them. 168 were infeasible, the 5 that the model screen dropped among them. No run failed, and one candidate failed inside its batch (section 2). The decap unit measured at most 2.62 pF (ss), which allows 64 units below the 243 pF resonance bound. The charge rule gives 115 pF (44 units) as the starting value, and one unit holds the droop row at every N. An earlier run of the same command into `/tmp/sized/sizing.json`, before the bank's runs were added to the reserve, chose the same point with the same best candidate of each N.
+It used 338 of the 400 runs (283 for the search and the tile side, 40 for the fault predictions, 15 for the equal-droop bank of `saaslewpadsizer/refbank.py`) and 15.6 core-minutes of ngspice. It saw 406 candidates and simulated 345 of them. 227 were infeasible, the 61 that the model screen dropped among them, and no run or candidate failed. The 34 µm tile measured at most 2.62 pF (ss), which allows 64 tiles below the 243 pF resonance bound, and the charge rule gives 115 pF (44 tiles) as the starting value.
 
-The best candidate of each N is listed in the following table.
+The p ladder's Cf stays zero at every N. At N = 2, for example, Rg of 5.85 µm already reaches the longest stagger that the edge rows allow at ss (2.35 ns), and the longest drawn 12 µm gives 4.49 ns, 1.9 times that. The n ladder's Cf entered the searches of N = 2 and N = 3, because its longest drawn resistor still passes the model screen at the DC fingers (12 µm gives 1.89 ns of stagger at ss at N = 2, and the fall edge allows more). The stated bound of those two counts is therefore 48 runs each, at six variables and maxiter 3, and the whole stated bound 371 runs. No candidate with a Cf won: the chosen point has no Cf on either ladder, and its twin with a 34.4 fF n Cf was 19 % larger once drawn with the 10 µm tile. In an earlier run of the same command, before the sweep tried every point without its Cf and before area ties preferred no Cf, the search chose that twin at 2249 µm².
 
-| N | Fingers p/n | Ladders p/n (µm) | Stagger p/n at ss (ns) | Units | Area (µm²) | Peak dI/dt at ff (A/ns) |
+The best candidate of each N is listed in the following table, with the search's area (section 1).
+
+| N | Fingers p/n | Ladders p/n (µm) | Cf p/n (fF) | Stagger p/n at ss (ns) | Search area (µm²) | Peak dI/dt at ff (A/ns) |
 |---|---|---|---|---|---|---|
-| 2 | 26/10 | 3.8/8.1 | 1.64/1.46 | 1 | 3222 | 0.0304 |
-| 3 | 20/8 | 2.05/8.05 | 1.99/2.91 | 1 | 3413 | 0.0293 |
-| 4 | 14/6 | 3.2/6.4 | 3.47/3.21 | 1 | 3406 | 0.0323 |
-| 5 | 12/6 | 2.2/4.7 | 3.50/3.83 | 1 | 3510 | 0.0287 |
-| 6 | 9/4 | 2.2/1.85 | 3.76/1.80 | 1 | 3542 | 0.0410 |
-| 7 | 8/4 | 1.55/3.85 | 3.57/4.18 | 1 | 3593 | 0.0276 |
-| 8 | 8/4 | 1.15/3.15 | 3.88/4.63 | 1 | 3773 | 0.0271 |
+| 2 | 27/10 | 4.1/4.85 | 0/0 | 1.81/0.94 | 3581 | 0.0417 |
+| 3 | 19/8 | 2.45/2.85 | 0/0 | 2.14/1.22 | 3658 | 0.0480 |
+| 4 | 14/6 | 3.4/7.1 | 0/0 | 3.64/3.51 | 3848 | 0.0268 |
+| 5 | 12/6 | 2.55/5.85 | 0/0 | 3.90/4.62 | 3964 | 0.0269 |
+| 6 | 9/4 | 2.2/1.85 | 0/0 | 3.76/1.80 | 3974 | 0.0432 |
+| 7 | 8/4 | 1.55/3.85 | 0/0 | 3.57/4.18 | 4025 | 0.0288 |
+| 8 | 8/4 | 0.65/3.9 | 0/0 | 2.94/5.48 | 4219 | 0.0274 |
 
-The least area found was 3186 µm² at N = 2 with 26/10 fingers, ladders of 2.75/6.15 µm and a peak of 0.0356 A/ns at ff. The sweep of step 4 added 3.25/7.15, 3.8/8.1 and 4.3/9.05 µm within 2 % of it, with peaks of 0.0326, 0.0304 and 0.0306 A/ns, so the point with 3.8/8.1 µm (3222 µm², 1.1 % above the least) was chosen. No other N comes within 2 % of the least area. The chosen point is compared with the hand sizing in the following table.
+The chosen point is the best of N = 2, with one tile, and its tile sides gave the figures in the following table. Each side's least count was one tile. The estimate column is the largest estimated droop over the five corners, and the ff run is the droop bench on the schematic at ff.
 
-| Quantity | Hand sizing | Optimiser |
-|---|---|---|
-| N | 5 | 2 |
-| pfet, nfet fingers of 5 µm per segment | 12, 4 | 26, 10 |
-| Wp, Wn (µm) | 300, 100 | 260, 100 |
-| p, n ladder resistor (µm) | 2, 5 | 3.8, 8.1 |
-| decap units | 8 | 1 |
-| clkout area (µm²) | 12586 | 3222 |
+| Side (µm) | clkout area (µm²) | ff droop run (%) | Largest estimate (%) |
+|---|---|---|---|
+| 10 | 1869 | 5.78 | 5.88 |
+| 14 | 1983 | 5.80 | 5.85 |
+| 20 | 2154 | 5.85 | 5.85 |
+| 26 | 2325 | 5.95 | 6.38 |
+| 34 | 3222 | 6.15 | 6.18 |
 
-The re-run of the chosen point on its plain netlists gave the schematic figures in the following table. With the bands of section 4, the nearest row is voh_drop_v at ss (0.344 V, 0.395 V banded).
+Every side holds the droop row, so the 10 µm side of least area was chosen. One tile is 0.21 pF at tt, against 2.33 pF for the 34 µm tile, and the droop grows by no more than 0.4 points of the 10 % limit, because slewpad's 1 ns current ramp is slow against the die resonance and the package carries most of its charge. The chosen point is compared with the hand sizing and the previous optimiser point in the following table.
+
+| Quantity | Hand sizing | Previous optimiser point | Optimiser |
+|---|---|---|---|
+| N | 5 | 2 | 2 |
+| pfet, nfet fingers of 5 µm per segment | 12, 4 | 26, 10 | 27, 10 |
+| Wp, Wn (µm) | 300, 100 | 260, 100 | 270, 100 |
+| p, n ladder resistor (µm) | 2, 5 | 3.8, 8.1 | 4.1, 4.85 |
+| ladder Cf | none | none | none |
+| decap | 8 units of 34 µm | 1 unit of 34 µm | 1 tile of 10 µm |
+| clkout area (µm²) | 12586 | 3222 | 1869 |
+
+The re-run of the chosen point on its plain netlists gave the schematic figures in the following table. With the bands of section 4, the nearest row is voh_drop_v at ss (0.330 V, 0.379 V banded).
 
 | Corner | rise_ns | fall_ns | tplh_ns | tphl_ns | voh_drop_v | vol_v | droop_pct | resonance_mhz | ratio | vss_ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.29 | 2.08 | 3.27 | 3.14 | 0.233 | 0.189 | 2.56 | 409 | 0.080 | 0.114 |
-| ss | 2.98 | 2.79 | 4.14 | 4.04 | 0.344 | 0.302 | 1.84 | 423 | 0.077 | 0.105 |
-| ff | 1.82 | 1.68 | 2.62 | 2.56 | 0.166 | 0.137 | 4.84 | 395 | 0.078 | 0.111 |
-| fast_hot | 2.48 | 2.38 | 3.45 | 3.45 | 0.300 | 0.268 | 2.25 | 423 | 0.084 | 0.114 |
-| slow_cold | 2.48 | 2.14 | 3.67 | 3.35 | 0.224 | 0.168 | 2.80 | 400 | 0.070 | 0.113 |
+| tt | 2.36 | 1.71 | 3.37 | 2.71 | 0.223 | 0.189 | 3.27 | 443 | 0.070 | 0.143 |
+| ss | 3.04 | 2.34 | 4.26 | 3.49 | 0.330 | 0.302 | 2.32 | 469 | 0.070 | 0.129 |
+| ff | 1.87 | 1.38 | 2.70 | 2.23 | 0.160 | 0.137 | 5.78 | 418 | 0.065 | 0.155 |
+| fast_hot | 2.54 | 2.01 | 3.54 | 3.02 | 0.288 | 0.268 | 2.98 | 464 | 0.077 | 0.148 |
+| slow_cold | 2.57 | 1.76 | 3.80 | 2.86 | 0.215 | 0.168 | 3.53 | 438 | 0.074 | 0.147 |
 
 The fault predictions of `faultpredict.py` for this point are in its `faults` record, and all three of them (Xrp1 bypassed, Xmp1 at half width, Xdecap1 removed) are predicted misses there.
