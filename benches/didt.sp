@@ -13,10 +13,10 @@ cload_slew board_slew 0 {cload}
 cload_ref  board_ref  0 {cload}
 
 * input from each die VSS, one rising and one falling edge
-* The edges are 12 ns apart rather than half a clock period. The latest peak of
-* the extracted cells comes 7 ns after its input edge (slewpad at ss), and the
+* The edges are 10 ns apart rather than half a clock period. The latest peak of
+* the extracted cells comes 7.2 ns after its input edge (slewpad at ss), and the
 * rails start settled from the operating point, so the first edge is at 2 ns.
-.param tedge={tin/0.8} thalf=12n tstop={2n+2*thalf}
+.param tedge={tin/0.8} thalf=10n tstop={2n+2*thalf}
 vin_slew in_slew vss_slew pulse(0 {vdd} 2n {tedge} {tedge} {thalf-tedge} {2*thalf})
 vin_ref  in_ref  vss_ref  pulse(0 {vdd} 2n {tedge} {tedge} {thalf-tedge} {2*thalf})
 

@@ -1097,22 +1097,23 @@ class Search:
             option = Candidate(*chosen.key()[:5], count, chosen.p_cf_ff, chosen.n_cf_ff, side)
             option.area_um2 = self.tools.area(option.sizing(self.template))
             group.append(option)
-        self.simulate([("droop", DIDT_CORNER, group, "tile sides")], plain=True,
-                      keep=FAULT_RUNS + self.bank_runs() + len(self.corners) * len(BENCHES))
         rows = [row for row in self.rows if row.bench == "droop"]
-        holding = [option for option in group
-                   if all(shortfall(row, option.value(DIDT_CORNER, row)) == 0 for row in rows)]
+        corner = self.binding[rows[0].name] if rows else "ff"
+        self.simulate([("droop", corner, group, "tile sides")], plain=True,
+                      keep=FAULT_RUNS + self.bank_runs() + len(self.corners) * len(BENCHES))
+        holding = [option for option in group if all(shortfall(row, option.value(corner, row)) == 0 for row in rows)]
 
         self.tile = {"search_side_um": self.search_tile, "estimated_pct": {
             f"{side:g} um x {count}": {corner: _rounded(value, 4) for corner, value in values.items()
                                        if _finite(value)} for (side, count), values in estimated.items()},
-            "ff_droop_pct": {f"{option.tile_um:g} um x {option.units}": _rounded(option.value(DIDT_CORNER, rows[0]), 4)
+            "ff_droop_pct": {f"{option.tile_um:g} um x {option.units}": _rounded(option.value(corner, rows[0]), 4)
                              for option in group} if rows else {},
             "area_um2": {f"{option.tile_um:g} um x {option.units}": _rounded(option.area_um2, 2) for option in group}}
         if not holding:
             self.tile["reason"] = "no side's estimate and ff run held the droop rows, so the search tile stays"
             kept = Candidate(*chosen.key()[:8], self.search_tile)
-            kept.area_um2, kept.runs = chosen.area_um2, chosen.runs
+            kept.runs = chosen.runs
+            kept.area_um2 = self.tools.area(kept.sizing(self.template))
             return kept
         best = min(holding, key=lambda option: (option.area_um2, -option.tile_um))
         self.tile["side_um"], self.tile["tiles"] = best.tile_um, best.units

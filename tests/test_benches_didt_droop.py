@@ -87,10 +87,10 @@ QUIET = ([(3 * NS, 1e7, 1 * NS)], [(3 * NS, 1e7, 1 * NS)])
 
 def test_didt_known_ramps(limits, tmp_path):
     # a steep step after the fall window, in the last 0.5 ns, must not count
-    slewpad = (up_and_down(3 * NS, 2e7, 1 * NS, 16 * NS, 0.5e7) + [(25.7 * NS, 1e9, 0.1 * NS)],
-               up_and_down(3.3 * NS, 1.2e7, 1 * NS, 15 * NS, 1.2e7))
-    refpad = (up_and_down(3 * NS, 8e7, 0.25 * NS, 15 * NS, 2e7),
-              up_and_down(4 * NS, 2e7, 0.5 * NS, 15 * NS, 5e7))
+    slewpad = (up_and_down(3 * NS, 2e7, 1 * NS, 14 * NS, 0.5e7) + [(21.7 * NS, 1e9, 0.1 * NS)],
+               up_and_down(3.3 * NS, 1.2e7, 1 * NS, 13 * NS, 1.2e7))
+    refpad = (up_and_down(3 * NS, 8e7, 0.25 * NS, 13 * NS, 2e7),
+              up_and_down(4 * NS, 2e7, 0.5 * NS, 13 * NS, 5e7))
     found = run_didt(limits, tmp_path, slewpad, refpad)
 
     assert found["slew_vdd_didt"] == pytest.approx(2e7 * PEAK, rel=0.01)
@@ -104,8 +104,8 @@ def test_didt_known_ramps(limits, tmp_path):
 @pytest.mark.parametrize("rise, fall", [(3e7, 1e7), (1e7, 3e7)])
 def test_didt_rise_and_fall_in_both_orders(limits, tmp_path, rise, fall):
     # VSS takes the opposite order in the same run
-    slewpad = (up_and_down(3 * NS, rise, 0.5 * NS, 15 * NS, fall),
-               up_and_down(3 * NS, fall, 0.5 * NS, 15 * NS, rise))
+    slewpad = (up_and_down(3 * NS, rise, 0.5 * NS, 13 * NS, fall),
+               up_and_down(3 * NS, fall, 0.5 * NS, 13 * NS, rise))
     found = run_didt(limits, tmp_path, slewpad, QUIET)
 
     assert found["slew_vdd_rise"] == pytest.approx(rise, rel=0.01)
@@ -119,8 +119,8 @@ def test_didt_rise_and_fall_in_both_orders(limits, tmp_path, rise, fall):
 @pytest.mark.parametrize("swapped", [False, True])
 def test_didt_ratios_of_unequal_cells(limits, tmp_path, swapped):
     # slewpad's VDD peak on the rising edge and refpad's on the falling edge, or the reverse
-    first = (up_and_down(3 * NS, 1e7, 1 * NS, 15 * NS, 0.5e7), up_and_down(3 * NS, 3e7, 0.5 * NS, 15 * NS, 1e7))
-    second = (up_and_down(3 * NS, 1e7, 1 * NS, 15 * NS, 4e7), up_and_down(3 * NS, 1.5e7, 1 * NS, 15 * NS, 1e7))
+    first = (up_and_down(3 * NS, 1e7, 1 * NS, 13 * NS, 0.5e7), up_and_down(3 * NS, 3e7, 0.5 * NS, 13 * NS, 1e7))
+    second = (up_and_down(3 * NS, 1e7, 1 * NS, 13 * NS, 4e7), up_and_down(3 * NS, 1.5e7, 1 * NS, 13 * NS, 1e7))
     slewpad, refpad = (second, first) if swapped else (first, second)
     found = run_didt(limits, tmp_path, slewpad, refpad)
 
@@ -129,15 +129,15 @@ def test_didt_ratios_of_unequal_cells(limits, tmp_path, swapped):
     assert found["vss_ratio"] == pytest.approx(vss_ratio, rel=0.01)
 
 
-@pytest.mark.parametrize("stop", ["14n", "25.5n"])
+@pytest.mark.parametrize("stop", ["12n", "21.5n"])
 def test_didt_window_at_the_end_fails(limits, tmp_path, stop):
-    # the fall window ends at 25.5 ns and must end a 5 ps step before the last point
+    # the fall window ends at 21.5 ns and must end a 5 ps step before the last point
     with pytest.raises(RunError, match="edge windows reach the end"):
         run_didt(limits, tmp_path, QUIET, QUIET, edit=(".tran 5p {tstop}", f".tran 5p {stop}"))
 
 
 def test_didt_window_a_step_inside_runs(limits, tmp_path):
-    found = run_didt(limits, tmp_path, QUIET, QUIET, edit=(".tran 5p {tstop}", ".tran 5p 25.51n"))
+    found = run_didt(limits, tmp_path, QUIET, QUIET, edit=(".tran 5p {tstop}", ".tran 5p 21.51n"))
     assert found["ratio"] == pytest.approx(1.0, rel=0.01)
 
 
