@@ -140,9 +140,10 @@ overrun its budget, and low where only a report would be wrong.
      - CI cannot end within 60 minutes on 2 cores.
      - medium
      - Budgets in core-minutes, the edge bench on a 20 ps largest step, the
-       didt bench on 25 ps, the equal-droop search on its recorded pair
-       (LR-12), and the measured times recorded at each landing. The spec
-       benches are still 5.4 core-minutes over their line of 38.
+       didt bench on 25 ps with its edges 10 ns apart, the equal-droop search
+       on its recorded pair (LR-12), and the measured times recorded at each
+       landing. The spec benches took 36.2 core-minutes against their line of
+       38 in the run after of ``doc/ci-times.md``.
      - ``doc/ci-times.md``, from the landing's ``.ci/run``.
    * - DR-12
      - Differential evolution over 21 variables needs about 4,700 runs.
@@ -288,7 +289,8 @@ overrun its budget, and low where only a report would be wrong.
        ``designs/sky130/sizing.json``.
    * - LR-12
      - The spec benches took 60 core-minutes against 38, 28 of them in the
-       equal-droop search with its 11 counts a corner.
+       equal-droop search with its 11 counts a corner (the run before of
+       ``doc/ci-times.md``).
      - medium
      - The refdroop bench first simulates the pair (M - 1, M) that
        ``signoff/refdroop_sky130.json`` records for the corner from one full
@@ -296,8 +298,8 @@ overrun its budget, and low where only a report would be wrong.
        and M holds it gives M, else it says that the record is stale and runs
        the bracket and bisection. A missing or garbled record falls back to
        the full search, never to the record's figure. The didt edges are
-       12 ns apart from 2 ns, and the single-edge transients end 30 ns after
-       their edge.
+       10 ns apart from 2 ns on a 25 ps largest step, and the single-edge
+       transients end 30 ns after their edge.
      - ``tests/test_refdroop.py``: ``test_recorded_pair_decides``,
        ``test_pair_that_does_not_straddle_falls_back`` (a pair below and one
        above the count), ``test_recorded_count_outside_the_bank_falls_back``,
