@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .ngspice import ROOT, RunError, header, parameters, run
+from .paramnet import PREFIX, deck
 from .spec import Corner, SpecError
 from .spec import load as load_spec
 
@@ -158,7 +159,6 @@ def estimate_deck(spec, corner, currents, decap_f):
 def estimate_batch_deck(spec, corner, currents, capacitances):
     """One deck that estimates the droop for each decap capacitance in turn, through
     alterparam, for paramnet's batch runner."""
-    from .paramnet import PREFIX, deck
     values = list(capacitances)
     if not values or any(isinstance(value, bool) or not isinstance(value, (int, float))
                          or not math.isfinite(value) or value <= 0 for value in values):

@@ -13,6 +13,7 @@ import pytest
 from saaslewpadsizer import cli
 from saaslewpadsizer.layout import build
 from saaslewpadsizer.netlist import SizingError
+from gdsread import Gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZING = os.path.join(ROOT, "designs", "sky130", "sizing.json")
@@ -45,18 +46,10 @@ def case(name):
 # Built layouts, one per sizing file
 # --------------------------------------------------------------------------
 
-class Built:
+class Built(Gds):
     def __init__(self, sizing, size, path):
-        self.sizing, self.size, self.path = sizing, size, path
-        self.layout = kdb.Layout()
-        self.layout.read(path)
-        self.top = self.layout.top_cell()
-
-    def region(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(self.top.begin_shapes_rec(index)).merged()
+        super().__init__(path)
+        self.sizing, self.size = sizing, size
 
 
 @pytest.fixture(scope="module")

@@ -10,6 +10,7 @@ import pytest
 
 from saaslewpadsizer.layout import build
 from saaslewpadsizer.netlist import SizingError, cf_drawn
+from gdsread import Gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZING = os.path.join(ROOT, "designs", "sky130", "sizing.json")
@@ -48,20 +49,12 @@ def side_nm(value):
 # Built layouts with their nets
 # --------------------------------------------------------------------------
 
-class Traced:
+class Traced(Gds):
     """One slewpad GDS, its capm boxes and a netlist of wiring from poly to met4."""
 
     def __init__(self, sizing, path):
+        super().__init__(path)
         self.sizing = sizing
-        self.layout = kdb.Layout()
-        self.layout.read(path)
-        self.top = self.layout.top_cell()
-
-    def region(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(self.top.begin_shapes_rec(index)).merged()
 
     def capms(self):
         return sorted((polygon.bbox() for polygon in self.region(CAPM).each()),

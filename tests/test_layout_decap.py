@@ -13,6 +13,7 @@ import pytest
 
 from saaslewpadsizer.layout import CELLS, area_um2, build, clkout, decapunit, sky130
 from saaslewpadsizer.netlist import SizingError
+from gdsread import Gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZING = os.path.join(ROOT, "designs", "sky130", "sizing.json")
@@ -47,22 +48,8 @@ def with_unit(unit=None, units=None):
     return sizing
 
 
-class Built:
+class Built(Gds):
     """One cell's GDS read back, its merged layers kept."""
-
-    def __init__(self, path):
-        self.path = path
-        self.layout = kdb.Layout()
-        self.layout.read(path)
-        self.top = self.layout.top_cell()
-        self.merged = {}
-
-    def region(self, layer):
-        if layer not in self.merged:
-            index = self.layout.find_layer(*layer)
-            shapes = kdb.Region() if index is None else kdb.Region(self.top.begin_shapes_rec(index))
-            self.merged[layer] = shapes.merged()
-        return self.merged[layer]
 
     def gates(self):
         return self.region(POLY) & self.region(DIFF)
