@@ -34,7 +34,7 @@ Every line is within its budget in the run after. pytest used 4.8 CPU-minutes on
 | dc | 5 | 7 | 1 | 8 | 6 | 1 |
 | pdn | 5 | 20 | 4 | 21 | 24 | 5 |
 
-Before, the droop command's runs split into droop.sp at 30 to 33 s a corner, clkdroop.sp at 15 to 17 s and the search at 286 to 304 s (11 counts of two single-edge transients of refpad with the bank of 511 extracted units, about 13 s a transient, and an AC run). In the run after, clkdroop.sp takes 15 to 17 s and refdroop.sp 45 to 50 s a corner, for the recorded pair (two counts, four transients) and the AC run. Every corner gave `refdroop_recorded = 1` and `refdroop_runs = 2`. The full search of `make refpair` on the re-sized block took about 5 minutes on 5 cores (11 counts a corner).
+Before, the droop command's runs split into droop.sp at 30 to 33 s a corner, clkdroop.sp at 15 to 17 s and the search at 286 to 304 s (11 counts of two single-edge transients of refpad with the bank of 511 extracted units, about 13 s a transient, and an AC run). In the run after, clkdroop.sp takes 15 to 17 s and refdroop.sp 45 to 50 s a corner, for the recorded pair (two counts, four transients) and the AC run. Every corner gave `refdroop_recorded = 1` and `refdroop_runs = 2`. The full search of `make refpair` that wrote the record of commit f8eb4e1, on the re-sized block, took about 5 minutes on 5 cores (11 counts a corner).
 
 The didt bench is still the largest part. Each run simulates both extracted drivers, about 9,200 wire resistors together in the sizing of the first run, at 2.65 Newton iterations a time point and 9.5 ms an iteration at tt on steps that the largest step sets. The KLU solver did not find the operating point of that netlist.
 
