@@ -8,12 +8,13 @@ import sys
 
 from . import netlist
 from .kits import KitError
+from .ranges import check_ranges
 
 CELLS = netlist.CELLS
 
 
 def _netlist(args):
-    sizing = netlist.load_sizing(args.sizing)
+    sizing = check_ranges(netlist.load_sizing(args.sizing))
     folder = args.out or os.path.dirname(args.sizing) or "."
     for cell in args.cells:
         path = netlist.write(sizing, cell, folder)
@@ -22,7 +23,7 @@ def _netlist(args):
 
 def _layout(args):
     from .layout import build
-    sizing = netlist.load_sizing(args.sizing)
+    sizing = check_ranges(netlist.load_sizing(args.sizing))
     build(sizing, args.cell, args.out)
     print(f"wrote {args.out}")
 

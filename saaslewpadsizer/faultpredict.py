@@ -11,8 +11,10 @@ import tempfile
 from pathlib import Path
 
 from . import droop, model, netlist
+from .kits import KitError
 from .netlist import SizingError
 from .ngspice import Batch, RunError
+from .ranges import check_ranges
 from .spec import SpecError
 from .spec import load as load_spec
 
@@ -302,14 +304,14 @@ def main(argv=None):
 
     try:
         spec = load_spec(args.limits)
-        sizing = netlist.load_sizing(args.sizing)
+        sizing = check_ranges(netlist.load_sizing(args.sizing))
         root = Path(args.out)
         if root.exists() and any(root.iterdir()):
             raise FaultError(f"{root} is not empty")
         batch = Batch(root / "runs", args.workers, args.max_runs, kit=spec.kit)
         corners = [name.strip() for name in args.corners.split(",") if name.strip()]
         faults = predict(spec, sizing, batch, corners, root / "droop")
-    except (FaultError, SizingError, SpecError, RunError, model.ModelError, droop.DroopError) as error:
+    except (FaultError, SizingError, KitError, SpecError, RunError, model.ModelError, droop.DroopError) as error:
         print(f"faultpredict: {error}", file=sys.stderr)
         return 1
 

@@ -19,15 +19,17 @@ from scipy.optimize import differential_evolution
 from . import droop, faultpredict, model, netlist, paramnet, refbank
 from . import spec as limits_file
 from .kits import kit as find_kit
+from .kits import bounds, widest_fingers
 from .ngspice import ROOT, BudgetError, RunError
+from .ranges import check_ranges
 
 # search space
 SEGMENTS     = range(2, 9)
 FINGER_UM    = 5.0
-FINGER_ROOM  = 2            # fingers above the DC least, each side
-FINGERS_MOST = 80
-LADDER_UM    = (0.55, 12.0)
+FINGER_ROOM  = 2            # fingers above a DC least, each side
+ROOM_SHARE   = 0.25         # of an edge least, the room above it, at least FINGER_ROOM
 LADDER_STEP  = 0.05
+EDGE_RUNS    = 2            # simulated edge runs of the edge least, a segment count
 UNITS_MOST   = netlist.UNITS_MOST
 
 # unit counts that the search steps through, every count up to 8 and then about 25 % apart
@@ -81,7 +83,7 @@ WORKERS       = 3
 DC_WINDOW     = (6, 8)      # finger counts below and above the model's, in one DC batch
 DC_ROUNDS     = 3
 FINALISTS     = 3           # of one N, in one batch a bench and corner
-FINAL_GROUPS  = 2           # finalist batches kept in the run reserve
+FINAL_GROUPS  = 1           # finalist batches kept in the run reserve
 FAULT_RUNS    = 40          # kept for the fault predictions (36 for the SKY130 run)
 TILE_RUNS     = 20          # kept for the tile side: unit, capture and estimate runs, one ff run a side
 BANK_RUNS     = 3           # a corner, kept for the refdroop bank (refbank.simulate)
@@ -108,26 +110,91 @@ class OutOfRuns(RuntimeError):
 # Run bound
 # ==========================================================================
 
+# edge runs and the DC batch that covers the room, a segment count
+LEAST_RUNS = EDGE_RUNS + 1
+
+
 def generations(variables, corners):
     """maxiter of a segment count's search: GENERATIONS, fewer where a Cf variable would
     take the count past its share of the kit's runs, and at least one."""
-    share = (MAX_RUNS - corners * len(BENCHES)) // len(SEGMENTS)
+    share = (MAX_RUNS - corners * len(BENCHES)) // len(SEGMENTS) - LEAST_RUNS
     return max(1, min(GENERATIONS, share // (POPSIZE * variables) - 1))
 
 
 def stated_bound(variables, corners):
-    """(maxiter + 1) x popsize x variables for each segment count, plus one finalist
-    group's runs at every corner; variables maps N to its search's variable count."""
+    """(maxiter + 1) x popsize x variables for each segment count and the runs of its
+    least widths, plus one finalist group's runs at every corner; variables maps N to
+    its search's variable count."""
     maxiter = {segments: generations(count, corners) for segments, count in variables.items()}
-    per_count = {segments: (maxiter[segments] + 1) * POPSIZE * count for segments, count in variables.items()}
+    per_count = {segments: (maxiter[segments] + 1) * POPSIZE * count + LEAST_RUNS
+                 for segments, count in variables.items()}
     finalists = corners * len(BENCHES)
-    return {"formula": "(maxiter + 1) x popsize x variables a segment count, plus the finalists' runs at "
-                       "every corner",
+    return {"formula": "(maxiter + 1) x popsize x variables a segment count, plus its edge runs and DC batch "
+                       "of the least widths, plus the finalists' runs at every corner",
             "popsize": POPSIZE,
+            "least_runs": LEAST_RUNS,
             "maxiter": {str(segments): value for segments, value in maxiter.items()},
             "variables": {str(segments): count for segments, count in variables.items()},
             "per_segment_count": {str(segments): runs for segments, runs in per_count.items()},
             "finalist_runs": finalists, "total": sum(per_count.values()) + finalists, "max_runs": MAX_RUNS}
+
+
+# ==========================================================================
+# Predriver taper
+# ==========================================================================
+
+# Stages of the hand sizing, which the SKY130 block keeps; each is a floor.
+PREDRIVER_FORM = {
+    "sky130": {"pen": {"p_um": 8.0, "n_um": 4.0}, "pdrv": {"p_um": 20.0, "n_um": 10.0},
+               "yb": {"p_um": 8.0, "n_um": 4.0}, "ndrv": {"p_um": 12.0, "n_um": 6.0},
+               "pull_up_um": 2.0, "pull_down_um": 1.0},
+}
+
+# Gate width driven over gate width of the stage. The last stage and the pull devices
+# keep the fan-outs of the form at Wp = 270 um (pdrv 30 um, pull-up 2 um on a 135 um
+# segment); the stage before them keeps refpad's stage ratio.
+FANOUT_LAST   = 9.0
+FANOUT_BEFORE = 4.0
+FANOUT_PULL   = 68.0
+
+
+def stage_most_um(kit_name):
+    """Widest stage device that the sizing check accepts."""
+    return min(bounds(kit_name, f"predriver.{stage}.{side}_um")[1]
+               for stage in ("pen", "pdrv", "yb", "ndrv") for side in "pn")
+
+
+def _scaled_stage(form, load_um, fanout, most_um):
+    """A stage of the form, widened so that its gate width is at least load / fan-out;
+    neither device passes most_um."""
+    total = form["p_um"] + form["n_um"]
+    scale = max(1.0, load_um / fanout / total)
+    scale = min(scale, max(1.0, most_um / max(form["p_um"], form["n_um"])))
+    return {side: round(form[side] * scale, 2) for side in ("p_um", "n_um")}
+
+
+def tapered(sizing):
+    """The sizing with pen, pdrv, yb, ndrv and the pull devices scaled to the output
+    gates that they drive, each at least its form's width."""
+    form = PREDRIVER_FORM.get(sizing.get("kit"))
+    if form is None:
+        raise OptimiseInputError(f"no predriver form for kit {sizing.get('kit')!r}")
+    segments = int(sizing["segments"])
+    width = {side: float(sizing[f"{kind}_segment"]["finger_um"]) * int(sizing[f"{kind}_segment"]["fingers"])
+             for side, kind in (("p", "pfet"), ("n", "nfet"))}
+    most = stage_most_um(sizing["kit"])
+
+    # pull devices, each on one segment's gate
+    pull = {"p": max(form["pull_up_um"], round(min(width["p"] / FANOUT_PULL, most), 2)),
+            "n": max(form["pull_down_um"], round(min(width["n"] / FANOUT_PULL, most), 2))}
+
+    # last stages on the ladders, then the stages that drive them and the pulls
+    stages = dict(sizing["predriver"])
+    for side, last, before in (("p", "pdrv", "pen"), ("n", "ndrv", "yb")):
+        stages[last] = _scaled_stage(form[last], width[side] * segments, FANOUT_LAST, most)
+        load = stages[last]["p_um"] + stages[last]["n_um"] + segments * pull[side]
+        stages[before] = _scaled_stage(form[before], load, FANOUT_BEFORE, most)
+    return dict(sizing, predriver=stages, pull_up_um=pull["p"], pull_down_um=pull["n"])
 
 
 # ==========================================================================
@@ -241,7 +308,7 @@ class Candidate:
         sizing["decap_tiles"] = self.units
         if self.tile_um is not None:
             sizing["decaptile"] = {"side_um": self.tile_um}
-        return sizing
+        return tapered(sizing)
 
     def value(self, corner, row):
         found = self.runs.get((corner, row.bench))
@@ -500,8 +567,9 @@ class Search:
         self.binding = binding_corners(spec, self.rows)
         self.corners = tuple(corner.name for corner in spec.corners)
         self.pairs = sorted({(row.bench, self.binding[row.name]) for row in self.rows if row.bench != "dc"})
-        self.grid = [round(LADDER_UM[0] + index * LADDER_STEP, 2)
-                     for index in range(int(round((LADDER_UM[1] - LADDER_UM[0]) / LADDER_STEP)) + 1)]
+        shortest, longest = bounds(spec.kit, "p_ladder.resistor_um")
+        self.grid = [round(shortest + index * LADDER_STEP, 2)
+                     for index in range(int(round((longest - shortest) / LADDER_STEP)) + 1)]
         self.archive = {}
         self.dc_table = {}
         self.dropped = {}
@@ -518,6 +586,9 @@ class Search:
         self.cf_steps = sorted(netlist.cf_drawn(spec.kit))
         self.cf = {}                 # N -> side -> (enters the search, reason)
         self.variables = {}          # N -> variables of its scipy search
+        self.widths = {}             # N -> DC least, edge least, room and the edge runs
+        self.top = {}                # N -> most fingers of each side in its search
+        self.probes = []             # DC and edge-least candidates, simulated outside the archive
 
     # ----------------------------------------------------------------------
     # Runs and judging
@@ -625,10 +696,11 @@ class Search:
                 continue
             rp = self.tools.on_resistance(corner, kind, REFERENCE_UM, self.template["length_um"])
             room = row.high / row.band / params["iload"] - series
+            most = self.widest(kind, segments)
             if room <= 0:
-                counts[kind] = FINGERS_MOST
+                counts[kind] = most
                 continue
-            counts[kind] = max(1, min(FINGERS_MOST, math.ceil(rp * REFERENCE_UM / room / (FINGER_UM * segments))))
+            counts[kind] = max(1, min(most, math.ceil(rp * REFERENCE_UM / room / (FINGER_UM * segments))))
         return counts
 
     def dc_least(self, table, side):
@@ -645,7 +717,7 @@ class Search:
         return least
 
     def dc_fingers(self, segments):
-        """Least finger counts on each side that meet the DC rows at ss, with FINGER_ROOM above inside the table."""
+        """Least finger counts on each side that meet the DC rows at ss."""
         start = self.dc_start(segments)
         tables = {"p": {}, "n": {}}
         low = {side: max(1, start[side] - DC_WINDOW[0]) for side in "pn"}
@@ -658,13 +730,7 @@ class Search:
                 pairs = [(wanted["p"][min(index, len(wanted["p"]) - 1)] if wanted["p"] else low["p"],
                           wanted["n"][min(index, len(wanted["n"]) - 1)] if wanted["n"] else low["n"])
                          for index in range(size)]
-                probes = [Candidate(segments, p, n, self.template["p_ladder"]["resistor_um"],
-                                    self.template["n_ladder"]["resistor_um"], 1) for p, n in pairs]
-                self.simulate([("dc", DC_CORNER, probes, f"N {segments}, DC table")], keep=self.reserve())
-                for probe in probes:
-                    found = probe.runs[(DC_CORNER, "dc")]
-                    tables["p"].setdefault(probe.p_fingers, found)
-                    tables["n"].setdefault(probe.n_fingers, found)
+                self.dc_batch(segments, pairs, tables, "DC table")
 
             settled = True
             for side in "pn":
@@ -676,14 +742,190 @@ class Search:
                 elif least == counts[0] and least > 1:
                     low[side], high[side] = max(1, least - DC_WINDOW[0] - DC_WINDOW[1]), least - 1
                     settled = False
-                elif least + FINGER_ROOM > counts[-1]:
-                    low[side], high[side] = counts[-1] + 1, least + FINGER_ROOM
-                    settled = False
             if settled:
                 self.dc_table[segments] = tables
                 return {side: self.dc_least(tables[side], side) for side in "pn"}
         self.dropped[segments] = f"the DC rows did not settle in {DC_ROUNDS} DC batches"
         return None
+
+    def dc_batch(self, segments, pairs, tables, note):
+        """One DC batch at ss of the (p, n) finger pairs, entered in each side's table."""
+        probes = [Candidate(segments, p, n, self.template["p_ladder"]["resistor_um"],
+                            self.template["n_ladder"]["resistor_um"], 1) for p, n in pairs]
+        self.simulate([("dc", DC_CORNER, probes, f"N {segments}, {note}")], keep=self.reserve())
+        self.probes += probes
+        for probe in probes:
+            found = probe.runs[(DC_CORNER, "dc")]
+            tables["p"].setdefault(probe.p_fingers, found)
+            tables["n"].setdefault(probe.n_fingers, found)
+
+    def dc_cover(self, segments, low, high):
+        """DC figures of every count from low to high of each side, in one more batch where
+        the table lacks some."""
+        tables = self.dc_table[segments]
+        wanted = {side: [count for count in range(low[side], high[side] + 1) if count not in tables[side]]
+                  for side in "pn"}
+        size = max(len(wanted["p"]), len(wanted["n"]))
+        if size:
+            pairs = [(wanted["p"][min(index, len(wanted["p"]) - 1)] if wanted["p"] else low["p"],
+                      wanted["n"][min(index, len(wanted["n"]) - 1)] if wanted["n"] else low["n"])
+                     for index in range(size)]
+            self.dc_batch(segments, pairs, tables, "DC room")
+
+    # ----------------------------------------------------------------------
+    # Widths: the larger of the DC least and the edge least
+    # ----------------------------------------------------------------------
+
+    def widest(self, side, segments):
+        """Most fingers a segment that the sizing check accepts at N."""
+        return widest_fingers(self.spec.kit, side, FINGER_UM, segments)
+
+    def edge_rows(self, side):
+        figures = ("rise_ns", "tplh_ns") if side == "p" else ("fall_ns", "tphl_ns")
+        return [row for row in self.rows if row.bench == "edge" and row.figure in figures and row.high is not None]
+
+    def edge_excess(self, figures, side, scale=None):
+        """Summed excess of the model's figures over a side's edge rows with their band and
+        no margin, each scaled by scale (figure -> simulated over model) where given; 0 when
+        they hold."""
+        scale = scale or {}
+        excess = 0.0
+        for row in self.edge_rows(side):
+            value = (figures or {}).get(row.figure)
+            if not _finite(value):
+                return math.inf
+            excess += max(0.0, value * scale.get(row.figure, 1.0) * row.band / row.high - 1)
+        return excess
+
+    def edge_passes(self, figures, side, scale=None):
+        return self.edge_excess(figures, side, scale) == 0
+
+    def edge_model_least(self, segments, floor, scale=None):
+        """Least fingers of each side, from floor up to the widest, at which the model's edge
+        rows hold with the shortest ladders, the other side at its floor, and the sides
+        that hold nowhere. The delays grow again on wide drivers, where the ladder's RC
+        takes over, so the count grows by about a tenth until the rows hold and is then
+        bisected back. A side that holds nowhere gets the count of its least excess."""
+        scale = scale or {}
+        found, nowhere = {}, set()
+        for side in "pn":
+            most = self.widest(side, segments)
+
+            def excess(count):
+                fingers = dict(floor, **{side: count})
+                probe = Candidate(segments, fingers["p"], fingers["n"], self.grid[0], self.grid[0], 1)
+                return self.edge_excess(self.predict(probe), side, scale.get(side))
+
+            tried = {}
+            missed, count, least = floor[side] - 1, floor[side], None
+            while least is None:
+                tried[count] = excess(count)
+                if tried[count] == 0:
+                    least = count
+                elif count >= most:
+                    break
+                else:
+                    missed, count = count, min(most, max(count + 1, math.ceil(count * 1.1)))
+            if least is None:
+                found[side] = min(tried, key=lambda count: (tried[count], count))
+                nowhere.add(side)
+                continue
+            while least - missed > 1:
+                middle = (least + missed) // 2
+                if excess(middle) == 0:
+                    least = middle
+                else:
+                    missed = middle
+            found[side] = least
+        return found, nowhere
+
+    def edge_least(self, segments, start, nowhere=()):
+        """The model's edge least, confirmed by a simulated edge run at ss with the shortest
+        ladders. Where the run misses a side's rows, the model is scaled by the run's figures
+        over its own and that side's least found again, at most EDGE_RUNS runs. A side that
+        the model holds nowhere is run once at its least excess. Returns the fingers, or
+        None with the N's drop reason set."""
+        most = {side: self.widest(side, segments) for side in "pn"}
+        fingers = dict(start)
+        corner = next((self.binding[row.name] for row in self.rows if row.bench == "edge"), SCREEN_CORNER)
+        tried = []
+        for _ in range(EDGE_RUNS):
+            probe = Candidate(segments, fingers["p"], fingers["n"], self.grid[0], self.grid[0], 1)
+            self.simulate([("edge", corner, [probe], f"N {segments}, edge least")], keep=self.reserve())
+            self.probes.append(probe)
+            found = probe.runs[(corner, "edge")]
+            if not isinstance(found, dict):
+                self.dropped[segments] = (f"the edge run at {corner} with {fingers['p']}/{fingers['n']} fingers "
+                                          f"failed: {found}")
+                return None
+            missed = {side: [row for row in self.edge_rows(side) if shortfall(row, found[row.figure]) > 0]
+                      for side in "pn"}
+            tried.append(f"{fingers['p']}/{fingers['n']} fingers: " + ", ".join(
+                f"{row.name} {found[row.figure]:.3g}" for side in "pn" for row in self.edge_rows(side)))
+            self.widths.setdefault(segments, {})["edge_runs"] = tried
+            if not missed["p"] and not missed["n"]:
+                return fingers
+            if any(missed[side] and side in nowhere for side in "pn"):
+                self.dropped[segments] = (f"the model meets the edge rows at {corner} at no accepted width, and "
+                                          f"the run at its least excess misses, tried {'; '.join(tried)}")
+                return None
+            if any(missed[side] and fingers[side] >= most[side] for side in "pn"):
+                self.dropped[segments] = (f"the edge rows miss at {corner} with the widest accepted driver, "
+                                          f"tried {'; '.join(tried)}")
+                return None
+
+            # the model scaled to this run, each missed side from one finger more
+            figures = self.predict(probe) or {}
+            scale, floor = {}, dict(fingers)
+            for side in "pn":
+                if missed[side]:
+                    scale[side] = {row.figure: found[row.figure] / figures[row.figure]
+                                   if _finite(figures.get(row.figure)) and figures[row.figure] > 0 else math.inf
+                                   for row in self.edge_rows(side)}
+                    floor[side] = fingers[side] + 1
+            stepped, nowhere = self.edge_model_least(segments, floor, scale)
+            nowhere = {side for side in nowhere if missed[side]}
+            if nowhere:
+                self.dropped[segments] = (f"the model scaled to the edge run at {corner} meets the "
+                                          f"{'/'.join(sorted(nowhere))} side's edge rows at no accepted width, "
+                                          f"tried {'; '.join(tried)}")
+                return None
+            fingers = {side: stepped[side] if missed[side] else fingers[side] for side in "pn"}
+        self.dropped[segments] = (f"the edge rows still miss at {corner} after {EDGE_RUNS} edge runs, "
+                                  f"tried {'; '.join(tried)}")
+        return None
+
+    @staticmethod
+    def room(least, dc_least):
+        """Fingers above a side's least in its search. Where the DC rows set the least, the
+        edges have slack for longer ladders at that width. Where the edge rows set it, each
+        step of stagger costs width, so the room grows with the least."""
+        if least <= dc_least:
+            return FINGER_ROOM
+        return max(FINGER_ROOM, math.ceil(ROOM_SHARE * least))
+
+    def least_fingers(self, segments):
+        """Least fingers of each side, the larger of the DC least and the edge least, and the
+        top of the search's room above it; None when the N is dropped."""
+        dc = self.dc_fingers(segments)
+        if dc is None:
+            return None
+        most = {side: self.widest(side, segments) for side in "pn"}
+        self.widths[segments] = {"dc_least": dict(dc), "widest": most}
+        for side in "pn":
+            if dc[side] > most[side]:
+                self.dropped[segments] = (f"the DC rows need {dc[side]} {side}fet fingers a segment, past the "
+                                          f"widest accepted {most[side]}")
+                return None
+        model_least, nowhere = self.edge_model_least(segments, dc)
+        self.widths[segments]["edge_model_least"] = dict(model_least)
+        least = self.edge_least(segments, model_least, nowhere)
+        if least is None:
+            return None
+        top = {side: min(most[side], least[side] + self.room(least[side], dc[side])) for side in "pn"}
+        self.dc_cover(segments, least, top)
+        self.widths[segments].update({"least": dict(least), "top": top})
+        return least, top
 
     # ----------------------------------------------------------------------
     # Model screen
@@ -741,7 +983,7 @@ class Search:
         return (excess, "model edges past the band and margin") if excess > 0 else (0.0, "")
 
     def ladder_bounds(self, segments, fingers):
-        """Longest grid ladders that the screen passes at the DC fingers, bisected on both sides at once."""
+        """Longest grid ladders that the screen passes at the least fingers, bisected on both sides at once."""
         low = {"p": 0, "n": 0}
         high = {"p": len(self.grid), "n": len(self.grid)}
         probe = Candidate(segments, fingers["p"], fingers["n"], self.grid[0], self.grid[0], 1)
@@ -778,8 +1020,9 @@ class Search:
         for side in "pn":
             if self.cf.get(segments, {}).get(side, (False, ""))[0]:
                 cf[side] = self.cf_steps[next(extra)]
-        found = Candidate(segments, values[0], values[1], self.grid[values[2]], self.grid[values[3]],
-                          self.unit_steps[values[4]], cf["p"], cf["n"])
+        top = self.top.get(segments, {"p": values[0], "n": values[1]})
+        found = Candidate(segments, min(values[0], top["p"]), min(values[1], top["n"]), self.grid[values[2]],
+                          self.grid[values[3]], self.unit_steps[values[4]], cf["p"], cf["n"])
         return self.archive.setdefault(found.key(), found)
 
     def cf_decision(self, segments, fingers, ladders):
@@ -862,18 +1105,24 @@ class Search:
             self.log(f"N {segments}: search stopped, {error}")
 
     def _search_segments(self, segments, start_step, keep):
-        fingers = self.dc_fingers(segments)
-        if fingers is None:
+        found = self.least_fingers(segments)
+        if found is None:
             return
+        fingers, top = found
         ladders = self.ladder_bounds(segments, fingers)
         if ladders is None:
-            self.dropped[segments] = "the model misses the edge rows with the shortest ladders at the DC fingers"
+            self.dropped[segments] = (f"the model misses the edge rows with the shortest ladders at the least "
+                                      f"fingers {fingers['p']}/{fingers['n']}, which the edge run holds")
             return
-        self.log(f"N {segments}: DC fingers {fingers['p']}/{fingers['n']}, model ladders up to "
+        self.log(f"N {segments}: least fingers {fingers['p']}/{fingers['n']} (DC "
+                 f"{self.widths[segments]['dc_least']['p']}/{self.widths[segments]['dc_least']['n']}), room up to "
+                 f"{top['p']}/{top['n']}, model ladders up to "
                  f"{self.grid[ladders['p']]:g}/{self.grid[ladders['n']]:g} um")
 
+        # A side at the widest gets a bound of one more, which candidate() takes back.
+        self.top[segments] = top
         self.cf[segments] = self.cf_decision(segments, fingers, ladders)
-        bounds = [(fingers["p"], fingers["p"] + FINGER_ROOM), (fingers["n"], fingers["n"] + FINGER_ROOM),
+        bounds = [(fingers["p"], max(top["p"], fingers["p"] + 1)), (fingers["n"], max(top["n"], fingers["n"] + 1)),
                   (0, max(ladders["p"], 1)), (0, max(ladders["n"], 1)), (0, max(len(self.unit_steps) - 1, 1))]
         first = [fingers["p"], fingers["n"], ladders["p"], ladders["n"], start_step]
         for side in "pn":
@@ -965,12 +1214,19 @@ class Search:
                 self.log(f"N {segments}: {len(found)} candidates meet the binding rows, least area "
                          f"{min(candidate.area_um2 for candidate in found):.0f} um2")
             elif segments not in self.dropped:
-                self.dropped[segments] = "no candidate met the rows at their binding corners"
+                least, top = self.widths.get(segments, {}).get("least"), self.top.get(segments)
+                tried = (f", tried {least['p']} to {top['p']} pfet and {least['n']} to {top['n']} nfet fingers "
+                         "a segment" if least and top else "")
+                self.dropped[segments] = "no candidate met the rows at their binding corners" + tried
 
         everything = self.feasible()
         if not everything:
             stopped = " (searches stopped at the run bound)" if self.stopped else ""
-            raise OptimiseError(f"no candidate meets the rows at their binding corners{stopped}: " + self._summary())
+            missed = self.width_misses()
+            widths = (f"no accepted width meets {'; '.join(missed)}, each the best over every simulated "
+                      "candidate; ") if missed else ""
+            raise OptimiseError(f"no candidate meets the rows at their binding corners{stopped}: {widths}"
+                                + self._summary())
 
         # peak dI/dt at ff of each N's ties
         requests = []
@@ -1123,6 +1379,25 @@ class Search:
         self.log(f"decap tile: {self.tile['reason']}, {best.area_um2:.0f} um2")
         return best
 
+    def width_misses(self):
+        """Each edge, delay and DC row that no simulated candidate meets at its binding
+        corner, with the best figure found; these are the rows that width improves."""
+        simulated = list(self.archive.values()) + self.probes
+        found = []
+        for row in self.rows:
+            if row.bench not in ("edge", "dc"):
+                continue
+            corner = self.binding[row.name]
+            values = [value for value in (candidate.value(corner, row) for candidate in simulated) if _finite(value)]
+            if not values:
+                found.append(f"{row.name} (no simulated figure at {corner})")
+                continue
+            best = min(values, key=lambda value: shortfall(row, value))
+            if shortfall(row, best) > 0:
+                limit = f"at most {row.high:g}" if row.high is not None else f"at least {row.low:g}"
+                found.append(f"{row.name} {best:.4g} at {corner} ({limit} with the band {row.band:g})")
+        return found
+
     def binding_didt(self):
         return next((self.binding[row.name] for row in self.rows if row.figure == "ratio"), DIDT_CORNER)
 
@@ -1223,6 +1498,7 @@ def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKER
     spec = with_config_corners(spec, config or config_for(spec.kit))
     template = template if template is not None else template_for(spec.kit)
     _check_template(template, spec)
+    check_ranges(template)
     out = Path(out)
     if not out.parent.is_dir():
         raise netlist.OutputError(f"output folder {out.parent} does not exist")
@@ -1309,11 +1585,17 @@ def size(spec, out, max_runs=MAX_RUNS, template=None, tools=None, workers=WORKER
         "run_bound": stated_bound({segments: search.variables.get(segments, BASE_VARIABLES)
                                    for segments in SEGMENTS}, len(search.corners)),
         "stopped": {str(segments): reason for segments, reason in search.stopped.items()},
+        "widths": {str(segments): found for segments, found in search.widths.items()},
+        "room": {"fingers_above_a_dc_least": FINGER_ROOM, "share_of_an_edge_least": ROOM_SHARE},
+        "predriver_taper": {"form": PREDRIVER_FORM[spec.kit], "fanout_last": FANOUT_LAST,
+                            "fanout_before": FANOUT_BEFORE, "fanout_pull": FANOUT_PULL,
+                            "stage_most_um": stage_most_um(spec.kit)},
         "runs_folder": str(scratch) if scratch else None,
     }
 
     sizing["faults"] = faults
 
+    check_ranges(sizing)
     for cell in netlist.CELLS:
         netlist.cell_lines(sizing, cell)
     write_sizing(out, sizing)

@@ -27,6 +27,9 @@ RULES = {
         (r"Xmn\d+", "m", "nfingers"),
         (r"Xrp\d+", "l", "pladder"),
         (r"Xrn\d+", "l", "nladder"),
+        (r"X(pen|pdrv|yb|ndrv)([pn])", "w", "{}{}_w"),
+        (r"Xmpu\d+", "w", "pullup_w"),
+        (r"Xmpd\d+", "w", "pulldown_w"),
     ),
     "refpad": (
         (r"Xmp", "m", "ref_pm"),

@@ -17,6 +17,7 @@ from . import model, netlist, ngspice, paramnet, spec as specs
 from .droop import unit_deck
 from .kits import KitError
 from .ngspice import ROOT, RunError
+from .ranges import check_ranges
 
 BENCHES = ROOT / "benches"
 LIMITS = ROOT / "signoff" / "clkout_sky130.limits.toml"
@@ -168,7 +169,7 @@ def main(argv=None):
     try:
         spec = specs.with_project_corners(specs.load(arguments.limits), arguments.config)
         path = Path(arguments.sizing)
-        sizing = netlist.load_sizing(path)
+        sizing = check_ranges(netlist.load_sizing(path))
         found = record(simulate(spec, sizing, arguments.runs, arguments.workers))
     except (specs.SpecError, netlist.SizingError, KitError, BankError, RunError, paramnet.ParamError, OSError) as error:
         print(f"refbank: {error}", file=sys.stderr)

@@ -359,7 +359,10 @@ def test_model_screen_drops_candidates_without_a_run(tmp_path):
     out, sizing = run_size(tmp_path, tools)
     wide = [bench for bench, corner, text in tools.simulated if bench != "dc"
             and json.loads(text)["segments"] * json.loads(text)["nfet_segment"]["fingers"] > 12]
-    assert not wide
+
+    # only the edge least's own runs, where the model holds at no width
+    assert set(wide) <= {"edge"}
+    assert len(wide) <= optimise.EDGE_RUNS * len(optimise.SEGMENTS)
     assert sizing["search"]["screened_out"] > 0
     assert sizing["segments"] * sizing["nfet_segment"]["fingers"] <= 12
 
@@ -586,14 +589,15 @@ def test_cf_indices_follow_the_entering_ladders():
 
 def test_stated_bound_of_each_segment_count():
     bound = optimise.stated_bound({segments: 5 for segments in optimise.SEGMENTS}, len(CORNERS))
-    assert bound["per_segment_count"]["2"] == (4 + 1) * 2 * 5 == 50
+    assert bound["per_segment_count"]["2"] == (4 + 1) * 2 * 5 + 3 == 53
+    assert bound["least_runs"] == optimise.EDGE_RUNS + 1 == 3
     assert bound["finalist_runs"] == 25
-    assert bound["total"] == 7 * 50 + 25 == 375 <= 400
+    assert bound["total"] == 7 * 53 + 25 == 396 <= 400
 
 
-@pytest.mark.parametrize("variables, maxiter, runs", [(6, 3, 48), (7, 2, 42)])
+@pytest.mark.parametrize("variables, maxiter, runs", [(6, 3, 51), (7, 2, 45)])
 def test_a_cf_variable_shortens_its_search(variables, maxiter, runs):
-    # a share of (400 - 25) // 7 = 53 runs a segment count
+    # a share of (400 - 25) // 7 - 3 = 50 runs a segment count besides its least widths
     bound = optimise.stated_bound({**{segments: 5 for segments in optimise.SEGMENTS}, 4: variables}, len(CORNERS))
     assert bound["maxiter"]["4"] == maxiter and bound["maxiter"]["3"] == 4
     assert bound["per_segment_count"]["4"] == runs
@@ -604,7 +608,7 @@ def test_a_cf_variable_shortens_its_search(variables, maxiter, runs):
 def test_stated_bound_past_the_kit_refused_before_any_run(tmp_path, monkeypatch):
     monkeypatch.setattr(optimise, "POPSIZE", 6)
     tools = FakeTools()
-    with pytest.raises(optimise.OptimiseInputError, match="stated run bound of 445 runs"):
+    with pytest.raises(optimise.OptimiseInputError, match="stated run bound of 466 runs"):
         run_size(tmp_path, tools)
     assert tools.runs == 0
 

@@ -9,7 +9,7 @@ import math
 import pytest
 import studyload
 
-from saaslewpadsizer import optimise
+from saaslewpadsizer import kits, optimise
 
 study = studyload.load("optimiser_vs_sweep")
 
@@ -82,7 +82,7 @@ def test_grid_of_one_segment_count():
     assert keys[-1] == (2, 28, 12, 12.0, 12.0, 4)
     assert {key[3] for key in keys} == {key[4] for key in keys} == set(study.LADDERS_UM)
     assert {key[5] for key in keys} == set(study.UNITS)
-    low, high = optimise.LADDER_UM
+    low, high = kits.bounds("sky130", "p_ladder.resistor_um")
     assert all(low <= length <= high for length in study.LADDERS_UM)
 
 

@@ -54,11 +54,15 @@ def test_parameterised_cell_reads_back_as_the_plain_netlist(cell):
 def test_segment_sizes_share_one_parameter():
     sizing = template()
     lines, values = paramnet.parameterise(netlist.cell_lines(sizing, "slewpad"), paramnet.RULES["slewpad"])
+    stages = {f"opt_{stage}{side}_w": sizing["predriver"][stage][f"{side}_um"]
+              for stage in ("pen", "pdrv", "yb", "ndrv") for side in "pn"}
     assert values == {"opt_pfingers": sizing["pfet_segment"]["fingers"],
                       "opt_nfingers": sizing["nfet_segment"]["fingers"],
                       "opt_pladder": sizing["p_ladder"]["resistor_um"],
-                      "opt_nladder": sizing["n_ladder"]["resistor_um"]}
+                      "opt_nladder": sizing["n_ladder"]["resistor_um"],
+                      "opt_pullup_w": sizing["pull_up_um"], "opt_pulldown_w": sizing["pull_down_um"], **stages}
     assert sum("m={opt_pfingers}" in line for line in lines) == sizing["segments"]
+    assert sum("w={opt_pullup_w}" in line for line in lines) == sizing["segments"]
 
 
 def test_unequal_values_on_one_parameter_refused():

@@ -13,7 +13,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from saaslewpadsizer import model, netlist, optimise, paramnet
+from saaslewpadsizer import kits, model, netlist, optimise, paramnet
 from saaslewpadsizer import spec as limits_file
 from saaslewpadsizer.ngspice import BudgetError, RunError
 
@@ -63,7 +63,8 @@ def lattice(segments, step=FINGER_STEP, width_most_um=WIDTH_MOST_UM):
     the widest side."""
     _count(segments, "segment count")
     _count(step, "finger step")
-    most = min(optimise.FINGERS_MOST, math.floor(width_most_um / (optimise.FINGER_UM * segments)))
+    most = min(optimise.widest_fingers("sky130", "p", optimise.FINGER_UM, segments),
+               math.floor(width_most_um / (optimise.FINGER_UM * segments)))
     counts = list(range(step, most + 1, step))
     if not counts:
         raise StudyError(f"N {segments}: no finger count of step {step} up to {width_most_um} um a side")
@@ -91,7 +92,7 @@ def grid(segments, p_counts, n_counts, ladders=LADDERS_UM, units=UNITS):
             raise StudyError(f"no {what}")
         for value in values:
             _count(value, what)
-    low, high = optimise.LADDER_UM
+    low, high = kits.bounds("sky130", "p_ladder.resistor_um")
     if not ladders:
         raise StudyError("no ladder lengths")
     for length in ladders:

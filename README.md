@@ -25,7 +25,7 @@ The command line is `python -m saaslewpadsizer`, as listed in the following tabl
 | layout SIZING --cell CELL --out GDS | draws one of the five cells from the sizing and writes its GDS |
 | size [LIMITS] [--out SIZING] [--config TOML] [--max-runs N] [--workers N] | least-area sizing of clkout; writes the sizing and the netlists beside it (default `designs/<kit>/sizing.json`) |
 
-The pin specification is checked when it is read: every corner parameter of the pin and its network must be there, finite and of its sign, and fband must lie above fclk. An input that the tool cannot use ends the command with one line on standard error and status 2, and a failed run with one line and status 1.
+The pin specification is checked when it is read: every corner parameter of the pin and its network must be there, finite and of its sign, and fband must lie above fclk. Before `netlist` or `layout` writes anything, every geometry number of the sizing is checked against its kit's range, which `saaslewpadsizer/kits.py` lists key by key with its basis (on SKY130, for example, fingers of 0.42 to 20 µm from the model bins, 2 to 8 segments and at most 2400 µm of driver a side). An input that the tool cannot use ends the command with one line on standard error and status 2, and a failed run with one line and status 1.
 
 The Makefile builds every netlist under `designs/<kit>/` and every GDS under `build/<kit>/gds/` for `KIT=sky130` (the default), and `make guardring` runs the guard-ring rule script `rules/guardring.py` on each built GDS.
 

@@ -2,12 +2,12 @@
 
 ## 1 Method
 
-`saaslewpadsizer size` sizes clkout for the least layout area, taken as `layout.area_um2` of clkout (slewpad and its decap tiles as the generator places them, drawn without GDS). It reads the locked limits file and the `[[corner]]` tables of the project's configuration, runs one bounded scipy search for each segment count on parameterised netlists, and writes `sizing.json` with the four netlists beside it. Every other key of the sizing form (`designs/<kit>/sizing.json`: predriver, pull devices, ladder width, decapunit) is carried over unchanged. decapunit stays the 34 µm MIM square in which refdroop counts the reference's need, and clkout's own decap is an array of `decaptile`, a MIM square of one of the sides 10, 14, 20, 26 and 34 µm. The segments are equal, so the search has no grading parameter. The variables are listed in the following table.
+`saaslewpadsizer size` sizes clkout for the least layout area, taken as `layout.area_um2` of clkout (slewpad and its decap tiles as the generator places them, drawn without GDS). It reads the locked limits file and the `[[corner]]` tables of the project's configuration, runs one bounded scipy search for each segment count on parameterised netlists, and writes `sizing.json` with the five netlists beside it. The last predriver stages and the pull devices follow the output widths by the taper of section 1.7. Every other key of the sizing form (`designs/<kit>/sizing.json`: the input stages and gates of the predriver, ladder width, decapunit) is carried over unchanged. decapunit stays the 34 µm MIM square in which refdroop counts the reference's need, and clkout's own decap is an array of `decaptile`, a MIM square of one of the sides 10, 14, 20, 26 and 34 µm. The segments are equal, so the search has no grading parameter. The variables are listed in the following table.
 
 | Variable | Range | Step |
 |---|---|---|
 | N | 2 to 8 | one search each |
-| pfet and nfet fingers of 5 µm per segment | DC least to DC least + 2, each side | 1 |
+| pfet and nfet fingers of 5 µm per segment | least of section 1.6 to the room above it, at most the widest that the sizing check accepts, each side | 1 |
 | p and n ladder resistor length | 0.55 µm to the model's longest passing length (at most 12 µm) | 0.05 µm |
 | decap tiles of the 34 µm side | 1 to the resonance bound of `model.decap_ceiling` (64 at most) | 1 to 8, then 10, 12, 16, 20, 24, 32, 40, 48, 64 |
 | p and n ladder Cf, only where section 1.4 lets it in | 0 and the kit's drawn MIM values (34.4, 75.6, 132.8, 248.6 and 521.6 fF on SKY130) | one drawn value |
@@ -22,20 +22,21 @@ The search keeps the two ladder resistor lengths as its variables, and each leng
 
 Each N is searched in the following steps.
 
-1. The finger counts start from the model's on-resistance at ss (eq. 2 and 3, with rvdd or rvss and rsig in series and the DC band of section 4). One dc batch at ss holds up to 15 finger pairs around that start. VOH depends on the pfets alone and VOL on the nfets alone, so the batch gives a DC table of both sides, and the least count on each side is the one from which every larger count meets its row. A least count at the edge of the table moves the window for another batch, at most three a segment count.
-2. The model screen of section 1.3 is bisected at the DC fingers for the longest ladder of each side that passes the edge rows. These lengths are the upper ends of the ladder variables.
-3. `scipy.optimize.differential_evolution` searches the five variables, and a Cf index for each ladder that section 1.4 lets in, with `integrality` on all of them, `vectorized=True`, `updating="deferred"`, `popsize=2` (10 members for five variables), `maxiter=4`, `seed` 1000 + N, Latin hypercube start and no polish. Where a Cf variable would take a segment count past its share of the stated bound of section 5, maxiter is lowered (3 for six variables, 2 for seven). The first member is the DC fingers, the model's longest ladders and the unit step nearest the charge rule's count (115 pF, 44 units, capped at the resonance bound). Each population is screened by the model, and the candidates that pass run as one batch for each bench at its binding corner (section 3). The DC figures come from the DC table.
-4. The least-area point found is run again as one batch a bench with six longer ladder pairs, up to the model's longest, and with up to six smaller unit counts. Where it has a Cf, each of these points is also run without it, in the same batch, since the twins share its netlist shape.
+1. The finger counts start from the model's on-resistance at ss (eq. 2 and 3, with rvdd or rvss and rsig in series and the DC band of section 4). One dc batch at ss holds up to 15 finger pairs around that start. VOH depends on the pfets alone and VOL on the nfets alone, so the batch gives a DC table of both sides, and the DC least on each side is the count from which every larger count meets its row. A least count at the edge of the table moves the window for another batch, at most three a segment count.
+2. The least fingers of each side are the larger of the DC least and the edge least of section 1.6, and the search's room lies above them. One more dc batch fills the DC table over the room where it lacks counts.
+3. The model screen of section 1.3 is bisected at the least fingers for the longest ladder of each side that passes the edge rows. These lengths are the upper ends of the ladder variables.
+4. `scipy.optimize.differential_evolution` searches the five variables, and a Cf index for each ladder that section 1.4 lets in, with `integrality` on all of them, `vectorized=True`, `updating="deferred"`, `popsize=2` (10 members for five variables), `maxiter=4`, `seed` 1000 + N, Latin hypercube start and no polish. Where a Cf variable would take a segment count past its share of the stated bound of section 5, maxiter is lowered (3 for six variables, 2 for seven). The first member is the least fingers, the model's longest ladders and the unit step nearest the charge rule's count (115 pF, 44 units, capped at the resonance bound). Each population is screened by the model, and the candidates that pass run as one batch for each bench at its binding corner (section 3). The DC figures come from the DC table.
+5. The least-area point found is run again as one batch a bench with six longer ladder pairs, up to the model's longest, and with up to six smaller unit counts. Where it has a Cf, each of these points is also run without it, in the same batch, since the twins share its netlist shape.
 
 A candidate that meets every row at its binding corner has the objective area × (1 + 0.01 × r), where r is the larger of its ratio and vss_ratio at fast_hot, so that equal areas part by dI/dt while no area step of more than 1 % is undone. Any other candidate has 10⁶ µm² × (1 + its summed shortfall), which is finite. After every N the steps are these:
 
-5. Each N's candidates within 2 % of its own least area (at most eight, by dI/dt at fast_hot) run as one didt batch at ff, and the one with the least peak is that N's best.
-6. The candidates within 2 % of the least area overall, by peak dI/dt at ff and then the rest by area, run at every corner of section 3 as finalists, in groups of up to three of one N (one batch a bench and corner, 19 runs for the first group). The finalists are judged at every corner.
-7. The tile side of section 1.5 is chosen, and the chosen point with its tile is run again at every corner on its plain netlists (`netlist.cell_lines`, one deck a bench and corner, 25 runs, as sign-off's schematic runs) and must meet every row with its band.
-8. `saaslewpadsizer/faultpredict.py` gives the DR-8 fault predictions at every corner, written under `faults`.
-9. `saaslewpadsizer/refbank.py` sizes the equal-droop bank of the chosen point by the charge rule (three runs a corner on the schematic cells), written under `refdroop_bank`, from which `benches/make_refdroop.py` writes the search's decks.
+6. Each N's candidates within 2 % of its own least area (at most eight, by dI/dt at fast_hot) run as one didt batch at ff, and the one with the least peak is that N's best.
+7. The candidates within 2 % of the least area overall, by peak dI/dt at ff and then the rest by area, run at every corner of section 3 as finalists, in groups of up to three of one N (one batch a bench and corner, 19 runs for the first group). The finalists are judged at every corner.
+8. The tile side of section 1.5 is chosen, and the chosen point with its tile is run again at every corner on its plain netlists (`netlist.cell_lines`, one deck a bench and corner, 25 runs, as sign-off's schematic runs) and must meet every row with its band.
+9. `saaslewpadsizer/faultpredict.py` gives the DR-8 fault predictions at every corner, written under `faults`.
+10. `saaslewpadsizer/refbank.py` sizes the equal-droop bank of the chosen point by the charge rule (three runs a corner on the schematic cells), written under `refdroop_bank`, from which `benches/make_refdroop.py` writes the search's decks.
 
-This shape departs from a plain differential evolution in three places. The DC rows do not depend on the ladders or the unit count, so one DC table a segment count stands in for a dc run in every generation. The area does not change with ladder lengths below about 8 µm, so a population of ten rarely lands on the ties that the dI/dt rule compares, and step 4 adds them at the cost of one generation. The unit steps grow about 25 % apart above 8 units, so that a population of ten samples small counts, which the droop row usually allows.
+This shape departs from a plain differential evolution in three places. The DC rows do not depend on the ladders or the unit count, so one DC table a segment count stands in for a dc run in every generation. The area does not change with ladder lengths below about 8 µm, so a population of ten rarely lands on the ties that the dI/dt rule compares, and step 5 adds them at the cost of one generation. The unit steps grow about 25 % apart above 8 units, so that a population of ten samples small counts, which the droop row usually allows.
 
 ### 1.4 Ladder Cf
 
@@ -43,11 +44,31 @@ A ladder's Cf is a square cap_mim_m3_1 from each of its gate nodes to the segmen
 
 ### 1.5 Tile side
 
-The search steps through tiles of the 34 µm side, the densest. For the chosen point, each side is tried with one tile and with the count that gives the chosen point's capacitance, where a tile's capacitance is the 34 µm tile's, measured at every corner, scaled by its MIM area with the kit's edge growth. slewpad's port currents are captured at every corner (one run a corner), and the droop estimate of `saaslewpadsizer/droop.py` runs every side and count of a corner in one batched deck (one run a corner). The least count of a side whose estimate meets the droop row with its band at every corner, and whose model resonance stays in the band, is then run once on the droop bench at ff. The side of least clkout area whose ff run holds the row is chosen, and the chosen point is re-run with it at every corner (step 7). Where no side holds, the 34 µm tile and the search's count stay.
+The search steps through tiles of the 34 µm side, the densest. For the chosen point, each side is tried with one tile and with the count that gives the chosen point's capacitance, where a tile's capacitance is the 34 µm tile's, measured at every corner, scaled by its MIM area with the kit's edge growth. slewpad's port currents are captured at every corner (one run a corner), and the droop estimate of `saaslewpadsizer/droop.py` runs every side and count of a corner in one batched deck (one run a corner). The least count of a side whose estimate meets the droop row with its band at every corner, and whose model resonance stays in the band, is then run once on the droop bench at ff. The side of least clkout area whose ff run holds the row is chosen, and the chosen point is re-run with it at every corner (step 8). Where no side holds, the 34 µm tile and the search's count stay.
 
 ### 1.3 Model screen
 
 The screen is `model.predict` at ss without a run a candidate. The device runs are made once at 100 µm of pfet and nfet and scaled to each candidate's width by eq. 2 (every figure of the device run scaled within 0.6 % from 20 to 300 µm at ss), the ladder resistances come from the one run over the length grid, and the unit-inverter chain run is shared. The screen therefore costs four runs for the whole search, and a test holds it within 1 % of `model.predict` on exact runs. A candidate is dropped when an edge figure times its band exceeds the limit by more than 15 % (the model's worst edge error in `studies/prediction_check` is 9 %), or when the LC resonance of lvdd + lvss with cdie and its units, divided by the band, falls 15 % below fband. A model call that gives no figure drops nothing, and the candidate is simulated.
+
+### 1.6 Least widths
+
+Either the DC rows or the edge rows can set the widths. The DC least of each side comes from the DC table of step 1. The edge least comes from the model's edge integration at ss with the shortest ladders (0.55 µm): from the DC least up, the count grows by about a tenth until the model's rise_ns and tplh_ns (fall_ns and tphl_ns for the nfets) meet their rows with the 1.30 band and no screen margin, and is then bisected back to the least count that meets them. A plain bisection up to the widest driver would not do, because on a wide driver at the shortest ladder the ladder's RC takes over and the model's delay grows again with width (tplh_ns at ss with a 30 pF load, N = 2: 4.34 ns at 27 fingers, 4.26 ns at 40, 4.60 ns at 80, from `tests/test_widths.py`'s case). The other side is held at its DC least meanwhile.
+
+The model's least is then run once on the edge bench at ss with the shortest ladders. Where that run misses a side's rows, the model is scaled by the run's figure over its own for each of that side's rows, the side's least is found again on the scaled model from one finger more, and that count is run. A segment count spends at most two such runs (`EDGE_RUNS`). Where a run misses at the widest driver that the sizing check accepts, or both runs miss, the segment count is dropped with every tried count and its figures. Where the DC rows set a side's least, the edges have slack for longer ladders at that width, and the search's room above it is two fingers. Where the edge rows set it, every step of stagger costs width, and the room is the larger of two fingers and a quarter of the least. The room ends at the widest driver that the sizing check of `saaslewpadsizer/kits.py` accepts, the same figure in both places (160 fingers a segment and 2400 µm a side on SKY130).
+
+Only the edge, delay and DC rows improve with width. Where no candidate meets the rows, the error names each of these rows that no simulated candidate met at its binding corner, with the best figure over every simulated candidate (the DE members, the DC tables and the edge runs), and each dropped segment count says what was tried.
+
+### 1.7 Predriver taper
+
+pen and yb drive the last stages pdrv and ndrv and the pull devices, and pdrv and ndrv drive the p and n ladders. These four stages and the pull devices follow the output widths by the rule in the following table, each at least its width in the form, which is the hand sizing's (`doc/sizing-sky130-hand.json`). A stage keeps the form's p to n ratio, its widths are rounded to 0.01 µm, and no device grows past the 200 µm that the sizing check accepts for a stage. The input stages and the break-before-make gates are not scaled.
+
+| Device | Gate width at least | Basis |
+|---|---|---|
+| pdrv, ndrv (p + n) | Wp or Wn over 9 | the form's pdrv, 30 µm on the committed Wp of 270 µm |
+| pen, yb (p + n) | (last stage + N pull devices) over 4 | refpad's stage ratio |
+| pull-up, pull-down | one segment's pfet or nfet width over 68 | the form's pull-up, 2 µm on the committed 135 µm segment |
+
+The committed SKY130 block sits at every floor, so its predriver is the form's. The widths vary from candidate to candidate, so they are parameters of the batched netlists (section 2).
 
 ## 2 Parameterised netlists and batches
 
@@ -58,6 +79,7 @@ One deck holds the corner's header (`ngspice.header` and `ngspice.parameters`, a
 | opt_pfingers, opt_nfingers | m of every pfet and nfet segment (kit devices) |
 | opt_pladder, opt_nladder | l of every p and n ladder resistor |
 | opt_units | decap tiles joined in clkout |
+| opt_penp_w, opt_pdrvn_w and the like, opt_pullup_w, opt_pulldown_w | w of the tapered predriver stages and of the pull devices |
 | opt_ref_pm, opt_ref_nm | m of refpad's output devices |
 | opt_ref_pchainKp_w and the like | w of each device of refpad's tapered chains |
 
