@@ -5,7 +5,7 @@ Design review findings
 1 Findings and their cover
 ==========================
 
-The plan's review findings (DR-1 to DR-13, LR-1 to LR-15 and LR-17) and the cases of the
+The plan's review findings (DR-1 to DR-13, LR-1 to LR-15, LR-17, LR-22 and LR-23) and the cases of the
 second review of the plan (issue 6, cases 1 to 3) are listed in the following
 table. Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A row whose part is not built yet
@@ -361,6 +361,45 @@ overrun its budget, and low where only a report would be wrong.
        serial steps are recorded in wall minutes.
      - ``doc/ci-times.md``, from the ``.ci/run`` of the landing.
 
+   * - LR-22
+     - A load where the edge rows, not the DC rows, set the width (30 pF
+       with the same rows) was refused, because each side's fingers were
+       held to the DC least plus two, and a fixed predriver and room left
+       the dI/dt rows no stagger at such a width.
+     - high
+     - Each side's least is the larger of the DC least and the edge least,
+       found on the model's edge integration at ss with the shortest
+       ladders and confirmed by a simulated edge run, which steps up on the
+       model scaled to the run (at most two runs a segment count, counted
+       in the stated bound). The room above an edge least is a quarter of
+       it, up to the widest driver that the sizing check accepts, read from
+       the same table. pdrv, ndrv, pen, yb and the pull devices follow the
+       output widths by a stated taper (``doc/optimiser.md``, section 1.7).
+       Where no accepted width meets the edge, delay and DC rows, the error
+       names each with its best simulated figure. The 10 pF block is
+       unchanged by it.
+     - ``tests/test_widths.py`` (the 30 pF least on the model at or above
+       the edge least, the least and its steps on fakes, the room, the
+       taper by hand, the tapered batch against plain runs, the error
+       naming each row with its best figure in both orders). The 30 pF and
+       60 pF runs of ``doc/optimiser.md``, section 8: 30 pF is sized, and
+       60 pF is refused on tplh_ns and rise_ns, a listed miss (PF-6).
+   * - LR-23
+     - A sizing with a 1e6 µm finger was netlisted without a word and its
+       layout ran for minutes, and a sizing with 200 segments drew a 35 MB
+       GDS.
+     - medium
+     - Every geometry key of a sizing has a range in its kit entry
+       (``saaslewpadsizer/kits.py``, with the basis of each and the model
+       file of the device bins), checked before ``netlist``, ``layout`` or
+       ``size`` writes anything, with one line naming the key, the value
+       and the range. Records such as the bank and the run counts are not
+       held to them. The widest accepted sizings draw in at most 77 s.
+     - ``tests/test_ranges.py`` (every key just past and just inside each
+       bound, the 1e6 µm finger and 200 segments through the command line,
+       garbled and missing values, ``nokit``) and
+       ``tests/test_widths.py::test_size_refuses_a_form_outside_its_ranges``.
+
 2 Findings of the project
 =========================
 
@@ -424,3 +463,17 @@ the following table in the same form.
      - The ``drc``, ``lvs`` and ``pex`` checks of decapunit and clkout in
        ``signoff run signoff/clkout_sky130.toml``, and
        ``tests/test_netlist.py::test_committed_decapunit_is_mim_alone``.
+   * - PF-6
+     - With a 60 pF load the tplh_ns row cannot be met with its 1.30 band:
+       at the shortest ladder resistor (0.55 µm of res_high_po_0p35) the
+       ladder's RC grows with the segment width, so tplh_ns grows again on
+       wide drivers (5.56 ns at best on the model at ss, N = 2, 60 fingers),
+       and the best simulated candidate gave 5.16 ns at ss against 4.62 ns.
+     - medium
+     - None in this sizer. ``size`` refuses the case and names tplh_ns and
+       rise_ns with their best figures. A ladder of lower resistance (a
+       wider poly resistor) would be needed, which the layout does not
+       draw. The case stays in as a listed miss.
+     - ``tests/test_widths.py::test_model_meets_the_edge_rows_at_60_pf``
+       (strict expected failure) and the 60 pF run of ``doc/optimiser.md``,
+       section 8.

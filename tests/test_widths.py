@@ -379,3 +379,17 @@ def test_size_refuses_a_form_outside_its_ranges(tmp_path):
                       400, form, tools, log=lambda text: None, config=CONFIG)
     assert tools.runs == 0
     assert not (tmp_path / "sizing.json").exists()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at 60 pF the model meets tplh_ns with its band at no accepted "
+                                       "width at N = 2, because the shortest ladder's RC grows with the width")
+def test_model_meets_the_edge_rows_at_60_pf(tmp_path):
+    loaded = heavy("cload60p")
+    tools = optimise.Tools(loaded, tmp_path, 20, workers=2, log=lambda text: None)
+    try:
+        search = optimise.Search(loaded, template(), tools, 400, log=lambda text: None)
+        tools.prepare_screen(template(), search.grid)
+        least, nowhere = search.edge_model_least(2, {"p": 27, "n": 10})
+        assert not nowhere, least
+    finally:
+        model.clear_cache()

@@ -120,7 +120,7 @@ The earlier optimiser point had voh_drop_v = 0.376 V at ss on its schematic, whi
 
 ## 5 Runs and failures
 
-The search is bounded by a count of ngspice runs, 400 by default and at most. Every run counts, the small model runs and the fault predictions' runs included. The stated bound of a segment count is (maxiter + 1) × popsize × the number of variables, 50 for the five variables, and with one finalist group's 25 corner runs the seven counts state 375 runs, within the kit's 400. A bound past 400 is refused before any run, and the bound of the run is written as `run_bound`. Before each segment count, the runs left after the reserve (three groups of 25 for the finalists and the re-run, seven dI/dt runs at ff, 40 for the fault predictions, 20 for the tile side, three a corner for the equal-droop bank) are shared among the segment counts still to search. A search that would pass its share stops with its candidates kept, and a run bound that leaves fewer than 20 runs for the search is refused at once. A search in which no candidate meets the rows, or whose chosen point fails its re-run, ends with an error and writes no file.
+The search is bounded by a count of ngspice runs, 400 by default and at most. Every run counts, the small model runs and the fault predictions' runs included. The stated bound of a segment count is (maxiter + 1) × popsize × the number of variables, 50 for the five variables, plus three runs for its least widths (the two edge runs of section 1.6 and the dc batch over the room), and with one finalist group's 25 corner runs the seven counts state 396 runs, within the kit's 400. A bound past 400 is refused before any run, and the bound of the run is written as `run_bound`. Before each segment count, the runs left after the reserve (two groups of 25 for the finalists and the re-run, seven dI/dt runs at ff, 40 for the fault predictions, 20 for the tile side, three a corner for the equal-droop bank) are shared among the segment counts still to search. The reserve held three groups of 25 before the edge least was added. With three, the 30 pF case's N = 2 search stopped at its share before its sweep, while the 10 pF runs of section 7 used one finalist group. A search that would pass its share stops with its candidates kept, and a run bound that leaves fewer than 20 runs for the search is refused at once. A search in which no candidate meets the rows, or whose chosen point fails its re-run, ends with an error and writes no file.
 
 Each batch prints a progress line that names its bench, corner, N, candidates and run, for example `edge at ss, N 3: 10 candidates, run 43 of 400`.
 
@@ -141,31 +141,33 @@ The written file adds a `search` record, whose fields are listed in the followin
 | run_bound | the stated bound of each segment count, its maxiter and variables, the finalists' runs and the total |
 | figures | every bench figure of the re-run at every corner |
 | best_of_each_n | each N's best candidate with its area, peak dI/dt at ff and stagger at ss |
+| widths | each N's DC least, model edge least, edge runs with their figures, least, room top and widest accepted fingers |
+| room, predriver_taper | the room rule of section 1.6 and the taper of section 1.7 |
 | stopped, runs_folder | searches cut by the run bound, and the folder of every run |
 
 ## 7 SKY130 result
 
-The figures of this section come from one run of the following command on 3 workers, on commit 622f805 in a clone of the repository, which took 9.4 minutes of wall time and wrote the committed `designs/sky130/sizing.json`.
+The figures of this section come from one run of the following command on 2 workers, on commit f5c0e98 in a clone of the repository, while two other size runs shared the machine. It took 11.3 minutes of wall time and wrote the committed `designs/sky130/sizing.json`. Its five netlists, its bank record and its fault predictions are those of the run on commit 622f805 that sized the block before the least widths of section 1.6, so the signed-off block and its recorded equal-droop pairs are unchanged. At every N the DC rows set the widths, and each edge run at the DC least held its rows (at N = 2, 26/9 fingers gave rise_ns 1.96 and tplh_ns 2.88 at ss with the shortest ladders).
 
 ```
-.venv/bin/python -m saaslewpadsizer size signoff/clkout_sky130.limits.toml --out designs/sky130/sizing.json
+.venv/bin/python -m saaslewpadsizer size signoff/clkout_sky130.limits.toml --out designs/sky130/sizing.json --workers 2
 ```
 
-It used 338 of the 400 runs (283 for the search and the tile side, 40 for the fault predictions, 15 for the equal-droop bank of `saaslewpadsizer/refbank.py`) and 15.6 core-minutes of ngspice. It saw 406 candidates and simulated 345 of them. 227 were infeasible, the 61 that the model screen dropped among them, and no run or candidate failed. The 34 µm tile measured at most 2.62 pF (ss), which allows 64 tiles below the 243 pF resonance bound, and the charge rule gives 115 pF (44 tiles) as the starting value.
+It used 345 of the 400 runs (290 for the search and the tile side, 40 for the fault predictions, 15 for the equal-droop bank of `saaslewpadsizer/refbank.py`) and 16.2 core-minutes of ngspice. It saw 406 candidates and simulated 343 of them. 229 were infeasible, the 63 that the model screen dropped among them, and no run or candidate failed. The 34 µm tile measured at most 2.62 pF (ss), which allows 64 tiles below the 243 pF resonance bound, and the charge rule gives 115 pF (44 tiles) as the starting value.
 
-The p ladder's Cf stays zero at every N. At N = 2, for example, Rg of 5.85 µm already reaches the longest stagger that the edge rows allow at ss (2.35 ns), and the longest drawn 12 µm gives 4.49 ns, 1.9 times that. The n ladder's Cf entered the searches of N = 2 and N = 3, because its longest drawn resistor still passes the model screen at the DC fingers (12 µm gives 1.89 ns of stagger at ss at N = 2, and the fall edge allows more). The stated bound of those two counts is therefore 48 runs each, at six variables and maxiter 3, and the whole stated bound 371 runs. No candidate with a Cf won: the chosen point has no Cf on either ladder, and its twin with a 34.4 fF n Cf was 19 % larger once drawn with the 10 µm tile. In an earlier run of the same command, before the sweep tried every point without its Cf and before area ties preferred no Cf, the search chose that twin at 2249 µm².
+The p ladder's Cf stays zero at every N. At N = 2, for example, Rg of 5.85 µm already reaches the longest stagger that the edge rows allow at ss (2.35 ns), and the longest drawn 12 µm gives 4.49 ns, 1.9 times that. The n ladder's Cf entered the searches of N = 2 and N = 3, because its longest drawn resistor still passes the model screen at the DC fingers (12 µm gives 1.89 ns of stagger at ss at N = 2, and the fall edge allows more). The stated bound of those two counts is therefore 51 runs each, at six variables and maxiter 3 with the three runs of the least widths, and the whole stated bound 392 runs. No candidate with a Cf won: the chosen point has no Cf on either ladder, and its twin with a 34.4 fF n Cf was 19 % larger once drawn with the 10 µm tile. In an earlier run of the same command, before the sweep tried every point without its Cf and before area ties preferred no Cf, the search chose that twin at 2249 µm².
 
 The best candidate of each N is listed in the following table, with the search's area (section 1).
 
 | N | Fingers p/n | Ladders p/n (µm) | Cf p/n (fF) | Stagger p/n at ss (ns) | Search area (µm²) | Peak dI/dt at ff (A/ns) |
 |---|---|---|---|---|---|---|
-| 2 | 27/10 | 4.1/4.85 | 0/0 | 1.81/0.94 | 3581 | 0.0417 |
-| 3 | 19/8 | 2.45/2.85 | 0/0 | 2.14/1.22 | 3658 | 0.0480 |
-| 4 | 14/6 | 3.4/7.1 | 0/0 | 3.64/3.51 | 3848 | 0.0268 |
-| 5 | 12/6 | 2.55/5.85 | 0/0 | 3.90/4.62 | 3964 | 0.0269 |
-| 6 | 9/4 | 2.2/1.85 | 0/0 | 3.76/1.80 | 3974 | 0.0432 |
-| 7 | 8/4 | 1.55/3.85 | 0/0 | 3.57/4.18 | 4025 | 0.0288 |
-| 8 | 8/4 | 0.65/3.9 | 0/0 | 2.94/5.48 | 4219 | 0.0274 |
+| 2 | 27/10 | 4.1/4.85 | 0/0 | 1.81/0.94 | 3581 | 0.0409 |
+| 3 | 19/8 | 2.45/2.85 | 0/0 | 2.14/1.22 | 3680 | 0.0476 |
+| 4 | 14/6 | 3.4/7.1 | 0/0 | 3.64/3.51 | 3877 | 0.0279 |
+| 5 | 12/6 | 2.2/4.7 | 0/0 | 3.50/3.83 | 3971 | 0.0324 |
+| 6 | 9/4 | 2.2/1.85 | 0/0 | 3.76/1.80 | 3974 | 0.0426 |
+| 7 | 8/4 | 1.55/3.8 | 0/0 | 3.57/4.14 | 4054 | 0.0285 |
+| 8 | 9/4 | 1.25/2.85 | 0/0 | 4.57/4.29 | 4409 | 0.0307 |
 
 The chosen point is the best of N = 2, with one tile, and its tile sides gave the figures in the following table. Each side's least count was one tile. The estimate column is the largest estimated droop over the five corners, and the ff run is the droop bench on the schematic at ff.
 
@@ -189,14 +191,14 @@ Every side holds the droop row, so the 10 µm side of least area was chosen. One
 | decap | 8 units of 34 µm | 1 unit of 34 µm | 1 tile of 10 µm |
 | clkout area (µm²) | 12586 | 3222 | 1869 |
 
-The re-run of the chosen point on its plain netlists gave the schematic figures in the following table. With the bands of section 4, the nearest row is voh_drop_v at ss (0.330 V, 0.379 V banded).
+The re-run of the chosen point on its plain netlists gave the schematic figures in the following table. The didt figures differ from those of the run on 622f805 in the third digit, because the didt deck was changed after it (commit 37b3b4e). With the bands of section 4, the nearest row is voh_drop_v at ss (0.330 V, 0.379 V banded).
 
 | Corner | rise_ns | fall_ns | tplh_ns | tphl_ns | voh_drop_v | vol_v | droop_pct | resonance_mhz | ratio | vss_ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.36 | 1.71 | 3.37 | 2.71 | 0.223 | 0.189 | 3.27 | 443 | 0.070 | 0.143 |
-| ss | 3.04 | 2.34 | 4.26 | 3.49 | 0.330 | 0.302 | 2.32 | 469 | 0.070 | 0.129 |
-| ff | 1.87 | 1.38 | 2.70 | 2.23 | 0.160 | 0.137 | 5.78 | 418 | 0.065 | 0.155 |
-| fast_hot | 2.54 | 2.01 | 3.54 | 3.02 | 0.288 | 0.268 | 2.98 | 464 | 0.077 | 0.148 |
-| slow_cold | 2.57 | 1.76 | 3.80 | 2.86 | 0.215 | 0.168 | 3.53 | 438 | 0.074 | 0.147 |
+| tt | 2.36 | 1.71 | 3.37 | 2.71 | 0.223 | 0.189 | 3.27 | 443 | 0.070 | 0.145 |
+| ss | 3.04 | 2.34 | 4.26 | 3.49 | 0.330 | 0.302 | 2.32 | 469 | 0.070 | 0.130 |
+| ff | 1.87 | 1.38 | 2.70 | 2.23 | 0.160 | 0.137 | 5.78 | 418 | 0.067 | 0.155 |
+| fast_hot | 2.54 | 2.01 | 3.54 | 3.02 | 0.288 | 0.268 | 2.98 | 464 | 0.078 | 0.149 |
+| slow_cold | 2.57 | 1.76 | 3.80 | 2.86 | 0.215 | 0.168 | 3.53 | 438 | 0.074 | 0.148 |
 
 The fault predictions of `faultpredict.py` for this point are in its `faults` record, and all three of them (Xrp1 bypassed, Xmp1 at half width, Xdecap1 removed) are predicted misses there.
