@@ -467,13 +467,14 @@ the following table in the same form.
      - With a 60 pF load the tplh_ns row cannot be met with its 1.30 band:
        at the shortest ladder resistor (0.55 µm of res_high_po_0p35) the
        ladder's RC grows with the segment width, so tplh_ns grows again on
-       wide drivers (5.56 ns at best on the model at ss, N = 2, 60 fingers),
-       and the best simulated candidate gave 5.16 ns at ss against 4.62 ns.
+       wide drivers (5.56 ns at best on the model at ss, N = 2, 60 fingers,
+       ``studies/wide_driver/report.md``), and the best simulated candidate
+       gave 5.16 ns at ss against 4.62 ns.
      - medium
      - None in this sizer. ``size`` refuses the case and names tplh_ns and
        rise_ns with their best figures. A ladder of lower resistance (a
        wider poly resistor) would be needed, which the layout does not
        draw. The case stays in as a listed miss.
      - ``tests/test_widths.py::test_model_meets_the_edge_rows_at_60_pf``
-       (strict expected failure) and the 60 pF run of ``doc/optimiser.md``,
-       section 8.
+       (strict expected failure), ``tests/test_wide_driver.py`` and the
+       60 pF run of ``doc/optimiser.md``, section 8.

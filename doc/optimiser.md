@@ -52,7 +52,7 @@ The screen is `model.predict` at ss without a run a candidate. The device runs a
 
 ### 1.6 Least widths
 
-Either the DC rows or the edge rows can set the widths. The DC least of each side comes from the DC table of step 1. The edge least comes from the model's edge integration at ss with the shortest ladders (0.55 µm): from the DC least up, the count grows by about a tenth until the model's rise_ns and tplh_ns (fall_ns and tphl_ns for the nfets) meet their rows with the 1.30 band and no screen margin, and is then bisected back to the least count that meets them. A plain bisection up to the widest driver would not do, because on a wide driver at the shortest ladder the ladder's RC takes over and the model's delay grows again with width (tplh_ns at ss with a 30 pF load, N = 2: 4.34 ns at 27 fingers, 4.26 ns at 40, 4.60 ns at 80, from `tests/test_widths.py`'s case). The other side is held at its DC least meanwhile.
+Either the DC rows or the edge rows can set the widths. The DC least of each side comes from the DC table of step 1. The edge least comes from the model's edge integration at ss with the shortest ladders (0.55 µm): from the DC least up, the count grows by about a tenth until the model's rise_ns and tplh_ns (fall_ns and tphl_ns for the nfets) meet their rows with the 1.30 band and no screen margin, and is then bisected back to the least count that meets them. A plain bisection up to the widest driver would not do, because on a wide driver at the shortest ladder the ladder's RC takes over and the model's delay grows again with width (tplh_ns at ss with a 30 pF load, N = 2 and 30 nfet fingers: 4.35 ns at 45 pfet fingers, 4.60 ns at 80 and 5.38 ns at 160, from the run of `studies/wide_driver/report.md`). The other side is held at its DC least meanwhile.
 
 The model's least is then run once on the edge bench at ss with the shortest ladders. Where that run misses a side's rows, the model is scaled by the run's figure over its own for each of that side's rows, the side's least is found again on the scaled model from one finger more, and that count is run. A segment count spends at most two such runs (`EDGE_RUNS`). Where a run misses at the widest driver that the sizing check accepts, or both runs miss, the segment count is dropped with every tried count and its figures. Where the DC rows set a side's least, the edges have slack for longer ladders at that width, and the search's room above it is two fingers. Where the edge rows set it, every step of stagger costs width, and the room is the larger of two fingers and a quarter of the least. The room ends at the widest driver that the sizing check of `saaslewpadsizer/kits.py` accepts, the same figure in both places (160 fingers a segment and 2400 µm a side on SKY130).
 
@@ -202,3 +202,52 @@ The re-run of the chosen point on its plain netlists gave the schematic figures 
 | slow_cold | 2.57 | 1.76 | 3.80 | 2.86 | 0.215 | 0.168 | 3.53 | 438 | 0.074 | 0.148 |
 
 The fault predictions of `faultpredict.py` for this point are in its `faults` record, and all three of them (Xrp1 bypassed, Xmp1 at half width, Xdecap1 removed) are predicted misses there.
+
+## 8 Heavy loads
+
+The cases of `tests/cases/heavy_load/` are the SKY130 limits file and configuration with cload at 30 pF and at 60 pF at every corner and crossing, and nothing else changed. Each was sized once, outside CI, on commit f5c0e98 in a clone of the repository, on 2 workers, with the following command (shown for 30 pF).
+
+```
+.venv/bin/python -m saaslewpadsizer size tests/cases/heavy_load/clkout_sky130_cload30p.limits.toml --config tests/cases/heavy_load/clkout_sky130_cload30p.toml --out build/r30/sizing.json --workers 2
+```
+
+### 8.1 30 pF
+
+The edge rows set both sides' widths at N = 2, 3 and 4. At N = 2 the DC least is 26/9 fingers, the model's edge least 29/11, and its edge run at ss missed rise_ns (4.01 ns, 5.2 ns banded), so the least was found again on the model scaled to that run, and 31/12 fingers held (rise_ns 3.83 ns, fall_ns 3.58 ns). The room reached 39/15 fingers. At N = 5 to 8 the model met the edge rows at no accepted width, and the run at its count of least excess missed tplh_ns or rise_ns with the band (at N = 5, 19/5 fingers gave tplh_ns 4.70 ns and rise_ns 3.87 ns), so those counts were dropped. The run used 236 of the 400 runs (181 for the search and the tile side, 40 for the fault predictions, 15 for the bank), 7.8 core-minutes and 6.7 minutes of wall time. It saw 170 candidates and simulated 168. The best candidate of each N is listed in the following table.
+
+| N | Fingers p/n | Ladders p/n (µm) | Cf p/n (fF) | Stagger p/n at ss (ns) | Search area (µm²) | Peak dI/dt at ff (A/ns) |
+|---|---|---|---|---|---|---|
+| 2 | 36/14 | 1.2/2.35 | 0/0 | 1.02/0.74 | 3746 | 0.0439 |
+| 3 | 28/10 | 0.9/2.55 | 0/0 | 1.71/1.41 | 3969 | 0.0366 |
+| 4 | 22/7 | 0.55/1.5 | 0/0 | 1.95/1.24 | 4063 | 0.0392 |
+
+The chosen point is N = 2 with 36/14 fingers (Wp 360 µm, Wn 140 µm), ladders of 1.2 and 2.35 µm without Cf, and one 10 µm tile, 2034 µm² of clkout. Its taper gives pdrv 26.67/13.33 µm, pull-ups of 2.65 µm and pull-downs of 1.03 µm, while pen, yb and ndrv stay at the form. Both ladders' Cf stayed out of the search, because Rg of 1.9 µm (p) and 4.85 µm (n) already reaches the longest stagger that the edge rows allow at ss.
+
+The sizing was then built in a clone of commit f5c0e98 with this sizing in place of the committed one (`make all`, which also writes the equal-droop decks from its own bank of 512 units), its netlists and GDS copied to `build/cases/cload30p/`, and run through sign-off with the case's configuration:
+
+```
+signoff sim tests/cases/heavy_load/clkout_sky130_cload30p.toml edge didt droop refdroop dc pdn --schematic -j 3 --out build/case30_sim
+signoff run tests/cases/heavy_load/clkout_sky130_cload30p.toml --only drc,lvs -j 3
+```
+
+Every row held on the schematic at every corner, with the figures in the following table. Under 30 mismatch samples at tt, didt_ratio lay between 0.051 and 0.078 and didt_vss_ratio between 0.117 and 0.130. The recorded equal-droop pair is the 10 pF block's, so refdroop ran its full search at every corner (12 to 13 runs a corner).
+
+| Corner | rise_ns | fall_ns | tplh_ns | tphl_ns | voh_drop_v | vol_v | droop_pct | resonance_mhz | didt_ratio | didt_vss_ratio | ref_decap_units |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.90 | 2.64 | 3.52 | 3.31 | 0.166 | 0.133 | 6.18 | 539 | 0.055 | 0.122 | 69 |
+| ss | 3.84 | 3.57 | 4.48 | 4.28 | 0.242 | 0.208 | 4.03 | 515 | 0.104 | 0.153 | 87 |
+| ff | 2.24 | 2.12 | 2.84 | 2.74 | 0.120 | 0.097 | 8.51 | 552 | 0.041 | 0.120 | 60 |
+| fast_hot | 3.24 | 3.13 | 3.78 | 3.72 | 0.212 | 0.186 | 5.20 | 527 | 0.135 | 0.161 | 87 |
+| slow_cold | 3.09 | 2.65 | 3.87 | 3.45 | 0.159 | 0.118 | 6.13 | 539 | 0.026 | 0.109 | 60 |
+
+drc and lvs passed on all five cells (slewpad 32 devices, refpad 34, clkout 33), and the run ended SIGNOFF PARTIAL, because extraction, the extracted rows, the goals and the faults were not run for the case. slewpad measures 1595 µm², refpad 1527 µm² and clkout 2034 µm². The nearest row with its band is tplh_ns at ss, 4.48 ns against 4.62 ns.
+
+### 8.2 60 pF
+
+The same command on the 60 pF case ended after 21 runs with status 1 and the following error, shortened here to its first segment counts.
+
+```
+saaslewpadsizer: no candidate meets the rows at their binding corners: no accepted width meets rise_ns 3.973 at ss (at most 5 with the band 1.3); tplh_ns 5.159 at ss (at most 6 with the band 1.3), each the best over every simulated candidate; N 2: the model meets the edge rows at ss at no accepted width, and the run at its least excess misses, tried 81/23 fingers: rise_ns 3.97, tplh_ns 5.16, fall_ns 3.86, tphl_ns 4.58, N 3: ... tried 53/22 fingers: rise_ns 4.42, tplh_ns 5.56, ...
+```
+
+This is a listed miss of the case (PF-6 of `doc/design_review.rst`). With the shortest drawn ladder resistor, 0.55 µm of res_high_po_0p35, the gate RC of a segment grows with its width, so tplh_ns falls with width only up to a point and then grows again. On the model at ss and N = 2, tplh_ns is 6.00 ns at 30 fingers, 5.56 ns at 60 and 6.44 ns at 160 (with 30 nfet fingers, the run of `studies/wide_driver/report.md`), while the row allows 4.62 ns before the band. A lower-resistance ladder would be needed. The model test `tests/test_widths.py::test_model_meets_the_edge_rows_at_60_pf` keeps the case as a strict expected failure.
