@@ -9,7 +9,7 @@ import os
 
 import pytest
 
-from saaslewpadsizer import model, optimise, paramnet, spec
+from saaslewpadsizer import model, optimise, paramnet, ranges, spec
 from saaslewpadsizer.optimise import Candidate, OptimiseError
 from test_optimise import CONFIG, FakeTools, full, no_model_runs_after_the_search, run_size, template  # noqa: F401
 
@@ -393,3 +393,13 @@ def test_model_meets_the_edge_rows_at_60_pf(tmp_path):
         assert not nowhere, least
     finally:
         model.clear_cache()
+
+
+def test_sized_30_pf_case_at_or_above_its_least():
+    with open(os.path.join(HEAVY, "cload30p_sizing.json")) as handle:
+        sizing = json.load(handle)
+    ranges.check_ranges(sizing)
+    least = sizing["search"]["widths"][str(sizing["segments"])]
+    assert sizing["pfet_segment"]["fingers"] >= least["least"]["p"] > least["dc_least"]["p"]
+    assert sizing["nfet_segment"]["fingers"] >= least["least"]["n"] > least["dc_least"]["n"]
+    assert sizing["predriver"] == optimise.tapered(sizing)["predriver"]

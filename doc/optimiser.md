@@ -221,7 +221,7 @@ The edge rows set both sides' widths at N = 2, 3 and 4. At N = 2 the DC least is
 | 3 | 28/10 | 0.9/2.55 | 0/0 | 1.71/1.41 | 3969 | 0.0366 |
 | 4 | 22/7 | 0.55/1.5 | 0/0 | 1.95/1.24 | 4063 | 0.0392 |
 
-The chosen point is N = 2 with 36/14 fingers (Wp 360 µm, Wn 140 µm), ladders of 1.2 and 2.35 µm without Cf, and one 10 µm tile, 2034 µm² of clkout. Its taper gives pdrv 26.67/13.33 µm, pull-ups of 2.65 µm and pull-downs of 1.03 µm, while pen, yb and ndrv stay at the form. Both ladders' Cf stayed out of the search, because Rg of 1.9 µm (p) and 4.85 µm (n) already reaches the longest stagger that the edge rows allow at ss.
+The sizing it wrote is committed as `tests/cases/heavy_load/cload30p_sizing.json`. The chosen point is N = 2 with 36/14 fingers (Wp 360 µm, Wn 140 µm), ladders of 1.2 and 2.35 µm without Cf, and one 10 µm tile, 2034 µm² of clkout. Its taper gives pdrv 26.67/13.33 µm, pull-ups of 2.65 µm and pull-downs of 1.03 µm, while pen, yb and ndrv stay at the form. Both ladders' Cf stayed out of the search, because Rg of 1.9 µm (p) and 4.85 µm (n) already reaches the longest stagger that the edge rows allow at ss.
 
 The sizing was then built in a clone of commit f5c0e98 with this sizing in place of the committed one (`make all`, which also writes the equal-droop decks from its own bank of 512 units), its netlists and GDS copied to `build/cases/cload30p/`, and run through sign-off with the case's configuration:
 
