@@ -152,7 +152,7 @@ overrun its budget, and low where only a report would be wrong.
        model screening, per-N searches on parameterised netlists, where one
        ngspice run steps a batch of candidates with alterparam and reset, and
        at most 400 runs a kit.
-     - ``saaslewpadsizer/optimise.py`` and ``saaslewpadsizer/paramnet.py``.
+     - the package ``saaslewpadsizer/optimise/`` and ``saaslewpadsizer/paramnet.py``.
        The ``search`` record of ``designs/sky130/sizing.json`` holds the runs
        used and their core-minutes. ``tests/test_optimise.py``
        (``test_run_bound_holds_when_it_cuts_the_searches``,

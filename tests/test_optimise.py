@@ -41,12 +41,12 @@ BANK_FIGURES = {"refpad_rise_pc": 40.0, "refpad_fall_pc": 2.0, "clkout_droop_mv"
 @pytest.fixture(autouse=True)
 def no_model_runs_after_the_search(monkeypatch):
     """The fault predictions and the bank need real runs, so the fake searches leave them out."""
-    monkeypatch.setattr(optimise, "fault_predictions", lambda spec, sizing, tools, corners: None)
+    monkeypatch.setattr(optimise.entry, "fault_predictions", lambda spec, sizing, tools, corners: None)
 
     def bank(spec, sizing, folder, workers=3, corners=None, runner=None):
         return {corner: dict(BANK_FIGURES) for corner in corners}
 
-    monkeypatch.setattr(optimise.refbank, "simulate", bank)
+    monkeypatch.setattr(optimise.entry.refbank, "simulate", bank)
 
 
 # --------------------------------------------------------------------------
@@ -394,8 +394,8 @@ def test_nokit_limits_file_refused_on_the_command_line(tmp_path, capsys):
 
 
 def test_size_verb_prints_the_chosen_point_and_the_runs(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(optimise, "Tools", lambda *args, **keywords: FakeTools())
-    monkeypatch.setattr(optimise.tempfile, "mkdtemp", lambda **keywords: str(tmp_path / "scratch"))
+    monkeypatch.setattr(optimise.entry, "Tools", lambda *args, **keywords: FakeTools())
+    monkeypatch.setattr(optimise.entry.tempfile, "mkdtemp", lambda **keywords: str(tmp_path / "scratch"))
     assert cli.main(["size", "--out", str(tmp_path / "sizing.json")]) == 0
     printed = capsys.readouterr().out
     assert "chosen: N " in printed and "um2" in printed
@@ -475,7 +475,7 @@ def test_fault_predictions_go_under_faults(tmp_path, monkeypatch):
         calls.append(list(corners))
         return {"decap_removed": {"verdict": "predicted miss"}}
 
-    monkeypatch.setattr(optimise, "fault_predictions", predictions)
+    monkeypatch.setattr(optimise.entry, "fault_predictions", predictions)
     out, sizing = run_size(tmp_path, FakeTools())
     assert calls == [list(CORNERS)]
     assert json.loads(out.read_text())["faults"] == {"decap_removed": {"verdict": "predicted miss"}}
@@ -606,7 +606,7 @@ def test_a_cf_variable_shortens_its_search(variables, maxiter, runs):
 
 
 def test_stated_bound_past_the_kit_refused_before_any_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(optimise, "POPSIZE", 6)
+    monkeypatch.setattr(optimise.bound, "POPSIZE", 6)
     tools = FakeTools()
     with pytest.raises(optimise.OptimiseInputError, match="stated run bound of 466 runs"):
         run_size(tmp_path, tools)

@@ -9,7 +9,7 @@ import os
 
 import pytest
 
-from saaslewpadsizer import model, optimise, paramnet, ranges, spec
+from saaslewpadsizer import model, netlist, optimise, paramnet, ranges, spec
 from saaslewpadsizer.optimise import Candidate, OptimiseError
 from test_optimise import CONFIG, FakeTools, full, no_model_runs_after_the_search, run_size, template  # noqa: F401
 
@@ -374,7 +374,7 @@ def test_size_refuses_a_form_outside_its_ranges(tmp_path):
     form = template()
     form["pfet_segment"]["finger_um"] = 1e6
     tools = FakeTools()
-    with pytest.raises(optimise.netlist.SizingError, match="pfet_segment.finger_um"):
+    with pytest.raises(netlist.SizingError, match="pfet_segment.finger_um"):
         optimise.size(spec.load(os.path.join(ROOT, "signoff", "clkout_sky130.limits.toml")), tmp_path / "sizing.json",
                       400, form, tools, log=lambda text: None, config=CONFIG)
     assert tools.runs == 0

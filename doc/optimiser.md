@@ -70,6 +70,26 @@ pen and yb drive the last stages pdrv and ndrv and the pull devices, and pdrv an
 
 The committed SKY130 block sits at every floor, so its predriver is the form's. The widths vary from candidate to candidate, so they are parameters of the batched netlists (section 2).
 
+### 1.8 Modules
+
+The optimiser is the package `saaslewpadsizer/optimise/`, one module a step, as listed in the following table.
+
+| Module | Step |
+|---|---|
+| settings.py | search space, evolution settings, corners, penalties and the run reserve |
+| rows.py | rows, guard bands, binding corners and the shortfall of a figure |
+| bound.py | the stated run bound of section 5 |
+| taper.py | the predriver taper of section 1.7 |
+| candidate.py | a candidate, its sizing and the least-area choice among candidates |
+| screen.py | the model screen of section 1.3 |
+| tools.py | every ngspice run through one counted runner, and the area |
+| widths.py | the DC table and the least widths of section 1.6 |
+| cf.py | the ladder Cf decision of section 1.4 |
+| search.py | the scipy search of each N and its sweep |
+| finalists.py | each N's ties at ff and the finalist groups |
+| tile.py | the tile side of section 1.5 |
+| entry.py | `size`, which runs the search and writes the sizing |
+
 ## 2 Parameterised netlists and batches
 
 One deck holds the corner's header (`ngspice.header` and `ngspice.parameters`, as sign-off builds them), the first candidate's `.param` values, the cells with their sizes as parameters, the bench body and one `.control` block. For each candidate the block echoes a mark, sets every parameter with `alterparam`, runs `reset`, runs the bench's own control lines, and destroys its plots, so a failed analysis leaves no figure behind for the next one. The models are therefore loaded once a run, and a run is one ngspice process with one thread in its own folder (`build/size_*/runs/run_NNNN`). The parameters are listed in the following table.

@@ -2,7 +2,7 @@
 
 ## 1 Comparison
 
-The optimiser of `saaslewpadsizer/optimise.py` and a coarse grid sweep over the same variables size clkout for the least layout area in one run. Both use the parameterised bench decks of `saaslewpadsizer/paramnet.py`, each row's binding corner, the guard bands of `optimise.BANDS` and the rule of `optimise.shortfall`, and the point that each one returns is judged at every corner of the configuration (tt, ss, ff, fast_hot, slow_cold). A run is one ngspice process, and a candidate evaluation is one sizing simulated at one bench and corner, inside a batch or on its own netlists. The figures of the run are listed in the following table.
+The optimiser of `saaslewpadsizer/optimise/` (one module then) and a coarse grid sweep over the same variables size clkout for the least layout area in one run. Both use the parameterised bench decks of `saaslewpadsizer/paramnet.py`, each row's binding corner, the guard bands of `optimise.BANDS` and the rule of `optimise.shortfall`, and the point that each one returns is judged at every corner of the configuration (tt, ss, ff, fast_hot, slow_cold). A run is one ngspice process, and a candidate evaluation is one sizing simulated at one bench and corner, inside a batch or on its own netlists. The figures of the run are listed in the following table.
 
 | Method | Least area at every corner (µm²) | N | Fingers p/n | Ladders p/n (µm) | Units | Runs | Candidate evaluations | Core-minutes | Wall minutes |
 |---|---|---|---|---|---|---|---|---|---|
