@@ -7,10 +7,9 @@ import glob
 import json
 import os
 import re
-import subprocess
-import sys
 
 import pytest
+from test_cli import command, one_line
 
 from saaslewpadsizer import kits, netlist, optimise
 from saaslewpadsizer.kits import KitError, widest_fingers
@@ -59,18 +58,6 @@ def refused(sizing, *words):
     for word in words:
         assert word in line, line
     return line
-
-
-def command(*arguments):
-    return subprocess.run([sys.executable, "-m", "saaslewpadsizer", *arguments], capture_output=True, text=True,
-                          cwd=ROOT)
-
-
-def one_line(text):
-    lines = text.strip().splitlines()
-    assert len(lines) == 1, text
-    assert "Traceback" not in text
-    return lines[0]
 
 
 # ==========================================================================
