@@ -394,7 +394,10 @@ overrun its budget, and low where only a report would be wrong.
        file of the device bins), checked before ``netlist``, ``layout`` or
        ``size`` writes anything, with one line naming the key, the value
        and the range. Records such as the bank and the run counts are not
-       held to them. The widest accepted sizings draw in at most 77 s.
+       held to them. The widest accepted sizings drew in at most 77 s, each
+       timed once as ``python -m saaslewpadsizer layout SIZING --cell
+       slewpad`` on the working tree that became commit f5c0e98 (worst: N = 8,
+       160 fingers of 0.42 µm a side, 200 µm stages, 26.8 MB of GDS).
      - ``tests/test_ranges.py`` (every key just past and just inside each
        bound, the 1e6 µm finger and 200 segments through the command line,
        garbled and missing values, ``nokit``) and

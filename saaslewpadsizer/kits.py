@@ -48,7 +48,7 @@ SKY130_NFET_MODEL = "sky130_fd_pr__nfet_g5v0d10v5.pm3.spice"
 SKY130_BINS    = "sky130 model bins"
 SKY130_STAGE   = ("one device from the least width to 200 um, inside the 0.42 to 1010 um of the loaded model "
                   "libs.tech/combined/continuous/models_fet.spice; the layout splits it into fingers of at most "
-                  "the output's, and 200 um stages were the widest timed (77 s at worst)")
+                  "the output's, and 200 um stages were the widest timed (77 s at worst, layout verb before commit f5c0e98)")
 SKY130_LADDER  = "0.55 um body that the layout draws, up to the optimiser's longest ladder resistor"
 SKY130_FINGERS = "fingers a segment, at most 160 to bound the layout's run time"
 SKY130_TOTAL   = "finger_um x fingers x segments a side, the widest driver searched and drawn"
