@@ -8,6 +8,22 @@ KIT    ?= sky130
 SOURCES = $(wildcard saaslewpadsizer/*.py)
 LAYOUT  = $(wildcard saaslewpadsizer/layout/*.py)
 
+# every kit's netlists and decks are built; sg13g2 has no layout generator
+# yet, so only the SKY130 cells are drawn
+KITS        = sky130 sg13g2
+LAYOUT_KITS = sky130
+CELLS       = slewpad refpad decapunit decaptile clkout
+
+# equal-droop decks of each kit, SKY130's under their first names
+REFDROOP_sky130 = benches/refdroop.sp
+CLKDROOP_sky130 = benches/clkdroop.sp
+REFDROOP_sg13g2 = benches/refdroop_sg13g2.sp
+CLKDROOP_sg13g2 = benches/clkdroop_sg13g2.sp
+
+NETLISTS = $(foreach kit,$(KITS),$(foreach cell,$(CELLS),designs/$(kit)/$(cell).spice))
+LAYOUTS  = $(foreach kit,$(LAYOUT_KITS),$(foreach cell,$(CELLS),build/$(kit)/gds/$(cell).gds))
+DECKS    = $(foreach kit,$(KITS),$(REFDROOP_$(kit)) $(CLKDROOP_$(kit)))
+
 .PHONY: all setup netlists layouts decks guardring test signoff refpair size clean
 
 all: netlists layouts decks
@@ -57,30 +73,39 @@ build/%/gds/decaptile.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 build/%/gds/clkout.gds: designs/%/sizing.json $(LAYOUT) .venv/done
 	$(PYTHON) -m saaslewpadsizer layout $< --cell clkout --out $@
 
-# the equal-droop decks, from the sizing's bank record
-benches/refdroop.sp: designs/sky130/sizing.json benches/make_refdroop.py
-	$(PYTHON) benches/make_refdroop.py
+# The refdroop deck comes from the sizing's bank record. The clkdroop deck
+# needs the kit alone, because the sizer's bank runs read it before the
+# kit's first sizing has a record.
+DROOP_GENERATOR = benches/make_refdroop.py saaslewpadsizer/kitfiles.py .venv/done
 
-benches/clkdroop.sp: benches/refdroop.sp
+benches/refdroop.sp: designs/sky130/sizing.json $(DROOP_GENERATOR)
+	$(PYTHON) benches/make_refdroop.py --kit sky130 --only refdroop
 
-decks: benches/refdroop.sp benches/clkdroop.sp
+benches/clkdroop.sp: $(DROOP_GENERATOR)
+	$(PYTHON) benches/make_refdroop.py --kit sky130 --only clkdroop
 
-netlists: designs/$(KIT)/slewpad.spice designs/$(KIT)/refpad.spice designs/$(KIT)/decapunit.spice \
-          designs/$(KIT)/decaptile.spice designs/$(KIT)/clkout.spice
+benches/refdroop_%.sp: designs/%/sizing.json $(DROOP_GENERATOR)
+	$(PYTHON) benches/make_refdroop.py --kit $* --only refdroop
 
-layouts: build/$(KIT)/gds/slewpad.gds build/$(KIT)/gds/refpad.gds build/$(KIT)/gds/decapunit.gds \
-         build/$(KIT)/gds/decaptile.gds build/$(KIT)/gds/clkout.gds
+benches/clkdroop_%.sp: $(DROOP_GENERATOR)
+	$(PYTHON) benches/make_refdroop.py --kit $* --only clkdroop
+
+decks: $(DECKS)
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # --------------------------------------------------------------------------
-# Own rule script on every built cell of the kit
+# Own rule script on every drawn cell
 # --------------------------------------------------------------------------
 
 # decapunit and decaptile are MIM alone, with no transistor to ring
 GUARDED = slewpad refpad clkout
 
 guardring: layouts
-	status=0; for cell in $(GUARDED); do \
-	    $(PYTHON) rules/guardring.py build/$(KIT)/gds/$$cell.gds || status=1; done; exit $$status
+	status=0; for kit in $(LAYOUT_KITS); do for cell in $(GUARDED); do \
+	    $(PYTHON) rules/guardring.py build/$$kit/gds/$$cell.gds || status=1; done; done; exit $$status
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
@@ -99,7 +124,7 @@ refpair: all
 
 # the main job: least-area sizing of the default pin specification, then
 # the layouts and decks of the new sizing
-size: .venv/done
+size: .venv/done $(CLKDROOP_$(KIT))
 	$(PYTHON) -m saaslewpadsizer size signoff/clkout_$(KIT).limits.toml --out designs/$(KIT)/sizing.json
 	$(MAKE) all
 

@@ -3,11 +3,12 @@
 # ==========================================================================
 #
 # Sign-off runs this once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-# SIGNOFF_DIR and SIGNOFF_CORNER set. Two decks, each its own ngspice run
-# and folder:
-#   clkdroop.sp  clkout on settled single edges, the droop to match
-#   refdroop.sp  refpad with its bank, the recorded pair first, else the
-#                bracket and bisection
+# SIGNOFF_DIR and SIGNOFF_CORNER set. None of them names the kit, so the
+# configuration's command gives it with --kit, which picks the kit's pair of
+# decks. Each deck is its own ngspice run and folder:
+#   clkdroop  clkout on settled single edges, the droop to match
+#   refdroop  refpad with its bank, the recorded pair first, else the
+#             bracket and bisection
 # The search runs apart from clkout, so each of its transients holds only
 # refpad and the bank.
 
@@ -19,7 +20,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from saaslewpadsizer import ngspice, paramnet, refpair  # noqa: E402
+from saaslewpadsizer import kitfiles, ngspice, paramnet, refpair  # noqa: E402
 from saaslewpadsizer.ngspice import RunError  # noqa: E402
 from saaslewpadsizer.paramnet import ParamError  # noqa: E402
 
@@ -57,32 +58,44 @@ def notes(folder):
             if line.startswith("refdroop: ") and " refpad droops " not in line]
 
 
-def run(header, netlist, folder, count=0, kit="sky130"):
-    """Every figure of both decks, with the recorded count M (0 for none), and the search's notes.
+def run(header, netlist, folder, kit, count=0):
+    """Every figure of the kit's two decks, with the recorded count M (0 for none), and the
+    search's notes.
 
     A RunError or ParamError when a run or a deck fails."""
     folder = Path(folder)
     figures = {}
     said = []
-    for name, needed, maybe in DECKS:
+    for bench, needed, maybe in DECKS:
         extra = ""
-        if name == "refdroop":
+        if bench == "refdroop":
             extra = f".param clkout_droop_mv={figures['clkout_droop_mv']:.6g}\n.param recorded={count}\n"
-        text = deck_text(name, header, netlist, extra)
-        figures.update(ngspice.run(text, folder / name, needed, kit=kit))
-        figures.update(optional(folder / name, maybe))
-        said += notes(folder / name)
+        text = deck_text(kitfiles.deck_name(kit, bench), header, netlist, extra)
+        figures.update(ngspice.run(text, folder / bench, needed, kit=kit))
+        figures.update(optional(folder / bench, maybe))
+        said += notes(folder / bench)
     return figures, said
 
 
-def bank_units():
-    return refpair.bank_of_deck(HERE / "refdroop.sp")
+def bank_units(kit):
+    return refpair.bank_of_deck(kitfiles.deck(kit, "refdroop"))
+
+
+def start(kit, record, corner):
+    """The count M that the search simulates first, and a note on where it comes from.
+
+    Without a record, as for a kit with no extracted cells yet, M is 0 and the deck
+    runs its bracket and bisection, as it does where a recorded pair does not straddle."""
+    if record in (None, refpair.NONE):
+        return 0, f"no record is given for kit {kit}, so the full search runs"
+    return refpair.recorded(record, corner, bank_units(kit))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="equal-droop bench of refpad against clkout")
-    parser.add_argument("--record", default=refpair.NONE,
-                        help="recorded pairs of the corners, or none for the full search")
+    parser.add_argument("--kit", required=True, choices=sorted(kitfiles.DECKS), help="kit of the cells and decks")
+    parser.add_argument("--record", help="recorded pairs of the corners; without one, or with none, the full "
+                                         "search runs")
     arguments = parser.parse_args(argv)
 
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
@@ -90,10 +103,10 @@ def main(argv=None):
         print(f"refdroop.py: {', '.join(missing)} not set; sign-off sets them", file=sys.stderr)
         return 2
     try:
-        count, note = refpair.recorded(arguments.record, os.environ["SIGNOFF_CORNER"], bank_units())
+        count, note = start(arguments.kit, arguments.record, os.environ["SIGNOFF_CORNER"])
         print(f"refdroop: {note}")
         figures, said = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                            os.environ["SIGNOFF_DIR"], count)
+                            os.environ["SIGNOFF_DIR"], arguments.kit, count)
     except (RunError, ParamError, refpair.PairError) as error:
         print(f"refdroop.py: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import kitfiles
+from .kits import KitError
 from .ngspice import ROOT, RunError, header, parameters, run
 from .paramnet import PREFIX, deck
 from .spec import Corner, SpecError
@@ -17,7 +19,6 @@ from .spec import load as load_spec
 
 BENCH   = ROOT / "benches" / "droop.sp"
 PACKAGE = ROOT / "benches" / "package.spice"
-LIMITS  = ROOT / "signoff" / "clkout_sky130.limits.toml"
 
 INSTANCE      = "xdut in pad vddd vssd clkout"
 CURRENTS_FILE = "currents.txt"
@@ -218,7 +219,8 @@ def main(argv=None):
                                      description="droop of a cell's captured currents on the package network")
     parser.add_argument("netlists", nargs="+", help="SPICE files of the cell and the decap unit")
     parser.add_argument("--cell", default="slewpad", help="cell whose currents are captured")
-    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--limits", help="default signoff/clkout_<kit>.limits.toml of the kit that the "
+                                         "netlists' heads name")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--decap", default="0", help="decap values in F, commas between them")
     parser.add_argument("--units", type=int, default=0, help="also estimate with this many decap units")
@@ -227,12 +229,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        spec = load_spec(args.limits)
-        corners = [spec.corner(name.strip()) for name in args.corners.split(",") if name.strip()]
-        decaps = _numbers(args.decap, "--decap")
         root = Path(args.out)
         if root.exists() and any(root.iterdir()):
             raise DroopError(f"{root} is not empty")
+        spec = load_spec(args.limits or kitfiles.limits(kitfiles.of_netlists(args.netlists)))
+        corners = [spec.corner(name.strip()) for name in args.corners.split(",") if name.strip()]
+        decaps = _numbers(args.decap, "--decap")
 
         for corner in corners:
             currents = capture(spec, corner, args.netlists, root / f"capture_{corner.name}", args.cell)
@@ -248,7 +250,7 @@ def main(argv=None):
                 folder = root / f"estimate_{corner.name}_{number}"
                 found = estimate(spec, corner, currents, decap, folder)
                 print(f"{corner.name}: estimate with {label} ({decap * 1e12:.2f} pF) {found:.3f} % ({folder.name})")
-    except (DroopError, RunError, SpecError) as error:
+    except (DroopError, RunError, SpecError, KitError) as error:
         print(f"droop: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import droop, model, netlist
+from . import droop, kitfiles, model, netlist
 from .kits import KitError
 from .netlist import SizingError
 from .ngspice import Batch, RunError
@@ -18,7 +18,6 @@ from .ranges import check_ranges
 from .spec import SpecError
 from .spec import load as load_spec
 
-LIMITS   = droop.LIMITS
 MAX_RUNS = 60
 DIGITS   = 4           # significant digits written to the sizing
 
@@ -258,6 +257,8 @@ def predict(spec, sizing, runner, corners, folder=None, fit=None):
     figures with the fault and without it at every corner, and its verdict. runner is
     anything with run(jobs) as ngspice.Batch, so every run counts against its bound."""
     _segments(sizing)
+    if kitfiles.of_sizing(sizing) != spec.kit:
+        raise FaultError(f"the sizing is of kit {sizing['kit']} and the specification of {spec.kit}")
     corners = _corners(spec, corners)
     folder = Path(folder) if folder is not None else Path(tempfile.mkdtemp(prefix="faultpredict_"))
     fit = fit or getattr(runner, "fit", None) or model.load_fit()
@@ -294,7 +295,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m saaslewpadsizer.faultpredict",
                                      description="model predictions of the planted code faults of a sizing")
     parser.add_argument("sizing")
-    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--limits", help="default signoff/clkout_<kit>.limits.toml of the sizing's kit")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--max-runs", type=int, default=MAX_RUNS)
     parser.add_argument("--workers", type=int, default=3)
@@ -303,8 +304,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        spec = load_spec(args.limits)
         sizing = check_ranges(netlist.load_sizing(args.sizing))
+        spec = load_spec(args.limits or kitfiles.limits(kitfiles.of_sizing(sizing)))
         root = Path(args.out)
         if root.exists() and any(root.iterdir()):
             raise FaultError(f"{root} is not empty")

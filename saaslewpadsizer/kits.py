@@ -36,6 +36,8 @@ class Kit:
     model_folder: str
     model_files: dict
     ranges: dict
+    units: str = ""               # suffix of a card's lengths, "" for the kit's own um scale
+    finger_most_um: float = 0.0   # widest finger of one device card, 0 for no split
 
 
 # ==========================================================================
@@ -101,6 +103,53 @@ SKY130_RANGES = {
     "decap_tiles":            Range(1,    64,     "",   "at most 64 tiles", whole=True),
 }
 
+
+# ==========================================================================
+# SG13G2
+# ==========================================================================
+
+SG13G2_MOS_MODEL = "sg13g2_moshv_parm.lib"
+
+SG13G2_VALID   = f"valid range of {SG13G2_MOS_MODEL}, L 0.45 to 10 um (nmos) and 0.40 to 10 um (pmos), W 0.30 to 10 um a finger"
+SG13G2_STAGE   = ("one device from the least finger width to 200 um, written as fingers of at most 10 um, "
+                  "the SKY130 stage range")
+SG13G2_LADDER  = "rppd at least 0.5 um long (PCell), up to the optimiser's longest ladder resistor, bent every 20 um"
+SG13G2_FINGERS = "fingers a segment, at most 160 to bound the layout's run time"
+SG13G2_TOTAL   = "finger_um x fingers x segments a side, the widest driver searched"
+SG13G2_CF      = "drawn values of netlist.cf_drawn, none or a square cap_cmim of 4 to 16 um"
+SG13G2_MIM     = "cap_cmim of 1.14 um side (PCell) up to 72 um, under the 8 pF that one device may have"
+
+SG13G2_RANGES = {
+    "length_um":              Range(0.45, 10.0,   "um", SG13G2_VALID),
+    "segments":               Range(2,    8,      "",   "a segmented driver, up to the optimiser's 8", whole=True),
+    "pfet_segment.finger_um": Range(0.30, 10.0,   "um", SG13G2_VALID),
+    "pfet_segment.fingers":   Range(1,    160,    "",   SG13G2_FINGERS, whole=True),
+    "nfet_segment.finger_um": Range(0.30, 10.0,   "um", SG13G2_VALID),
+    "nfet_segment.fingers":   Range(1,    160,    "",   SG13G2_FINGERS, whole=True),
+    "pfet_total_um":          Range(0.60, 2400.0, "um", SG13G2_TOTAL,
+                                    product=("pfet_segment.finger_um", "pfet_segment.fingers", "segments")),
+    "nfet_total_um":          Range(0.60, 2400.0, "um", SG13G2_TOTAL,
+                                    product=("nfet_segment.finger_um", "nfet_segment.fingers", "segments")),
+    "p_ladder.resistor_um":   Range(0.5,  120.0,  "um", SG13G2_LADDER),
+    "p_ladder.width_um":      Range(0.5,  0.5,    "um", "rppd at the PCell's least width, the only width drawn"),
+    "p_ladder.cf_fF":         Range(0.0,  386.6,  "fF", SG13G2_CF, drawn=True),
+    "n_ladder.resistor_um":   Range(0.5,  120.0,  "um", SG13G2_LADDER),
+    "n_ladder.width_um":      Range(0.5,  0.5,    "um", "rppd at the PCell's least width, the only width drawn"),
+    "n_ladder.cf_fF":         Range(0.0,  386.6,  "fF", SG13G2_CF, drawn=True),
+    "pull_up_um":             Range(0.30, 200.0,  "um", SG13G2_STAGE),
+    "pull_down_um":           Range(0.30, 200.0,  "um", SG13G2_STAGE),
+    **{f"predriver.{stage}.{side}_um": Range(0.30, 200.0, "um", SG13G2_STAGE)
+       for stage in ("in1", "in2", "nand", "nor", "pen", "pdrv", "yb", "ndrv") for side in "pn"},
+    "decapunit.mos_w_um":     Range(0.30, 10.0,   "um", SG13G2_VALID, optional=True),
+    "decapunit.mos_l_um":     Range(0.45, 10.0,   "um", SG13G2_VALID, optional=True),
+    "decapunit.mos_fingers":  Range(1,    160,    "",   "fingers of one unit, held as a segment's", whole=True,
+                                    optional=True),
+    "decapunit.mim_w_um":     Range(1.14, 72.0,   "um", SG13G2_MIM, optional=True),
+    "decapunit.mim_l_um":     Range(1.14, 72.0,   "um", SG13G2_MIM, optional=True),
+    "decaptile.side_um":      Range(10.0, 72.0,   "um", "the kit's tile sides, netlist.TILE_SIDES_UM", drawn=True),
+    "decap_tiles":            Range(1,    64,     "",   "at most 64 tiles", whole=True),
+}
+
 KITS = {
     "sky130": Kit(
         name="sky130",
@@ -114,6 +163,21 @@ KITS = {
         model_folder="libs.ref/sky130_fd_pr/spice",
         model_files={"p": SKY130_PFET_MODEL, "n": SKY130_NFET_MODEL},
         ranges=SKY130_RANGES,
+    ),
+    "sg13g2": Kit(
+        name="sg13g2",
+        pdk_folder="ihp-sg13g2",
+        nfet="sg13_hv_nmos",
+        pfet="sg13_hv_pmos",
+        resistor="rppd",
+        subcircuit_prefix="X",
+        resistor_width_um=0.5,
+        least_width_um=0.30,
+        model_folder="libs.tech/ngspice/models",
+        model_files={"p": "sg13g2_moshv_mod.lib", "n": "sg13g2_moshv_mod.lib"},
+        ranges=SG13G2_RANGES,
+        units="u",
+        finger_most_um=10.0,
     ),
 }
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy
 
 from .kits import kit as find_kit
-from .netlist import FEEDBACK, SizingError, lookup, refpad_chains
+from .netlist import FEEDBACK, SizingError, fingers_of, lookup, refpad_chains
 from .ngspice import ROOT, RunError, header, parameters
 from .spec import Corner
 
@@ -97,8 +97,9 @@ def _devices(kit):
 def _mos(kit, name, kind, drain, gate, source, width_um, length_um):
     forms = _devices(kit)
     scale = forms["scale"]
+    fingers = f" ng={fingers_of(find_kit(kit), width_um)}" if find_kit(kit).finger_most_um else ""
     return (f"X{name} {drain} {gate} {source} {source} {forms[kind]} "
-            f"w={width_um * scale:g} l={length_um * scale:g}")
+            f"w={width_um * scale:g} l={length_um * scale:g}{fingers}")
 
 
 # --------------------------------------------------------------------------

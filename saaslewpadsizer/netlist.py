@@ -3,6 +3,7 @@
 # ==========================================================================
 
 import json
+import math
 import os
 
 from .kits import kit as find_kit
@@ -20,15 +21,22 @@ FEEDBACK    = {"p_um": 2.0, "n_um": 1.0}  # inverters sensing the output gates
 MOS_KEYS    = ("mos_w_um", "mos_l_um", "mos_fingers")
 MIM_KEYS    = ("mim_w_um", "mim_l_um")
 MIM         = {"sky130": {"device": "sky130_fd_pr__cap_mim_m3_1", "least_um": 2.0, "most_um": 50.0,
-                          "f_per_um2": 2e-15, "grow_um": 0.15}}
+                          "f_per_um2": 2e-15, "grow_um": 0.15},
+               "sg13g2": {"device": "cap_cmim", "least_um": 1.14, "most_um": 72.0,
+                          "f_per_um2": 1.5e-15, "grow_um": 0.0533}}
 UNITS_LEAST = 1
 UNITS_MOST  = 64
 
 # sides of clkout's own decap tile, square MIM alone
-TILE_SIDES_UM = {"sky130": (10.0, 14.0, 20.0, 26.0, 34.0)}
+TILE_SIDES_UM = {"sky130": (10.0, 14.0, 20.0, 26.0, 34.0),
+                 "sg13g2": (10.0, 14.0, 20.0, 28.0, 40.0, 56.0, 72.0)}
 
 # ladder Cf, square MIM of these sides from each gate node to its segment's source rail
-CF_SIDES_UM = {"sky130": (4.0, 6.0, 8.0, 11.0, 16.0)}
+CF_SIDES_UM = {"sky130": (4.0, 6.0, 8.0, 11.0, 16.0),
+               "sg13g2": (4.0, 6.0, 8.0, 11.0, 16.0)}
+
+# rppd bent every FOLD_UM of body; each bend adds 2 w / kappa + ps of length (resistors_mod.lib)
+RPPD = {"fold_um": 20.0, "kappa": 1.85, "w_grow_um": 0.006, "ps_um": 0.18, "grid_um": 0.005}
 
 
 class SizingError(ValueError):
@@ -73,30 +81,67 @@ def _um(value):
     return f"{value:g}"
 
 
+def fingers_of(kit, width_um):
+    """Fingers of a one-finger device card, so that none is wider than the kit's widest."""
+    if not kit.finger_most_um:
+        return 1
+    return max(1, math.ceil(width_um / kit.finger_most_um - 1e-6))
+
+
+def rppd_body(length_um, width_um):
+    """Bends and segment length of an rppd of body length_um, and the body that they give."""
+    bends = max(0, math.ceil(length_um / RPPD["fold_um"] - 1e-9) - 1)
+    bend_um = 2 / RPPD["kappa"] * (width_um + RPPD["w_grow_um"]) + RPPD["ps_um"]
+    segment = round((length_um - bend_um * bends) / (bends + 1) / RPPD["grid_um"]) * RPPD["grid_um"]
+    return bends, round(segment, 4), (bends + 1) * segment + bend_um * bends
+
+
 class Writer:
-    def __init__(self, kit, length):
+    def __init__(self, kit, length, straight=False):
         self.kit = kit
         self.length = length
+        self.straight = straight     # bent resistors as one straight body of the same length
         self.lines = []
 
     def mos(self, name, kind, drain, gate, source, body, width, fingers=1, length=None):
         model = self.kit.nfet if kind == "n" else self.kit.pfet
+        length = length or self.length
+        if self.kit.units:
+            count = fingers if fingers > 1 else fingers_of(self.kit, width)
+            total = width * fingers
+            self.lines.append(
+                f"X{name} {drain} {gate} {source} {body} {model} "
+                f"w={_um(total)}u l={_um(length)}u ng={count} m=1")
+            return
         multiplier = f" m={fingers}" if fingers > 1 else ""
         self.lines.append(
             f"X{name} {drain} {gate} {source} {body} {model} "
-            f"w={_um(width)} l={_um(length or self.length)}{multiplier}")
+            f"w={_um(width)} l={_um(length)}{multiplier}")
 
     def inverter(self, name, source, out, size):
         self.mos(name + "p", "p", out, source, "VDD", "VDD", size["p_um"])
         self.mos(name + "n", "n", out, source, "VSS", "VSS", size["n_um"])
 
     def mim(self, name, top, bottom, side):
-        device = MIM[self.kit.name]["device"]
-        self.lines.append(f"X{name} {top} {bottom} {device} w={_um(side)} l={_um(side)}")
+        self.lines.append(f"X{name} {top} {bottom} {mim_card(self.kit, side, side)}")
 
     def resistor(self, name, first, second, length):
+        if self.kit.units:
+            width = self.kit.resistor_width_um
+            bends, segment, body = rppd_body(length, width)
+            shape = f"l={body:.10g}u b=0" if self.straight else f"l={_um(segment)}u b={bends}"
+            self.lines.append(f"X{name} {first} {second} VSS {self.kit.resistor} w={_um(width)}u {shape} m=1")
+            return
         self.lines.append(
             f"X{name} {first} {second} VSS {self.kit.resistor} l={_um(length)}")
+
+
+def mim_card(kit, width_um, length_um):
+    """Device and size words of one MIM card of the kit."""
+    device = MIM[kit.name]["device"]
+    if kit.units:
+        return f"{device} w={_um(width_um)}u l={_um(length_um)}u m=1"
+    return f"{device} w={_um(width_um)} l={_um(length_um)}"
 
 
 # ==========================================================================
@@ -186,12 +231,12 @@ def _count(sizing, key, least, most):
 # slewpad
 # ==========================================================================
 
-def slewpad_lines(sizing):
+def slewpad_lines(sizing, straight=False):
     kit = find_kit(sizing.get("kit", ""))
     length = _value(sizing, "length_um")
     segments = int(_value(sizing, "segments"))
     pre = _predriver(sizing, ("in1", "in2", "nand", "nor", "pen", "pdrv", "yb", "ndrv"))
-    writer = Writer(kit, length)
+    writer = Writer(kit, length, straight)
 
     _logic(writer, pre, "yb", "pen")
 
@@ -383,7 +428,7 @@ def decaptile_lines(sizing):
     side = tile_side(sizing)
     device = MIM[kit.name]["device"]
     text = f"kit {kit.name}, decap tile of clkout, {device} of {_um(side)} um"
-    return (_head("decaptile", text, "VDD VSS") + [f"Xmim VDD VSS {device} w={_um(side)} l={_um(side)}"]
+    return (_head("decaptile", text, "VDD VSS") + [f"Xmim VDD VSS {mim_card(kit, side, side)}"]
             + [".ends", ""])
 
 
@@ -404,7 +449,7 @@ def decapunit_lines(sizing):
     if "mim" in parts:
         device = MIM[kit.name]["device"]
         mim = parts["mim"]
-        writer.lines.append(f"Xmim VDD VSS {device} w={_um(mim['mim_w_um'])} l={_um(mim['mim_l_um'])}")
+        writer.lines.append(f"Xmim VDD VSS {mim_card(kit, mim['mim_w_um'], mim['mim_l_um'])}")
         described.append(device)
 
     text = f"kit {kit.name}, decoupling unit, " + " under ".join(described)
@@ -436,9 +481,10 @@ def clkout_lines(sizing):
 # Files
 # ==========================================================================
 
-def cell_lines(sizing, cell):
+def cell_lines(sizing, cell, straight=False):
+    """Lines of one cell; straight writes each bent resistor as one body, as the optimiser's decks do."""
     if cell == "slewpad":
-        return slewpad_lines(sizing)
+        return slewpad_lines(sizing, straight)
     if cell == "refpad":
         return refpad_lines(sizing)
     if cell == "decapunit":

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist, ngspice
+from .kits import kit as find_kit
 from .ngspice import ROOT, BudgetError, RunError
 
 MARK    = "optimiser candidate"
@@ -68,7 +69,36 @@ def _format(value):
     return f"{value:.10g}"
 
 
-def parameterise(lines, rules):
+def _sized(text, where):
+    """A card's number and the factor that its unit suffix stands for."""
+    if text.endswith("u"):
+        return _number(text[:-1], where), "*1e-6"
+    return _number(text, where), ""
+
+
+def _fingered(words, key, name, finger_most_um):
+    """Words of a card that states ng: the count or the width carries the parameter and the
+    other follows it, so one netlist text holds every candidate."""
+    where = words[0]
+    found = {word.split("=", 1)[0]: index for index, word in enumerate(words) if "=" in word}
+    width, scale = _sized(words[found["w"]].split("=", 1)[1], where)
+    count = _number(words[found["ng"]].split("=", 1)[1], where)
+    if key == "m":
+        # output fingers: ng carries the count, w the count times one finger
+        words[found["ng"]] = f"ng={{{name}}}"
+        words[found["w"]] = f"w={{{name}*{_format(width / count)}{scale}}}"
+        return count
+    if key != "w":
+        value, scale = _sized(words[found[key]].split("=", 1)[1], where)
+        words[found[key]] = f"{key}={{{name}{scale}}}"
+        return value
+    words[found["w"]] = f"w={{{name}{scale}}}"
+    if finger_most_um:
+        words[found["ng"]] = f"ng={{max(1, ceil({name}/{_format(finger_most_um)} - 1e-6))}}"
+    return width
+
+
+def parameterise(lines, rules, finger_most_um=0.0):
     """Lines with each ruled instance value replaced by {opt_name}, and the values taken.
     Instances that share a parameter must share a value."""
     values = {}
@@ -90,9 +120,13 @@ def parameterise(lines, rules):
         found = [index for index, word in enumerate(words) if word.startswith(key + "=")]
         if len(found) > 1:
             raise ParamError(f"{words[0]}: '{key}=' twice")
-        if found:
-            value = _number(words[found[0]].split("=", 1)[1], words[0])
-            words[found[0]] = f"{key}={{{name}}}"
+        if any(word.startswith("ng=") for word in words):
+            if not any(word.startswith("w=") for word in words) or (key != "m" and not found):
+                raise ParamError(f"{words[0]}: no '{key}=' or 'w=' to carry a parameter")
+            value = _fingered(words, key, name, finger_most_um)
+        elif found:
+            value, scale = _sized(words[found[0]].split("=", 1)[1], words[0])
+            words[found[0]] = f"{key}={{{name}{scale}}}"
         elif key == "m":
             value = 1.0
             words.append(f"m={{{name}}}")
@@ -130,13 +164,14 @@ def searched_cf(sizing):
     kit = sizing.get("kit", "")
     drawn = netlist.cf_drawn(kit)
     least = netlist.MIM[kit]["least_um"] if kit in netlist.MIM else 0
+    scale = "*1e-6" if find_kit(kit).units else ""
     for side in "pn":
         ladder = widest.get(f"{side}_ladder", {})
         if isinstance(ladder, dict) and ladder.pop("cf_searched", False):
             values[side] = float(netlist.cf_side(sizing, side) or 0.0)
             ladder["cf_fF"] = max(drawn)
     lines = []
-    for line in netlist.cell_lines(widest, "slewpad"):
+    for line in netlist.cell_lines(widest, "slewpad", straight=True):
         words = line.split()
         kind = words[0][3] if words and re.fullmatch(r"Xcf[pn]\d+", words[0]) else None
         if kind not in values:
@@ -144,20 +179,22 @@ def searched_cf(sizing):
             continue
         name = f"{PREFIX}{kind}cf"
         joined = f"{words[0][1:]}_join"
-        size = f"{{max({name}, {least:g})}}"
+        size = f"{{max({name}, {least:g}){scale}}}"
         lines.append(f"R{words[0][1:]} {words[1]} {joined} {{({name} > 0) ? {JOINED} : {APART}}}")
-        lines.append(" ".join([words[0], joined, *words[2:4], f"w={size}", f"l={size}"]))
+        rest = [word for word in words[4:] if not word.startswith(("w=", "l="))]
+        lines.append(" ".join([words[0], joined, *words[2:4], f"w={size}", f"l={size}", *rest]))
     return lines, {f"{PREFIX}{side}cf": value for side, value in values.items()}
 
 
 def cells(sizing, names, units_most):
     """Netlist text of the cells with .param sizes, and the values of this sizing."""
     text, values = [], {}
+    finger_most = find_kit(sizing.get("kit", "")).finger_most_um
     for name in names:
         if name == "slewpad" and any(isinstance(sizing.get(f"{side}_ladder"), dict)
                                      and sizing[f"{side}_ladder"].get("cf_searched") for side in "pn"):
             lines, found = searched_cf(sizing)
-            lines, more = parameterise(lines, RULES[name])
+            lines, more = parameterise(lines, RULES[name], finger_most)
             text += [line for line in lines if not line.startswith("*")]
             values.update(found)
             values.update(more)
@@ -168,7 +205,7 @@ def cells(sizing, names, units_most):
             text += clkout_lines(units_most)
             values[PREFIX + "units"] = float(units)
         elif name in RULES:
-            lines, found = parameterise(netlist.cell_lines(sizing, name), RULES[name])
+            lines, found = parameterise(netlist.cell_lines(sizing, name, straight=True), RULES[name], finger_most)
 
             # the generated head names the sizes, which now differ from candidate to candidate
             text += [line for line in lines if not line.startswith("*")]

@@ -13,15 +13,13 @@ import math
 import sys
 from pathlib import Path
 
-from . import model, netlist, ngspice, paramnet, spec as specs
+from . import kitfiles, model, netlist, ngspice, paramnet, spec as specs
 from .droop import unit_deck
 from .kits import KitError
 from .ngspice import ROOT, RunError
 from .ranges import check_ranges
 
 BENCHES = ROOT / "benches"
-LIMITS = ROOT / "signoff" / "clkout_sky130.limits.toml"
-CONFIG = ROOT / "signoff" / "clkout_sky130.toml"
 
 
 class BankError(ValueError):
@@ -83,9 +81,14 @@ print refpad_rise_pc refpad_fall_pc
 
 
 def clkdroop_deck(spec, corner, cells):
-    """clkdroop.sp behind the corner's header and the given cells."""
+    """The kit's clkdroop deck behind the corner's header and the given cells."""
     corner = spec.corner(corner) if isinstance(corner, str) else corner
-    return _head(spec, corner, "clkout settled-edge droop") + cells + paramnet.bench_text("clkdroop")
+    name = kitfiles.deck_name(spec.kit, "clkdroop")
+    try:
+        bench = paramnet.bench_text(name)
+    except paramnet.ParamError as error:
+        raise BankError(f"{error}; benches/make_refdroop.py --kit {spec.kit} --only clkdroop writes it") from None
+    return _head(spec, corner, "clkout settled-edge droop") + cells + bench
 
 
 # ==========================================================================
@@ -130,6 +133,8 @@ def record(figures):
 def simulate(spec, sizing, folder, workers=3, corners=None, runner=None):
     """Three runs a corner on the schematic cells; every corner's figures or a BankError.
     A runner with run(jobs), such as the optimiser's, counts the runs against its bound."""
+    if kitfiles.of_sizing(sizing) != spec.kit:
+        raise BankError(f"the sizing is of kit {sizing['kit']} and the specification of {spec.kit}")
     corners = corners or [corner.name for corner in spec.corners]
     jobs = []
     for name in corners:
@@ -156,20 +161,28 @@ def simulate(spec, sizing, folder, workers=3, corners=None, runner=None):
 # Command line
 # ==========================================================================
 
+def files(sizing, limits=None, config=None):
+    """Limits file and configuration, each the given one or else that of the sizing's kit."""
+    kit = kitfiles.of_sizing(sizing)
+    return limits or kitfiles.limits(kit), config or kitfiles.config(kit)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m saaslewpadsizer.refbank",
                                      description="size the equal-droop bank by the charge rule and record it")
     parser.add_argument("sizing", help="sizing.json, whose refdroop_bank record is rewritten")
-    parser.add_argument("--limits", default=str(LIMITS))
-    parser.add_argument("--config", default=str(CONFIG), help="project configuration with the crossings")
+    parser.add_argument("--limits", help="default signoff/clkout_<kit>.limits.toml of the sizing's kit")
+    parser.add_argument("--config", help="project configuration with the crossings, default "
+                                         "signoff/clkout_<kit>.toml of the sizing's kit")
     parser.add_argument("--runs", default="build/refbank", help="folder of the runs")
     parser.add_argument("--workers", type=int, default=3)
     arguments = parser.parse_args(argv)
 
     try:
-        spec = specs.with_project_corners(specs.load(arguments.limits), arguments.config)
         path = Path(arguments.sizing)
         sizing = check_ranges(netlist.load_sizing(path))
+        limits, config = files(sizing, arguments.limits, arguments.config)
+        spec = specs.with_project_corners(specs.load(limits), config)
         found = record(simulate(spec, sizing, arguments.runs, arguments.workers))
     except (specs.SpecError, netlist.SizingError, KitError, BankError, RunError, paramnet.ParamError, OSError) as error:
         print(f"refbank: {error}", file=sys.stderr)

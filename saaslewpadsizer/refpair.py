@@ -15,6 +15,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import kitfiles
+from .kits import KitError
+
 ROOT = Path(__file__).resolve().parent.parent
 NONE = "none"
 
@@ -139,6 +142,7 @@ def main(argv=None):
 
     try:
         out = arguments.out or config_record(arguments.config)
+        deck = kitfiles.deck(kitfiles.of_config(arguments.config), "refdroop")
         name = Path(arguments.config).stem
         folder = ROOT / "build" / "refpair" / name
         command = ["signoff", "sim", arguments.config, "refdroop", "-D", f"refdroop_record={NONE}",
@@ -150,9 +154,9 @@ def main(argv=None):
             raise PairError(f"{' '.join(command)} ended with status {done.returncode}; "
                             f"its output is in build/refpair/{name}.out")
         counts = searched(folder / "spec" / "values.csv")
-        bank_units = bank_of_deck(ROOT / "benches" / "refdroop.sp")
+        bank_units = bank_of_deck(deck)
         write(arguments.config, out, counts, bank_units, f"{GENERATOR} {arguments.config}")
-    except PairError as error:
+    except (PairError, KitError) as error:
         print(f"refpair: {error}", file=sys.stderr)
         return 1
     for corner, count in sorted(counts.items()):

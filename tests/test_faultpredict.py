@@ -17,6 +17,7 @@ from saaslewpadsizer.ngspice import RunError
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES     = os.path.join(ROOT, "tests", "cases", "faultpredict")
 COMMITTED = os.path.join(ROOT, "designs", "sky130", "sizing.json")
+SG13G2    = os.path.join(ROOT, "tests", "cases", "kitfiles", "sizing_sg13g2.json")
 FIT       = {"form": "elmore", "k": {"sky130": 0.75}}
 
 # The edge model lies within 5 % of ngspice on every case of the prediction check, and the
@@ -221,6 +222,23 @@ def test_unknown_corner_fails(limits, tmp_path, corners, error, message):
     with pytest.raises(error, match=message):
         faultpredict.predict(limits, sizing_case(), runner, corners, tmp_path, FIT)
     assert runner.titles == []
+
+
+@pytest.mark.parametrize("kit, other", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
+def test_sizing_of_another_kit_fails(tmp_path, kit, other):
+    sizing = dict(sizing_case(), kit=kit)
+    runner = CannedRunner()
+    with pytest.raises(FaultError, match=f"kit {kit} and the specification of {other}"):
+        faultpredict.predict(spec.load(os.path.join(ROOT, "signoff", f"clkout_{other}.limits.toml")), sizing,
+                             runner, ["tt"], tmp_path, FIT)
+    assert runner.titles == []
+
+
+@pytest.mark.parametrize("kit, sizing", [("sky130", COMMITTED), ("sg13g2", SG13G2)])
+def test_command_takes_the_limits_of_the_sizings_kit(tmp_path, capsys, kit, sizing):
+    # a corner that neither kit has shows which limits file was read
+    assert faultpredict.main([sizing, "--corners", "hot", "--out", str(tmp_path / "runs")]) == 1
+    assert f"clkout_{kit}.limits.toml: no corner 'hot'" in capsys.readouterr().err
 
 
 def test_failed_model_run_fails(limits, tmp_path):

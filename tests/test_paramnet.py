@@ -77,7 +77,13 @@ def test_missing_or_garbled_value_refused():
     with pytest.raises(paramnet.ParamError, match="no 'l='"):
         paramnet.parameterise(["Xrp1 pdrv pg1 VSS res w=0.35"], paramnet.RULES["slewpad"])
     with pytest.raises(paramnet.ParamError, match="not a number"):
-        paramnet.parameterise(["Xrp1 pdrv pg1 VSS res l=2u"], paramnet.RULES["slewpad"])
+        paramnet.parameterise(["Xrp1 pdrv pg1 VSS res l=2um"], paramnet.RULES["slewpad"])
+
+
+def test_micrometre_suffix_carries_its_scale():
+    lines, values = paramnet.parameterise(["Xrp1 pdrv pg1 VSS rppd w=0.5u l=2u b=0 m=1"], paramnet.RULES["slewpad"])
+    assert lines == ["Xrp1 pdrv pg1 VSS rppd w=0.5u l={opt_pladder*1e-6} b=0 m=1"]
+    assert values == {"opt_pladder": 2.0}
 
 
 def test_clkout_joins_each_unit_through_a_resistor():

@@ -7,10 +7,12 @@ import math
 
 import pytest
 
-from saaslewpadsizer import netlist, ngspice, refbank, spec
+from saaslewpadsizer import kitfiles, netlist, ngspice, refbank, spec
 from saaslewpadsizer.refbank import BankError
 
 SIZING = refbank.ROOT / "designs" / "sky130" / "sizing.json"
+CASE   = refbank.ROOT / "tests" / "cases" / "kitfiles" / "sizing_sg13g2.json"
+SIZINGS = {"sky130": SIZING, "sg13g2": CASE}
 
 
 def corner_figures(charge=40.0, droop=50.0, unit=2.0):
@@ -68,7 +70,7 @@ def test_record_refuses_missing_figures(figures):
 
 def test_rising_charge_is_the_load_charge(tmp_path):
     # refpad's rising edge draws (cload + csig) * vdd from VDD, plus its crowbar and predriver
-    limits = spec.load(refbank.LIMITS)
+    limits = spec.load(kitfiles.limits("sky130"))
     sizing = netlist.load_sizing(SIZING)
     corner = limits.corner("tt")
     deck = refbank.charge_deck(limits, corner, refbank._cells(sizing, ["refpad"]))
@@ -94,3 +96,38 @@ def test_command_refuses_nokit(tmp_path):
     path.write_text(json.dumps(sizing))
     assert refbank.main([str(path), "--runs", str(tmp_path / "runs")]) == 2
     assert json.loads(path.read_text())["kit"] == "nokit"
+
+
+# ==========================================================================
+# Kit of the sizing
+# ==========================================================================
+
+@pytest.mark.parametrize("kit", ("sky130", "sg13g2"))
+def test_files_of_the_sizings_kit(kit):
+    sizing = json.loads(SIZINGS[kit].read_text())
+    assert refbank.files(sizing) == (kitfiles.limits(kit), kitfiles.config(kit))
+    assert refbank.files(sizing, "given.limits.toml", "given.toml") == ("given.limits.toml", "given.toml")
+
+
+@pytest.mark.parametrize("kit, other", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
+def test_clkdroop_deck_of_each_kit(kit, other):
+    deck = refbank.clkdroop_deck(spec.load(kitfiles.limits(kit)), "tt", "")
+    assert f"* {kitfiles.deck_name(kit, 'clkdroop')}.sp  clkout's droop" in deck
+    assert f"* {kitfiles.deck_name(other, 'clkdroop')}.sp  " not in deck
+
+
+@pytest.mark.parametrize("kit, other", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
+def test_sizing_of_another_kit_is_refused(tmp_path, kit, other):
+    class Refused:
+        def run(self, jobs):
+            raise AssertionError("no run may start")
+
+    sizing = json.loads(SIZINGS[kit].read_text())
+    with pytest.raises(BankError, match=f"kit {kit} and the specification of {other}"):
+        refbank.simulate(spec.load(kitfiles.limits(other)), sizing, tmp_path, runner=Refused())
+
+
+def test_missing_clkdroop_deck_fails(monkeypatch):
+    monkeypatch.setitem(kitfiles.DECKS, "sg13g2", {"refdroop": "refdroop_sg13g2", "clkdroop": "clkdroop_missing"})
+    with pytest.raises(BankError, match="make_refdroop.py --kit sg13g2 --only clkdroop"):
+        refbank.clkdroop_deck(spec.load(kitfiles.limits("sg13g2")), "tt", "")

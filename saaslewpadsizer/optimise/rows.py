@@ -36,6 +36,8 @@ BAND_BASIS = {
     "resonance": "235 MHz extracted against 240.7 MHz schematic at ss (1.024)",
     "droop_and_didt": "1.10 where no figure binds it (extracted droop fell to 0.53 to 0.56 of the schematic's "
                       "and didt_ratio grew by at most 1.064)",
+    "kits": "SKY130's extracted-to-schematic ratios on every kit until that kit has extracted cells "
+            "(SG13G2 has none yet)",
 }
 
 # corners that bind each figure (studies/crossings), the first one configured

@@ -5,9 +5,13 @@
 from ..kits import bounds
 from .rows import OptimiseInputError
 
-# Stages of the hand sizing, which the SKY130 block keeps; each is a floor.
+# Stages of the hand sizing, which the SKY130 block keeps; each is a floor. The
+# SG13G2 block starts from the same form.
 PREDRIVER_FORM = {
     "sky130": {"pen": {"p_um": 8.0, "n_um": 4.0}, "pdrv": {"p_um": 20.0, "n_um": 10.0},
+               "yb": {"p_um": 8.0, "n_um": 4.0}, "ndrv": {"p_um": 12.0, "n_um": 6.0},
+               "pull_up_um": 2.0, "pull_down_um": 1.0},
+    "sg13g2": {"pen": {"p_um": 8.0, "n_um": 4.0}, "pdrv": {"p_um": 20.0, "n_um": 10.0},
                "yb": {"p_um": 8.0, "n_um": 4.0}, "ndrv": {"p_um": 12.0, "n_um": 6.0},
                "pull_up_um": 2.0, "pull_down_um": 1.0},
 }
