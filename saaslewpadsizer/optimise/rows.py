@@ -46,8 +46,8 @@ BINDING = {
     "voh_drop_v": ("ss",), "vol_v": ("ss",),
     "droop_pct": ("ff",),
     "resonance_mhz": ("slow_cold", "ss"),
-    "ratio": ("fast_hot", "ff"),
-    "vss_ratio": ("tt",),
+    "ratio": ("ss_bcs", "fast_hot", "ff"),
+    "vss_ratio": ("ss_highv_cold_bcs", "tt"),
 }
 
 

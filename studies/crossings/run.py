@@ -31,6 +31,20 @@ CROSSINGS = {
     "ff_high":   ("ff", 3.6, -40, "high"),
 }
 
+CROSSINGS_SG13G2 = {
+    "slow_cold": ("ss", 3.0, -40, "wcs"),
+    "fast_hot":  ("ff", 3.0, 125, "bcs"),
+    "ss_bcs":    ("ss", 3.0, 125, "bcs"),
+    "ff_wcs":    ("ff", 3.6, -40, "wcs"),
+}
+
+# kit: limits, designs, extracted figures (none before layout), crossings
+KITS = {
+    "sky130": (LIMITS, DESIGNS, EXTRACTED, CROSSINGS),
+    "sg13g2": (ROOT / "signoff" / "clkout_sg13g2.limits.toml", ROOT / "designs" / "sg13g2", None,
+               CROSSINGS_SG13G2),
+}
+
 # bench: cells, printed figures
 BENCH_CELLS = {
     "edge":  (("slewpad", "decaptile", "clkout"), ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")),
@@ -41,8 +55,7 @@ BENCH_CELLS = {
     "pdn":   (("slewpad", "decaptile", "clkout"), ("resonance_mhz",)),
 }
 
-MAX_RUNS = len(BENCH_CELLS) * (len(CROSSINGS) + len(LOCKED))
-WORKERS  = 3
+WORKERS = 3
 
 
 class CrossingError(ValueError):
@@ -52,6 +65,16 @@ class CrossingError(ValueError):
 # ==========================================================================
 # Crossings
 # ==========================================================================
+
+def kit_files(kit):
+    if kit not in KITS:
+        raise CrossingError(f"no crossings for kit {kit!r} (kits: {', '.join(KITS)})")
+    return KITS[kit]
+
+
+def max_runs(crossings):
+    return len(BENCH_CELLS) * (len(crossings) + len(LOCKED))
+
 
 def _number(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -82,7 +105,7 @@ def crossing(spec, name, process, vdd, temp, passives):
     if not low <= temp <= high:
         raise CrossingError(f"crossing {name}: temperature {temp} C outside {low} to {high} C")
 
-    # res and cap move together, since sky130 swaps both files at once
+    # res and cap move together, since sky130 swaps both files at once, and sg13g2 keeps to the same pairs
     choices = (limits.TYPICAL, *limits.PASSIVES[spec.kit])
     if passives not in choices:
         raise CrossingError(f"crossing {name}: passives {passives!r} not one of {', '.join(choices)}")
@@ -94,9 +117,29 @@ def crossing(spec, name, process, vdd, temp, passives):
     return limits.Corner(name, process, vdd, temp, passives, passives, dict(params[0]))
 
 
-def corners(spec):
+def grid(spec, named):
+    """Every ss and ff corner at the ends of the ranges with equal passives, the locked ones left out
+    and the named crossings under their names."""
+    vdds, temps = _span(spec, "vdd"), _span(spec, "temp")
+    locked = {(corner.process, corner.vdd, corner.temp, corner.res)
+              for corner in spec.corners if corner.res == corner.cap}
+    names = {tuple(values): name for name, values in named.items()}
+    found = {}
+    for process in ("ss", "ff"):
+        for vdd, supply in zip(vdds, ("lowv", "highv")):
+            for temp, heat in zip(temps, ("cold", "hot")):
+                for passives in limits.PASSIVES[spec.kit]:
+                    key = (process, vdd, temp, passives)
+                    if key not in locked:
+                        found[names.get(key, f"{process}_{supply}_{heat}_{passives}")] = key
+    return found
+
+
+def corners(spec, crossings=None):
+    if crossings is None:
+        crossings = kit_files(spec.kit)[3]
     built = {name: spec.corner(name) for name in LOCKED}
-    for name, (process, vdd, temp, passives) in CROSSINGS.items():
+    for name, (process, vdd, temp, passives) in crossings.items():
         built[name] = crossing(spec, name, process, vdd, temp, passives)
     return built
 
@@ -105,8 +148,9 @@ def corners(spec):
 # Decks
 # ==========================================================================
 
-def deck(spec, corner, bench, designs=DESIGNS):
+def deck(spec, corner, bench, designs=None):
     cells, _ = BENCH_CELLS[bench]
+    designs = designs or kit_files(spec.kit)[1]
     path = BENCHES / f"{bench}.sp"
     text = path.read_text()
     body = text.split("\n")[1:]
@@ -150,6 +194,14 @@ def binding(row, values):
     if not values:
         raise CrossingError(f"{row.name}: no figure to judge")
     return min(values.items(), key=lambda item: margin(row, item[1]))
+
+
+def binds(row, locked, crossed):
+    """Crossings nearer the limit than every locked corner."""
+    if not locked:
+        raise CrossingError(f"{row.name}: no locked corner to compare with")
+    nearest = min(margin(row, value) for value in locked.values())
+    return [name for name, value in crossed.items() if margin(row, value) < nearest]
 
 
 def growth(row, schematic, extracted):
@@ -202,18 +254,30 @@ def read_extracted(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", choices=tuple(KITS), default="sky130")
     parser.add_argument("--out", type=Path, default=None, help="run folder, a fresh one under /tmp if left out")
-    parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="sign-off's values.csv")
+    parser.add_argument("--designs", type=Path, default=None, help="netlist folder, the kit's designs/ if left out")
+    parser.add_argument("--grid", action="store_true", help="every ss and ff corner at the range ends instead")
+    parser.add_argument("--extracted", type=Path, default=None,
+                        help="sign-off's values.csv, by default sky130's and none on sg13g2")
     arguments = parser.parse_args(argv)
     out = arguments.out or Path(tempfile.mkdtemp(prefix="crossings_"))
+    out.mkdir(parents=True, exist_ok=True)
 
-    spec = limits.load(str(LIMITS))
-    built = corners(spec)
-    extracted = read_extracted(arguments.extracted)
+    limits_path, designs, extracted_path, crossings = kit_files(arguments.kit)
+    designs = arguments.designs.resolve() if arguments.designs else designs
+    extracted_path = arguments.extracted or extracted_path
+    spec = limits.load(str(limits_path))
+    if spec.kit != arguments.kit:
+        raise CrossingError(f"{limits_path} is of kit {spec.kit}, not {arguments.kit}")
+    if arguments.grid:
+        crossings = grid(spec, crossings)
+    built = corners(spec, crossings)
+    extracted = read_extracted(extracted_path) if extracted_path else {}
 
     # every bench at every corner, one counted batch
-    batch = ngspice.Batch(out / "runs", WORKERS, MAX_RUNS, kit=spec.kit)
-    jobs = [((name, bench), deck(spec, corner, bench), figures)
+    batch = ngspice.Batch(out / "runs", WORKERS, max_runs(crossings), kit=spec.kit)
+    jobs = [((name, bench), deck(spec, corner, bench, designs), figures)
             for name, corner in built.items() for bench, (_, figures) in BENCH_CELLS.items()]
     results = batch.run(jobs)
 
@@ -229,7 +293,7 @@ def main(argv=None):
     table, misses, estimated_misses = [], [], []
     for row, bench, figure in rows(spec):
         values = figures.get(row.figure, {})
-        crossed = {name: values[name] for name in CROSSINGS if name in values}
+        crossed = {name: values[name] for name in crossings if name in values}
         locked = {name: values[name] for name in LOCKED if name in values}
         entry = {"row": row.name, "limit": row.max if row.max is not None else row.min,
                  "sense": "max" if row.max is not None else "min", "unit": row.unit,
@@ -238,6 +302,7 @@ def main(argv=None):
             entry["binding"] = binding(row, crossed)
             entry["binding_margin"] = margin(row, entry["binding"][1])
             entry["worst"] = binding(row, {**locked, **crossed})
+            entry["binds"] = binds(row, locked, crossed)
             misses += [f"{row.name} at {name}: {value:.4g}" for name, value in crossed.items()
                        if margin(row, value) < 0]
         # ss growth, and the growth least in the row's favour of the three
@@ -253,9 +318,10 @@ def main(argv=None):
         table.append(entry)
 
     # report
-    (out / "results.json").write_text(json.dumps({"figures": figures, "rows": table, "failures": failures,
-                                                  "runs": batch.runs}, indent=1))
-    names = (*LOCKED, *CROSSINGS)
+    (out / "results.json").write_text(json.dumps({"kit": spec.kit, "designs": str(designs), "figures": figures,
+                                                  "rows": table, "failures": failures, "runs": batch.runs},
+                                                 indent=1))
+    names = (*LOCKED, *crossings)
     print(f"{'row':15} {'limit':>8} " + " ".join(f"{name:>9}" for name in names)
           + f" {'binding':>9} {'margin':>7} {'worst':>9}  {'x ss':>6} {'x worst':>10}")
     for entry in table:
@@ -270,7 +336,10 @@ def main(argv=None):
             line += f"  {entry['growth'].get('ss', math.nan):6.3f} {ratio:6.3f} ({corner})"
         print(line)
 
-    print("estimated extracted figures of the crossings, schematic times the ss growth (worst growth)")
+    if not extracted:
+        print("no extracted figures, so no estimate after extraction")
+    else:
+        print("estimated extracted figures of the crossings, schematic times the ss growth (worst growth)")
     for entry in table:
         if "estimate_ss" in entry:
             print(f"{entry['row']:15} " + " ".join(
@@ -284,9 +353,12 @@ def main(argv=None):
         print(f"miss on the schematic: {miss}")
     for miss in estimated_misses:
         print(f"estimated miss after extraction: {miss}")
+    for entry in table:
+        if entry.get("binds"):
+            print(f"{entry['row']} bound by {', '.join(entry['binds'])} beyond every locked corner")
     if not misses:
         print("no crossing misses a row on the schematic")
-    if not estimated_misses:
+    if extracted and not estimated_misses:
         print("no estimated miss after extraction")
     return 1 if failures or misses else 0
 

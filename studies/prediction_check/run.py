@@ -9,13 +9,16 @@ import importlib.util
 import json
 import math
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from saaslewpadsizer import model, netlist, ngspice
 from saaslewpadsizer import spec as limits
+from saaslewpadsizer.ranges import check_ranges
 
 ROOT    = Path(__file__).resolve().parents[2]
 HERE    = Path(__file__).resolve().parent
@@ -30,11 +33,13 @@ PLOT    = HERE / "prediction_check.png"
 
 CORNERS       = ("tt", "ss", "ff")
 BOUND         = 0.35     # model against simulation, of the simulated figure
+SG13G2_BOUND  = 0.30     # under 1/3, so any prediction within it has its double and half outside
 SIGNOFF_BOUND = 0.005    # project runner against sign-off
 FINE_STEP     = 1e-12    # s, once at tt against the 5 ps step
 TURN_ON       = 2.5e-9   # s after an input edge, the output devices' turn-on window
-MAX_RUNS      = 27       # bench runs, sign-off's three not counted
+MAX_RUNS      = 27       # SKY130 bench runs, sign-off's three not counted
 MODEL_RUNS    = 16       # small model runs, four a corner and one a changed ladder
+SG13G2_RUNS   = 23       # bench runs with the four ladder variants
 WORKERS       = 3
 
 # Sizing variants at tt, for the spread that the optimiser screens. The ladder
@@ -51,6 +56,16 @@ VARIANTS = {
                         "nfet_segment": {"finger_um": 100 / 12, "fingers": 4}},
     "N = 8":           {"segments": 8, "pfet_segment": {"finger_um": 2.5, "fingers": 15},
                         "nfet_segment": {"finger_um": 2.5, "fingers": 5}},
+}
+
+# SG13G2 variants at tt scale the sizing's own ladder resistors, so they suit any
+# sizing of the kit. The short ladders part VDD from VSS (or the reverse) and
+# the long ones part rise from fall.
+SG13G2_LADDERS = {
+    "n ladder / 8": ("n_ladder", 1 / 8),
+    "n ladder x 2": ("n_ladder", 2),
+    "p ladder / 8": ("p_ladder", 1 / 8),
+    "p ladder x 2": ("p_ladder", 2),
 }
 
 EDGES = ("rise_ns", "fall_ns", "tplh_ns", "tphl_ns")
@@ -74,6 +89,46 @@ PREDICTED = {"rise_ns": "rise_ns", "fall_ns": "fall_ns", "tplh_ns": "tplh_ns", "
 
 class CheckError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Design:
+    """Netlists that sign-off reads and the sizing that they must be."""
+    folder: Path
+    sizing: Path
+
+
+@dataclass(frozen=True)
+class KitFiles:
+    kit:       str
+    limits:    Path
+    config:    str
+    sizing:    Path
+    committed: bool     # sign-off reads the kit's committed netlists, else the study writes its own
+    bound:     float
+    plot:      Path
+    runs:      int
+
+
+SKY130 = Design(DESIGNS, DESIGN)
+
+KITS = {
+    "sky130": KitFiles("sky130", LIMITS, CONFIG, SIZING, True, BOUND, PLOT, MAX_RUNS),
+    "sg13g2": KitFiles("sg13g2", ROOT / "signoff" / "clkout_sg13g2.limits.toml", "signoff/clkout_sg13g2.toml",
+                       ROOT / "designs" / "sg13g2" / "sizing.json", False, SG13G2_BOUND,
+                       HERE / "prediction_check_sg13g2.png", SG13G2_RUNS),
+}
+
+
+def kit_files(name):
+    if name not in KITS:
+        raise CheckError(f"unknown kit {name!r} (known: {', '.join(KITS)})")
+    return KITS[name]
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def _saturation():
@@ -132,6 +187,29 @@ def caught(found, bound=BOUND):
             **{name: abs(found[name]) > bound for name in ("doubled", "halved", "swapped")}}
 
 
+def coverage(checks, bound=BOUND):
+    """For each judged figure, whether a doubled and a halved prediction fall outside
+    the bound in every case where the prediction holds, and a swapped one in at least
+    one such case. A case outside the bound is a miss of its own and tells a wrong
+    model from a right one in no way. A swap can only be caught where the model
+    parts the two counterparts."""
+    if not checks:
+        raise CheckError("no cases to judge")
+    found = {}
+    for figure, counterpart in JUDGED.items():
+        verdicts = []
+        for name, (predicted, simulated) in checks.items():
+            for needed in (figure, counterpart):
+                if needed not in predicted or needed not in simulated:
+                    raise CheckError(f"no {needed} in case {name}")
+            verdicts.append(caught(trials(predicted, simulated, figure, counterpart), bound))
+        held = [verdict for verdict in verdicts if verdict["holds"]]
+        found[figure] = {"doubled": all(verdict["doubled"] for verdict in held),
+                         "halved":  all(verdict["halved"] for verdict in held),
+                         "swapped": any(verdict["swapped"] for verdict in held)}
+    return found
+
+
 def signoff_gap(runner, signoff):
     """Largest relative difference of the runner's edge figures from sign-off's."""
     gaps = {}
@@ -172,15 +250,15 @@ def read_values(path, corner):
 # Decks
 # ==========================================================================
 
-def schematic(sizing, cell):
+def schematic(sizing, cell, design=SKY130):
     """The design's netlist of a cell, which must be the one the sizing gives."""
-    path = DESIGNS / f"{cell}.spice"
+    path = design.folder / f"{cell}.spice"
     try:
         lines = path.read_text().rstrip("\n").split("\n")
     except OSError as failure:
         raise CheckError(f"{path}: cannot read ({failure.strerror})") from None
     if lines != "\n".join(netlist.cell_lines(sizing, cell)).rstrip("\n").split("\n"):
-        raise CheckError(f"{path} is not the netlist of {DESIGN.relative_to(ROOT)} (remake it with make netlists)")
+        raise CheckError(f"{path} is not the netlist of {shown(design.sizing)} (remake it with make netlists)")
     return lines
 
 
@@ -199,12 +277,12 @@ def edge_cell(text=None):
     return found[0]
 
 
-def edge_lines(sizing, cell, committed):
+def edge_lines(sizing, cell, committed, design=SKY130):
     """Netlist of the edge bench's cell and the cells inside it, from the design's
     files (checked against the sizing) or from the netlister."""
     lines = []
     for part in EDGE_PARTS[cell]:
-        lines += schematic(sizing, part) if committed else netlist.cell_lines(sizing, part)
+        lines += schematic(sizing, part, design) if committed else netlist.cell_lines(sizing, part)
     return lines
 
 
@@ -236,12 +314,24 @@ def total_um(sizing, side):
     return sizing[side]["finger_um"] * sizing[side]["fingers"] * sizing["segments"]
 
 
-def variant(sizing, name):
+def ladder_variants(sizing):
+    """SG13G2 variants of a sizing, each ladder resistor scaled on a 1 nm grid."""
+    found = {}
+    for name, (side, factor) in SG13G2_LADDERS.items():
+        length = netlist.lookup(sizing, side, "resistor_um")
+        if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
+            raise CheckError(f"sizing {side}.resistor_um must be a number, not {length!r}")
+        found[name] = {side: {"resistor_um": round(length * factor, 3)}}
+    return found
+
+
+def variant(sizing, name, variants=None):
     """The sizing with one variant's changes, which must keep both total widths."""
-    if name not in VARIANTS:
-        raise CheckError(f"no variant '{name}' (known: {', '.join(VARIANTS)})")
+    variants = VARIANTS if variants is None else variants
+    if name not in variants:
+        raise CheckError(f"no variant '{name}' (known: {', '.join(variants)})")
     changed = copy.deepcopy(sizing)
-    for key, value in VARIANTS[name].items():
+    for key, value in variants[name].items():
         if isinstance(value, dict):
             changed[key].update(value)
         else:
@@ -262,9 +352,10 @@ def fail(message):
     sys.exit(1)
 
 
-def simulate(batch, spec, sizing, design):
+def simulate(batch, spec, sizing, design, variants=None, where=SKY130):
     """Bench runs of the base sizing, its variants and, for the comparison with
-    sign-off, the committed design's own netlists."""
+    sign-off, the design's own netlists in where."""
+    variants = VARIANTS if variants is None else variants
     cells = {cell: netlist.cell_lines(sizing, cell) for cell in ("slewpad", "refpad")}
     bench_cell = edge_cell()
     edge_cells = edge_lines(sizing, bench_cell, committed=False)
@@ -282,16 +373,16 @@ def simulate(batch, spec, sizing, design):
     jobs.append((("tt", "slewpad gear"), didt_deck(spec, "tt", cells["slewpad"], "slewpad",
                                                    "prediction_check slewpad on 1 ps with gear, tt", FINE_STEP, True),
                  ("tplh_ns", "tphl_ns"), FINE_STEP))
-    for name in VARIANTS:
-        changed = variant(sizing, name)
+    for name in variants:
+        changed = variant(sizing, name, variants)
         jobs.append(((name, "edge"), edge_deck(spec, "tt", edge_lines(changed, bench_cell, committed=False),
                                                f"prediction_check {name} edge, tt"), EDGES, None))
         jobs.append(((name, "slewpad"), didt_deck(spec, "tt", netlist.cell_lines(changed, "slewpad"), "slewpad",
                                                   f"prediction_check {name}, tt"), ("tplh_ns", "tphl_ns"),
                      saturation.STEP))
 
-    # sign-off simulates designs/sky130, so its counterpart runs the same files
-    design_cells = edge_lines(design, bench_cell, committed=True)
+    # sign-off's counterpart runs the same files as sign-off
+    design_cells = edge_lines(design, bench_cell, committed=True, design=where)
     for corner in CORNERS:
         jobs.append(((corner, "design edge"), edge_deck(spec, corner, design_cells,
                                                         f"prediction_check committed design edge, {corner}"),
@@ -306,7 +397,7 @@ def simulate(batch, spec, sizing, design):
         folder = batch.root / f"run_{first + index:04d}"
         row = {"run": folder.name, **found}
         if step is not None:
-            corner = "tt" if key[0] in VARIANTS else key[0]
+            corner = "tt" if key[0] in variants else key[0]
             windows = saturation.windows(spec.corner(corner))[0]
             try:
                 row["probes"] = saturation.measure(folder / saturation.DATA_FILE, windows, step)
@@ -351,14 +442,22 @@ def simulated_figures(rows, corner, edge_key, slewpad_key, refpad_key):
     return found
 
 
-def signoff_edges(corner):
-    out = Path(f"/tmp/pc_{corner}")
-    command = ["signoff", "sim", CONFIG, "edge", "--corner", corner, "--schematic", "--out", str(out)]
+def only_missed_rows(returncode, stdout, stderr):
+    """Whether sign-off ended with 1 for a row outside its limit alone, which still
+    leaves every figure in values.csv."""
+    if returncode != 1 or stderr.strip() or not re.search(r"^row \S+, missed on the schematic", stdout, re.M):
+        return False
+    return not re.search(r"error|fail|crash|time-out|timed out|cannot|could not", stdout, re.I)
+
+
+def signoff_edges(corner, config=CONFIG, root=ROOT, out=None):
+    out = Path(out or f"/tmp/pc_{corner}")
+    command = ["signoff", "sim", config, "edge", "--corner", corner, "--schematic", "--out", str(out)]
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
         raise CheckError("signoff is not installed") from None
-    if done.returncode != 0:
+    if done.returncode != 0 and not only_missed_rows(done.returncode, done.stdout, done.stderr):
         raise CheckError(f"{' '.join(command)} ended with {done.returncode}: {done.stderr.strip()[-300:]}")
     return " ".join(command), read_values(out / "spec" / "values.csv", corner)
 
@@ -380,12 +479,12 @@ def number(value):
     return f"{value:.4f}" if value < 1 else f"{value:.3g}" if value >= 100 else f"{value:.2f}"
 
 
-def comparison_table(predicted, simulated):
+def comparison_table(predicted, simulated, bound=BOUND):
     body = []
     for figure in (*JUDGED, *SHOWN):
         counterpart = JUDGED.get(figure) or SHOWN[figure]
         found = trials(predicted, simulated, figure, counterpart)
-        verdict = caught(found)
+        verdict = caught(found, bound)
         marks = " ".join(name for name in ("doubled", "halved", "swapped") if not verdict[name])
         status = ("within" if verdict["holds"] else "outside") if figure in JUDGED else "shown"
         body.append([figure, number(predicted[figure]), number(simulated[figure]), percent(found["error"]),
@@ -404,7 +503,22 @@ def case_table(checks, figures):
     return markdown(["Case", *(f"{figure}, model / ngspice (error %)" for figure in figures)], body)
 
 
-def plot(checks, path):
+def signoff_root(files, sizing, sizing_path, folder):
+    """A project root for sign-off that holds the kit's configuration and limits, the
+    edge bench and the sizing's own netlists, so that nothing is written under designs/."""
+    folder = Path(folder)
+    netlists = folder / "designs" / files.kit
+    for part in ("signoff", "benches"):
+        (folder / part).mkdir(parents=True, exist_ok=True)
+    netlists.mkdir(parents=True, exist_ok=True)
+    for path in (ROOT / files.config, files.limits, EDGE, PACKAGE):
+        shutil.copy(path, folder / path.relative_to(ROOT))
+    for cell in netlist.CELLS:
+        netlist.write(sizing, cell, netlists)
+    return Design(netlists, Path(sizing_path))
+
+
+def plot(checks, path, variants=VARIANTS, bound=BOUND, kit="sky130"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -415,12 +529,14 @@ def plot(checks, path):
     for offset, (name, (predicted, simulated)) in enumerate(checks.items()):
         values = [error(predicted[item], simulated[item]) * 100 for item in figures]
         axes.bar([index + offset * width for index in range(len(figures))], values, width,
-                 label=f"{name} at tt" if name in VARIANTS else name)
-    for level in (-BOUND, BOUND):
+                 label=f"{name} at tt" if name in variants else name)
+    for level in (-bound, bound):
         axes.axhline(level * 100, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xticks([index + 0.4 - width / 2 for index in range(len(figures))])
     axes.set_xticklabels(figures, rotation=30, fontsize=7)
-    axes.set_ylabel(f"model error, % (bound {BOUND * 100:.0f} %)")
+    axes.set_ylabel(f"model error, % (bound {bound * 100:.0f} %)")
+    if kit != "sky130":
+        axes.set_title(kit, fontsize=9)
     axes.grid(axis="y", alpha=0.3)
     axes.legend(fontsize=6, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.2))
     figure.tight_layout()
@@ -432,35 +548,53 @@ def plot(checks, path):
 # ==========================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="equation model against ngspice runs of the SKY130 slewpad")
+    parser = argparse.ArgumentParser(description="equation model against ngspice runs of the slewpad")
+    parser.add_argument("--kit", default="sky130", help="sky130 (default) or sg13g2")
+    parser.add_argument("--sizing", help="base sizing, default the kit's own (SKY130's hand sizing)")
     parser.add_argument("--out", help="run folder, default a fresh one under /tmp")
-    parser.add_argument("--plot", default=str(PLOT))
+    parser.add_argument("--plot", help="plot file, default the kit's beside this script")
     args = parser.parse_args(argv)
 
-    spec = limits.load(LIMITS)
     try:
-        sizing = netlist.load_sizing(SIZING)
-        design = netlist.load_sizing(DESIGN)
-    except netlist.SizingError as failure:
+        files = kit_files(args.kit)
+    except CheckError as failure:
+        fail(str(failure))
+    sizing_path = Path(args.sizing) if args.sizing else files.sizing
+    plot_path = Path(args.plot) if args.plot else files.plot
+    spec = limits.load(files.limits)
+    try:
+        sizing = netlist.load_sizing(sizing_path)
+        if sizing.get("kit") != files.kit:
+            raise CheckError(f"{sizing_path} is a sizing of kit {sizing.get('kit')!r}, not {files.kit}")
+        if files.committed:
+            design, variants = netlist.load_sizing(DESIGN), VARIANTS
+        else:
+            design, variants = check_ranges(sizing), ladder_variants(sizing)
+
+            # the variants must stay inside the kit's ranges too
+            for name in variants:
+                check_ranges(variant(sizing, name, variants))
+    except (CheckError, netlist.SizingError) as failure:
         fail(str(failure))
     root = Path(args.out) if args.out else Path(tempfile.mkdtemp(prefix="prediction_check_"))
     if root.exists() and any(root.iterdir()):
         fail(f"{root} is not empty")
-    print(f"runs in {root}")
+    print(f"runs in {root}, {files.kit}, sizing {sizing_path}")
+    where = SKY130 if files.committed else signoff_root(files, sizing, sizing_path, root / "signoff_root")
 
     # benches
-    batch = ngspice.Batch(root / "bench", WORKERS, MAX_RUNS, kit="sky130")
+    batch = ngspice.Batch(root / "bench", WORKERS, files.runs, kit=files.kit)
     try:
-        rows = simulate(batch, spec, sizing, design)
+        rows = simulate(batch, spec, sizing, design, variants, where)
     except (CheckError, netlist.SizingError) as failure:
         fail(str(failure))
 
     # model
-    runner = ngspice.Batch(root / "model", WORKERS, MODEL_RUNS, kit="sky130")
+    runner = ngspice.Batch(root / "model", WORKERS, MODEL_RUNS, kit=files.kit)
     try:
         predicted = {corner: model.predict(sizing, spec, corner, runner) for corner in CORNERS}
-        for name in VARIANTS:
-            predicted[name] = model.predict(variant(sizing, name), spec, "tt", runner)
+        for name in variants:
+            predicted[name] = model.predict(variant(sizing, name, variants), spec, "tt", runner)
     except (model.ModelError, netlist.SizingError, ngspice.RunError) as failure:
         fail(f"model: {failure}")
     terms = predicted
@@ -471,15 +605,15 @@ def main(argv=None):
     checks = {corner: (predicted[corner], simulated_figures(rows, corner, (corner, "edge"), (corner, "slewpad"),
                                                            (corner, "refpad")))
               for corner in CORNERS}
-    for name in VARIANTS:
+    for name in variants:
         checks[name] = (predicted[name], simulated_figures(rows, "tt", (name, "edge"), (name, "slewpad"),
                                                            ("tt", "refpad")))
     missed = []
     for name, (found, simulated) in checks.items():
         print(f"\n{name}\n")
-        print(comparison_table(found, simulated))
+        print(comparison_table(found, simulated, files.bound))
         missed += [f"{name} {figure}" for figure in JUDGED
-                   if not caught(trials(found, simulated, figure, JUDGED[figure]))["holds"]]
+                   if not caught(trials(found, simulated, figure, JUDGED[figure]), files.bound)["holds"]]
 
     print("\nedge figures of every case\n")
     print(case_table(checks, EDGES))
@@ -490,11 +624,21 @@ def main(argv=None):
     print(markdown(["Group", "Worst error %", "Case", "Figure"],
                    [[group, percent(value), name, figure] for group, (value, name, figure) in worst.items()]))
 
+    # wrong predictions that the bound catches
+    print(f"\nwrong predictions outside {files.bound * 100:.0f} %: doubled and halved in every case "
+          f"within the bound, swapped in at least one of them\n")
+    covered = coverage(checks, files.bound)
+    print(markdown(["Figure", "Doubled", "Halved", "Swapped"],
+                   [[figure, *("caught" if found[name] else "not caught" for name in ("doubled", "halved", "swapped"))]
+                    for figure, found in covered.items()]))
+    missed += [f"{figure} {name} not caught" for figure, found in covered.items()
+               for name in ("doubled", "halved", "swapped") if not found[name]]
+
     # where the port peaks come from
     print("\nport peaks, their sources and the model's terms, mA/ns (ns after the input edge)\n")
     body = []
     for name, corner, key in (*((corner, corner, (corner, "slewpad")) for corner in CORNERS),
-                              *((name, "tt", (name, "slewpad")) for name in VARIANTS)):
+                              *((name, "tt", (name, "slewpad")) for name in variants)):
         row = rows[key]
         model_terms = terms[name]
         for port, probe in (("VDD", "ivdd"), ("VSS", "ivss")):
@@ -520,7 +664,11 @@ def main(argv=None):
     body = []
     for corner in CORNERS:
         try:
-            command, signoff = signoff_edges(corner)
+            if files.committed:
+                command, signoff = signoff_edges(corner)
+            else:
+                command, signoff = signoff_edges(corner, files.config, root / "signoff_root",
+                                                 root / "signoff" / corner)
             gaps = signoff_gap(rows[(corner, "design edge")], signoff)
         except CheckError as failure:
             fail(str(failure))
@@ -556,21 +704,22 @@ def main(argv=None):
     print(markdown(["Cell", "Probe", "Run", "Integration", "Largest step", "Derivative step", "Peak mA/ns",
                     "At, ns after the input edge", "5 ps figure against this %"], body))
 
-    results = {"bound": BOUND, "runs": {f"{key[0]} {key[1]}": row for key, row in rows.items()},
+    results = {"kit": files.kit, "sizing": str(sizing_path), "bound": files.bound,
+               "runs": {f"{key[0]} {key[1]}": row for key, row in rows.items()},
                "checks": {name: {"model": found, "ngspice": simulated} for name, (found, simulated) in checks.items()},
                "worst": {group: {"error": value, "case": name, "figure": figure}
                          for group, (value, name, figure) in worst.items()},
                "model_terms": terms,
                "bench_runs": batch.runs, "model_runs": runner.runs, "missed": missed}
     (root / "results.json").write_text(json.dumps(results, indent=1))
-    plot(checks, args.plot)
-    print(f"\nwrote {args.plot} and {root / 'results.json'} ({batch.runs} bench runs, {runner.runs} model runs, "
+    plot(checks, plot_path, variants, files.bound, files.kit)
+    print(f"\nwrote {plot_path} and {root / 'results.json'} ({batch.runs} bench runs, {runner.runs} model runs, "
           f"3 sign-off runs)")
 
     if missed:
         print(f"outside the bound: {', '.join(missed)}")
         return 1
-    print(f"every judged figure within {BOUND * 100:.0f} % and the runner within "
+    print(f"every judged figure within {files.bound * 100:.0f} % and the runner within "
           f"{SIGNOFF_BOUND * 100:.1f} % of sign-off")
     return 0
 

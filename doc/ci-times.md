@@ -55,3 +55,16 @@ The didt bench reads its currents on a 5 ps grid. On the extracted cells at tt (
 At 25 ps no ratio moved by more than 0.3 %, while 30 ps moved the tt ratio by 2.8 %, so the bench steps at most 25 ps.
 
 Moving the edges from 5 ns and 15 ns apart to 2 ns and 12 ns apart moved the extracted ratios of the run before by at most 1.3 % over the five corners (0.07535 to 0.07461 at tt, 0.06957 to 0.07045 at slow_cold). The latest peak of any didt run of the re-sized block is 7.2 ns after its input edge (slewpad's VDD current at ss, in the `.ci/run` of commit f8eb4e1), so edges 10 ns apart still leave 2.3 ns of window after it. On that run's decks, 10 ns apart moved the ratios by at most 2.0 % (0.07202 to 0.07061 at tt) and the vss_ratios by at most 1.3 %, which is the spread that the time points' placement alone gives.
+
+## 3 SG13G2 schematic run time
+
+The SG13G2 block has no layout yet, so its sign-off runs every bench on the schematic netlists of `designs/sg13g2/`. `signoff run signoff/clkout_sg13g2.toml` on commit e46368d took 33 s of wall time and 2.5 core-minutes on 8 cores, with the equal-droop search run in full at every corner because no pair is recorded before the extracted cells exist.
+
+One schematic didt run at tt of each kit was timed on the decks that `signoff sim signoff/clkout_KIT.toml didt --corner tt --schematic --samples 0` wrote on commit e46368d. Each deck was run five times with `ngspice -b run.sp` in its own folder and with sign-off's `.spiceinit` of its kit, while a size run on 3 workers and two study runs shared the 8 cores. The times are listed in the following table.
+
+| Kit | Models | Wall time a run (s) | CPU time a run (s) |
+|---|---|---|---|
+| sky130 | BSIM4, built in | 0.74 to 0.76 | 0.71 to 0.73 |
+| sg13g2 | PSP 103.6 through OSDI | 1.41 to 1.45 | 1.38 to 1.43 |
+
+An SG13G2 didt run takes 1.9 times as long as SKY130's on the schematic. Applied to the extracted SKY130 didt figures of section 1 (1436 s for 35 runs), the SG13G2 didt runs alone would take about 45 core-minutes once extracted, and the spec benches about 69 core-minutes against the 38 of the budget. That projection assumes an extracted SG13G2 cell of the same size and wire count as SKY130's. It is checked with one timed extracted didt run once the SG13G2 layouts land, before the SG13G2 budget line is set.

@@ -74,3 +74,115 @@ Sign-off has no extracted run at the crossings. Each crossing's extracted figure
 At ss the extracted edges are 18 to 20 % slower than the schematic and the delays 29 % slower. The same growth leaves every crossing inside every row, and so does the worst growth of the three locked corners. The estimate nearest a limit is vol_v at ss_low with the ff growth (0.390 V). ss_low is the DC condition of ss itself, however, so its extracted VOL is sign-off's 0.345 V at ss and the estimate with the ff growth overstates it. The extracted edges and delays stay set by ss (tplh 5.37 ns and tphl 5.41 ns against an estimate of at most 4.92 ns at ss_low). didt_ratio after extraction is estimated at 0.073 to 0.078 at fast_hot, above the 0.0705 of sign-off's worst locked corner and far from 0.5. resonance_mhz is estimated at 232.5 MHz at slow_cold and ff_high, below sign-off's 235.2 MHz at ss and far above 100 MHz.
 
 These estimates assume that the wiring of the layout scales each figure by the same factor at a crossing as at a locked corner. They are not extracted runs.
+
+## 5 SG13G2
+
+### 5.1 Crossings
+
+The locked corners of `signoff/clkout_sg13g2.limits.toml` (kit `ihp-sg13g2`) are tt with typical passives, ss at 3.0 V and 125 °C with wcs passives, and ff at 3.6 V and -40 °C with bcs passives. With `--kit sg13g2` the study builds the four crossings of the following table, each with the `[corner.params]` of the locked corners.
+
+| Crossing | Process | VDD (V) | Temperature (°C) | Passives |
+|---|---|---|---|---|
+| slow_cold | ss | 3.0 | -40 | wcs |
+| fast_hot | ff | 3.0 | 125 | bcs |
+| ss_bcs | ss | 3.0 | 125 | bcs |
+| ff_wcs | ff | 3.6 | -40 | wcs |
+
+With `--grid` the study runs instead every ss and ff corner at the ends of the VDD and temperature ranges with both passive corners, 14 crossings besides the locked ss and ff. The four crossings above keep their names in the grid, and the others are named by process, supply, temperature and passives (`ss_highv_cold_bcs` is ss at 3.6 V and -40 °C with bcs passives). tt, sf and fs, 3.3 V and temperatures inside the range are not part of the grid.
+
+The SG13G2 header loads cornerRES and cornerCAP apart, but res and cap are kept equal as on SKY130. The kit's resistors (rppd) sit only in slewpad's gate ladders and its capacitors (cap_cmim) only in the single 10 µm decaptile, and `studies/crossings/split.py` (section 5.5) shows that the cap corner moves no figure but droop_pct, and that one by at most 1 %. The resistor corner is covered by the grid. `crossing` refuses sky130's passive names on this kit, and the slow_cold and fast_hot it builds are equal to the `[[corner]]` tables of `signoff/clkout_sg13g2.toml` (`tests/test_crossings.py`).
+
+### 5.2 Runs
+
+The runs of this section are listed in the following table. Each used 3 workers and one ngspice thread a run, and none failed.
+
+| Command | Runs | Wall time | Figures |
+|---|---|---|---|
+| `.venv/bin/python studies/crossings/run.py --kit sg13g2 --out /tmp/crossings_sg13g2_study` | 35 | 14 s | section 5.3 |
+| `.venv/bin/python studies/crossings/run.py --kit sg13g2 --grid --out /tmp/crossings_sg13g2_grid` | 85 | 30 s | section 5.4 |
+| `.venv/bin/python studies/crossings/split.py /tmp/crossings_sg13g2_split` | 40 | 14 s | section 5.5 |
+
+The netlists are those of `designs/sg13g2/`, written by `saaslewpadsizer size` in `/work/size1` (2 segments, fingers 25/8, ladders 5.65/18.6 µm, one decaptile). The same netlists copied to a scratch folder and given with `--designs` produced the same table as the first command. Every run's `.spiceinit` loads the four OSDI models of the kit (`ngspice.init("sg13g2")`, through the kit given to `ngspice.Batch`). Three runs of the first command (dc at slow_cold and ff_wcs, pdn at fast_hot) print OSDI warnings that a node of an rppd instance in slewpad's ladder is above the model's vmax. `ngspice.parse` does not count these warnings as errors, and they were not looked into further. There are no layouts of this kit yet, so no extracted figure is read and the estimate of section 4 is not made.
+
+### 5.3 Schematic figures
+
+The schematic figures at every corner are listed in the following table. It gives the locked corner nearest each limit, the crossings nearer the limit than every locked corner (the crossings that bind the row), and the crossing nearest the limit with its margin as a share of the limit.
+
+| Row | Limit | tt | ss | ff | slow_cold | fast_hot | ss_bcs | ff_wcs | Worst locked | Binds | Nearest crossing | Margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| didt_ratio | ≤ 0.5 | 0.08927 | 0.1015 | 0.07753 | 0.07946 | 0.1076 | 0.1160 | 0.08029 | ss | fast_hot, ss_bcs | ss_bcs | 77 % |
+| didt_vss_ratio | ≤ 0.5 | 0.1412 | 0.1472 | 0.1379 | 0.1458 | 0.1275 | 0.1572 | 0.1325 | ss | ss_bcs | ss_bcs | 69 % |
+| rise_ns | ≤ 5 | 1.971 | 2.632 | 1.583 | 2.150 | 2.135 | 2.441 | 1.719 | ss | none | ss_bcs | 51 % |
+| fall_ns | ≤ 5 | 1.913 | 2.630 | 1.491 | 2.032 | 2.170 | 2.442 | 1.634 | ss | none | ss_bcs | 51 % |
+| tplh_ns | ≤ 6 | 3.083 | 4.087 | 2.435 | 3.379 | 3.399 | 3.844 | 2.625 | ss | none | ss_bcs | 36 % |
+| tphl_ns | ≤ 6 | 3.173 | 4.243 | 2.533 | 3.407 | 3.528 | 3.974 | 2.715 | ss | none | ss_bcs | 34 % |
+| droop_pct | ≤ 10 | 3.409 | 2.048 | 6.123 | 3.887 | 2.606 | 2.238 | 5.530 | ff | none | ff_wcs | 45 % |
+| voh_drop_v (V) | ≤ 0.4 | 0.1979 | 0.3231 | 0.1339 | 0.2346 | 0.2227 | 0.3231 | 0.1339 | ss | none | ss_bcs | 19 % |
+| vol_v (V) | ≤ 0.4 | 0.1664 | 0.2707 | 0.1166 | 0.1454 | 0.2307 | 0.2707 | 0.1166 | ss | none | ss_bcs | 32 % |
+| resonance_mhz | ≥ 100 | 433.1 | 469.5 | 408.9 | 448.4 | 443.2 | 469.5 | 408.9 | ff | none | ff_wcs | 309 % |
+
+No crossing misses a row on the schematic. Two rows are bound by crossings, both far inside their limit. didt_ratio is largest at ss_bcs (0.1160) and then at fast_hot (0.1076), against 0.1015 at ss. didt_vss_ratio is largest at ss_bcs (0.1572 against 0.1472 at ss). At ss_bcs the bcs ladders raise slewpad's VDD dI/dt from 9.15 to 10.46 mA/ns and its VSS dI/dt from 9.39 to 10.02 mA/ns, while refpad, which holds no resistor of the kit, stays at its ss figures (90.1 and 63.8 mA/ns). At fast_hot refpad falls to 28 % of its ff VDD dI/dt (131.1 against 464.2 mA/ns) and slewpad only to 39 % (14.11 against 35.99 mA/ns).
+
+slow_cold and ff_wcs bind no row. droop_pct at ff_wcs (5.53 %) stays below ff (6.12 %). resonance_mhz at ff_wcs equals ff and at ss_bcs equals ss, because the passive corner moves the resonance by less than the 1.2 % step of the pdn sweep. As on SKY130, the DC figures at ss_bcs equal those at ss and at ff_wcs those at ff.
+
+### 5.4 Every corner at the range ends
+
+The grid binds the same two rows as section 5.3 and no other, but with more corners. These are listed in the following table with each binding corner's figure. Every other row is set by a locked corner, and no corner of the grid misses a row.
+
+| Row | Limit | Worst locked | Binding corners of the grid |
+|---|---|---|---|
+| didt_ratio | ≤ 0.5 | ss 0.1015 | ss_bcs 0.1160, ss_highv_hot_bcs 0.1115, fast_hot 0.1076 |
+| didt_vss_ratio | ≤ 0.5 | ss 0.1472 | ss_highv_cold_bcs 0.1692, ss_lowv_cold_bcs 0.1681, ss_bcs 0.1572, ss_highv_cold_wcs 0.1496, ff_lowv_cold_bcs 0.1484 |
+
+didt_ratio is largest at ss_bcs over the whole grid. didt_vss_ratio is largest at ss_highv_cold_bcs (ss, 3.6 V, -40 °C, bcs), 15 % above ss and 8 % above ss_bcs, where slewpad's VSS dI/dt is 30.4 mA/ns against refpad's 179.5 mA/ns.
+
+### 5.5 res and cap apart
+
+`split.py` runs each crossing of section 5.1 twice more, once with the other res corner and once with the other cap corner. A changed cap corner leaves every figure of section 5.3 as it was at four significant digits except droop_pct, which moves from 5.530 to 5.585 % at ff_wcs with bcs capacitors and by at most 0.003 points at the other three crossings. A changed res corner gives the figures of the grid or locked corner with that resistor corner on both, within 0.01 % for every row but droop_pct, which differs by at most 0.005 points. Two split corners come out beyond every locked corner and the whole grid, each by a trace. ss at 3.0 V and 125 °C with wcs resistors and bcs capacitors has a rise of 2.63186 ns and a tphl of 4.24306 ns, against 2.631814 and 4.243055 ns at ss. ff at 3.6 V and -40 °C with bcs resistors and wcs capacitors has a droop of 6.128 %, against 6.123 % at ff.
+
+### 5.6 Corners for sign-off
+
+By the rule of section 3, a crossing that binds a row must be a `[[corner]]` of `signoff/clkout_sg13g2.toml`. It held fast_hot and slow_cold when these runs were made, and ss_bcs and ss_highv_cold_bcs were added after them. The following table lists what the runs of this section ask of it.
+
+| Corner | Process | VDD (V) | Temperature (°C) | Passives | Binds | In the configuration |
+|---|---|---|---|---|---|---|
+| ss_bcs | ss | 3.0 | 125 | bcs | didt_ratio (largest of the grid), didt_vss_ratio | added |
+| ss_highv_cold_bcs | ss | 3.6 | -40 | bcs | didt_vss_ratio (largest of the grid) | added |
+| fast_hot | ff | 3.0 | 125 | bcs | didt_ratio | yes |
+| slow_cold | ss | 3.0 | -40 | wcs | none | yes |
+| ff_wcs | ff | 3.6 | -40 | wcs | none | no |
+
+ss_bcs and ss_highv_cold_bcs together hold the largest figure of every row that the grid binds. The other binding corners of section 5.4 (ss_highv_hot_bcs, ss_lowv_cold_bcs, ss_highv_cold_wcs and ff_lowv_cold_bcs) lie between these and the locked corners on these netlists.
+
+## 6 SKY130 netlists after the decaptile change
+
+The figures of sections 2 to 4 predate the change of clkout's decap to decaptile cells (commit 19da43d) and are no longer those of `designs/sky130/`. The study was run again on the committed SKY130 netlists, unchanged by the `--kit` option (the 35 decks and `.spiceinit` files were compared byte for byte before and after it was added). Sign-off's `build/signoff/clkout_sky130/spec/values.csv` does not exist on this machine, so `--extracted` was given a placeholder file holding a single made-up line, and only the schematic figures of that run are reported. The command was:
+
+```
+.venv/bin/python studies/crossings/run.py --out /tmp/xs_work/sky130_after --extracted /tmp/xs_work/stub_values.csv
+```
+
+Its schematic figures are listed in the following table, in the form of section 5.3.
+
+| Row | Limit | tt | ss | ff | slow_cold | fast_hot | ss_low | ff_high | Worst locked | Binds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| didt_ratio | ≤ 0.5 | 0.07002 | 0.07029 | 0.06681 | 0.07389 | 0.07783 | 0.08326 | 0.06533 | ss | slow_cold, fast_hot, ss_low |
+| didt_vss_ratio | ≤ 0.5 | 0.1452 | 0.1300 | 0.1549 | 0.1482 | 0.1486 | 0.1598 | 0.1325 | ff | ss_low |
+| rise_ns | ≤ 5 | 2.364 | 3.041 | 1.871 | 2.567 | 2.539 | 2.695 | 2.161 | ss | none |
+| fall_ns | ≤ 5 | 1.714 | 2.336 | 1.376 | 1.756 | 2.006 | 2.134 | 1.540 | ss | none |
+| tplh_ns | ≤ 6 | 3.367 | 4.258 | 2.698 | 3.796 | 3.537 | 3.816 | 3.066 | ss | none |
+| tphl_ns | ≤ 6 | 2.713 | 3.494 | 2.233 | 2.857 | 3.018 | 3.215 | 2.445 | ss | none |
+| droop_pct | ≤ 10 | 3.266 | 2.320 | 5.781 | 3.526 | 2.979 | 2.829 | 5.161 | ff | none |
+| voh_drop_v (V) | ≤ 0.4 | 0.2235 | 0.3296 | 0.1600 | 0.2148 | 0.2879 | 0.3296 | 0.1600 | ss | none |
+| vol_v (V) | ≤ 0.4 | 0.1888 | 0.3015 | 0.1366 | 0.1683 | 0.2678 | 0.3015 | 0.1366 | ss | none |
+| resonance_mhz | ≥ 100 | 443.2 | 469.5 | 418.4 | 438.1 | 464.1 | 469.5 | 413.6 | ff | ff_high |
+
+No crossing misses a row. On these netlists ss_low binds didt_ratio and didt_vss_ratio, and ff_high binds resonance_mhz, while neither is a corner of `signoff/clkout_sky130.toml`. The estimate after extraction of section 4 was not redone, because it needs sign-off's extracted figures.
+
+The grid of section 5.1 was run on the same netlists with the same placeholder (`--grid --out /tmp/xs_work/sky130_grid`, 85 runs, 17 s, none failed). It binds the same three rows and no other, and no corner of it misses a row. The largest figure of each is listed in the following table.
+
+| Row | Worst locked | Worst of the grid | Grid corners that bind |
+|---|---|---|---|
+| didt_ratio | ss 0.07029 | ff_highv_hot_high 0.09459 | 11 of the 14 |
+| didt_vss_ratio | ff 0.1549 | ff_lowv_cold_low 0.1748 | ff_lowv_cold_low, ss_lowv_cold_low, ss_highv_cold_low, ss_highv_hot_low, ss_low |
+| resonance_mhz | ff 418.4 | ff_high 413.6 | ff_high |

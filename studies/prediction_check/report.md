@@ -218,3 +218,127 @@ The decap of clkout is not in the integrated network. Against this study's previ
 The netlister draws no Cf, so the model's Cf term, which adds to each gate node, is checked by no run of this study. Every sizing here has Cf = 0.
 
 The device run is one device of the whole width. A separate DC sweep of the kit's pfet_g5v0d10v5 (l = 0.5 µm) at tt gives 0.27 mA/µm at full gate drive for w = 3.125 µm and 0.30 mA/µm for 3.05 µm, against 0.15 to 0.16 mA/µm for 3.0, 4.0, 5.0 and 300 µm. Fingers from 3.01 to 3.3 µm therefore draw up to 1.9 times the current per µm that the model assumes. An earlier run of this study with 3.125 µm fingers at N = 8 found the model's tplh 22 % high and its VDD dI/dt 55 % low. A total width past the kit model's widest bin fails the device run, as 2000 µm of pfet at ff does ("could not find a valid modelname"), while 1000 µm runs.
+
+## 8 SG13G2
+
+### 8.1 Sizing and runs
+
+The SG13G2 check runs on the sizing that the optimiser wrote to `/work/size1/designs/sg13g2/sizing.json` (`saaslewpadsizer size signoff/clkout_sg13g2.limits.toml --max-runs 400 --workers 4`), copied unchanged to `/tmp/sizing_sg13g2_sized.json` (sha256 7a53d19151b436b646ab538b7ee52cdd4184991d6365bfed6db44cc4585c8859). Its geometry is kept in `tests/cases/prediction_check/sizing_sg13g2.json` and is listed in the following table.
+
+| Key | Value |
+|---|---|
+| segments | 2 |
+| pfet_segment | 25 × 5 µm (125 µm a segment, 250 µm in all) |
+| nfet_segment | 8 × 5 µm (40 µm a segment, 80 µm in all) |
+| length_um | 0.5 |
+| p_ladder, n_ladder resistor_um | 5.65, 18.6 (rppd, 0.5 µm wide, Cf = 0) |
+| predriver, pull_up_um, pull_down_um | as the hand form in `designs/sg13g2/sizing.json` |
+
+Every figure of this section comes from one command, which made 23 bench runs (3 workers, one ngspice thread a run), 16 small model runs and 3 sign-off runs in 72 s and ended with status 1:
+
+```
+.venv/bin/python studies/prediction_check/run.py --kit sg13g2 --sizing /tmp/sizing_sg13g2_sized.json --out /tmp/prediction_check_sg13g2
+```
+
+The limits are `signoff/clkout_sg13g2.limits.toml` (tt at 3.3 V and 27 °C, ss at 3.0 V and 125 °C, ff at 3.6 V and -40 °C). The corners that the sign-off configuration adds (fast_hot, slow_cold) are not run by this study. The decks are those of section 2 behind `ngspice.header` of the kit, which loads the IHP corner libraries, and the runs load the kit's OSDI models through `ngspice.init("sg13g2")`. The netlists are `netlist.cell_lines` of the sizing (bent rppd, `ng=` fingers, cap_cmim). No netlist is written under `designs/`. Sign-off runs in a project root inside the run folder (`/tmp/prediction_check_sg13g2/signoff_root`), which holds copies of the kit's configuration and limits, `benches/edge.sp`, `benches/package.spice` and the five netlists of the sizing, so the runner's three edge runs of section 8.6 read the same files as sign-off. The bench runs are listed in the following table.
+
+| Run | Deck | Corner |
+|---|---|---|
+| run_0001, run_0004, run_0007 | edge, clkout | tt, ss, ff |
+| run_0002, run_0005, run_0008 | dI/dt, slewpad | tt, ss, ff |
+| run_0003, run_0006, run_0009 | dI/dt, refpad | tt, ss, ff |
+| run_0010, run_0011, run_0012 | dI/dt on a largest step of 1 ps, slewpad, refpad, slewpad with gear | tt |
+| run_0013 to run_0020 | edge and dI/dt of each variant, in the order of section 8.4 | tt |
+| run_0021 to run_0023 | edge, clkout of the sign-off root's netlists | tt, ss, ff |
+
+### 8.2 Bound
+
+On SG13G2 a figure is judged within bound when the model lies within 30 % of ngspice. The bound is set under 1/3 because a prediction within b of ngspice, once doubled, lies at least 1 - 2b above it and, once halved, at least (1 - b)/2 below it, and both exceed b only while b < 1/3. With 30 %, a doubled prediction of any figure that holds reads at least 40 % high and a halved one at least 35 % low, so a factor of 2 is caught on every figure that holds. SKY130's 35 % does not give this, since a prediction 33 % low reads 34 % high when doubled. A swap is caught only in a case where the model parts the two counterparts, so the study also judges, for each figure, whether at least one case within the bound shows its swap outside the bound. A figure with no such case counts as a miss of its own. The same coverage check runs on SKY130, where every figure passes it, and the SKY130 command of section 2 still ends with status 0 with its figures unchanged by this version.
+
+The variants of section 8.4 scale the sizing's own ladder resistors rather than set lengths, because the SG13G2 sizing is not fixed. Each variant must stay inside the kit's ranges (`ranges.check_ranges`) or the study stops before any run.
+
+### 8.3 Model against ngspice at the corners
+
+The figures of the sizing at tt, ss and ff are listed in the following table, with the model's error of the ngspice figure. dI/dt figures are in mA/ns. refpad's own figures are shown and not judged, as in section 3.
+
+| Figure | tt model | tt ngspice | tt error % | ss model | ss ngspice | ss error % | ff model | ff ngspice | ff error % |
+|---|---|---|---|---|---|---|---|---|---|
+| rise_ns | 2.07 | 1.97 | +5 | 2.72 | 2.63 | +3 | 1.66 | 1.58 | +5 |
+| fall_ns | 1.95 | 1.91 | +2 | 2.62 | 2.63 | -1 | 1.55 | 1.49 | +4 |
+| tplh_ns | 3.42 | 3.08 | +11 | 4.46 | 4.09 | +9 | 2.72 | 2.44 | +12 |
+| tphl_ns | 3.35 | 3.17 | +6 | 4.51 | 4.24 | +6 | 2.64 | 2.53 | +4 |
+| vdd_didt | 23.66 | 17.85 | +33 | 9.70 | 8.32 | +17 | 47.55 | 36.70 | +30 |
+| vss_didt | 23.66 | 18.60 | +27 | 9.70 | 8.67 | +12 | 47.55 | 37.74 | +26 |
+| ratio | 0.0897 | 0.0789 | +14 | 0.0871 | 0.0915 | -5 | 0.0899 | 0.0777 | +16 |
+| vss_ratio | 0.1381 | 0.1256 | +10 | 0.1417 | 0.1356 | +4 | 0.1386 | 0.1243 | +11 |
+| ref_vdd_didt | 264 | 226 | +17 | 111 | 90.87 | +23 | 529 | 472 | +12 |
+| ref_vss_didt | 171 | 148 | +16 | 68.47 | 63.97 | +7 | 343 | 304 | +13 |
+
+The edges lie within 5 % and the delays within 12 %, where tplh reads 9 % to 12 % high as on SKY130 (section 7). vdd_didt at tt lies outside the bound (+33 %), and at ff it lies 0.4 points inside it (+29.6 %). The ratios lie within 16 %. The edge figures of ngspice at the three corners equal those that the optimiser recorded in the sizing's own `search.figures`, to the last printed digit.
+
+### 8.4 Variants at tt
+
+Each variant changes one ladder resistor of the sizing, as listed in the following table.
+
+| Variant | Change from the sizing |
+|---|---|
+| n ladder / 8 | n ladder resistor 2.325 µm (18.6 µm) |
+| n ladder x 2 | n ladder resistor 37.2 µm (18.6 µm) |
+| p ladder / 8 | p ladder resistor 0.706 µm (5.65 µm) |
+| p ladder x 2 | p ladder resistor 11.3 µm (5.65 µm) |
+
+The variants' figures, model against ngspice with the error in %, are listed in the following table.
+
+| Case | rise_ns | fall_ns | tplh_ns | tphl_ns | vdd_didt | vss_didt | ratio | vss_ratio |
+|---|---|---|---|---|---|---|---|---|
+| n ladder / 8 | 2.07 / 1.97 (+5) | 1.07 / 1.12 (-5) | 3.42 / 3.08 (+11) | 2.00 / 2.14 (-6) | 23.66 / 37.32 (-37) | 43.97 / 62.59 (-30) | 0.0897 / 0.1649 (-46) | 0.2567 / 0.4226 (-39) |
+| n ladder x 2 | 2.07 / 1.97 (+5) | 2.78 / 2.72 (+2) | 3.42 / 3.08 (+11) | 4.54 / 4.14 (+10) | 23.66 / 17.83 (+33) | 23.66 / 18.04 (+31) | 0.0897 / 0.0788 (+14) | 0.1381 / 0.1218 (+13) |
+| p ladder / 8 | 1.17 / 1.15 (+1) | 2.00 / 1.98 (+1) | 2.03 / 1.97 (+3) | 3.33 / 3.11 (+7) | 30.04 / 44.01 (-32) | 23.66 / 19.57 (+21) | 0.1139 / 0.1945 (-41) | 0.1381 / 0.1322 (+4) |
+| p ladder x 2 | 2.88 / 2.72 (+6) | 1.92 / 1.89 (+1) | 4.63 / 4.05 (+14) | 3.38 / 3.22 (+5) | 23.66 / 18.87 (+25) | 23.66 / 19.73 (+20) | 0.0897 / 0.0834 (+8) | 0.1381 / 0.1333 (+4) |
+
+Whether the bound catches a doubled, halved and swapped prediction of each judged figure over the seven cases is listed in the following table.
+
+| Figure | Doubled | Halved | Swapped |
+|---|---|---|---|
+| rise_ns, fall_ns, tplh_ns, tphl_ns | caught | caught | caught |
+| vdd_didt | caught | caught | not caught |
+| vss_didt, ratio, vss_ratio | caught | caught | caught |
+
+In ngspice the sizing's rise and fall, and its tplh and tphl, differ by at most 6 % at each corner, so no corner can catch their swaps. Both short-ladder variants catch all four, and each long-ladder variant catches two. The swap of VDD and VSS is caught on vss_didt at the n ladder / 8 variant (-62 %). At every corner the model gives vdd_didt and vss_didt the same value, so no corner can show their swap, and the two variants that part them (n ladder / 8 and p ladder / 8) have vdd_didt outside the bound. The swap of vdd_didt is therefore shown caught by no case of this run.
+
+![model error of each judged figure, SG13G2](prediction_check_sg13g2.png)
+
+The plot above is written by the same command (`prediction_check_sg13g2.png`).
+
+### 8.5 Misses
+
+The figures outside the 30 % bound are listed in the following table, in mA/ns for dI/dt.
+
+| Case | Figure | Model | ngspice | Error % |
+|---|---|---|---|---|
+| tt | vdd_didt | 23.66 | 17.85 | +33 |
+| n ladder / 8 | vdd_didt | 23.66 | 37.32 | -37 |
+| n ladder / 8 | ratio | 0.0897 | 0.1649 | -46 |
+| n ladder / 8 | vss_ratio | 0.2567 | 0.4226 | -39 |
+| n ladder x 2 | vdd_didt | 23.66 | 17.83 | +33 |
+| n ladder x 2 | vss_didt | 23.66 | 18.04 | +31 |
+| p ladder / 8 | vdd_didt | 30.04 | 44.01 | -32 |
+| p ladder / 8 | ratio | 0.1139 | 0.1945 | -41 |
+
+The study counts one more miss, the swap of vdd_didt that no case shows caught (section 8.4). Every edge and delay figure of every case lies within the bound.
+
+The dI/dt runs split each port current into the output devices and the rest of the cell, as in section 4. The model's turn-off terms match the rest of the cell's peaks within 7 % at every corner (tt: 22.89 against 23.17 mA/ns at VDD, 23.66 against 23.32 at VSS). The port peaks are lower (17.85 and 18.60 at tt), which means that the output devices' current moves the other way at the moment of the rest's peak, and the model takes the rest's peak as the port's. At tt and ss the port peaks fall 4.4 to 6.1 ns after the input edge, after the pad has crossed 50 %. This reads the model high at the corners and at the long-ladder variants. With a short ladder the port peaks come with the output devices' turn-on (VSS 62.59 mA/ns at fall +1.40 ns for n ladder / 8, where the output devices alone give 64.05, and VDD 44.01 mA/ns at rise +1.44 ns for p ladder / 8, where they give 45.13), and the model's first-segment terms read 30 % and 32 % low against them (43.97 and 30.04 mA/ns). At n ladder / 8 the VDD port peaks at the same moment as VSS (37.32 mA/ns at fall +1.40 ns), which no term of the model's VDD figure holds. The ratios' misses follow from the port figures, with refpad's figures reading 7 % to 23 % high (section 1.2).
+
+### 8.6 Runner against sign-off
+
+The runner's edge figures of the sign-off root's netlists (run_0021 to run_0023) are listed against sign-off's in the following table. Sign-off's runs were made by `signoff sim signoff/clkout_sg13g2.toml edge --corner CORNER --schematic --out /tmp/prediction_check_sg13g2/signoff/CORNER`, run from the sign-off root.
+
+| Corner | rise_ns | fall_ns | tplh_ns | tphl_ns | Largest difference % |
+|---|---|---|---|---|---|
+| tt | 1.97148 | 1.91311 | 3.08346 | 3.17342 | 0.000 |
+| ss | 2.63181 | 2.62997 | 4.08736 | 4.24306 | 0.000 |
+| ff | 1.58305 | 1.49073 | 2.43535 | 2.53282 | 0.000 |
+
+Sign-off ends with status 1 when a row misses its limit. The study accepts that status only when sign-off printed nothing on stderr, named a missed row and no failure, and wrote every edge figure. This sizing meets every edge row, so each of the three runs ended with status 0.
+
+On the 1 ps derivative step at tt, slewpad's VDD peak reads 18.55 mA/ns (trapezoidal, run_0010) and 19.54 mA/ns (gear, run_0012), at the input edge itself, against 17.85 mA/ns on the 5 ps step. Every other port figure at tt is the same on either step within 0.5 %.
