@@ -481,3 +481,107 @@ the following table in the same form.
      - ``tests/test_widths.py::test_model_meets_the_edge_rows_at_60_pf``
        (strict expected failure), ``tests/test_wide_driver.py`` and the
        60 pF run of ``doc/optimiser.md``, section 8.
+   * - PF-7
+     - A one-finger sg13_hv card wider than 10 µm (a 20 µm pdrv stage, the
+       100 µm device of the model screen) lies outside the width range of
+       ``sg13g2_moshv_parm.lib`` (0.30 to 10 µm a finger), and a batched deck
+       that kept ng fixed while the width moved would leave it again.
+     - medium
+     - Every SG13G2 card states w as the total width and ng as its fingers:
+       the output segments have ng equal to their fingers, every other device
+       ng = ⌈W / 10 µm⌉. In a batched deck ng is an expression of the same
+       parameter as w, so one netlist text still holds every candidate.
+     - ``tests/test_sg13g2.py::test_one_finger_cards_split_at_ten_um``,
+       ``test_ng_and_width_follow_one_parameter`` and
+       ``test_batch_equals_plain_runs`` (batch and plain runs equal within
+       10⁻⁶ on SG13G2).
+   * - PF-8
+     - The kit's PCells correct a bad value without a word: an nmosHV finger
+       under 0.30 µm is drawn at 0.30 µm, an rppd under 0.5 µm at 0.5 µm, and
+       a cap_cmim of 1 µm draws nothing. The optimiser's SG13G2 area, taken
+       from the PCells' footprints, would then hold a device that the netlist
+       does not have.
+     - medium
+     - ``saaslewpadsizer/layout/footprint.py`` compares each drawn device with
+       its card (within one 5 nm step) and fails where they differ. The sizing
+       check refuses such values before any PCell is evaluated.
+     - ``tests/test_footprint.py::test_clamped_pcell_fails`` and
+       ``tests/test_sg13g2.py::test_just_past_the_least_or_most_is_refused``.
+   * - PF-9
+     - The equal-droop bench knew one kit: its decks carry the bank size of
+       the SKY130 sizing, and SG13G2 has no recorded pair before its cells are
+       extracted.
+     - medium
+     - Each kit has its own pair of decks from its own sizing
+       (``benches/make_refdroop.py --kit``), the bench takes ``--kit`` from the
+       configuration, and without ``--record`` it says so and runs the full
+       bracket and bisection.
+     - ``tests/test_refdroop.py::test_sg13g2_bench_on_stand_ins_without_record``,
+       ``test_bench_without_record_runs_the_full_search`` and the refdroop
+       bench of ``signoff run signoff/clkout_sg13g2.toml``.
+   * - PF-10
+     - On SG13G2 the crossings ss_bcs (ss, 3.0 V, 125 °C, bcs passives) and
+       ss_highv_cold_bcs (ss, 3.6 V, -40 °C, bcs) set didt_ratio (0.1160
+       against 0.1015 at ss) and didt_vss_ratio (0.1692 against 0.1472), and
+       were not corners of the configuration.
+     - medium
+     - Both are ``[[corner]]`` tables of ``signoff/clkout_sg13g2.toml``, the
+       search starts dI/dt candidates at them, and the block was sized again
+       with all seven corners.
+     - ``studies/crossings/report.md``, section 5, and
+       ``tests/test_ngspice.py::test_header_is_signoffs_at_the_configured_crossings``.
+   * - PF-11
+     - On the current SKY130 netlists the crossing ss_low binds didt_ratio
+       (0.0833 against 0.0703 at ss) and didt_vss_ratio (0.1598 against
+       0.1549 at ff), and ff_high binds resonance_mhz (413.6 against
+       418.4 MHz at ff), but neither is a corner of
+       ``signoff/clkout_sky130.toml``. The figures of section 2 to 4 of the
+       crossings report predate the decaptile change (commit 19da43d).
+     - medium
+     - Not mended in this change: both figures are far inside their limits,
+       and two more extracted corners would add about 40 % to SKY130's spec
+       benches and need their own recorded equal-droop pairs. It stays open
+       for the SKY130 budget work.
+     - ``studies/crossings/report.md``, section 6 (schematic figures only).
+   * - PF-12
+     - The equation model's dI/dt is off by more than the 0.30 bound of the
+       SG13G2 prediction check: vdd_didt at tt reads 33 % high, and with an
+       eighth of either ladder resistor the ratio reads 41 to 46 % low. The
+       fault prediction of gate_resistor_bypassed (0.486 at every corner) rests
+       on that part of the model.
+     - medium
+     - None yet. Edges and delays hold within 14 %. The dI/dt rows are judged
+       on simulation in the search and in sign-off, and the model only screens
+       edges. The gate_resistor_bypassed prediction stays a predicted miss in
+       ``signoff/pending`` until the fault is built and measured.
+     - ``tests/test_prediction_check.py::test_coverage_of_the_sg13g2_run``
+       (the eight misses listed) and ``studies/prediction_check/report.md``,
+       section 8.
+   * - PF-13
+     - One schematic didt run of SG13G2 takes 1.9 times as long as SKY130's
+       (1.41 s against 0.75 s at tt), so SG13G2's extracted spec benches are
+       projected at about 69 core-minutes against the 38 of the budget.
+     - medium
+     - None before the layouts exist. The projection is recorded and is to be
+       checked with one timed extracted didt run before the SG13G2 budget line
+       is set.
+     - ``doc/ci-times.md``, section 3.
+   * - PF-14
+     - The guard bands of the SG13G2 search rest on SKY130's extracted to
+       schematic ratios, because no SG13G2 cell is extracted yet.
+     - low
+     - Stated in the sizing's ``guard_band_basis`` and in
+       ``doc/optimiser.md``, section 9. The SG13G2 spec rows stay open in
+       ``signoff/pending`` until they are measured on extracted cells.
+     - ``signoff run signoff/clkout_sg13g2.toml`` (every row met on the
+       schematic, open on the extracted block).
+   * - PF-15
+     - Three SG13G2 crossing runs (dc at slow_cold and ff_wcs, pdn at
+       fast_hot) print an OSDI warning that the voltage from a ladder rppd's
+       body to its bulk is greater than vmax. ``res_rppd`` of the kit's
+       ``resistors_mod.lib`` sets no vmax, so the r3_cmc default applies.
+     - low
+     - None yet. The warning is not an ngspice error and voids no run, and
+       its cause was not looked into. It stays open for the SG13G2 layout
+       work, where the ladder's bulk is drawn.
+     - ``studies/crossings/report.md``, section 5.2.

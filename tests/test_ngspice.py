@@ -232,3 +232,22 @@ def test_batch_keeps_failures(order, tmp_path):
     assert results["good"]["rise_ns"] == pytest.approx(2.1972, rel=0.01)
     assert isinstance(results["bad"], RunError) and "never_s" in str(results["bad"])
     assert batch.runs == 2 and batch.failed == 1
+
+
+CONFIG_CORNERS = {"sky130": ("fast_hot", "slow_cold"),
+                  "sg13g2": ("fast_hot", "slow_cold", "ss_bcs", "ss_highv_cold_bcs")}
+
+
+@pytest.mark.parametrize("kit, corner", [(kit, corner) for kit, names in CONFIG_CORNERS.items() for corner in names])
+def test_header_is_signoffs_at_the_configured_crossings(kit, corner):
+    found = spec.with_project_corners(limits(kit), os.path.join(ROOT, "signoff", f"clkout_{kit}.toml"))
+    expected = fixture_lines(f"signoff_header_{kit}_{corner}.spice")
+    header = ngspice.header(found, corner).rstrip("\n").split("\n")
+    parameters = ngspice.parameters(found.corner(corner)).rstrip("\n").split("\n")
+    assert [line.rstrip() for line in header + parameters] == expected
+
+
+def test_every_configured_corner_has_a_header_fixture():
+    for kit, names in CONFIG_CORNERS.items():
+        found = spec.with_project_corners(limits(kit), os.path.join(ROOT, "signoff", f"clkout_{kit}.toml"))
+        assert tuple(corner.name for corner in found.corners) == ("tt", "ss", "ff") + names

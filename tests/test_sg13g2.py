@@ -194,3 +194,17 @@ def test_batch_equals_plain_runs(tmp_path):
         assert batched[0][figure] == pytest.approx(plain_first[figure], rel=1e-6)
         assert batched[1][figure] == pytest.approx(plain_second[figure], rel=1e-6)
     assert batched[0] != batched[1]
+
+
+def test_decapunit_is_the_densest_square():
+    from saaslewpadsizer.layout import footprint
+
+    def density(side):
+        card = f"Xmim VDD VSS {netlist.mim_card(kits.KITS['sg13g2'], side, side)}"
+        return netlist.mim_nominal_ff("sg13g2", side, side) / footprint.card_area_um2(card)
+
+    unit = case()["decapunit"]["mim_w_um"]
+    assert unit == TABLE["decapunit.mim_w_um"].high
+    for side in netlist.TILE_SIDES_UM["sg13g2"]:
+        if side != unit:
+            assert density(unit) > density(side)

@@ -1,6 +1,6 @@
 # saaslewpadsizer
 
-saaslewpadsizer sizes a segmented, slew-controlled 3.3 V clock-out driver (`slewpad`) with its local decoupling from a pin specification, and writes its netlists and layouts for SKY130 and IHP SG13G2. The driver splits its output transistors into N segments whose gates are fed through a resistor ladder, so the supply current rises in N small steps. clkout is slewpad with an array of `decaptile` MIM squares between its rails, and `decapunit`, the 34 µm MIM square, is the unit in which the reference driver `refpad`'s decap is counted. The sizing comes from the least-area optimiser (`doc/optimiser.md`), the hand sizing before it is in `doc/sizing-sky130.md`, and the review findings with the tests that cover them are in `doc/design_review.rst`.
+saaslewpadsizer sizes a segmented, slew-controlled 3.3 V clock-out driver (`slewpad`) with its local decoupling from a pin specification, and writes its netlists and layouts for SKY130 and IHP SG13G2. The driver splits its output transistors into N segments whose gates are fed through a resistor ladder, so the supply current rises in N small steps. clkout is slewpad with an array of `decaptile` MIM squares between its rails, and `decapunit`, the kit's densest MIM square (34 µm of cap_mim_m3_1 on SKY130, 72 µm of cap_cmim on SG13G2), is the unit in which the reference driver `refpad`'s decap is counted. The sizing comes from the least-area optimiser (`doc/optimiser.md`), the hand sizing before it is in `doc/sizing-sky130.md`, and the review findings with the tests that cover them are in `doc/design_review.rst`.
 
 ## 1 Set-up
 
@@ -8,6 +8,8 @@ Two commands do the whole set-up on a fresh machine. The first runs the main job
 
     make size
     make test
+
+`make size KIT=sg13g2` sizes the SG13G2 block from `signoff/clkout_sg13g2.limits.toml` and the four crossings of `signoff/clkout_sg13g2.toml` in the same way and writes `designs/sg13g2/sizing.json` with its netlists (about 30 minutes on 3 workers, `doc/optimiser.md`, section 9). The SG13G2 cells are not drawn yet, so the sizer takes their area from the footprints of the kit's SG13_dev PCells (`saaslewpadsizer/layout/footprint.py`), and `signoff run signoff/clkout_sg13g2.toml` judges every row on the schematic netlists and ends SIGNOFF OPEN, with the rows that need the extracted block listed in `signoff/pending`.
 
 `make signoff` runs sign-off on what was built. The hand sizing that came before the optimiser is kept in `doc/sizing-sky130.md`.
 

@@ -102,7 +102,7 @@ The runs of this section are listed in the following table. Each used 3 workers 
 | `.venv/bin/python studies/crossings/run.py --kit sg13g2 --grid --out /tmp/crossings_sg13g2_grid` | 85 | 30 s | section 5.4 |
 | `.venv/bin/python studies/crossings/split.py /tmp/crossings_sg13g2_split` | 40 | 14 s | section 5.5 |
 
-The netlists are those of `designs/sg13g2/`, written by `saaslewpadsizer size` in `/work/size1` (2 segments, fingers 25/8, ladders 5.65/18.6 µm, one decaptile). The same netlists copied to a scratch folder and given with `--designs` produced the same table as the first command. Every run's `.spiceinit` loads the four OSDI models of the kit (`ngspice.init("sg13g2")`, through the kit given to `ngspice.Batch`). Three runs of the first command (dc at slow_cold and ff_wcs, pdn at fast_hot) print OSDI warnings that a node of an rppd instance in slewpad's ladder is above the model's vmax. `ngspice.parse` does not count these warnings as errors, and they were not looked into further. There are no layouts of this kit yet, so no extracted figure is read and the estimate of section 4 is not made.
+The netlists are those of `designs/sg13g2/` at commit e46368d, the first optimiser sizing of SG13G2 (2 segments, fingers 25/8, ladders 5.65/18.6 µm, one decaptile), which was sized with fast_hot and slow_cold as its only crossings. The same netlists copied to a scratch folder and given with `--designs` produced the same table as the first command. Every run's `.spiceinit` loads the four OSDI models of the kit (`ngspice.init("sg13g2")`, through the kit given to `ngspice.Batch`). Three runs of the first command (dc at slow_cold and ff_wcs, pdn at fast_hot) print OSDI warnings that a node of an rppd instance in slewpad's ladder is above the model's vmax. `ngspice.parse` does not count these warnings as errors, and they were not looked into further. There are no layouts of this kit yet, so no extracted figure is read and the estimate of section 4 is not made.
 
 ### 5.3 Schematic figures
 

@@ -223,7 +223,7 @@ The device run is one device of the whole width. A separate DC sweep of the kit'
 
 ### 8.1 Sizing and runs
 
-The SG13G2 check runs on the sizing that the optimiser wrote to `/work/size1/designs/sg13g2/sizing.json` (`saaslewpadsizer size signoff/clkout_sg13g2.limits.toml --max-runs 400 --workers 4`), copied unchanged to `/tmp/sizing_sg13g2_sized.json` (sha256 7a53d19151b436b646ab538b7ee52cdd4184991d6365bfed6db44cc4585c8859). Its geometry is kept in `tests/cases/prediction_check/sizing_sg13g2.json` and is listed in the following table.
+The SG13G2 check runs on the first optimiser sizing of SG13G2, `designs/sg13g2/sizing.json` at commit e46368d (`saaslewpadsizer size signoff/clkout_sg13g2.limits.toml --max-runs 400 --workers 4`), copied unchanged to `/tmp/sizing_sg13g2_sized.json` (sha256 7a53d19151b436b646ab538b7ee52cdd4184991d6365bfed6db44cc4585c8859). Its geometry is kept in `tests/cases/prediction_check/sizing_sg13g2.json` and is listed in the following table.
 
 | Key | Value |
 |---|---|
