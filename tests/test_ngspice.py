@@ -235,7 +235,7 @@ def test_batch_keeps_failures(order, tmp_path):
 
 
 CONFIG_CORNERS = {"sky130": ("fast_hot", "slow_cold"),
-                  "sg13g2": ("fast_hot", "slow_cold", "ss_bcs", "ss_highv_cold_bcs")}
+                  "sg13g2": ("fast_hot", "slow_cold", "ss_bcs", "ss_highv_cold_bcs", "ss_lowv_cold_bcs")}
 
 
 @pytest.mark.parametrize("kit, corner", [(kit, corner) for kit, names in CONFIG_CORNERS.items() for corner in names])

@@ -47,7 +47,7 @@ BINDING = {
     "droop_pct": ("ff",),
     "resonance_mhz": ("slow_cold", "ss"),
     "ratio": ("ss_bcs", "fast_hot", "ff"),
-    "vss_ratio": ("ss_highv_cold_bcs", "tt"),
+    "vss_ratio": ("ss_lowv_cold_bcs", "ss_highv_cold_bcs", "tt"),
 }
 
 
