@@ -520,15 +520,17 @@ the following table in the same form.
        ``test_bench_without_record_runs_the_full_search`` and the refdroop
        bench of ``signoff run signoff/clkout_sg13g2.toml``.
    * - PF-10
-     - On SG13G2 the crossings ss_bcs (ss, 3.0 V, 125 °C, bcs passives) and
-       ss_highv_cold_bcs (ss, 3.6 V, -40 °C, bcs) set didt_ratio (0.1160
-       against 0.1015 at ss) and didt_vss_ratio (0.1692 against 0.1472), and
-       were not corners of the configuration.
+     - On SG13G2 the crossings ss_bcs (ss, 3.0 V, 125 °C, bcs passives),
+       ss_highv_cold_bcs (ss, 3.6 V, -40 °C, bcs) and ss_lowv_cold_bcs (ss,
+       3.0 V, -40 °C, bcs) set didt_ratio (0.1160 against 0.1015 at ss on
+       the first block) and didt_vss_ratio (0.1692 and, on the re-sized
+       block, 0.1579 against 0.1461), and were not corners of the
+       configuration.
      - medium
-     - Both are ``[[corner]]`` tables of ``signoff/clkout_sg13g2.toml``, the
-       search starts dI/dt candidates at them, and the block was sized again
-       with all seven corners.
-     - ``studies/crossings/report.md``, section 5, and
+     - All three are ``[[corner]]`` tables of ``signoff/clkout_sg13g2.toml``,
+       the search starts dI/dt candidates at ss_bcs and ss_lowv_cold_bcs,
+       and the block was sized again with all eight corners.
+     - ``studies/crossings/report.md``, sections 5.4 and 5.7, and
        ``tests/test_ngspice.py::test_header_is_signoffs_at_the_configured_crossings``.
    * - PF-11
      - On the current SKY130 netlists the crossing ss_low binds didt_ratio

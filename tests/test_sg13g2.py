@@ -208,3 +208,26 @@ def test_decapunit_is_the_densest_square():
     for side in netlist.TILE_SIDES_UM["sg13g2"]:
         if side != unit:
             assert density(unit) > density(side)
+
+
+@pytest.mark.slow
+def test_searched_cf_batch_equals_plain_runs(tmp_path):
+    limits = spec.load(os.path.join(ROOT, "signoff", "clkout_sg13g2.limits.toml"))
+    plain = []
+    searched = []
+    for value in (0.0, 55.0):
+        sizing = case()
+        sizing["p_ladder"]["cf_fF"] = value
+        plain.append(copy.deepcopy(sizing))
+        sizing["p_ladder"]["cf_searched"] = True
+        searched.append(sizing)
+    jobs = paramnet.bench_jobs(limits, "tt", "edge", searched, 4)
+    assert len(jobs) == 1
+    assert "cap_cmim w={max(opt_pcf, 1.14)*1e-6}" in jobs[0].text
+    jobs += [paramnet.Job([index], paramnet.plain_deck(limits, "tt", "edge", sizing), paramnet.BENCHES["edge"][1])
+             for index, sizing in enumerate(plain)]
+    (_, batched), (_, without), (_, with_cf) = paramnet.Runner(tmp_path, 3, 3, "sg13g2").run(jobs)
+    for figure in paramnet.BENCHES["edge"][1]:
+        assert batched[0][figure] == pytest.approx(without[figure], rel=1e-6)
+        assert batched[1][figure] == pytest.approx(with_cf[figure], rel=1e-6)
+    assert batched[1]["tplh_ns"] > batched[0]["tplh_ns"]

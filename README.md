@@ -9,7 +9,7 @@ Two commands do the whole set-up on a fresh machine. The first runs the main job
     make size
     make test
 
-`make size KIT=sg13g2` sizes the SG13G2 block from `signoff/clkout_sg13g2.limits.toml` and the four crossings of `signoff/clkout_sg13g2.toml` in the same way and writes `designs/sg13g2/sizing.json` with its netlists (about 30 minutes on 3 workers, `doc/optimiser.md`, section 9). The SG13G2 cells are not drawn yet, so the sizer takes their area from the footprints of the kit's SG13_dev PCells (`saaslewpadsizer/layout/footprint.py`), and `signoff run signoff/clkout_sg13g2.toml` judges every row on the schematic netlists and ends SIGNOFF OPEN, with the rows that need the extracted block listed in `signoff/pending`.
+`make size KIT=sg13g2` sizes the SG13G2 block from `signoff/clkout_sg13g2.limits.toml` and the five crossings of `signoff/clkout_sg13g2.toml` in the same way and writes `designs/sg13g2/sizing.json` with its netlists (about 30 minutes on 3 workers, `doc/optimiser.md`, section 9). The SG13G2 cells are not drawn yet, so the sizer takes their area from the footprints of the kit's SG13_dev PCells (`saaslewpadsizer/layout/footprint.py`), and `signoff run signoff/clkout_sg13g2.toml` judges every row on the schematic netlists and ends SIGNOFF OPEN, with the rows that need the extracted block listed in `signoff/pending`.
 
 `make signoff` runs sign-off on what was built. The hand sizing that came before the optimiser is kept in `doc/sizing-sky130.md`.
 

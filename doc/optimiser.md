@@ -1,4 +1,4 @@
-# Least-area optimiser, SKY130
+# Least-area optimiser
 
 ## 1 Method
 
@@ -271,3 +271,86 @@ saaslewpadsizer: no candidate meets the rows at their binding corners: no accept
 ```
 
 This is a listed miss of the case (PF-6 of `doc/design_review.rst`). With the shortest drawn ladder resistor, 0.55 µm of res_high_po_0p35, the gate RC of a segment grows with its width, so tplh_ns falls with width only up to a point and then grows again. On the model at ss and N = 2, tplh_ns is 6.00 ns at 30 fingers, 5.56 ns at 60 and 6.44 ns at 160 (with 30 nfet fingers, the run of `studies/wide_driver/report.md`), while the row allows 4.62 ns before the band. A lower-resistance ladder would be needed. The model test `tests/test_widths.py::test_model_meets_the_edge_rows_at_60_pf` keeps the case as a strict expected failure.
+
+## 9 SG13G2
+
+### 9.1 Kit forms
+
+The SG13G2 search runs the same steps as on SKY130, on the kit entry of `saaslewpadsizer/kits.py` and the card forms of `saaslewpadsizer/netlist.py`, which are listed in the following table.
+
+| Part | Card | Range |
+|---|---|---|
+| transistors | `sg13_hv_nmos` and `sg13_hv_pmos`, `w=` the total width, `ng=` its fingers, `m=1` | L 0.45 to 10 µm, fingers 0.30 to 10 µm (the valid range of `sg13g2_moshv_parm.lib`) |
+| one-finger devices (predriver, pulls, refpad's chains) | ng = ⌈W / 10 µm⌉ | 0.30 to 200 µm |
+| ladder resistor | `rppd w=0.5u l=L b=B m=1`, bent every 20 µm of body, with l the length of one leg | 0.5 to 120 µm of body, w 0.5 µm only |
+| Cf, decaptile and decapunit | `cap_cmim w=S l=S m=1` | Cf squares of 4 to 16 µm, tiles of 10 to 72 µm, decapunit 72 µm (7.8 pF at tt, under the kit's 8 pF) |
+
+The optimiser's batched decks write each bent resistor as one straight body of the same length (`b=0`), which the kit's model gives the same resistance and capacitance, so one netlist text holds every ladder length. The batch and the plain netlists agree within 10⁻⁶ (`tests/test_sg13g2.py::test_batch_equals_plain_runs`).
+
+### 9.2 Area before the layouts
+
+No SG13G2 cell is drawn yet, so `layout.area_um2` takes an SG13G2 cell's area from `saaslewpadsizer/layout/footprint.py`. It evaluates the kit's SG13_dev PCell of every card of the cell's netlist in KLayout and adds up the footprints, so the figure is a lower estimate. A transistor counts as the box around its PCell and a closed tap ring of 0.44 µm Activ. For nmosHV the ring is spaced from the device's Activ by 0.28 µm across the fingers and by 0.50 µm past the gate ends (pSD.d and pSD.j1), with ThickGateOx 0.27 µm beyond it. For pmosHV the spacings are 0.21 µm and 0.43 µm (Act.b and pSD.d1), with NWell 0.62 µm beyond it. An rppd box is grown by 0.155 µm on each side (half of EXTB.b), and a cmim box, whose Metal5 plate reaches 0.6 µm past the MIM, by 0.30 µm (half of Mn.f) for a plate wider than 10 µm and by 0.12 µm (half of Mn.e) otherwise. Gate contacts, wiring and packing are not counted, and clkout is slewpad plus its decaptile footprints. The nmosHV of w = 50 µm, L = 0.5 µm and ng = 10, for example, has a KLayout box of 9.64 µm × 6.04 µm around 9.1 µm × 5.0 µm of Activ, and with its ring it takes 11.08 µm × 7.42 µm (82.2 µm²). A PCell that draws a device other than its card (the kit's PCells widen a finger under 0.30 µm without a word) fails the estimate.
+
+### 9.3 Corners and guard band
+
+The corners are tt, ss and ff of `signoff/clkout_sg13g2.limits.toml` and the five crossings of `signoff/clkout_sg13g2.toml`: fast_hot and slow_cold as on SKY130, and ss_bcs, ss_highv_cold_bcs and ss_lowv_cold_bcs, which the crossings study found to set didt_ratio and didt_vss_ratio (`studies/crossings/report.md`, section 5). dI/dt candidates run first at ss_bcs (didt_ratio) and ss_lowv_cold_bcs (didt_vss_ratio). With eight corners the finalists take 40 runs, so each segment count's search runs three generations instead of four (`optimise.bound.generations`). The guard bands are those of section 4. Their basis is SKY130's extracted to schematic ratios, because no SG13G2 cell is extracted yet, and the sizing's `guard_band_basis` says so.
+
+### 9.4 Result
+
+The figures of this section come from one run of `make size KIT=sg13g2` on commit 5ec0026 in a clone of the repository, on the 3 workers of its default, while the machine was otherwise idle but for short test runs. It took 31.7 minutes of wall time and wrote the committed `designs/sg13g2/sizing.json`. The command that it runs is the following.
+
+```
+.venv/bin/python -m saaslewpadsizer size signoff/clkout_sg13g2.limits.toml --out designs/sg13g2/sizing.json
+```
+
+It used 392 of the 400 runs (304 for the search and the tile side, 64 for the fault predictions, 24 for the equal-droop bank) and 59.3 core-minutes of ngspice. It saw 332 candidates and simulated 324 of them. 195 were infeasible, the 8 that the model screen dropped among them, and no run or candidate failed. The stated bound is 341 runs (seven segment counts of 43 runs at three generations, and 40 finalist runs). The 72 µm search tile measured at most 8.57 pF (ss), which allows 28 tiles below the 243 pF resonance bound, and the charge rule gives 115 pF (14 tiles) as the starting value. The same block came out of the run on commit fd1280d with seven corners (without ss_lowv_cold_bcs), and the first run, on a copy of the tree of commit 16fcd06 with 4 workers and with tt, ss, ff, fast_hot and slow_cold alone, chose 25/8 fingers and ladders of 5.65/18.6 µm at 1359 µm² (committed in e46368d, the sizing of the prediction check and of the first crossings run).
+
+At every N the DC rows set the widths. At N = 2 the DC least is 24/7 fingers, the model's edge least is no more, and the edge run at 24/7 gave rise_ns 1.66 and tplh_ns 2.68 at ss with the shortest ladders. Neither ladder needs a Cf: at N = 2 the p ladder reaches the longest stagger that the edge rows allow at ss (2.07 ns) at 8.9 µm of rppd, and 120 µm gives 27.3 ns. The rppd of about 260 Ω/sq gives the ladders less resistance for their length than SKY130's res_high_po_0p35, and the longest drawn 120 µm still passes the stagger at every N. The best candidate of each N is listed in the following table, with the search's area, which holds the 72 µm search tile.
+
+| N | Fingers p/n | Ladders p/n (µm) | Cf p/n (fF) | Stagger p/n at ss (ns) | Search area (µm²) | Peak dI/dt at ff (A/ns) |
+|---|---|---|---|---|---|---|
+| 2 | 26/8 | 5.3/20.8 | 0/0 | 1.36/1.67 | 8469 | 0.0375 |
+| 3 | 17/6 | 3.75/9.45 | 0/0 | 1.60/1.44 | 14533 (two tiles) | 0.0503 |
+| 4 | 14/4 | 5.5/8.2 | 0/0 | 3.41/1.51 | 8641 | 0.0480 |
+| 5 | 11/4 | 4.65/9.8 | 0/0 | 3.55/2.79 | 8753 | 0.0394 |
+| 6 | 8/5 | 4.05/8.5 | 0/0 | 3.23/4.33 | 8861 | 0.0374 |
+| 7 | 9/4 | 3.1/8.55 | 0/0 | 3.82/4.71 | 9027 | 0.0449 |
+| 8 | 7/2 | 2.5/4.3 | 0/0 | 3.16/1.57 | 8931 | 0.0445 |
+
+
+The chosen point is the best of N = 2, with one tile. Its tile sides gave the figures in the following table. Each side's least count was one tile, and every side holds the droop row, so the 10 µm side of least area was chosen.
+
+| Side (µm) | clkout area (µm²) | ff droop run (%) |
+|---|---|---|
+| 10 | 1368 | 6.05 |
+| 14 | 1478 | 6.11 |
+| 20 | 1704 | 6.21 |
+| 28 | 2117 | 6.45 |
+| 40 | 2976 | 6.86 |
+
+The chosen point is compared with the SKY130 block of section 7 in the following table. The SG13G2 areas are footprint sums (section 9.2), the SKY130 ones are drawn.
+
+| Quantity | SKY130 | SG13G2 |
+|---|---|---|
+| N | 2 | 2 |
+| pfet, nfet fingers of 5 µm per segment | 27, 10 | 26, 8 |
+| Wp, Wn (µm) | 270, 100 | 260, 80 |
+| p, n ladder resistor (µm) | 4.1, 4.85 of res_high_po_0p35 | 5.3, 20.8 of rppd, 0.5 µm wide, not bent |
+| ladder Cf | none | none |
+| decap | 1 tile of 10 µm | 1 tile of 10 µm |
+| clkout area (µm²) | 1869 | 1368 |
+
+`signoff run signoff/clkout_sg13g2.toml` on these netlists (those of commit 5ec0026, which this sizing leaves unchanged), in a copy of the tree, judged every row on the schematic and gave the figures of each corner in the following table in 30 s of wall time. With the bands of section 4 the nearest row is tphl_ns at ss (4.41 ns, 5.73 ns banded against 6 ns), and then voh_drop_v at ss and ss_bcs (0.310 V, 0.356 V banded). Under mismatch (30 samples at tt) didt_ratio is at most 0.095 and didt_vss_ratio at most 0.133.
+
+| Corner | rise_ns | fall_ns | tplh_ns | tphl_ns | voh_drop_v | vol_v | droop_pct | resonance_mhz | didt_ratio | didt_vss_ratio | ref_decap_units |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.91 | 2.01 | 3.03 | 3.30 | 0.190 | 0.166 | 3.28 | 428 | 0.091 | 0.130 | 21 |
+| ss | 2.55 | 2.75 | 4.01 | 4.41 | 0.310 | 0.271 | 2.09 | 464 | 0.105 | 0.146 | 28 |
+| ff | 1.54 | 1.57 | 2.39 | 2.63 | 0.129 | 0.117 | 6.05 | 404 | 0.074 | 0.130 | 14 |
+| fast_hot | 2.07 | 2.27 | 3.34 | 3.66 | 0.214 | 0.231 | 2.67 | 438 | 0.111 | 0.118 | 29 |
+| slow_cold | 2.08 | 2.14 | 3.31 | 3.55 | 0.225 | 0.145 | 3.71 | 443 | 0.081 | 0.134 | 16 |
+| ss_bcs | 2.36 | 2.55 | 3.78 | 4.12 | 0.310 | 0.271 | 2.29 | 469 | 0.120 | 0.148 | 31 |
+| ss_highv_cold_bcs | 1.74 | 1.77 | 2.71 | 2.98 | 0.207 | 0.135 | 4.97 | 438 | 0.083 | 0.155 | 15 |
+| ss_lowv_cold_bcs | 1.92 | 1.96 | 3.09 | 3.30 | 0.225 | 0.145 | 4.00 | 443 | 0.090 | 0.158 | 18 |
+
+The fault predictions of `faultpredict.py` for this point are in its `faults` record. All three (Xrp1 bypassed, didt_ratio 0.467; Xmp1 at half width, rise_ns 2.98 and voh_drop_v 0.397 V at ss; the decap tile removed, droop_pct 5.93 % at ff) are predicted misses, and each stands in `signoff/pending`.

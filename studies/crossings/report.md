@@ -154,6 +154,24 @@ By the rule of section 3, a crossing that binds a row must be a `[[corner]]` of 
 
 ss_bcs and ss_highv_cold_bcs together hold the largest figure of every row that the grid binds. The other binding corners of section 5.4 (ss_highv_hot_bcs, ss_lowv_cold_bcs, ss_highv_cold_wcs and ff_lowv_cold_bcs) lie between these and the locked corners on these netlists.
 
+### 5.7 The re-sized block
+
+With ss_bcs and ss_highv_cold_bcs added, the block was sized again (N = 2, fingers 26/8, ladders 5.3/20.8 µm, one 10 µm tile, the netlists of commit 5ec0026). Both commands of section 5.2 were run again on those netlists, with 35 and 85 runs and none failed:
+
+```
+.venv/bin/python studies/crossings/run.py --kit sg13g2 --out /tmp/xs2
+.venv/bin/python studies/crossings/run.py --kit sg13g2 --grid --out /tmp/xs2grid
+```
+
+No crossing misses a row, and again only the two dI/dt rows are bound by crossings. The largest figures are listed in the following table.
+
+| Row | Worst locked | Largest of the four crossings | Largest of the grid |
+|---|---|---|---|
+| didt_ratio | ss 0.1048 | ss_bcs 0.1201 | ss_bcs 0.1201 |
+| didt_vss_ratio | ss 0.1461 | ss_bcs 0.1484 | ss_lowv_cold_bcs 0.1579 (ss_highv_cold_bcs 0.1552) |
+
+On this block the largest didt_vss_ratio of the grid moved from ss_highv_cold_bcs to ss_lowv_cold_bcs (ss, 3.0 V, -40 °C, bcs), which held 0.1681 against 0.1692 on the first block. Both are therefore corners of `signoff/clkout_sg13g2.toml`, and the block was sized once more with all eight corners, which chose the same point.
+
 ## 6 SKY130 netlists after the decaptile change
 
 The figures of sections 2 to 4 predate the change of clkout's decap to decaptile cells (commit 19da43d) and are no longer those of `designs/sky130/`. The study was run again on the committed SKY130 netlists, unchanged by the `--kit` option (the 35 decks and `.spiceinit` files were compared byte for byte before and after it was added). Sign-off's `build/signoff/clkout_sky130/spec/values.csv` does not exist on this machine, so `--extracted` was given a placeholder file holding a single made-up line, and only the schematic figures of that run are reported. The command was:
