@@ -12,19 +12,20 @@ The runs compared below are the following.
 | first | 21a5f2b | `.ci/run`. The refdroop bench decides each corner on its recorded pair, the didt edges are 12 ns apart from 2 ns, and the single-edge transients end 30 ns after their edge. |
 | after | 37b3b4e | `.ci/run` on the re-sized block (one 10 µm decap tile). The didt bench steps at most 25 ps and its edges are 10 ns apart. |
 | widths | 21bfa00 | `.ci/run` after the least widths, the predriver taper and the sizing check. The block and its benches are those of the run after, and the suite adds the tests of the widths, the ranges and the wide_driver study. |
+| two kits | d1d17a4 | `.ci/run` with both configurations. The SKY130 block and its benches are those of the widths run, and SG13G2 is judged on its schematic (section 3). It ran on another day's machine, on which one extracted SKY130 didt deck took 59 s alone. |
 
 The budgets are those of the plan for a 2-core machine, in wall minutes for the serial steps and in core-minutes for the parallel ones. The measured figures are listed in the following table.
 
-| Step | Budget | Before (eb2c4a7) | First (21a5f2b) | After (37b3b4e) | Widths (21bfa00) |
-|---|---|---|---|---|---|
-| set-up (serial) | 4 min wall with the build | not timed | 32 s | 21 s | 18 s |
-| build and pytest on every core (serial) | 4 min wall | 140 s wall at 4d76a74, at most three ngspice runs at once | 66 s, 865 passed and 3 listed misses | 59 s, 955 passed and 4 listed misses | 80 s, 1262 passed and 5 listed misses |
-| DRC, LVS and extraction | 3 core-min | 14 s wall, four cells | 16 s wall | 10 s wall, five cells | 12 s wall |
-| spec benches with the equal-droop search | 38 core-min | 59.7 core-min (583 s wall) | 43.4 core-min (364 s wall) | 36.2 core-min (310 s wall) | 35.9 core-min (304 s wall) |
-| faults (three layout faults) | 9 core-min | 11 s wall | 14 s wall | 10 s wall | 11 s wall |
-| sign-off | 50 core-min | about 61 core-min | about 45 core-min (379 s wall) | about 37 core-min (321 s wall) | about 37 core-min (316 s wall) |
+| Step | Budget | Before (eb2c4a7) | First (21a5f2b) | After (37b3b4e) | Widths (21bfa00) | Two kits (d1d17a4), SKY130 |
+|---|---|---|---|---|---|---|
+| set-up (serial) | 4 min wall with the build | not timed | 32 s | 21 s | 18 s | 29 s |
+| build and pytest on every core (serial) | 4 min wall | 140 s wall at 4d76a74, at most three ngspice runs at once | 66 s, 865 passed and 3 listed misses | 59 s, 955 passed and 4 listed misses | 80 s, 1262 passed and 5 listed misses | 146 s, 1483 passed and 5 listed misses |
+| DRC, LVS and extraction | 3 core-min | 14 s wall, four cells | 16 s wall | 10 s wall, five cells | 12 s wall | 19 s wall |
+| spec benches with the equal-droop search | 38 core-min | 59.7 core-min (583 s wall) | 43.4 core-min (364 s wall) | 36.2 core-min (310 s wall) | 35.9 core-min (304 s wall) | 65.8 core-min (543 s wall) |
+| faults (three layout faults) | 9 core-min | 11 s wall | 14 s wall | 10 s wall | 11 s wall | 24 s wall |
+| sign-off | 50 core-min | about 61 core-min | about 45 core-min (379 s wall) | about 37 core-min (321 s wall) | about 37 core-min (316 s wall) | about 67 core-min (569 s wall) |
 
-Every line is within its budget in the run after and in the widths run. In the widths run the didt bench summed 1473 s, refdroop 300 s, edge 185 s and droop 169 s, and other jobs of the same session shared the machine during it. pytest used 4.8 CPU-minutes on 8 workers with each test file on one worker (`-n auto --dist loadfile`, in a run of the suite of commit 24060d4), so 2 cores are expected to need about 2.5 minutes for it. The bench times are listed in the following table.
+Every line is within its budget in the run after and in the widths run. In the two-kit run the SKY130 spec benches took 65.8 core-minutes against the 38 of the budget, with the same decks and netlists as the widths run: the didt bench summed 2761 s, refdroop 504 s, edge 333 s and droop 289 s, each about 1.7 to 1.9 times its widths figure. One extracted didt deck at tt, run alone on that machine after the CI run, took 59 s against 36 to 48 s on the earlier machines. The decks and netlists are unchanged, so the growth is taken to be the machine's, partly from eight runs sharing it at once. The whole run took 774 s of wall time on 8 cores, and `signoff run signoff/clkout_sg13g2.toml` 30 s of it (3.5 core-minutes of benches). In the widths run the didt bench summed 1473 s, refdroop 300 s, edge 185 s and droop 169 s, and other jobs of the same session shared the machine during it. pytest used 4.8 CPU-minutes on 8 workers with each test file on one worker (`-n auto --dist loadfile`, in a run of the suite of commit 24060d4), so 2 cores are expected to need about 2.5 minutes for it. The bench times are listed in the following table.
 
 | Bench | Runs | Before, summed (s) | Before, longest (s) | First, summed (s) | After, summed (s) | After, longest (s) |
 |---|---|---|---|---|---|---|
