@@ -9,7 +9,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from .. import faultpredict, model, netlist, paramnet, refbank
+from .. import faultpredict, kitfiles, model, netlist, paramnet, refbank
 from ..kits import kit as find_kit
 from ..ngspice import ROOT, BudgetError, RunError
 from ..ranges import check_ranges
@@ -25,8 +25,7 @@ from .tools import Tools
 
 
 def template_for(kit):
-    path = ROOT / "designs" / kit / "sizing.json"
-    return netlist.load_sizing(path)
+    return netlist.load_sizing(kitfiles.sizing(kit))
 
 
 def _check_template(template, spec):

@@ -5,8 +5,8 @@
 import math
 from dataclasses import dataclass
 
+from .. import kitfiles
 from .. import spec as limits_file
-from ..ngspice import ROOT
 from .settings import BENCHES, PENALTY
 
 
@@ -56,7 +56,7 @@ BINDING = {
 # ==========================================================================
 
 def config_for(kit):
-    return ROOT / "signoff" / f"clkout_{kit}.toml"
+    return kitfiles.config(kit)
 
 
 def with_config_corners(spec, config):
