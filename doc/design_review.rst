@@ -587,3 +587,9 @@ the following table in the same form.
        its cause was not looked into. It stays open for the SG13G2 layout
        work, where the ladder's bulk is drawn.
      - ``studies/crossings/report.md``, section 5.2.
+   * - PF-16
+     - The README gave no level for IN. clkout has no level shifter, so a
+       1.8 V clock leaves its input stage partly on.
+     - low
+     - The README states IN's 3.3 V rail-to-rail level.
+     - ``benches/edge.sp`` drives IN from 0 to vdd.

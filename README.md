@@ -1,6 +1,6 @@
 # saaslewpadsizer
 
-saaslewpadsizer sizes a segmented, slew-controlled 3.3 V clock-out driver (`slewpad`) with its local decoupling from a pin specification, and writes its netlists and layouts for SKY130 and IHP SG13G2. The driver splits its output transistors into N segments whose gates are fed through a resistor ladder, so the supply current rises in N small steps. clkout is slewpad with an array of `decaptile` MIM squares between its rails, and `decapunit`, the kit's densest MIM square (34 µm of cap_mim_m3_1 on SKY130, 72 µm of cap_cmim on SG13G2), is the unit in which the reference driver `refpad`'s decap is counted. The sizing comes from the least-area optimiser (`doc/optimiser.md`), the hand sizing before it is in `doc/sizing-sky130.md`, and the review findings with the tests that cover them are in `doc/design_review.rst`.
+saaslewpadsizer sizes a segmented, slew-controlled 3.3 V clock-out driver (`slewpad`) with its local decoupling from a pin specification, and writes its netlists and layouts for SKY130 and IHP SG13G2. The driver splits its output transistors into N segments whose gates are fed through a resistor ladder, so the supply current rises in N small steps. clkout is slewpad with an array of `decaptile` MIM squares between its rails, and `decapunit`, the kit's densest MIM square (34 µm of cap_mim_m3_1 on SKY130, 72 µm of cap_cmim on SG13G2), is the unit in which the reference driver `refpad`'s decap is counted. IN is a 3.3 V logic input referred to the block's own VDD and VSS, which it must reach rail to rail, because clkout contains no level shifter. The sizing comes from the least-area optimiser (`doc/optimiser.md`), the hand sizing before it is in `doc/sizing-sky130.md`, and the review findings with the tests that cover them are in `doc/design_review.rst`.
 
 ## 1 Set-up
 
