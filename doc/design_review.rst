@@ -591,5 +591,5 @@ the following table in the same form.
      - The README gave no level for IN. clkout has no level shifter, so a
        1.8 V clock leaves its input stage partly on.
      - low
-     - The README states IN's 3.3 V rail-to-rail level.
+     - The README's first section gives IN's level.
      - ``benches/edge.sp`` drives IN from 0 to vdd.
